@@ -1,0 +1,38 @@
+PURA ac: transimpedance and flatness with the coil
+* ----------------------------------------------------------------------------
+* ac.sp  Transimpedance at 1 kHz and flatness, 100 Hz to 10 kHz
+* ----------------------------------------------------------------------------
+
+.include fixture.inc
+
+.param range_hi=0 lcoil=0.9
+
+* ------------------------------------------------ coil
+Vemf    vref    emf     dc 0 ac 1
+Lcoil   emf     coil_l  {lcoil}
+Rcoil   coil_l  coil_r  2k
+Vcoil   coil_r  tin     0
+
+* ------------------------------------------------ range pin
+Vrange  rsel    0       {range_hi*vdd}
+Rrange  rsel    range   1k
+
+Xdut    vdd 0 vref tin out range pura
+
+.control
+op
+let iref_ua = abs(@m.xdut.xbias.xmout.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+echo "iref_ua = $&iref_ua"
+if iref_ua < 1
+  echo "the reference sits in its zero-current state: no figure is printed"
+  quit
+end
+
+ac dec 50 100 10k
+let zt = abs((v(out) - v(vref)) / i(vcoil))
+meas ac zt_1k find zt at=1k
+let zt_kohm = zt_1k / 1k
+let flat_db = vecmax(abs(db(zt / zt_1k)))
+echo "zt_kohm = $&zt_kohm"
+echo "flat_db = $&flat_db"
+.endc

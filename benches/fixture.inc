@@ -1,0 +1,21 @@
+* ----------------------------------------------------------------------------
+* fixture.inc  Supply, reference, pad and load of the front end
+* ----------------------------------------------------------------------------
+
+.include ../spice/pura.spice
+.include ../spice/pura_core.spice
+
+* ------------------------------------------------ zinc-air cell
+Vcell   cell      0     {vdd}
+Rcell   cell      vdd   10
+
+* ------------------------------------------------ common-mode reference
+Vref    vref_src  0     0.6
+Rref    vref_src  vref  10
+
+* ------------------------------------------------ input pad
+Cpad    tin       0     20p
+
+* ------------------------------------------------ preamplifier input
+Rload   out       vref  50k
+Cload   out       vref  5p

@@ -1,0 +1,166 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst  Block figures behind the first-cut sizes
+.. ---------------------------------------------------------------------------
+
+PURA design notes
+=================
+
+These notes keep the block-level figures that set the first-cut sizes. Every
+figure comes from the schematic, with junction areas and estimated wire
+loads, through the run named beside it. The core is not drawn yet, so no
+figure here comes from an extracted layout.
+
+1. Current reference
+--------------------
+
+pura_bias is a beta multiplier in weak inversion. XMN1 is eight times XMN2
+and sits over a 61 kOhm res_high_po resistor in four strips. XMN1 is
+cascoded, because its drain otherwise follows the supply. XMOUT mirrors the
+branch current 2:1 into IREF. The start-up leg is a stack of eight long
+pfet_01v8_lvt pull-ups whose gates sit on ngate, so it turns itself off once
+the reference runs, with a kicker XMSK that pulls the mirror gates down.
+
+The start-up figures below come from ``signoff sim signoff/pura.toml startup``
+at each corner and ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_on_us, 1 us ramp
+     - t_on_us, 1000 us ramp
+     - Final IREF
+   * - tt, 1.3 V, 27 C
+     - 3.56
+     - 0
+     - 2.001 uA
+   * - ss, 1.1 V, 0 C
+     - 5.36
+     - 0
+     - 1.619 uA
+   * - ff, 1.6 V, 70 C
+     - 2.73
+     - 0
+     - 2.623 uA
+
+With a 1000 us ramp the reference is inside 5% once VDD passes about 0.73 V
+(0.79 V at ss), well before VDD reaches 95%, so t_on_us is 0. The reference
+draws 2.5 uA at tt beside IREF, of which the running start-up leg takes
+12 nA. A DC sweep of the supply from 1.1 to 1.6 V moves IREF by 2.0% at tt,
+2.5% at ss and 1.6% at ff (scratch DC runs of pura_bias with the kit's
+corner models).
+
+2. Range gates
+--------------
+
+Every transmission gate is body-tied to its tap. The force gates are a
+64/0.5 nfet_01v8_lvt with a 96/0.35 pfet_01v8_lvt, and the sense gates a
+192/0.5 NMOS with a 256/0.35 PMOS. The table gives each on-gate's resistance
+in Ohm at ss, 1.1 V, 0 C, from ``signoff sim signoff/pura.toml gates --corner
+ss``. The 6 kOhm and 60 kOhm gates of each kind read the same without
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - VREF - 50 mV
+     - VREF
+     - VREF + 50 mV
+     - Limit
+   * - Force
+     - 639.3
+     - 647.5
+     - 495.6
+     - 1000
+   * - Sense
+     - 224.2
+     - 236.8
+     - 184.7
+     - 300
+
+A finer DC sweep at ss peaks between the printed points, at VREF - 25 mV,
+with 676 Ohm (force) and 242 Ohm (sense). At tt the sense gate is 37.6 Ohm
+at VREF, and the output source (sense gate and pura_rout) is 4.02 kOhm.
+
+3. OTA
+------
+
+The OTA's figures below come from ``signoff sim signoff/pura.toml ota``, the
+OTA opened at INN and loaded by pura_range, pura_rout, the coil (0.9 H) and
+the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss, 1.1 V, 0 C
+     - ff, 1.6 V, 70 C
+   * - Gain at 1 kHz, 6 kOhm range
+     - 46.2 dB
+     - 44.6 dB
+     - 47.0 dB
+   * - Gain at 1 kHz, 60 kOhm range
+     - 55.3 dB
+     - 53.4 dB
+     - 56.3 dB
+   * - GBW
+     - 1.82 MHz
+     - 1.41 MHz
+     - 2.40 MHz
+   * - Input noise at 100 Hz, 1 kHz, 10 kHz (nV/rtHz)
+     - 35.5, 16.6, 14.2
+     - 35.3, 16.7, 14.3
+     - 36.6, 16.7, 14.2
+   * - Supply current, IREF apart
+     - 43.4 uA
+     - 35.2 uA
+     - 56.9 uA
+
+The white floor is 14.2 nV/rtHz against the plan's 12 nV/rtHz, because the
+pair's gm/Id tops out near 27 in this model and the loads add about
+6.6 nV/rtHz. The flicker part meets the floor near 420 Hz. The gain is lower
+than the plan's 400 to 800, because the lvt pair at L = 2 um has about 3 uS
+of output conductance. This costs about 0.8% of transimpedance in the
+6 kOhm range at tt, inside the 3% of zt_lo.
+
+The nulling resistor is 15 kOhm, about 4/gm2, and the Miller capacitor
+20 pF. The planned 1.5/gm2 with 24 pF left 50.6 deg at rest and 41.8 deg at
+the negative peak at tt, because gm2 is only 260 uS and the long PMOS loads
+put a mirror pole near 2 MHz. The higher resistor puts the zero near
+0.7 MHz, ahead of both poles.
+
+4. Loop stability
+-----------------
+
+The stab bench breaks the loop between AMP and FORCE by Tian's method. Its
+probe was checked in a scratch deck on a loop whose gain is known in closed
+form, where it agreed to 8e-9 from 1 Hz to 100 MHz. The worst margins of
+the rest point and both peaks of a 24 mVrms output, from ``signoff sim
+signoff/pura.toml stab`` at each corner, are below. Both coils give the same
+margin to within 0.01 deg, and every point has one unity crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 6 kOhm range
+     - 60 kOhm range
+   * - tt, 1.3 V, 27 C
+     - 77.5 deg
+     - 97.3 deg
+   * - ss, 1.1 V, 0 C
+     - 81.7 deg
+     - 100.8 deg
+   * - ff, 1.6 V, 70 C
+     - 70.9 deg
+     - 91.5 deg
+
+The stab margin was compared once with the closed-loop response of pura,
+V(OUT) over the coil current from 100 kHz to 5 MHz (scratch AC run at tt,
+0.9 H). With the design as it stands the response falls monotonically, with
+no peak, as an 81 deg margin predicts. With the nulling resistor bypassed
+(the planted fault) the 6 kOhm range peaks 18.5 dB above its 1 kHz value at
+1.05 MHz, where stab gives 6.9 deg at 1.0 MHz and the second-order estimate
+1/(2 sin(PM/2)) predicts 18.3 dB.

@@ -1,0 +1,116 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  Design review findings and their cover
+.. ---------------------------------------------------------------------------
+
+Design review of the architecture
+=================================
+
+The architecture was reviewed against the specification before design work,
+by hand and line-model calculation. Each finding below was fixed in the plan
+without easing a limit. The table gives the failing case, its severity, the
+fix, and the bench, row or planted fault that covers it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - Serious
+     - 6 kOhm range at tt with a 12 uA second stage: gm2 of at most 357 uS,
+       second pole near 3.6 MHz and the Miller zero at 2.4 MHz give about
+       27 deg of phase margin.
+     - Nulling resistor of about 1.5/gm2 in res_high_po, in series with the
+       Miller capacitor, and a second stage of about 24 uA.
+     - Row phase_margin (bench stab) at every corner, both ranges, both
+       coils. Planted fault ``tests/faults/short_nulling_resistor.patch``
+       must fail phase_margin.
+   * - 2
+     - Serious
+     - ss, 1.1 V, 0 C: transmission gates at VREF with their bodies at the
+       rails are almost off (13 to 49 kOhm), so THD reaches 4 to 10% and
+       the transimpedance error about -41%.
+     - Body-tied gates, each in its own well tied to its tap, sized from a
+       DC sweep at VREF. Force gate under 1 kOhm, sense gate under
+       300 Ohm at VREF +/- 50 mV at ss.
+     - Block bench gates at ss (figures in the design notes). Rows thd,
+       function and range_ratio at ss.
+   * - 3
+     - Serious
+     - The whole loop lies inside the drawn core, so the stab bench could
+       not break it on the extracted netlist.
+     - AMP and FORCE are separate ports of pura_core, joined in pura.
+     - Bench stab breaks the loop between AMP and FORCE. LVS of pura_core
+       is open until the core is drawn.
+   * - 4
+     - Serious
+     - A one-sided break at the OTA output reads 17 to 19 deg high, because
+       neither side of that node is a low impedance.
+     - Tian's method (voltage and current injection) at the AMP and FORCE
+       break, with every unity crossing found.
+     - Bench stab and its post step (``pura/loop.py``). The planted nulling
+       resistor fault must fail phase_margin.
+   * - 5
+     - Serious
+     - Start-up with a 1 ms ramp settles before the ramp ends, so a time
+       from the ramp's end is negative. A dead reference is within 5% of its
+       own final value at once.
+     - t_on_us counts from VDD at 95% of its final value to the last time
+       IREF is outside 5% of its final value, and is not printed when the
+       final IREF is under half its design value.
+     - Row startup at every corner and both ramps. Planted fault
+       ``tests/faults/no_startup_leg.patch`` must fail startup.
+   * - 6
+     - Serious
+     - ss, 24 mVrms output, 6 kOhm range: the second stage sinks a 5.8 uA
+       peak, its gm falls to 40% and the margin at that peak to about
+       20 deg.
+     - Second stage of about 24 uA. The stab bench also judges the
+       operating points at both peaks of a 24 mVrms output.
+     - Row phase_margin (worst of rest and both peaks). Row thd at ss.
+   * - 7
+     - Moderate
+     - A 2 um by 40 um unit with the kit's length offset and heads is
+       6.69 kOhm, so both ranges read 3.3% high.
+     - Unit and output resistor sized from the kit's resistor equation,
+       heads included.
+     - Rows zt_lo, zt_hi and function_tt at tt.
+   * - 8
+     - Moderate
+     - ss, 70 C, 60 kOhm range, 0.5 H: a 15 nV/rtHz OTA with a 1 kHz
+       flicker corner leaves under 16% of margin to 35 uVrms.
+     - OTA noise budgeted at ss and 70 C: 12 nV/rtHz white with its
+       f^-1.2 flicker part equal at 700 Hz.
+     - Row noise_hi at tt and ss, 0 and 70 C. Row model_noise is open until
+       the model is built.
+   * - 9
+     - Moderate
+     - 60 kOhm range: a DC noise gain of 33 turns 3 mV of offset into
+       100 mV at the output, which steps at each toggle.
+     - OTA offset under 2 mV at 3 sigma, carried in the ratio budget.
+     - Row range_ratio_mismatch (30 samples). Bench tia prints the output's
+       DC level (vout_dc_mv).
+   * - 10
+     - Moderate
+     - The gain deficit at 1 kHz was counted as 1/T, but the rows divide by
+       the coil current, where it is 1/A.
+     - Transimpedance is V(OUT) over the coil current through a 0 V source,
+       in every bench.
+     - Benches tia, ac and ratio. Block bench ota with its real load.
+   * - 11
+     - Minor
+     - gm1 of 300 uS at 10 uA a side needs gm/Id of 30, the weak-inversion
+       limit.
+     - Budgets use 280 uS and 1.8 MHz.
+     - Bench stab and block bench ota.
+   * - 12
+     - Minor
+     - A signed droop printed as flat_db would fail a row that has only a
+       maximum, and sense-gate mismatch differs between the ranges.
+     - flat_db and zt_kohm are printed as magnitudes. Sense-gate mismatch
+       enters as its difference over 54 kOhm.
+     - Rows flatness and range_ratio_mismatch.

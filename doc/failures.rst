@@ -1,0 +1,99 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst  Design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+Design failures
+===============
+
+Each failure met while designing PURA is kept here with its cause and fix.
+All were found in schematic simulation.
+
+1. Current reference
+--------------------
+
+**A third operating point.** In the first cut the start-up leg's shut-off
+device XMSD (2/2) was too weak against a four-device pull-up stack with its
+gates at VSS, which drew 40 to 160 nA. The kicker stayed on and IREF sat at
+2.1 to 5.9 uA. XMSD was made a fifth of XMN2 (10/2) and the stack eight
+devices long with its gates on ngate, so it shuts itself off.
+
+**IREF followed the supply.** Without a cascode IREF moved 8.2% from 1.1 to
+1.6 V at tt, because XMN1's drain follows the supply and its drain-induced
+threshold shift in weak inversion changes the current. The cascode XMC1,
+biased by XMCB and XMP3, brings this to 2.0% (2.5% at ss). It closes at ss,
+1.1 V, 0 C with 0.245 V across XMC1 and 0.14 V across XMN1.
+
+**Slow start at ss.** With the kicker's source on ngate, t_on_us was 45.6 us
+at ss, 1.1 V with the 1 us ramp, because the kicker lost its drive near
+0.28 V and starved the cascode gate. The kicker's source was moved to VSS,
+and t_on_us fell to 5.4 us.
+
+**Ringing in the start-up bench.** With trapezoidal integration the sense
+source's current rang from point to point by up to 20% for hundreds of
+microseconds after the kick, while every node was settled. The bench read
+t_on_us = 400 us. The startup bench integrates with Gear's method.
+
+2. Range gates
+--------------
+
+**Short NMOS gates barely conducted.** A body-tied 10 um nfet_01v8_lvt at
+L = 0.15 um measured 139 kOhm at ss, 1.1 V, 0 C, against 21.7 kOhm at
+L = 0.5 um, because the short-channel lvt threshold is higher. The NMOS
+halves of the gates were moved to L = 0.5 um. The PMOS halves stay at
+0.35 um, where they conduct best.
+
+**Range drivers leaked.** With 4/0.35 pfet_01v8_lvt pull-ups the off PMOS drew
+0.55 uA per driver pair at ff, 1.6 V, 70 C. The pull-ups were made 2/1,
+which brings the leakage to 2.9 nA and still switches the gates in about
+45 ns at ss.
+
+3. OTA
+------
+
+**A wide second stage gave a large offset.** A wide, short XM6 (200/0.5)
+held stage1 0.33 V above the mirror node. With a first-stage gain under 100
+that gave 3.7 mV of systematic offset at tt and 8 mV at ff, and put XM4 in
+triode at ff. XM6 now runs at the loads' current density (2.4 times their
+W/L), and the offset is 0.01 to 0.21 mV.
+
+**The planned nulling resistor left too little margin.** With about 1.5/gm2
+(5.8 kOhm) and 24 pF the margin at tt was 50.6 deg at rest and 41.8 deg at
+the negative peak, because gm2 is only 260 uS and the long PMOS loads put a
+mirror pole near 2 MHz. The nulling resistor was raised to 15 kOhm, which
+puts the zero near 0.7 MHz, and the gain margin stays above 20 dB.
+
+**GBW too low at ss.** With 24 pF the GBW was 1.52 MHz at tt and about
+1.3 MHz at ss, because the second stage's gain into the real load is only
+about 10 at 100 kHz. The Miller capacitor was cut to 20 pF, which gives
+1.82 MHz and 1.41 MHz.
+
+4. Benches
+----------
+
+**A gate-drop measure would not parse.** ``meas ac ... find vm(a,b)`` is
+refused by ngspice 45, and the analysis is then dropped with no data saved.
+The gates bench computes the drop with ``let`` in its control block and
+prints it with ``echo``.
+
+**alterparam with reset lost the kit's models.** After ``alterparam`` and
+``reset`` the kit's FET models report an undefined parameter. The ratio bench
+therefore alters the RANGE source itself between the two ranges, so both
+ranges are measured on one mismatch sample.
+
+**The peak points of the stab bench ran at rest.** ``if $point eq rest``
+never evaluated true in the control block, so the peak EMF was never applied
+and the three points came out alike. The bench steps through index lists of
+points and EMF values instead.
+
+**A save list starved a later analysis.** A ``save`` list without the peak
+source's node emptied its value, and ``.noise`` then failed with no data
+saved. The benches save that node too.
+
+**A parameter expression used pi.** ngspice defines no ``pi`` inside a
+``.param`` expression, so the tia bench stopped with an undefined
+parameter. It writes the constant out.
+
+**A vector read in the wrong plot.** The ratio bench read the supply level
+for the RANGE source after the first AC run, where the node's AC value is
+zero, so both runs measured the 6 kOhm range and the ratio came out 0 dB.
+The level is taken from the operating point and kept in a variable.

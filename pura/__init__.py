@@ -1,0 +1,1 @@
+"""PURA telecoil front end: measurement code for the benches."""

@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# noise.py  Output noise of the noise bench, 100 Hz to 10 kHz
+# ----------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from .wrdata import DEAD_NOTE, IREF_DEAD, MeasurementError, column, post_step, read
+
+LOW = 100.0
+HIGH = 10e3
+
+
+def integrate(frequency, density, low=LOW, high=HIGH):
+    """RMS of a noise density (V/rtHz) from low to high, with log-log interpolation between points."""
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("the frequency column is not increasing")
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise MeasurementError(f"the spectrum covers {frequency[0]:.4g} Hz to {frequency[-1]:.4g} Hz, not {low:g} Hz to {high:g} Hz")
+    if np.any(density <= 0):
+        raise MeasurementError("the noise density has a value that is not positive")
+
+    # Power-law pieces integrate exactly, so a coarse grid costs no accuracy.
+    inside = (frequency > low) & (frequency < high)
+    edges = np.concatenate(([low], frequency[inside], [high]))
+    power = np.exp(np.interp(np.log(edges), np.log(frequency), np.log(density ** 2)))
+    total = 0.0
+    for f1, f2, p1, p2 in zip(edges[:-1], edges[1:], power[:-1], power[1:]):
+        slope = np.log(p2 / p1) / np.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += p1 * f1 * np.log(f2 / f1)
+        else:
+            total += p1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return float(np.sqrt(total))
+
+
+def measure(folder):
+    iref = float(column(read(folder / "iref.dat"), "iref", folder / "iref.dat")[0])
+    figures = {"iref_ua": iref * 1e6}
+    if iref < IREF_DEAD:
+        print(DEAD_NOTE)
+        return figures
+    table = read(folder / "noise.dat")
+    frequency = np.real(column(table, "frequency", folder / "noise.dat"))
+    density = np.abs(column(table, "onoise_spectrum", folder / "noise.dat"))
+    figures["vn_uv"] = integrate(frequency, density) * 1e6
+    return figures
+
+
+def main():
+    return post_step(measure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,65 @@
+* ----------------------------------------------------------------------------
+* pura_range.spice  Tapped feedback string with force-sense range gates
+* ----------------------------------------------------------------------------
+
+.subckt pura_range VDD VSS TIN FORCE SENSE RANGE
+
+* ------------------------------------------------ unit string
+XR1    TIN  T1   VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ 6.483 kOhm at tt, centres 6.00 kOhm at the pin
+XR2    T1   T2   VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ identical unit
+XR3    T2   T3   VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ identical unit
+XR4    T3   T4   VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ identical unit
+XR5    T4   T5   VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ identical unit
+XR6    T5   T6   VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ identical unit
+XR7    T6   T7   VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ identical unit
+XR8    T7   T8   VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ identical unit
+XR9    T8   T9   VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ identical unit
+XR10   T9   T10  VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ identical unit
+
+* ------------------------------------------------ shunt capacitors
+* The top plate (c0) faces TIN, so the bottom plate's substrate parasitic
+* loads the driven taps and not the pad at the virtual ground.
+XC_LO  TIN  T1   sky130_fd_pr__cap_mim_m3_1  w=122.3  l=122.3     $ 30 pF, pole near 0.8 MHz
+XC_HI  TIN  T10  sky130_fd_pr__cap_mim_m3_1  w=99.85  l=99.85     $ 20 pF, pole near 120 kHz
+
+* ------------------------------------------------ range drivers
+* sel_lo is high in the 6 kOhm range and sel_hi in the 60 kOhm range
+Xsel_lo_p  sel_lo  RANGE   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1    nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ long L holds leakage to nA at ff, 70 C
+Xsel_lo_n  sel_lo  RANGE   VSS  VSS  sky130_fd_pr__nfet_01v8      w=1  l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ standard Vt, pull-down near the pull-up
+Xsel_hi_p  sel_hi  sel_lo  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1    nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ as the first driver
+Xsel_hi_n  sel_hi  sel_lo  VSS  VSS  sky130_fd_pr__nfet_01v8      w=1  l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ as the first driver
+
+* ------------------------------------------------ force gates
+* Every gate's body is its tap. The PMOS sits in its own n-well and the NMOS
+* in an isolated p-well over deep n-well (held at VDD), because with rail
+* bodies the lvt devices barely conduct at VREF at ss, 1.1 V and 0 C.
+* The off gates' body junctions clamp FORCE and SENSE to within a diode of
+* the unused tap, which matters only while the loop is overloaded.
+Xforce_lo_n  FORCE  sel_lo  T1   T1   sky130_fd_pr__nfet_01v8_lvt  w=64   l=0.5   nf=4   ad=9.28   as=13.92  pd=65.16   ps=97.74    $ 0.5 um, at 0.15 um the lvt NMOS conducts six times less at ss
+Xforce_lo_p  FORCE  sel_hi  T1   T1   sky130_fd_pr__pfet_01v8_lvt  w=96   l=0.35  nf=6   ad=13.92  as=18.56  pd=97.74   ps=130.32   $ with the NMOS, 680 Ohm worst at ss against 1 kOhm
+Xforce_hi_n  FORCE  sel_hi  T10  T10  sky130_fd_pr__nfet_01v8_lvt  w=64   l=0.5   nf=4   ad=9.28   as=13.92  pd=65.16   ps=97.74    $ same as the 6 kOhm force gate
+Xforce_hi_p  FORCE  sel_lo  T10  T10  sky130_fd_pr__pfet_01v8_lvt  w=96   l=0.35  nf=6   ad=13.92  as=18.56  pd=97.74   ps=130.32   $ same as the 6 kOhm force gate
+
+* ------------------------------------------------ sense gates
+* Both sense gates are drawn alike, so the ranges' output dividers differ
+* only by their mismatch.
+Xsense_lo_n  SENSE  sel_lo  T1   T1   sky130_fd_pr__nfet_01v8_lvt  w=192  l=0.5   nf=12  ad=27.84  as=32.48  pd=195.48  ps=228.06   $ 0.5 um as in the force gate
+Xsense_lo_p  SENSE  sel_hi  T1   T1   sky130_fd_pr__pfet_01v8_lvt  w=256  l=0.35  nf=16  ad=37.12  as=41.76  pd=260.64  ps=293.22   $ with the NMOS, 240 Ohm worst at ss against 300 Ohm
+Xsense_hi_n  SENSE  sel_hi  T10  T10  sky130_fd_pr__nfet_01v8_lvt  w=192  l=0.5   nf=12  ad=27.84  as=32.48  pd=195.48  ps=228.06   $ matches the 6 kOhm sense gate
+Xsense_hi_p  SENSE  sel_lo  T10  T10  sky130_fd_pr__pfet_01v8_lvt  w=256  l=0.35  nf=16  ad=37.12  as=41.76  pd=260.64  ps=293.22   $ matches the 6 kOhm sense gate
+
+* ------------------------------------------------ wire loads
+Cw_t1      T1      VSS  20f    $ wire load, centre unit to gates
+Cw_t2      T2      VSS  5f     $ wire load
+Cw_t3      T3      VSS  5f     $ wire load
+Cw_t4      T4      VSS  5f     $ wire load
+Cw_t5      T5      VSS  5f     $ wire load
+Cw_t6      T6      VSS  5f     $ wire load
+Cw_t7      T7      VSS  5f     $ wire load
+Cw_t8      T8      VSS  5f     $ wire load
+Cw_t9      T9      VSS  5f     $ wire load
+Cw_t10     T10     VSS  20f    $ wire load, end unit to gates
+Cw_sel_lo  sel_lo  VSS  15f    $ wire load, driver to four gates
+Cw_sel_hi  sel_hi  VSS  15f    $ wire load, driver to four gates
+
+.ends pura_range

@@ -1,0 +1,9 @@
+* ----------------------------------------------------------------------------
+* pura_rout.spice  Series output resistor
+* ----------------------------------------------------------------------------
+
+.subckt pura_rout SENSE OUT VSS
+
+XRout  SENSE  OUT  VSS  sky130_fd_pr__res_high_po  w=2  l=23.32    $ 3.99 kOhm at tt, with the sense gate 4.02 kOhm
+
+.ends pura_rout

@@ -1,0 +1,82 @@
+# PURA telecoil front end
+
+PURA is a telecoil transimpedance front end for a behind-the-ear hearing-instrument IC in SKY130. The pickup coil is connected between TIN and the reference VREF, and a two-stage OTA holds TIN at a virtual ground, so the coil's current flows into a tapped string of res_high_po unit resistors. The string gives 6 kOhm or 60 kOhm of transimpedance, chosen by the static RANGE pin, and a series output resistor gives the microphone preamplifier's 50 kOhm input a source of about 4 kOhm. It runs from one zinc-air cell (1.1 to 1.6 V, 0 to 70 C). The IP is hand-written SPICE on the kit's devices and has no logic.
+
+## 1. Block diagram
+
+The OTA output (AMP) and the force gates' common node (FORCE) are separate ports of the core and are joined in the top level, so the loop can be broken there.
+
+```
+                 +----------------------------------------------------------+
+                 |  pura_core                                               |
+ +-----------+   |  +----------+ AMP           FORCE +---------------+      |
+ | pura_bias |---+->| pura_ota |---o (joined in pura) o->| pura_range    |  SENSE  +-----------+
+ +-----------+   |  |      INN |<--------+-------------| R1..R10,      |--+----->| pura_rout |--o OUT
+   IREF 2 uA     |  | INP      |         |        TIN  | C_LO, C_HI,   |  |      +-----------+
+ VREF o----------+->|          |         |             | force and     |  |
+                 |  +----------+         |             | sense gates   |  |
+ RANGE o---------+-----------------------|------------>|               |  |
+                 +-----------------------|-------------+---------------+--+
+ TIN o-----------------------------------+---- coil (L + 2 kOhm) to VREF, pad 20 pF
+```
+
+The blocks are one subcircuit a file in `spice/`.
+
+| Subcircuit | Ports | Function |
+|---|---|---|
+| pura_bias | VDD VSS IREF | Beta-multiplier reference in weak inversion with a start-up leg, 2 uA into IREF |
+| pura_ota | VDD VSS INP INN OUT IREF | Two-stage Miller OTA, nfet_01v8_lvt input pair, res_high_po nulling resistor |
+| pura_range | VDD VSS TIN FORCE SENSE RANGE | Ten-unit string, shunt capacitors, body-tied force and sense gates and their drivers |
+| pura_rout | SENSE OUT VSS | Series output resistor |
+| pura_core | VDD VSS VREF TIN AMP FORCE SENSE RANGE IREF | pura_ota with pura_range |
+| pura | VDD VSS VREF TIN OUT RANGE | Top level, AMP joined to FORCE |
+
+## 2. Results
+
+The table gives the figures of the locked rows at the typical corner (tt, 1.3 V, 27 C) and the worst over the three corners. Every figure comes from the schematic (with junction areas and estimated wire loads), because the core is not drawn yet. Each names the bench that made it, run as `signoff sim signoff/pura.toml BENCH` with the corners and conditions of its rows. Rows that are not met or not measured are listed in `signoff/pending`.
+
+| Row | Bench | Limit | tt | Worst over corners |
+|---|---|---|---|---|
+| zt_lo | ac | 5.82 to 6.18 kOhm (tt) | 5.953 kOhm | |
+| zt_hi | ac | 58.2 to 61.8 kOhm (tt) | 59.90 kOhm | |
+| function_tt | tia | -3 to 3% (tt) | -0.79 to -0.17% | |
+| function | tia | -20 to 20% | | -12.1% (ff) |
+| flatness | ac | at most 0.5 dB | 0.007 dB | 0.04 dB |
+| range_ratio | ratio | 19.7 to 20.3 dB | 20.05 dB | |
+| range_ratio_mismatch | ratio, 30 samples | 19.7 to 20.3 dB, 3 sigma | 19.98 to 20.11 dB | |
+| phase_margin | stab | at least 55 deg | 77.5 deg | 70.9 deg (ff) |
+| noise_hi | noise | at most 35 uVrms (tt, ss; 0 and 70 C) | 19.3 uVrms (70 C) | 22.1 uVrms (ss, 70 C) |
+| noise_lo | noise | at most 8 uVrms | | 3.4 uVrms (ss, 70 C) |
+| thd | tia | at most 1% | 0.04% | 0.09% (ss) |
+| idd | tia | at most 60 uA (tt) | 47.9 uA | |
+| startup | startup | at most 100 us | 3.6 us | 5.4 us (ss) |
+| model_noise | model | at most 1 dB | not built | |
+| toggle_settle (stretch) | toggle | at most 200 us | 1.5 us | |
+
+## 3. Use
+
+Two commands cover normal use. The first runs the whole front end on transistors with the coil model through `signoff sim` and prints transimpedance, flatness, THD and supply current; with no arguments it runs both ranges and both coils at the typical corner.
+
+```
+make tia RANGE=hi CORNER=ss VDD=1.1 TEMP=0
+make check
+```
+
+`make check` runs the measurement tests, then `signoff run` on every configuration in `signoff/`, then prints the open items of `signoff/pending`. `make stab RANGE=lo COIL=0.9` prints the loop gain at 1 kHz and the phase margin.
+
+The project needs the sign-off tool `signoff`, which judges every row against the locked limits at the typical, slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+It also needs ngspice and the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 with venv. `make` builds a Python environment in `build/venv` with NumPy and pytest. `.ci/run` installs what is missing and runs `make check`.
+
+## 4. Files
+
+The project is laid out as follows.
+
+| Path | Contents |
+|---|---|
+| spice/ | One subcircuit a file |
+| benches/ | ngspice decks, and fixture.inc with the supply, reference, pad and load |
+| pura/ | Measurement code run as the benches' post steps (THD, noise integration, phase margin, settling) |
+| signoff/ | pura.toml, the locked pura.limits.toml, and pending |
+| tests/ | pytest tests of the measurement code, and faults/ with the planted circuit faults |
+| doc/ | Design review table, design notes and design failures |
