@@ -33,25 +33,28 @@ The blocks are one subcircuit a file in `spice/`.
 
 ## 2. Results
 
-The table gives the figures of the locked rows at the typical corner (tt, 1.3 V, 27 C) and the worst over the three corners. Every figure comes from the schematic (with junction areas and estimated wire loads), because the core is not drawn yet. Each names the bench that made it, run as `signoff sim signoff/pura.toml BENCH` with the corners and conditions of its rows. Rows that are not met or not measured are listed in `signoff/pending`.
+The table gives the worst figure of each locked row over the corners and conditions that the row names, from one run of `signoff run signoff/pura.toml` as `make check` runs it in CI. Every figure comes from the schematic netlists, with junction areas and estimated wire loads, because the core is not drawn or extracted yet. The bench that made each figure is named beside it. Rows that are not met or not measured stand in `signoff/pending`.
 
-| Row | Bench | Limit | tt | Worst over corners |
+| Row | Bench | Limit | Worst | Where |
 |---|---|---|---|---|
-| zt_lo | ac | 5.82 to 6.18 kOhm (tt) | 5.953 kOhm | |
-| zt_hi | ac | 58.2 to 61.8 kOhm (tt) | 59.90 kOhm | |
-| function_tt | tia | -3 to 3% (tt) | -0.79 to -0.17% | |
-| function | tia | -20 to 20% | | -12.1% (ff) |
-| flatness | ac | at most 0.5 dB | 0.007 dB | 0.04 dB |
-| range_ratio | ratio | 19.7 to 20.3 dB | 20.05 dB | |
-| range_ratio_mismatch | ratio, 30 samples | 19.7 to 20.3 dB, 3 sigma | 19.98 to 20.11 dB | |
-| phase_margin | stab | at least 55 deg | 77.5 deg | 70.9 deg (ff) |
-| noise_hi | noise | at most 35 uVrms (tt, ss; 0 and 70 C) | 19.3 uVrms (70 C) | 22.1 uVrms (ss, 70 C) |
-| noise_lo | noise | at most 8 uVrms | | 3.4 uVrms (ss, 70 C) |
-| thd | tia | at most 1% | 0.04% | 0.09% (ss) |
-| idd | tia | at most 60 uA (tt) | 47.9 uA | |
-| startup | startup | at most 100 us | 3.6 us | 5.4 us (ss) |
-| model_noise | model | at most 1 dB | not built | |
-| toggle_settle (stretch) | toggle | at most 200 us | 1.5 us | |
+| function_tt | tia | -3 to 3% | -0.79% | tt, 6 kOhm, 0.9 H |
+| function | tia | -20 to 20% | -12.1% | ff, 6 kOhm, 0.9 H |
+| zt_lo | ac | 5.82 to 6.18 kOhm | 5.953 kOhm | tt |
+| zt_hi | ac | 58.2 to 61.8 kOhm | 59.90 kOhm | tt |
+| flatness | ac | at most 0.5 dB | 0.039 dB | ss, 60 kOhm, 0.5 H |
+| range_ratio | ratio | 19.7 to 20.3 dB | 20.06 dB | ss, 0.5 H |
+| range_ratio_mismatch | ratio, 30 samples | 19.7 to 20.3 dB at 3 sigma | 19.98 to 20.11 dB | tt, 0.5 H |
+| phase_margin | stab | at least 55 deg | 70.9 deg | ff, 6 kOhm, 0.9 H |
+| noise_lo | noise | at most 8 uVrms | 3.43 uVrms | ss, 70 C, 0.5 H |
+| noise_hi | noise | at most 35 uVrms | 22.1 uVrms | ss, 70 C, 0.5 H |
+| noise_hi_stretch | noise | at most 25 uVrms (stretch) | 22.1 uVrms | ss, 70 C, 0.5 H |
+| thd | tia | at most 1% | 0.088% | ss, 6 kOhm, 0.5 H |
+| idd | tia | at most 60 uA | 48.0 uA | tt, 60 kOhm |
+| startup | startup | at most 100 us | 5.36 us | ss, 1 us ramp |
+| model_noise | model | at most 1 dB | not measured | the model is not built |
+| toggle_settle | toggle | at most 200 us (stretch) | 1.59 us | ss, 0.5 H |
+
+The two planted circuit faults in `tests/faults/` were caught in the same run. Without the start-up kicker the reference stays dead at ss and the startup row prints no figure. With the Miller capacitor bypassing the nulling resistor the phase margin falls to 0.7 deg at tt.
 
 ## 3. Use
 
