@@ -43,7 +43,7 @@ The table gives the worst figure of each locked row over the corners and conditi
 | zt_hi | ac | 58.2 to 61.8 kOhm | 59.90 kOhm | tt |
 | flatness | ac | at most 0.5 dB | 0.039 dB | ss, 60 kOhm, 0.5 H |
 | range_ratio | ratio | 19.7 to 20.3 dB | 20.06 dB | ss, 0.5 H |
-| range_ratio_mismatch | ratio, 30 samples | 19.7 to 20.3 dB at 3 sigma | 19.98 to 20.11 dB | tt, 0.5 H |
+| range_ratio_mismatch | ratio, 30 samples | 19.7 to 20.3 dB at 3 sigma | 19.98 to 20.11 dB | tt, both coils |
 | phase_margin | stab | at least 55 deg | 70.9 deg | ff, 6 kOhm, 0.9 H |
 | noise_lo | noise | at most 8 uVrms | 3.43 uVrms | ss, 70 C, 0.5 H |
 | noise_hi | noise | at most 35 uVrms | 22.1 uVrms | ss, 70 C, 0.5 H |
