@@ -19,13 +19,24 @@ comma   := ,
 at       = --at range_hi=$(range_hi) --at lcoil=$(COIL) \
            $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: tia stab check test signoff pending venv
+.PHONY: tia stab crossings mismatch check test signoff pending venv
 
+# The rows' verdicts are for signoff run, so a missed row does not stop these
+# targets. They fail when a run crashed, lost a figure or found the reference dead.
 tia: venv
-	$(SIGNOFF) sim $(CONFIG) tia --corner $(CORNER) $(at)
+	$(SIGNOFF) sim $(CONFIG) tia ac --corner $(CORNER) $(at) --out build/bench/tia || true
+	$(PYTHON) -m pura.figures build/bench/tia tia ac
 
 stab: venv
-	$(SIGNOFF) sim $(CONFIG) stab --corner $(CORNER) $(at)
+	$(SIGNOFF) sim $(CONFIG) stab --corner $(CORNER) $(at) --out build/bench/stab || true
+	$(PYTHON) -m pura.figures build/bench/stab stab
+
+# ------------------------------------------------ runs outside CI
+crossings: venv
+	$(PYTHON) -m pura.crossings
+
+mismatch: venv
+	$(PYTHON) -m pura.mismatch
 
 # ------------------------------------------------ checks
 check: test signoff pending

@@ -114,3 +114,64 @@ fix, and the bench, row or planted fault that covers it in this project.
      - flat_db and zt_kohm are printed as magnitudes. Sense-gate mismatch
        enters as its difference over 54 kOhm.
      - Rows flatness and range_ratio_mismatch.
+
+Review of the first circuit
+===========================
+
+The first circuit was reviewed by reading its netlists, benches and post
+steps, by running ``make check`` on a fresh clone and the documented ``make
+tia`` and ``make stab`` commands, and by an operating-point run at ss, 1.1 V,
+0 C. Every row was met on the schematic at every corner. The findings below
+were repaired before the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 13
+     - Serious
+     - The unit strips and pura_rout were res_high_po at w = 2 um and the
+       reference resistor at w = 1 um. The kit's model is characterised
+       only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, the widths that Magic's
+       generator draws, so the values and spreads rested on an
+       uncharacterised width.
+     - Units are two 2.85 um half strips of 27.2 um, pura_rout is 2.85 um
+       by 33.74 um and the reference strips 1.41 um by 65.32 um, each sized
+       from the kit's equation with its head.
+     - Rows zt_lo and zt_hi at tt, range_ratio and range_ratio_mismatch on
+       the extracted core.
+   * - 14
+     - Serious
+     - XC_LO (122 um square), XC_HI and XCC (100 um squares) fail the
+       kit's KLayout rule capm.6, which refuses a MIM wider than 40 um in
+       both directions.
+     - Each capacitor is an array of 28.72 um units of 1.67 pF (18 for
+       C_LO, 12 for C_HI, 12 for the Miller capacitor), written in the
+       schematic with m as drawn.
+     - drc of pura_core.
+   * - 15
+     - Moderate
+     - ``make tia RANGE=hi CORNER=ss VDD=1.1 TEMP=0`` printed no flatness
+       and ended in make's Error 1, because the typical-only row
+       function_tt was judged at ss.
+     - The target runs the tia and ac benches and prints transimpedance,
+       flatness, THD and supply current for every run. It exits 0 when
+       every run printed its figures with a live reference, whatever the
+       rows say, and fails on a crash, a missing figure or a dead
+       reference. ``make stab`` works the same way.
+     - ``tests/test_figures.py``, and the documented command on a fresh
+       clone.
+   * - 16
+     - Moderate
+     - The toggle bench switched ranges with the coil's EMF at zero, so
+       toggle_settle measured only a DC step and would pass a range switch
+       that disturbs the signal path.
+     - The 1 kHz tone that gives 24 mVrms in the 60 kOhm range stays on
+       through both edges. Each instant after an edge is compared with the
+       same instant one period later, to 1% of the full-scale peak.
+     - Row toggle_settle at every corner, ``tests/test_settle.py``.

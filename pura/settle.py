@@ -8,23 +8,31 @@ import numpy as np
 
 from .wrdata import DEAD_NOTE, IREF_DEAD, MeasurementError, column, post_step, read
 
-EDGES = (0.5e-3, 2.0e-3)
-END = 3.5e-3
-FINAL_SPAN = 100e-6
+EDGES = (3.0e-3, 5.0e-3)
+END = 7.0e-3
+PERIOD = 1e-3
+STEP = 1e-6
 FULL_SCALE = 0.024 * np.sqrt(2)
 BAND = 0.01
+MARGIN = 100e-6
 
 
-def settling_time(time, output, edge, end, band):
-    """Time from edge to the last instant before end at which the output is outside band of its final value."""
-    if not time[0] <= edge < end - FINAL_SPAN <= time[-1]:
+def settling_time(time, output, edge, end, band, period=PERIOD):
+    """Time from edge to the last instant at which the output differs by more than band from
+    itself one period later, searched up to end less one period."""
+    last = end - period
+    if not (time[0] <= edge < last - MARGIN and end <= time[-1]):
         raise MeasurementError(f"the run ({time[0]:.4g} s to {time[-1]:.4g} s) does not hold the window {edge:.4g} s to {end:.4g} s")
-    window = (time >= edge) & (time <= end)
-    final = np.mean(output[window & (time >= end - FINAL_SPAN)])
-    outside = np.nonzero(np.abs(output[window] - final) > band)[0]
+    instants = np.arange(edge, last, STEP)
+    change = np.interp(instants + period, time, output) - np.interp(instants, time, output)
+    outside = np.nonzero(np.abs(change) > band)[0]
     if len(outside) == 0:
         return 0.0
-    return float(time[window][outside[-1]] - edge)
+
+    # A waveform still moving at the end of the window has not settled in it
+    if instants[outside[-1]] > last - MARGIN:
+        raise MeasurementError(f"the output has not settled {(last - edge) * 1e6:.0f} us after the edge at {edge * 1e3:.4g} ms")
+    return float(instants[outside[-1]] - edge)
 
 
 def measure(folder):

@@ -19,10 +19,10 @@ XMC1   pgate   cgate  drain1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50   l=1   nf=
 XMCB   cgate   cgate  VSS     VSS  sky130_fd_pr__nfet_01v8_lvt  w=1    l=8   nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58     $ narrow diode puts drain1 near 0.2 V
 
 * ------------------------------------------------ reference resistor
-XR1    rtop    rmid1  VSS  sky130_fd_pr__res_high_po  w=1  l=46    $ 61 kOhm in four strips, 1 uA a branch at tt
-XR2    rmid1   rmid2  VSS  sky130_fd_pr__res_high_po  w=1  l=46    $ identical strip
-XR3    rmid2   rmid3  VSS  sky130_fd_pr__res_high_po  w=1  l=46    $ identical strip
-XR4    rmid3   VSS    VSS  sky130_fd_pr__res_high_po  w=1  l=46    $ identical strip
+XR1    rtop    rmid1  VSS  sky130_fd_pr__res_high_po  w=1.41  l=65.32    $ 61 kOhm in four strips, 1 uA a branch at tt
+XR2    rmid1   rmid2  VSS  sky130_fd_pr__res_high_po  w=1.41  l=65.32    $ identical strip
+XR3    rmid2   rmid3  VSS  sky130_fd_pr__res_high_po  w=1.41  l=65.32    $ identical strip
+XR4    rmid3   VSS    VSS  sky130_fd_pr__res_high_po  w=1.41  l=65.32    $ identical strip
 
 * ------------------------------------------------ start-up leg
 * The pull-up gates sit on ngate, so the stack is fully on only while the

@@ -29,7 +29,7 @@ XM6     OUT     stage1  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=76.8  l=2  nf=
 * The nulling resistor is about 4/gm2, not 1.5/gm2. Its zero near 0.7 MHz
 * leads the second pole and the mirror pole of the long loads (about 2 MHz).
 XRZ     stage1  nz      VSS        sky130_fd_pr__res_high_po    w=1.41  l=64                                                      $ 15 kOhm, tracks gm2 through the reference
-XCC     nz      OUT                sky130_fd_pr__cap_mim_m3_1   w=99.85 l=99.85                                                   $ 20 pF, bottom plate on the driven output
+XCC     nz      OUT                sky130_fd_pr__cap_mim_m3_1   w=28.72 l=28.72 m=12                                              $ 20 pF in 12 units, bottom plate on the driven output
 
 * ------------------------------------------------ wire loads
 Cw_stage1  stage1  VSS  5f    $ wire load, first stage to XM6 and XRZ

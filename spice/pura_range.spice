@@ -5,22 +5,38 @@
 .subckt pura_range VDD VSS TIN FORCE SENSE RANGE
 
 * ------------------------------------------------ unit string
-XR1    TIN  T1   VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ 6.483 kOhm at tt, centres 6.00 kOhm at the pin
-XR2    T1   T2   VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ identical unit
-XR3    T2   T3   VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ identical unit
-XR4    T3   T4   VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ identical unit
-XR5    T4   T5   VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ identical unit
-XR6    T5   T6   VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ identical unit
-XR7    T6   T7   VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ identical unit
-XR8    T7   T8   VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ identical unit
-XR9    T8   T9   VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ identical unit
-XR10   T9   T10  VSS  sky130_fd_pr__res_high_po  w=2  l=38.7    $ identical unit
+* Each unit is two half strips in series, drawn mirrored about the row's
+* centre, so R1 and the whole string share one centroid. The halves of
+* unit k meet at Mk.
+XR1A   TIN  M1   VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ 3.246 kOhm at tt, 2.85 um is a characterised width
+XR1B   M1   T1   VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ identical half strip
+XR2A   T1   M2   VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ identical half strip
+XR2B   M2   T2   VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ identical half strip
+XR3A   T2   M3   VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ identical half strip
+XR3B   M3   T3   VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ identical half strip
+XR4A   T3   M4   VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ identical half strip
+XR4B   M4   T4   VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ identical half strip
+XR5A   T4   M5   VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ identical half strip
+XR5B   M5   T5   VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ identical half strip
+XR6A   T5   M6   VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ identical half strip
+XR6B   M6   T6   VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ identical half strip
+XR7A   T6   M7   VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ identical half strip
+XR7B   M7   T7   VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ identical half strip
+XR8A   T7   M8   VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ identical half strip
+XR8B   M8   T8   VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ identical half strip
+XR9A   T8   M9   VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ identical half strip
+XR9B   M9   T9   VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ identical half strip
+XR10A  T9   M10  VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ identical half strip
+XR10B  M10  T10  VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ identical half strip
+XRD1   VSS  VSS  VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ dummy, left end of the row
+XRD2   VSS  VSS  VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ dummy, right end of the row
 
 * ------------------------------------------------ shunt capacitors
 * The top plate (c0) faces TIN, so the bottom plate's substrate parasitic
-* loads the driven taps and not the pad at the virtual ground.
-XC_LO  TIN  T1   sky130_fd_pr__cap_mim_m3_1  w=122.3  l=122.3     $ 30 pF, pole near 0.8 MHz
-XC_HI  TIN  T10  sky130_fd_pr__cap_mim_m3_1  w=99.85  l=99.85     $ 20 pF, pole near 120 kHz
+* loads the driven taps and not the pad at the virtual ground. Both are
+* arrays of 28.72 um units (1.67 pF), inside the 40 um limit of capm.6.
+XC_LO  TIN  T1   sky130_fd_pr__cap_mim_m3_1  w=28.72  l=28.72  m=18    $ 30 pF, pole near 0.8 MHz
+XC_HI  TIN  T10  sky130_fd_pr__cap_mim_m3_1  w=28.72  l=28.72  m=12    $ 20 pF, pole near 120 kHz
 
 * ------------------------------------------------ range drivers
 * sel_lo is high in the 6 kOhm range and sel_hi in the 60 kOhm range

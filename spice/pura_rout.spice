@@ -4,6 +4,6 @@
 
 .subckt pura_rout SENSE OUT VSS
 
-XRout  SENSE  OUT  VSS  sky130_fd_pr__res_high_po  w=2  l=23.32    $ 3.99 kOhm at tt, with the sense gate 4.02 kOhm
+XRout  SENSE  OUT  VSS  sky130_fd_pr__res_high_po  w=2.85  l=33.74    $ 3.99 kOhm at tt, with the sense gate 4.02 kOhm
 
 .ends pura_rout

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_settle.py  Settling time on known steps
+# test_settle.py  Settling time on known steps under a tone
 # ----------------------------------------------------------------------------
 
 import numpy as np
@@ -9,37 +9,62 @@ from pura import settle
 from pura.wrdata import MeasurementError
 from conftest import write_table
 
-TIME = np.arange(0, 3.5e-3 + 0.5e-6, 1e-6)
+TIME = np.arange(0, 7e-3 + 0.5e-6, 1e-6)
+TONE = 0.02 * np.sin(2 * np.pi * 1e3 * TIME)
+BAND = 0.01 * settle.FULL_SCALE
 
 
 def step(edge, size, tau):
     return np.where(TIME >= edge, size * (1 - np.exp(-(TIME - edge) / tau)), 0.0)
 
 
-def test_exponential_step():
-    # 10 mV step with 20 us time constant into a 0.339 mV band: ln(10/0.339) tau
-    output = step(0.5e-3, 0.01, 20e-6)
-    found = settle.settling_time(TIME, output, 0.5e-3, 2e-3, 0.01 * settle.FULL_SCALE)
-    assert found == pytest.approx(20e-6 * np.log(0.01 / (0.01 * settle.FULL_SCALE)), abs=2e-6)
+def expected(size, tau):
+    # The step against itself one period later: size exp(-t/tau) (1 - exp(-T/tau))
+    return tau * np.log(abs(size) * (1 - np.exp(-settle.PERIOD / tau)) / BAND)
+
+
+def test_step_under_tone():
+    output = TONE + step(3e-3, 0.01, 20e-6)
+    found = settle.settling_time(TIME, output, 3e-3, 5e-3, BAND)
+    assert found == pytest.approx(expected(0.01, 20e-6), abs=2e-6)
+
+
+def test_slow_step_factor():
+    output = TONE + step(3e-3, 0.01, 80e-6)
+    assert settle.settling_time(TIME, output, 3e-3, 5e-3, BAND) == pytest.approx(expected(0.01, 80e-6), abs=2e-6)
 
 
 def test_negative_step_alike():
-    up = settle.settling_time(TIME, step(0.5e-3, 0.01, 20e-6), 0.5e-3, 2e-3, 3e-4)
-    down = settle.settling_time(TIME, step(0.5e-3, -0.01, 20e-6), 0.5e-3, 2e-3, 3e-4)
+    up = settle.settling_time(TIME, TONE + step(3e-3, 0.01, 20e-6), 3e-3, 5e-3, BAND)
+    down = settle.settling_time(TIME, TONE + step(3e-3, -0.01, 20e-6), 3e-3, 5e-3, BAND)
     assert up == pytest.approx(down)
 
 
-def test_no_movement():
-    assert settle.settling_time(TIME, np.zeros_like(TIME), 0.5e-3, 2e-3, 3e-4) == 0.0
+def test_gain_change_is_caught():
+    # The tone grows tenfold at the edge with a 30 us envelope, as a range toggle does
+    envelope = 1 + 9 * (1 - np.exp(-np.clip(TIME - 3e-3, 0, None) / 30e-6)) * (TIME >= 3e-3)
+    output = 0.0034 * np.sin(2 * np.pi * 1e3 * TIME) * envelope
+    found = settle.settling_time(TIME, output, 3e-3, 5e-3, BAND)
+    assert 30e-6 < found < 30e-6 * np.log(0.034 / BAND) + 5e-6
+
+
+def test_steady_tone_is_settled():
+    assert settle.settling_time(TIME, TONE, 3e-3, 5e-3, BAND) == 0.0
+
+
+def test_unsettled_in_window():
+    output = TONE + step(3e-3, 0.01, 400e-6)
+    with pytest.raises(MeasurementError, match="not settled"):
+        settle.settling_time(TIME, output, 3e-3, 5e-3, BAND)
 
 
 def test_window_outside_run():
     with pytest.raises(MeasurementError, match="window"):
-        settle.settling_time(TIME, np.zeros_like(TIME), 0.5e-3, 4e-3, 3e-4)
+        settle.settling_time(TIME, TONE, 3e-3, 8e-3, BAND)
 
 
 def write_run(folder, first_tau, second_tau, iref=2e-6):
-    output = 0.6 + step(0.5e-3, 0.01, first_tau) + step(2e-3, -0.01, second_tau)
+    output = 0.6 + TONE + step(3e-3, 0.01, first_tau) + step(5e-3, -0.01, second_tau)
     write_table(folder / "toggle.dat", {"time": TIME, "v(out)": output, "v(vref)": np.full_like(TIME, 0.6),
                                         "iref": np.full_like(TIME, iref)})
 
@@ -57,7 +82,7 @@ def test_worst_edge_either_order(run_dir, capsys):
     slow_up = printed(capsys)
     assert float(slow_down["t_settle_us"]) == pytest.approx(float(slow_down["t_down_us"]))
     assert float(slow_up["t_settle_us"]) == pytest.approx(float(slow_up["t_up_us"]))
-    assert float(slow_up["t_settle_us"]) == pytest.approx(40 * np.log(0.01 / (0.01 * settle.FULL_SCALE)), abs=2)
+    assert float(slow_up["t_settle_us"]) == pytest.approx(expected(0.01, 40e-6) * 1e6, abs=2)
 
 
 def test_dead_reference(run_dir, capsys):

@@ -1,0 +1,91 @@
+# ----------------------------------------------------------------------------
+# figures.py  Figures printed by the bench runs of one simulation
+# ----------------------------------------------------------------------------
+
+import re
+import sys
+from pathlib import Path
+
+from .wrdata import IREF_DEAD, MeasurementError
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+# Figures that each bench must print, and the reference current it reports
+NEEDED = {
+    "tia":  ("zt_kohm", "zt_err_pct", "thd_pct", "vout_dc_mv", "idd_ua"),
+    "ac":   ("zt_kohm", "flat_db"),
+    "stab": ("t1k_db", "pm_rest_deg", "pm_pos_deg", "pm_neg_deg", "pm_deg"),
+}
+REFERENCE = {"tia": "iref_ua", "ac": "iref_ua", "stab": "iref_rest_ua"}
+
+
+def read_run(folder):
+    """{name: value} of every figure line in a run's ngspice and post-step logs."""
+    folder = Path(folder)
+    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+    if not logs:
+        raise MeasurementError(f"{folder} holds no run.log")
+    found = {}
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if not match:
+                continue
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return found
+
+
+def bench_runs(out, bench):
+    """{run name: figures} of one bench under a simulation's output folder."""
+    folder = Path(out) / "spec" / bench
+    runs = sorted(path for path in folder.glob("*") if path.is_dir()) if folder.is_dir() else []
+    if not runs:
+        raise MeasurementError(f"{folder} holds no run of the {bench} bench")
+    return {run.name: read_run(run) for run in runs}
+
+
+def check(bench, name, figures):
+    """Raise unless the run has a live reference and every figure the bench must print."""
+    reference = REFERENCE.get(bench)
+    if reference:
+        if reference not in figures:
+            raise MeasurementError(f"{bench} {name}: no {reference} was printed")
+        if figures[reference] < IREF_DEAD * 1e6:
+            raise MeasurementError(f"{bench} {name}: the reference sits in its zero-current state ({figures[reference]:.3g} uA)")
+    missing = [figure for figure in NEEDED.get(bench, ()) if figure not in figures]
+    if missing:
+        raise MeasurementError(f"{bench} {name}: {', '.join(missing)} not printed")
+
+
+def main(argv=None):
+    """python -m pura.figures OUT BENCH [BENCH ...]: print each run's figures, fail on a missing one."""
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) < 2:
+        print("usage: python -m pura.figures OUT BENCH [BENCH ...]", file=sys.stderr)
+        return 2
+    out, benches = argv[0], argv[1:]
+    status = 0
+    for bench in benches:
+        try:
+            runs = bench_runs(out, bench)
+        except MeasurementError as error:
+            print(f"Error: {error}", file=sys.stderr)
+            status = 1
+            continue
+        for name, figures in runs.items():
+            shown = ", ".join(f"{key} = {value:.5g}" for key, value in figures.items()
+                              if key in NEEDED.get(bench, ()) or key == REFERENCE.get(bench))
+            print(f"{bench:<5} {name}: {shown}")
+            try:
+                check(bench, name, figures)
+            except MeasurementError as error:
+                print(f"Error: {error}", file=sys.stderr)
+                status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
