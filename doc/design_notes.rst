@@ -164,3 +164,77 @@ no peak, as an 81 deg margin predicts. With the nulling resistor bypassed
 (the planted fault) the 6 kOhm range peaks 18.5 dB above its 1 kHz value at
 1.05 MHz, where stab gives 6.9 deg at 1.0 MHz and the second-order estimate
 1/(2 sin(PM/2)) predicts 18.3 dB.
+
+5. Mismatch
+-----------
+
+The spreads below come from ``make mismatch`` (``python -m pura.mismatch``)
+on commit 54272c6, on the schematic netlists with 30 fixed-seed samples of
+the kit's mismatch models for each condition. The ratio bench ran at ss and
+ff, the tia bench at ss, 1.1 V, 0 C. Both coils gave the same spread to the
+digits shown, so each line covers both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Condition
+     - Mean
+     - Sigma
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+   * - Range ratio
+     - ss
+     - 20.06 dB
+     - 0.017 dB
+     - 20.01 dB
+     - 20.11 dB
+   * - Range ratio
+     - ff
+     - 20.05 dB
+     - 0.017 dB
+     - 20.00 dB
+     - 20.10 dB
+   * - Transimpedance, 6 kOhm range
+     - ss, 1.1 V, 0 C
+     - 6.577 kOhm
+     - 0.012 kOhm
+     - 6.540 kOhm
+     - 6.614 kOhm
+   * - Transimpedance, 60 kOhm range
+     - ss, 1.1 V, 0 C
+     - 66.24 kOhm
+     - 0.039 kOhm
+     - 66.13 kOhm
+     - 66.36 kOhm
+   * - THD, 6 kOhm range, 0.5 H
+     - ss, 1.1 V, 0 C
+     - 0.089%
+     - 0.005%
+     - 0.072%
+     - 0.105%
+   * - THD, 60 kOhm range, 0.5 H
+     - ss, 1.1 V, 0 C
+     - 0.037%
+     - 0.010%
+     - 0.006%
+     - 0.068%
+   * - Output DC level, 6 kOhm range
+     - ss, 1.1 V, 0 C
+     - 0.55 mV
+     - 1.49 mV
+     - -3.9 mV
+     - 5.0 mV
+   * - Output DC level, 60 kOhm range
+     - ss, 1.1 V, 0 C
+     - 3.7 mV
+     - 11.5 mV
+     - -30.9 mV
+     - 38.3 mV
+
+The transimpedance at ss is 9.6% and 10.4% above nominal, because the
+res_high_po strips are 10% high at the slow corner's high passives. The
+spread of the ratio is 0.05 dB at 3 sigma against the 0.3 dB of the
+specification. The 60 kOhm range's output stays within 39 mV of VREF at
+3 sigma, inside the 70 mV that the offset budget allows, and its THD with the
+0.9 H coil is 0.031% (0.062% at +3 sigma).
