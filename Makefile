@@ -19,7 +19,7 @@ comma   := ,
 at       = --at range_hi=$(range_hi) --at lcoil=$(COIL) \
            $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: tia stab crossings mismatch check test signoff pending venv
+.PHONY: tia stab gds core crossings mismatch check test signoff pending venv
 
 # The rows' verdicts are for signoff run, so a missed row does not stop these
 # targets. They fail when a run crashed, lost a figure or found the reference dead.
@@ -31,6 +31,14 @@ stab: venv
 	$(SIGNOFF) sim $(CONFIG) stab --corner $(CORNER) $(at) --out build/bench/stab || true
 	$(PYTHON) -m pura.figures build/bench/stab stab
 
+# ------------------------------------------------ drawn core
+gds: venv
+	@mkdir -p build/gds
+	$(PYTHON) layout/core.py build/gds/pura_core.gds
+
+core: gds
+	$(SIGNOFF) run signoff/pura_core.toml
+
 # ------------------------------------------------ runs outside CI
 crossings: venv
 	$(PYTHON) -m pura.crossings
@@ -39,7 +47,7 @@ mismatch: venv
 	$(PYTHON) -m pura.mismatch
 
 # ------------------------------------------------ checks
-check: test signoff pending
+check: test gds signoff pending
 
 test: venv
 	$(PYTHON) -m pytest -q

@@ -64,18 +64,4 @@ Xsense_lo_p  SENSE  sel_hi  T1   T1   sky130_fd_pr__pfet_01v8_lvt  w=256  l=0.35
 Xsense_hi_n  SENSE  sel_hi  T10  T10  sky130_fd_pr__nfet_01v8_lvt  w=192  l=0.5   nf=12  ad=27.84  as=32.48  pd=195.48  ps=228.06   $ matches the 6 kOhm sense gate
 Xsense_hi_p  SENSE  sel_lo  T10  T10  sky130_fd_pr__pfet_01v8_lvt  w=256  l=0.35  nf=16  ad=37.12  as=41.76  pd=260.64  ps=293.22   $ matches the 6 kOhm sense gate
 
-* ------------------------------------------------ wire loads
-Cw_t1      T1      VSS  20f    $ wire load, centre unit to gates
-Cw_t2      T2      VSS  5f     $ wire load
-Cw_t3      T3      VSS  5f     $ wire load
-Cw_t4      T4      VSS  5f     $ wire load
-Cw_t5      T5      VSS  5f     $ wire load
-Cw_t6      T6      VSS  5f     $ wire load
-Cw_t7      T7      VSS  5f     $ wire load
-Cw_t8      T8      VSS  5f     $ wire load
-Cw_t9      T9      VSS  5f     $ wire load
-Cw_t10     T10     VSS  20f    $ wire load, end unit to gates
-Cw_sel_lo  sel_lo  VSS  15f    $ wire load, driver to four gates
-Cw_sel_hi  sel_hi  VSS  15f    $ wire load, driver to four gates
-
 .ends pura_range

@@ -1,0 +1,1177 @@
+# ----------------------------------------------------------------------------
+# core.py  Drawn core of PURA, OTA with the range network
+# ----------------------------------------------------------------------------
+import argparse
+import math
+import os
+
+import klayout.db as db
+
+# ------------------------------------------------ layers (GDS layer, datatype)
+LAYERS = {
+    "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "li": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "rpm": (86, 20), "lvtn": (125, 44),
+    "li_label": (67, 5), "met1_label": (68, 5), "met2_label": (69, 5),
+    "met3_label": (70, 5), "met4_label": (71, 5),
+    "li_pin": (67, 16), "met1_pin": (68, 16), "met2_pin": (69, 16),
+    "met3_pin": (70, 16), "met4_pin": (71, 16),
+}
+
+# ------------------------------------------------ cuts: size, space, enclosure below, enclosure above
+CUTS = {
+    "licon": (0.17, 0.17, 0.12, 0.08),   # below: tap (0.12 in one direction), above: li
+    "mcon":  (0.17, 0.19, 0.00, 0.06),   # below: li, above: met1
+    "via":   (0.15, 0.17, 0.085, 0.085), # met1 to met2
+    "via2":  (0.20, 0.20, 0.085, 0.065), # met2 to met3
+    "via3":  (0.20, 0.20, 0.09, 0.065),  # met3 to met4
+}
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def snap_down(value):
+    return round(math.floor(value / GRID + 1e-6) * GRID, 3)
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def layer(layout, name):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def box(layout, x1, y1, x2, y2):
+    """db.Box from um, snapped to the manufacturing grid."""
+    return db.Box(round(snap(min(x1, x2)) / layout.dbu), round(snap(min(y1, y2)) / layout.dbu),
+                  round(snap(max(x1, x2)) / layout.dbu), round(snap(max(y1, y2)) / layout.dbu))
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    """Rectangle in um on the named layer; returns the db.Box."""
+    shape = box(cell.layout(), x1, y1, x2, y2)
+    cell.shapes(layer(cell.layout(), name)).insert(shape)
+    return shape
+
+
+def cuts(cell, name, x1, y1, x2, y2):
+    """Fill the box (um) with the largest array of cuts whose enclosure fits
+    inside it. Returns the number of cuts."""
+    size, space, enclosure_below, enclosure_above = CUTS[name]
+    margin = max(enclosure_below, enclosure_above)
+    pitch = size + space
+    count = []
+    start = []
+    for low, high in ((x1, x2), (y1, y2)):
+        n = max(0, math.floor((high - low - 2 * margin + space) / pitch + 1e-9))
+        # Round the slack down to the grid so the far side never loses enclosure.
+        slack = (high - low - 2 * margin) - (n * size + (n - 1) * space)
+        count.append(n)
+        start.append(snap(low + margin + snap_down(slack / 2)))
+    if count[0] == 0 or count[1] == 0:
+        raise ValueError(f"{name}: box {x1},{y1},{x2},{y2} holds no cut")
+    for i in range(count[0]):
+        for j in range(count[1]):
+            x, y = snap(start[0] + i * pitch), snap(start[1] + j * pitch)
+            rect(cell, name, x, y, x + size, y + size)
+    return count[0] * count[1]
+
+
+def via_pad(cell, x1, y1, x2, y2):
+    """met1 and met2 over the box with a via array between them."""
+    rect(cell, "met1", x1, y1, x2, y2)
+    rect(cell, "met2", x1, y1, x2, y2)
+    cuts(cell, "via", x1, y1, x2, y2)
+
+
+def cut_line(cell, name, x1, y1, x2, y2, margin):
+    """One centred row or column of cuts along the long side of a strip
+    (um), keeping margin from the strip's ends only."""
+    size, space = CUTS[name][:2]
+    horizontal = (x2 - x1) >= (y2 - y1)
+    length = (x2 - x1 if horizontal else y2 - y1) - 2 * margin
+    count = math.floor((length + space) / (size + space) + 1e-9)
+    if count < 1:
+        raise ValueError(f"{name}: strip {x1},{y1},{x2},{y2} holds no cut")
+    start = (x1 + x2 if horizontal else y1 + y2) / 2 - (count * size + (count - 1) * space) / 2
+    start = math.floor(start / GRID + 1e-9) * GRID
+    across = math.floor(((y1 + y2 if horizontal else x1 + x2) / 2 - size / 2) / GRID + 1e-9) * GRID
+    for i in range(count):
+        along = snap(start + i * (size + space))
+        if horizontal:
+            rect(cell, name, along, across, along + size, across + size)
+        else:
+            rect(cell, name, across, along, across + size, along + size)
+    return count
+
+
+def via1(cell, x, y):
+    """Single via between met1 and met2, centred on (x, y)."""
+    rect(cell, "met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    rect(cell, "met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+
+# ============================================================================
+# High-resistance poly strip
+# ============================================================================
+HEAD = 2.08          # poly head beyond the body, holds the licon slots
+SLOT = (0.19, 2.0)   # poly licon slot, fixed by licon.1b/c
+SLOT_PITCH = 0.71
+
+
+def res_implants(cell, x1, y1, x2, y2):
+    """rpm, psdm and npc around the poly of one strip or of a whole row."""
+    rect(cell, "rpm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+    rect(cell, "psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
+    rect(cell, "npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+
+
+def res_strip(cell, x, y, width, length, implants=True):
+    """Vertical res_high_po strip with its lower left poly corner at (x, y)."""
+    total = length + 2 * HEAD
+    rect(cell, "poly", x, y, x + width, y + total)
+    rect(cell, "polyres", x, y + HEAD, x + width, y + HEAD + length)
+    if implants:
+        res_implants(cell, x, y, x + width, y + total)
+
+    # heads
+    slots = math.floor((width - 0.5 - SLOT[0]) / SLOT_PITCH) + 1
+    first = snap(x + (width - SLOT[0] - (slots - 1) * SLOT_PITCH) / 2)
+    for bottom in (y, y + total - HEAD - 0.08):
+        for k in range(slots):
+            sx = snap(first + k * SLOT_PITCH)
+            rect(cell, "licon", sx, bottom + 0.08, sx + SLOT[0], bottom + 0.08 + SLOT[1])
+        box = (x, bottom, x + width, bottom + HEAD + 0.08)
+        rect(cell, "li", *box)
+        rect(cell, "met1", *box)
+        cuts(cell, "mcon", *box)
+
+
+def ptap(cell, x1, y1, x2, y2):
+    """Substrate tap strip with li and met1 over the whole box."""
+    rect(cell, "tap", x1, y1, x2, y2)
+    rect(cell, "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    rect(cell, "li", x1, y1, x2, y2)
+    rect(cell, "met1", x1, y1, x2, y2)
+    cuts(cell, "licon", x1, y1, x2, y2)
+    cuts(cell, "mcon", x1, y1, x2, y2)
+
+
+# ============================================================================
+# Feedback string
+# ============================================================================
+STRING_WIDTH  = 2.85
+STRING_LENGTH = 27.2
+STRING_GAP    = 0.6
+ARCH_WIDTH    = 0.5
+ARCH_PITCH    = 0.9
+LEG_WIDTH     = 0.5
+RES_TAP_GAP      = 1.0
+RES_TAP_WIDTH    = 0.5
+
+
+def draw_string(layout, name="pura_string"):
+    cell = layout.create_cell(name)
+    pitch = STRING_WIDTH + STRING_GAP
+    total = STRING_LENGTH + 2 * HEAD
+    top_y = total                   # top of the upper heads
+    units = 10
+
+    # strips, dummies at 0 and 21
+    x = [snap(i * pitch) for i in range(2 * units + 2)]
+    center = [snap(v + STRING_WIDTH / 2) for v in x]
+    for v in x:
+        res_strip(cell, v, 0, STRING_WIDTH, STRING_LENGTH, implants=False)
+
+    # one rpm over the row, because rpm.2 needs 0.84 um between separate ones
+    res_implants(cell, x[0], 0, x[-1] + STRING_WIDTH, total)
+
+    def position(k, side):
+        return units + 1 - k if side == "A" else units + k
+
+    # mid nodes: nested arches over the top heads, M1 innermost
+    for k in range(1, units + 1):
+        level = snap(top_y + 0.6 + (k - 1) * ARCH_PITCH)
+        left, right = center[position(k, "A")], center[position(k, "B")]
+        rect(cell, "met1", left - LEG_WIDTH / 2, level, right + LEG_WIDTH / 2, level + ARCH_WIDTH)
+        for c in (left, right):
+            rect(cell, "met1", c - LEG_WIDTH / 2, top_y - 1.0, c + LEG_WIDTH / 2, level + ARCH_WIDTH)
+    top_arch = snap(top_y + 0.6 + (units - 1) * ARCH_PITCH + ARCH_WIDTH)
+
+    # taps: T(k) joins R(k)B and R(k+1)A under the bottom heads, T1 innermost
+    for k in range(1, units):
+        level = snap(-0.6 - (k - 1) * ARCH_PITCH - ARCH_WIDTH)
+        left, right = center[position(k + 1, "A")], center[position(k, "B")]
+        rect(cell, "met1", left - LEG_WIDTH / 2, level, right + LEG_WIDTH / 2, level + ARCH_WIDTH)
+        for c in (left, right):
+            rect(cell, "met1", c - LEG_WIDTH / 2, level, c + LEG_WIDTH / 2, 1.0)
+    bottom_arch = snap(-0.6 - (units - 2) * ARCH_PITCH - ARCH_WIDTH)
+
+    # substrate ring
+    ring_x1 = snap(x[0] - RES_TAP_GAP - RES_TAP_WIDTH)
+    ring_x2 = snap(x[-1] + STRING_WIDTH + RES_TAP_GAP + RES_TAP_WIDTH)
+    ring_y1 = snap(bottom_arch - 0.6 - RES_TAP_WIDTH)
+    ring_y2 = snap(top_arch + 0.6 + RES_TAP_WIDTH)
+    ptap(cell, ring_x1, ring_y1, ring_x2, ring_y1 + RES_TAP_WIDTH)
+    ptap(cell, ring_x1, ring_y2 - RES_TAP_WIDTH, ring_x2, ring_y2)
+    ptap(cell, ring_x1, ring_y1 + RES_TAP_WIDTH, ring_x1 + RES_TAP_WIDTH, ring_y2 - RES_TAP_WIDTH)
+    ptap(cell, ring_x2 - RES_TAP_WIDTH, ring_y1 + RES_TAP_WIDTH, ring_x2, ring_y2 - RES_TAP_WIDTH)
+
+    # dummy heads to the ring
+    for bottom in (0, top_y - HEAD - 0.08):
+        rect(cell, "met1", ring_x1, bottom, x[0], bottom + HEAD + 0.08)
+        rect(cell, "met1", x[-1] + STRING_WIDTH, bottom, ring_x2, bottom + HEAD + 0.08)
+
+    # escapes on met2: TIN and T10 from their heads, T1 from its arch
+    pad_y2 = snap(ring_y1 + 2.0)
+    head_via = (0.3, 1.85)
+    tin, t10 = center[position(1, "A")], center[position(units, "B")]
+    t1 = snap(tin + 1.2)
+    t1_level = snap(-0.6 - ARCH_WIDTH)
+    for c in (tin, t10):
+        via_pad(cell, c - 1.0, head_via[0], c + 1.0, head_via[1])
+        rect(cell, "met2", c - 0.25, ring_y1, c + 0.25, head_via[1])
+    via_pad(cell, t1 - 0.25, t1_level, t1 + 0.25, t1_level + ARCH_WIDTH)
+    rect(cell, "met2", t1 - 0.25, ring_y1, t1 + 0.25, t1_level + ARCH_WIDTH)
+
+    # terminals
+    terminals = {
+        "TIN": [(tin - 1.75, ring_y1, tin + 0.25, pad_y2)],
+        "T1":  [(t1 - 0.25, ring_y1, t1 + 1.75, pad_y2)],
+        "T10": [(t10 - 1.0, ring_y1, t10 + 1.0, pad_y2)],
+        "VSS": [(ring_x1, ring_y1, ring_x1 + 2.0, pad_y2)],
+    }
+    for net in ("TIN", "T1", "T10", "VSS"):
+        rect(cell, "met2", *terminals[net][0])
+    cuts(cell, "via", ring_x1, ring_y1, ring_x1 + 2.0, ring_y1 + RES_TAP_WIDTH)
+    return cell, terminals
+
+
+# ============================================================================
+# Nulling resistor
+# ============================================================================
+RZ_WIDTH  = 1.41
+RZ_LENGTH = 64.0
+
+
+def draw_rz(layout, name="pura_rz"):
+    cell = layout.create_cell(name)
+    total = RZ_LENGTH + 2 * HEAD
+    res_strip(cell, 0, 0, RZ_WIDTH, RZ_LENGTH)
+
+    # substrate tap beside the body
+    tap_x = snap(RZ_WIDTH + RES_TAP_GAP)
+    ptap(cell, tap_x, 0, tap_x + RES_TAP_WIDTH, total)
+
+    # pads
+    pad_x = snap(RZ_WIDTH / 2 - 1.0)
+    terminals = {
+        "stage1": [(pad_x, 0, pad_x + 2.0, 2.0)],
+        "nz":     [(pad_x, snap(total - 2.0), pad_x + 2.0, total)],
+        "VSS":    [(snap(pad_x + 2.3), snap(0.75 * total - 1.0), snap(pad_x + 4.3), snap(0.75 * total + 1.0))],
+    }
+    for net in terminals:
+        rect(cell, "met2", *terminals[net][0])
+    cuts(cell, "via", 0, 0.1, RZ_WIDTH, 1.9)
+    cuts(cell, "via", 0, snap(total - 1.9), RZ_WIDTH, snap(total - 0.1))
+    cuts(cell, "via", tap_x, snap(0.75 * total - 1.0), tap_x + RES_TAP_WIDTH, snap(0.75 * total + 1.0))
+    return cell, terminals
+
+
+# ============================================================================
+# MIM bank
+# ============================================================================
+MIM_SIDE       = 28.72
+MIM_ENCLOSURE  = 0.2    # met3 plate around capm
+MIM_GAP        = 1.2    # capm to capm on one plate
+MIM_PLATE_GAP  = 2.0    # capm to capm across plates
+MIM_ROWS       = 6
+MIM_TAB        = 3.0
+MIM_TAB_CLEAR  = 2.0    # tab to capm, over the 1.34 um of capm.11
+MIM_STRAP      = 4.0
+
+# column groups, left to right: (instance, top net, bottom net, columns)
+MIM_GROUPS = [
+    ("XCC",   "nz",  "OUT", 2),
+    ("XC_HI", "TIN", "T10", 2),
+    ("XC_LO", "TIN", "T1",  3),
+]
+
+
+def mim_unit(layout, name):
+    cell = layout.create_cell(name)
+    rect(cell, "capm", 0, 0, MIM_SIDE, MIM_SIDE)
+    inset = 0.195
+    rect(cell, "met4", inset, inset, MIM_SIDE - inset, MIM_SIDE - inset)
+    cuts(cell, "via3", inset, inset, MIM_SIDE - inset, MIM_SIDE - inset)
+    return cell
+
+
+def draw_mim(layout, name="pura_mim"):
+    cell = layout.create_cell(name)
+    unit = mim_unit(layout, name + "_unit")
+    inset = 0.195
+    base_y = snap(MIM_TAB + MIM_TAB_CLEAR)
+    row_y = [snap(base_y + r * (MIM_SIDE + MIM_GAP)) for r in range(MIM_ROWS)]
+
+    # column positions (capm left edges)
+    columns = []
+    x = MIM_ENCLOSURE
+    for index, (_, top_net, bottom_net, count) in enumerate(MIM_GROUPS):
+        for c in range(count):
+            if columns:
+                x += MIM_SIDE + (MIM_GAP if c else MIM_PLATE_GAP)
+            columns.append((snap(x), index))
+
+    # units
+    for cx, _ in columns:
+        for y in row_y:
+            cell.insert(db.CellInstArray(unit.cell_index(),
+                                         db.Trans(round(cx / layout.dbu), round(y / layout.dbu))))
+
+    # bottom plates
+    for index in range(len(MIM_GROUPS)):
+        xs = [cx for cx, g in columns if g == index]
+        rect(cell, "met3", xs[0] - MIM_ENCLOSURE, row_y[0] - MIM_ENCLOSURE,
+             xs[-1] + MIM_SIDE + MIM_ENCLOSURE, row_y[-1] + MIM_SIDE + MIM_ENCLOSURE)
+
+    # top plate straps, up each column and across columns of one top net
+    half = MIM_STRAP / 2
+    for i, (cx, g) in enumerate(columns):
+        mid = snap(cx + MIM_SIDE / 2)
+        rect(cell, "met4", mid - half, row_y[0] + inset, mid + half, row_y[-1] + MIM_SIDE - inset)
+        if i + 1 < len(columns) and MIM_GROUPS[columns[i + 1][1]][1] == MIM_GROUPS[g][1]:
+            for y in row_y:
+                ym = snap(y + MIM_SIDE / 2)
+                rect(cell, "met4", cx + MIM_SIDE - inset, ym - half,
+                     columns[i + 1][0] + inset, ym + half)
+
+    # tabs along the bottom edge
+    terminals = {}
+    for index, (_, top_net, bottom_net, _) in enumerate(MIM_GROUPS):
+        xs = [cx for cx, g in columns if g == index]
+        if top_net not in terminals:
+            tx = snap(xs[0] + 2.0)
+            box = (tx, 0, tx + MIM_TAB, MIM_TAB)
+            rect(cell, "met3", *box)
+            rect(cell, "met4", tx, 0, tx + MIM_TAB, row_y[0] + 2.0)
+            cuts(cell, "via3", *box)
+            terminals[top_net] = [box]
+        bx = snap(xs[1] + 2.0)
+        rect(cell, "met3", bx, 0, bx + MIM_TAB, row_y[0])
+        terminals[bottom_net] = [(bx, 0, bx + MIM_TAB, MIM_TAB)]
+    return cell, terminals
+
+
+# ============================================================================
+# OTA
+# ============================================================================
+
+SD          = 0.29   # source/drain strip between gates
+ENDCAP      = 0.13   # poly past diffusion
+GAP         = 0.35   # diffusion edge to gate bar
+BAR         = 0.45   # poly gate bar height
+TRACK       = 0.8    # met2 track in a gate band
+TRACK_SPACE = 0.3
+STRIP       = 1.0    # met1 over a source/drain strip
+TAP         = 0.6    # tap strip height
+TAP_GAP     = 0.4    # diffusion to tap
+IMPLANT     = 0.125  # nsdm/psdm past diff and tap
+LVTN        = 0.18   # lvtn past gate
+DUMMY_GAP   = 0.3    # diffusion end to dummy poly
+
+
+def band_height(count):
+    return GAP + max(BAR, count * TRACK + (count - 1) * TRACK_SPACE)
+
+
+class Row:
+    """One diffusion with its fingers, gate bars and met2 tracks."""
+
+    def __init__(self, kind, x0, y0, w, l, strips, gates, band_nets=None,
+                 tracks=(), tap_up=None, tap_down=None, ties=(), dummies=False,
+                 shared_bar=False):
+        self.kind, self.x0, self.y0, self.w, self.l = kind, x0, y0, w, l
+        self.strips, self.gates = strips, gates      # gates: (net, "up"/"down")
+        self.band_nets = band_nets or {}
+        self.tracks = tracks                         # (net, y1, y2) over diff
+        self.tap_up, self.tap_down = tap_up, tap_down  # (net, y of tap met1)
+        self.ties, self.dummies = ties, dummies      # ties: strips wired to bar
+        self.shared_bar = shared_bar                 # bar drawn by the facing row
+        self.pitch = l + SD
+        self.x1 = snap(x0 + len(gates) * l + (len(gates) + 1) * SD)
+        self.y1 = snap(y0 + w)
+
+    def strip_x(self, j):
+        return snap(self.x0 + j * self.pitch)
+
+    def gate_x(self, i):
+        return snap(self.x0 + SD + i * self.pitch)
+
+    def band_y(self, side, offset, height):
+        if side == "up":
+            return snap(self.y1 + offset), snap(self.y1 + offset + height)
+        return snap(self.y0 - offset - height), snap(self.y0 - offset)
+
+    def draw(self, cell):
+        x0, y0, x1, y1, l = self.x0, self.y0, self.x1, self.y1, self.l
+        wires = []
+
+        # diffusion, implant, threshold
+        rect(cell, "diff", x0, y0, x1, y1)
+        rect(cell, "nsdm" if self.kind == "n" else "psdm",
+             x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+        rect(cell, "lvtn", x0 + SD - LVTN, y0 - LVTN, x1 - SD + LVTN, y1 + LVTN)
+
+        # fingers
+        bar_low, bar_high = self.band_y("down", GAP, BAR), self.band_y("up", GAP, BAR)
+        for i, (net, side) in enumerate(self.gates):
+            gx = self.gate_x(i)
+            bottom = bar_low[0] if side == "down" else y0 - ENDCAP
+            top = bar_high[1] if side == "up" else y1 + ENDCAP
+            rect(cell, "poly", gx, bottom, gx + l, top)
+        if self.dummies:
+            for gx in (x0 - DUMMY_GAP - l, x1 + DUMMY_GAP):
+                rect(cell, "poly", gx, y0 - ENDCAP, gx + l, y1 + ENDCAP)
+
+        # gate bars, grouped by runs of one net on one side
+        groups = []
+        for i, gate in enumerate(self.gates):
+            if groups and groups[-1][0] == gate and groups[-1][2] == i - 1:
+                groups[-1][2] = i
+            else:
+                groups.append([gate, i, i])
+        self.bars = []
+        for (net, side), first, last in groups:
+            bx1, bx2 = self.gate_x(first), snap(self.gate_x(last) + l)
+            by1, by2 = self.band_y(side, GAP, BAR)
+            self.bars.append((net, side, first, last, by1, by2))
+            if self.shared_bar:
+                continue
+            rect(cell, "poly", bx1, by1, bx2, by2)
+            cuts(cell, "licon", bx1, by1, bx2, by2)
+            rect(cell, "npc", bx1 - 0.03, by1 - 0.03, bx2 + 0.03, by2 + 0.03)
+            rect(cell, "li", bx1, by1, bx2, by2)
+            cuts(cell, "mcon", bx1, by1, bx2, by2)
+            nets = self.band_nets.get(side, [])
+            if net in nets:
+                k = nets.index(net)
+                ty1, ty2 = self.band_y(side, GAP + k * (TRACK + TRACK_SPACE), TRACK)
+                my1, my2 = self.band_y(side, GAP, (k + 1) * TRACK + k * TRACK_SPACE)
+                rect(cell, "met1", bx1, my1, bx2, my2)
+                cuts(cell, "via", bx1, ty1, bx2, ty2)
+                wires.append((net, ty1, ty2, bx1, bx2))
+            else:
+                rect(cell, "met1", bx1, by1, bx2, by2)
+
+        # source/drain strips
+        for j, net in enumerate(self.strips):
+            center = snap(self.strip_x(j) + SD / 2)
+            count = math.floor((self.w - 0.2 - 0.17) / 0.34 + 1e-9) + 1
+            start = snap(y0 + (self.w - (0.34 * count - 0.17)) / 2)
+            for k in range(count):
+                ly = snap(start + 0.34 * k)
+                rect(cell, "licon", center - 0.085, ly, center + 0.085, ly + 0.17)
+            rect(cell, "li", center - 0.085, y0 + 0.02, center + 0.085, y1 - 0.02)
+            count = math.floor((self.w - 0.2 - 0.17) / 0.36 + 1e-9) + 1
+            start = snap(y0 + (self.w - (0.36 * count - 0.19)) / 2)
+            for k in range(count):
+                my = snap(start + 0.36 * k)
+                rect(cell, "mcon", center - 0.085, my, center + 0.085, my + 0.17)
+
+            bottom, top = y0, y1
+            if self.tap_up and net == self.tap_up[0]:
+                top = self.tap_up[1] + TAP / 2
+            if self.tap_down and net == self.tap_down[0]:
+                bottom = self.tap_down[1] + TAP / 2
+            for (bar_net, side, first, last, by1, by2) in self.bars:
+                if j in self.ties and net == bar_net and first <= j <= last + 1:
+                    if side == "up":
+                        top = max(top, by2)
+                    else:
+                        bottom = min(bottom, by1)
+            sx1, sx2 = snap(center - STRIP / 2), snap(center + STRIP / 2)
+            rect(cell, "met1", sx1, bottom, sx2, top)
+
+            for track_net, ty1, ty2 in self.tracks:
+                if track_net == net:
+                    cuts(cell, "via", sx1, ty1, sx2, ty2)
+                    wires.append((net, ty1, ty2, sx1, sx2))
+        return wires
+
+
+def tap_strip(cell, kind, x1, x2, y, trunk):
+    """Substrate or well tap along x, with met1 running to a trunk."""
+    y2 = snap(y + TAP)
+    rect(cell, "tap", x1, y, x2, y2)
+    rect(cell, "psdm" if kind == "p" else "nsdm",
+         x1 - IMPLANT, y - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+    cuts(cell, "licon", x1, y, x2, y2)
+    rect(cell, "li", x1, y, x2, y2)
+    cuts(cell, "mcon", x1, y, x2, y2)
+    rect(cell, "met1", min(x1, trunk[0]), y, max(x2, trunk[1]), y2)
+    return y, y2
+
+
+# ================================================================ OTA block
+
+def pairs(drains, source):
+    """Strip nets for finger pairs, each pair around its own drain strip."""
+    strips = [source]
+    for drain in drains:
+        strips += [drain, source]
+    return strips
+
+
+def draw_ota(layout):
+    cell = layout.create_cell("ota_core")
+    wires = []
+
+    # Every row has a tap strip on both sides, because Magic's latch-up check
+    # (LU.2, LU.3) wants a tap within 15 um of every point of diffusion.
+
+    # ------------------------------------------------ channels
+    trunk_x = {"INP":    (0.6, 1.4),
+               "stage1": (1.8, 2.6),
+               "IREF":   (1.8, 2.6),
+               "tail":   (3.0, 5.0),
+               "VSS":    (5.4, 7.4)}
+    device_x0 = 8.0
+
+    # ------------------------------------------------ input quad geometry
+    q_w, q_l, q_half = 20.0, 2.0, 16
+    q_x0 = snap(device_x0 + DUMMY_GAP + q_l + 0.5)
+    q_x1 = snap(q_x0 + 2 * q_half * q_l + (2 * q_half + 1) * SD)
+
+    # ------------------------------------------------ bias mirror (XMBIAS, XMTAIL, XMSINK)
+    m_w, m_l = 4.0, 4.0
+    m_x0 = snap((q_x0 + q_x1) / 2 - (12 * m_l + 13 * SD) / 2)
+    m_x1 = snap(m_x0 + 12 * m_l + 13 * SD)
+    tap_m2 = tap_strip(cell, "p", m_x0, m_x1, 3.0, trunk_x["VSS"])
+
+    # XMBIAS sits alone at the open end of the lower row, its drain strip
+    # wired up into the shared IREF gate bar.
+    m2_y0 = snap(tap_m2[1] + TAP_GAP)
+    m2 = Row("n", m_x0, m2_y0, m_w, m_l,
+             ["IREF"] + pairs(["tail", "OUT", "tail", "OUT", "tail"], "VSS"),
+             [("IREF", "up")] * 11,
+             tracks=[("tail", m2_y0 + 0.5, m2_y0 + 1.5), ("OUT", m2_y0 + 2.1, m2_y0 + 3.1)],
+             tap_down=("VSS", tap_m2[0]), ties=(0,), dummies=True, shared_bar=True)
+    m1_y0 = snap(m2.y1 + 2 * GAP + BAR)
+    m1_tap_y = snap(m1_y0 + m_w + TAP_GAP)
+    m1 = Row("n", m_x0, m1_y0, m_w, m_l,
+             pairs(["OUT", "tail", "OUT", "OUT", "tail", "OUT"], "VSS"),
+             [("IREF", "down")] * 12,
+             tracks=[("tail", m1_y0 + 0.9, m1_y0 + 1.9), ("OUT", m1_y0 + 2.5, m1_y0 + 3.5)],
+             tap_up=("VSS", m1_tap_y), dummies=True)
+    wires += m2.draw(cell) + m1.draw(cell)
+
+    bar_y1, bar_y2 = snap(m2.y1 + GAP), snap(m2.y1 + GAP + BAR)
+    cuts(cell, "via", m_x0 + SD, bar_y1, m1.x1 - SD, bar_y2)
+    wires.append(("IREF", bar_y1, bar_y2, m_x0 + SD, m1.x1 - SD))
+
+    # ------------------------------------------------ input quad (XM1A/B, XM2A/B)
+    def quad_row(y0, left_drain, right_drain, left_gate, right_gate):
+        drains = [left_drain] * (q_half // 2) + [right_drain] * (q_half // 2)
+        return Row("n", q_x0, y0, q_w, q_l, pairs(drains, "tail"),
+                   [left_gate] * q_half + [right_gate] * q_half,
+                   band_nets={side: [net] for net, side in (left_gate, right_gate)},
+                   tracks=[("tail",   y0 + 2.0,  y0 + 5.0),
+                           ("stage1", y0 + 8.0,  y0 + 9.0),
+                           ("mirror", y0 + 12.0, y0 + 13.0)],
+                   dummies=True)
+
+    tap_q0 = tap_strip(cell, "p", q_x0, q_x1, m1_tap_y, trunk_x["VSS"])
+    r2 = quad_row(snap(tap_q0[1] + GAP + band_height(1)),
+                  "mirror", "stage1", ("INN", "up"), ("INP", "down"))
+    tap_q1 = tap_strip(cell, "p", q_x0, q_x1, snap(r2.y1 + band_height(1) + GAP),
+                       trunk_x["VSS"])
+    r1 = quad_row(snap(tap_q1[1] + GAP + band_height(1)),
+                  "stage1", "mirror", ("INP", "up"), ("INN", "down"))
+    tap_q2 = tap_strip(cell, "p", q_x0, q_x1, snap(r1.y1 + band_height(1) + GAP),
+                       trunk_x["VSS"])
+    wires += r2.draw(cell) + r1.draw(cell)
+
+    # ------------------------------------------------ loads and second stage (XM3, XM4, XM6)
+    p_w, p_l = 16.0, 8.0
+    x6_w, x6_l, x6_nf = 12.8, 2.0, 6
+    p_x0 = snap(device_x0 + 0.5)
+    p_x1 = snap(p_x0 + 8 * p_l + 9 * SD)
+    x6_x0 = snap(p_x1 + 1.0)
+    x6_x1 = snap(x6_x0 + x6_nf * x6_l + (x6_nf + 1) * SD)
+    well_x1, well_x2 = snap(p_x0 - 0.5), snap(x6_x1 + 0.5)
+
+    vdd_x = (snap(well_x2 + 0.4), snap(well_x2 + 2.4))
+    trunk_x.update({"VDD":    vdd_x,
+                    "mirror": (snap(vdd_x[1] + 0.4), snap(vdd_x[1] + 1.2)),
+                    "OUT":    (snap(vdd_x[1] + 1.6), snap(vdd_x[1] + 2.4)),
+                    "INN":    (snap(vdd_x[1] + 2.8), snap(vdd_x[1] + 3.6))})
+    width = snap(vdd_x[1] + 4.2)
+
+    well_y1 = snap(tap_q2[1] + 1.3)
+    tap_p0 = tap_strip(cell, "n", p_x0, x6_x1, snap(well_y1 + 0.4), vdd_x)
+
+    # XM3 pairs (mirror drains) at the ends of the upper row, in the middle of the lower
+    p2_y0 = snap(tap_p0[1] + GAP + band_height(1))
+    p2 = Row("p", p_x0, p2_y0, p_w, p_l,
+             pairs(["stage1", "mirror", "mirror", "stage1"], "VDD"),
+             [("mirror", "down")] * 8, band_nets={"down": ["mirror"]},
+             tracks=[("mirror", p2_y0 + 4.0, p2_y0 + 5.0), ("stage1", p2_y0 + 7.0, p2_y0 + 8.0)],
+             tap_up=("VDD", snap(p2_y0 + p_w + TAP_GAP)), ties=(3, 5))
+    tap_p1 = tap_strip(cell, "n", p_x0, x6_x1, snap(p2.y1 + TAP_GAP), vdd_x)
+    p1_y0 = snap(tap_p1[1] + TAP_GAP)
+    p1 = Row("p", p_x0, p1_y0, p_w, p_l,
+             pairs(["mirror", "stage1", "stage1", "mirror"], "VDD"),
+             [("mirror", "up")] * 8, band_nets={"up": ["mirror", "stage1"]},
+             tracks=[("mirror", p1_y0 + 4.0, p1_y0 + 5.0), ("stage1", p1_y0 + 7.0, p1_y0 + 8.0)],
+             tap_down=("VDD", tap_p1[0]), ties=(1, 7))
+    x6_y0 = snap(p1.y1 - x6_w)
+    x6 = Row("p", x6_x0, x6_y0, x6_w, x6_l, pairs(["OUT"] * (x6_nf // 2), "VDD"),
+             [("stage1", "up")] * x6_nf, band_nets={"up": ["mirror", "stage1"]},
+             tracks=[("OUT", x6_y0 + 3.0, x6_y0 + 6.0)],
+             tap_down=("VDD", tap_p1[0]))
+    wires += p2.draw(cell) + p1.draw(cell) + x6.draw(cell)
+
+    tap_p2 = tap_strip(cell, "n", p_x0, x6_x1, snap(p1.y1 + band_height(2) + GAP), vdd_x)
+    well_y2 = snap(tap_p2[1] + 0.4)
+    rect(cell, "nwell", well_x1, well_y1, well_x2, well_y2)
+    height = snap(well_y2 + 0.6)
+
+    # ------------------------------------------------ tracks to trunks
+    merged = {}
+    for net, y1, y2, x1, x2 in wires:
+        low, high = merged.get((net, y1, y2), (x1, x2))
+        merged[(net, y1, y2)] = (min(low, x1), max(high, x2))
+    reach = {net: [] for net in trunk_x}
+    for (net, y1, y2), (x1, x2) in merged.items():
+        tx1, tx2 = trunk_x[net]
+        rect(cell, "met2", min(x1, tx1), y1, max(x2, tx2), y2)
+        cuts(cell, "via", tx1, y1, tx2, y2)
+        reach[net] += [y1, y2]
+    for y1, y2 in (tap_m2, tap_q0, tap_q1, tap_q2):
+        reach["VSS"] += [y1, y2]
+    for y1, y2 in (tap_p0, tap_p1, tap_p2):
+        reach["VDD"] += [y1, y2]
+
+    # ------------------------------------------------ terminals
+    terminals = {}
+
+    def pad(net, x1, y1):
+        x2, y2 = snap(x1 + 2.0), snap(y1 + 2.0)
+        tx1, tx2 = trunk_x[net]
+        if x1 <= tx1 and tx2 <= x2:
+            mx1, mx2 = tx1, tx2
+        else:
+            mx1, mx2 = min(x1, tx1), max(x2, tx2)
+        rect(cell, "met1", mx1, y1, mx2, y2)
+        rect(cell, "met2", x1, y1, x2, y2)
+        cuts(cell, "via", max(x1, mx1), y1, min(x2, mx2), y2)
+        reach[net] += [y1, y2]
+        terminals[net] = [(x1, y1, x2, y2)]
+
+    pad("INP",    0.0,                  0.0)
+    pad("IREF",   2.4,                  0.0)
+    pad("VSS",    5.4,                  0.0)
+    pad("OUT",    snap(width - 4.4),    0.0)
+    pad("INN",    snap(width - 2.0),    0.0)
+    pad("stage1", 1.0,                  snap(height - 2.0))
+    pad("VDD",    vdd_x[0],             snap(height - 2.0))
+
+    for net, (x1, x2) in trunk_x.items():
+        if reach[net]:
+            rect(cell, "met1", x1, min(reach[net]), x2, max(reach[net]))
+    return cell, terminals
+
+
+# ============================================================================
+# Range gates
+# ============================================================================
+
+SOURCE_DRAIN   = 0.29    # contacted source/drain width between gates
+STRAP_GAP      = 0.155   # diff edge to gate strap
+STRAP          = 0.33
+RING           = 0.29    # tap ring width
+RING_GAP       = 0.34    # diff to tap ring
+
+
+def mos(cell, x0, y0, kind, l, wf, nf, lvt, gate_side=1):
+    """Multi-finger MOS with every gate tied by a contacted poly strap on
+    gate_side (+1 top, -1 bottom). Draws diff, poly, implant, lvtn and the
+    source/drain li and met1 stripes. Returns the stripe centres, the diff
+    width and the li box over the strap."""
+    pitch = l + SOURCE_DRAIN
+    width = nf * pitch + SOURCE_DRAIN
+
+    def beyond(near, far):
+        if gate_side > 0:
+            return y0 + wf + near, y0 + wf + far
+        return y0 - far, y0 - near
+
+    # diffusion and implants
+    rect(cell, "diff", x0, y0, x0 + width, y0 + wf)
+    rect(cell, "nsdm" if kind == "n" else "psdm",
+         x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y0 + wf + 0.125)
+    if lvt:
+        rect(cell, "lvtn", x0 + SOURCE_DRAIN - 0.18, y0 - 0.18,
+             x0 + width - SOURCE_DRAIN + 0.18, y0 + wf + 0.18)
+
+    # gates and strap
+    # The strap licons sit 0.235 um from the diff, the pdiff spacing of
+    # licon.9, so the same strap serves both device types.
+    strap_low, strap_high = beyond(STRAP_GAP, STRAP_GAP + STRAP)
+    end_low, end_high = beyond(-wf - ENDCAP, STRAP_GAP + STRAP)
+    for finger in range(nf):
+        left = x0 + SOURCE_DRAIN + finger * pitch
+        rect(cell, "poly", left, end_low, left + l, end_high)
+    strap_left, strap_right = x0 + SOURCE_DRAIN, x0 + width - SOURCE_DRAIN
+    rect(cell, "poly", strap_left, strap_low, strap_right, strap_high)
+    cut_line(cell, "licon", strap_left, strap_low + 0.08, strap_right, strap_high - 0.08, 0.08)
+    rect(cell, "li", strap_left, strap_low + 0.08, strap_right, strap_high - 0.08)
+    rect(cell, "npc", strap_left - 0.02, strap_low - 0.02, strap_right + 0.02, strap_high + 0.02)
+
+    # source/drain stripes
+    centres = []
+    for index in range(nf + 1):
+        centre = x0 + index * pitch + SOURCE_DRAIN / 2
+        centres.append(snap(centre))
+        cut_line(cell, "licon", centre - 0.085, y0, centre + 0.085, y0 + wf, 0.08)
+        rect(cell, "li", centre - 0.085, y0, centre + 0.085, y0 + wf)
+        cut_line(cell, "mcon", centre - 0.085, y0, centre + 0.085, y0 + wf, 0.06)
+        rect(cell, "met1", centre - 0.13, y0, centre + 0.13, y0 + wf)
+    return {"centres": centres, "width": width,
+            "strap": (strap_left, strap_low + 0.08, strap_right, strap_high - 0.08)}
+
+
+def tap_ring(cell, x1, y1, x2, y2, kind, bus):
+    """Tap ring around the inner box (um), li all round. kind "p" is a ptap,
+    "n" an ntap in its own nwell. bus puts met1 over the bottom side."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    sides = [(x1 - RING, y1 - RING, x2 + RING, y1), (x1 - RING, y2, x2 + RING, y2 + RING),
+             (x1 - RING, y1, x1, y2), (x2, y1, x2 + RING, y2)]
+    for side in sides:
+        rect(cell, "tap", *side)
+        rect(cell, "li", *side)
+        cut_line(cell, "licon", *side, 0.12)
+    rect(cell, implant, x1 - RING - 0.125, y1 - RING - 0.125, x2 + RING + 0.125, y1 + 0.125)
+    rect(cell, implant, x1 - RING - 0.125, y2 - 0.125, x2 + RING + 0.125, y2 + RING + 0.125)
+    rect(cell, implant, x1 - RING - 0.125, y1 + 0.125, x1 + 0.125, y2 - 0.125)
+    rect(cell, implant, x2 - 0.125, y1 + 0.125, x2 + RING + 0.125, y2 - 0.125)
+    if kind == "n":
+        rect(cell, "nwell", x1 - RING - 0.18, y1 - RING - 0.18, x2 + RING + 0.18, y2 + RING + 0.18)
+    if bus:
+        cut_line(cell, "mcon", *sides[0], 0.06)
+        rect(cell, "met1", *sides[0])
+
+
+# ------------------------------------------------ gate floorplan
+
+FINGER         = 16.0                                 # finger width of every gate device
+P_LENGTH       = 0.35
+N_LENGTH       = 0.5
+P_FORCE        = 6                                    # fingers
+P_SENSE        = 16
+N_FORCE        = 4
+N_SENSE        = 12
+
+CENTRE_GAP     = 2.4                                  # half gap between the two ranges' rings
+TRUNK          = 1.0
+SELECT_X       = 1.115                                # sel_lo trunk at -SELECT_X, sel_hi at +SELECT_X
+JOG_X          = 1.9
+DRIVER_X       = 2.55
+TONGUE_X       = 3.2
+PAD            = 2.0
+
+DNWELL_Y       = 0.4
+HOLE_ENCLOSURE = 1.03
+RING_OUTSIDE   = 0.4
+HOLE_MARGIN    = 0.3                                  # ptap ring to the nwell hole edge
+WELL_SPACE     = 4.5                                  # deep nwell to the gate nwells
+
+P_PITCH        = P_LENGTH + SOURCE_DRAIN
+N_PITCH        = N_LENGTH + SOURCE_DRAIN
+P_WIDTH        = (P_FORCE + P_SENSE) * P_PITCH + SOURCE_DRAIN
+N_WIDTH        = (N_FORCE + N_SENSE) * N_PITCH + SOURCE_DRAIN
+ROW_HEIGHT     = FINGER + STRAP_GAP + STRAP + 0.2     # diff bottom to the ring's top side
+
+INNER_X        = -CENTRE_GAP - RING - RING_GAP        # inner diff edge of the left range
+P_X0           = snap(INNER_X - P_WIDTH)
+N_X0           = snap(INNER_X - N_WIDTH)
+DNWELL_X       = N_X0 - RING_GAP - RING - HOLE_MARGIN - HOLE_ENCLOSURE
+
+HOLE_Y0        = DNWELL_Y + HOLE_ENCLOSURE
+N_Y0           = snap(HOLE_Y0 + HOLE_MARGIN + RING + RING_GAP)
+HOLE_Y1        = N_Y0 + ROW_HEIGHT + RING + HOLE_MARGIN
+DNWELL_TOP     = HOLE_Y1 + HOLE_ENCLOSURE
+DRIVER_Y       = DNWELL_TOP + 4.0                     # driver NMOS diff top
+P_Y0           = snap(DNWELL_TOP + WELL_SPACE + 0.18 + RING + RING_GAP)
+P_GATE_Y       = P_Y0 + FINGER + STRAP_GAP + STRAP / 2
+TOP            = snap(P_Y0 + 18.8)
+FORCE_Y        = TOP - 1.7
+SENSE_Y        = TOP - 0.9
+
+T1_X           = P_X0 - 1.6                           # left edge of the T1 trunk
+FORCE_X        = P_X0 + 2.3
+SENSE_X        = P_X0 + 8.3
+
+
+def gate_row(cell, x0, y0, kind, length, force, sense, gate_x):
+    """One range's NMOS or PMOS row: force fingers on the outside, sense
+    fingers inside, sources and body on the ring, drains on met2 buses."""
+    device = mos(cell, x0, y0, kind, length, FINGER, force + sense, True)
+    centres = device["centres"]
+    tap_ring(cell, x0 - RING_GAP, y0 - RING_GAP, x0 + device["width"] + RING_GAP,
+             y0 + ROW_HEIGHT, "n" if kind == "p" else "p", True)
+
+    # sources down to the ring bus
+    for centre in centres[0::2]:
+        rect(cell, "met1", centre - 0.13, y0 - RING_GAP, centre + 0.13, y0)
+
+    # drain buses
+    bus_y = y0 + FINGER - 0.65
+    for first, last in ((1, force - 1), (force + 1, force + sense - 1)):
+        for centre in centres[first:last + 1:2]:
+            via1(cell, centre, bus_y)
+        rect(cell, "met2", centres[first] - 0.2, bus_y - 0.25, centres[last] + 0.2, bus_y + 0.25)
+
+    # gate bus to the centre
+    strap = device["strap"]
+    cut_line(cell, "mcon", strap[0], strap[1], strap[2], strap[3], 0.06)
+    gate_y = (strap[1] + strap[3]) / 2
+    rect(cell, "met1", strap[0], gate_y - 0.115, gate_x, gate_y + 0.115)
+    via1(cell, gate_x, gate_y)
+
+    # source bus out to the T1 trunk
+    ring_y = y0 - RING_GAP - RING / 2
+    rect(cell, "met1", T1_X, ring_y - RING / 2, x0, ring_y + RING / 2)
+    via1(cell, T1_X + TRUNK / 2, ring_y)
+    return bus_y
+
+
+def draw_half(layout):
+    """The 6 kOhm range (body T1) on the left of x = 0; the 60 kOhm range is
+    its mirror image, so both are drawn exactly alike."""
+    cell = layout.create_cell("gates_range")
+
+    gate_row(cell, P_X0, P_Y0, "p", P_LENGTH, P_FORCE, P_SENSE, -JOG_X)
+    n_bus = gate_row(cell, N_X0, N_Y0, "n", N_LENGTH, N_FORCE, N_SENSE, -SELECT_X)
+
+    # force, sense and T1 trunks
+    rect(cell, "met2", FORCE_X, n_bus - 0.25, FORCE_X + TRUNK, FORCE_Y + 0.2)
+    via1(cell, FORCE_X + TRUNK / 2, FORCE_Y)
+    rect(cell, "met2", SENSE_X, n_bus - 0.25, SENSE_X + TRUNK, SENSE_Y + 0.2)
+    via1(cell, SENSE_X + TRUNK / 2, SENSE_Y)
+    t1_bottom = N_Y0 - RING_GAP - RING
+    rect(cell, "met2", T1_X, t1_bottom, T1_X + TRUNK, TOP)
+    rect(cell, "met2", T1_X + TRUNK - PAD, TOP - PAD, T1_X + TRUNK, TOP)
+    return cell, (T1_X + TRUNK - PAD, TOP - PAD, T1_X + TRUNK, TOP)
+
+
+# ================================================================ drivers
+
+def draw_inverter(layout):
+    """Select driver: PMOS over NMOS, output on the right, input on met2 at
+    the far right. Local origin at the NMOS diff's lower left."""
+    cell = layout.create_cell("gates_inverter")
+    n = mos(cell, 0.5, 0.0, "n", 0.5, 1.0, 1, False, gate_side=-1)
+    p = mos(cell, 0.0, 1.7, "p", 1.0, 2.0, 1, True, gate_side=1)
+
+    # output
+    rect(cell, "met1", 1.305, 1.0, 1.565, 1.7)
+
+    # gate pickups to the input line
+    for strap, y in ((p["strap"], 4.02), (n["strap"], -0.32)):
+        rect(cell, "li", strap[0], strap[1], 2.3, strap[3])
+        rect(cell, "mcon", 2.115, y - 0.085, 2.285, y + 0.085)
+        via1(cell, 2.2, y)
+    rect(cell, "met2", 2.0, -0.48, 2.4, 4.18)
+
+    # supply stripes
+    rect(cell, "met1", 0.015, 3.7, 0.275, 4.4)
+    rect(cell, "met1", 0.515, -0.65, 0.775, 0.0)
+    return cell
+
+
+# ================================================================ block
+
+def draw_gates(layout):
+    cell = layout.create_cell("range_gates")
+    half, t1_pad = draw_half(layout)
+    inverter = draw_inverter(layout)
+    dbu = layout.dbu
+    cell.insert(db.CellInstArray(half.cell_index(), db.Trans()))
+    cell.insert(db.CellInstArray(half.cell_index(), db.Trans(db.Trans.M90)))
+
+    # deep nwell and its VDD ring, centre strip and driver tongue
+    rect(cell, "dnwell", DNWELL_X, DNWELL_Y, -DNWELL_X, DNWELL_TOP)
+    ring = db.Region(box(layout, DNWELL_X - RING_OUTSIDE, DNWELL_Y - RING_OUTSIDE,
+                         -DNWELL_X + RING_OUTSIDE, DNWELL_TOP + RING_OUTSIDE))
+    ring -= db.Region(box(layout, DNWELL_X + HOLE_ENCLOSURE, HOLE_Y0, -CENTRE_GAP + HOLE_MARGIN, HOLE_Y1))
+    ring -= db.Region(box(layout, CENTRE_GAP - HOLE_MARGIN, HOLE_Y0, -DNWELL_X - HOLE_ENCLOSURE, HOLE_Y1))
+    ring += db.Region(box(layout, -TONGUE_X, DNWELL_TOP, TONGUE_X, DRIVER_Y - 1.34))
+    cell.shapes(layer(layout, "nwell")).insert(ring.merged())
+
+    # select drivers
+    # The inverters are flipped so that their PMOS sit in a VDD tongue of the
+    # ring nwell, inside the 4.5 um gap that the gate nwells keep anyway.
+    y = round(DRIVER_Y / dbu)
+    cell.insert(db.CellInstArray(inverter.cell_index(), db.Trans(db.Trans.M0, db.Vector(round(-DRIVER_X / dbu), y))))
+    cell.insert(db.CellInstArray(inverter.cell_index(), db.Trans(db.Trans.R180, db.Vector(round(DRIVER_X / dbu), y))))
+    middle_y = DRIVER_Y - 1.35
+    rect(cell, "met1", -SELECT_X - 0.13, middle_y - 0.115, 0.35, middle_y + 0.115)
+    via1(cell, 0.35, middle_y)
+
+    # VDD tap in the ring, VSS tap above the drivers
+    supplies = (("n", DRIVER_Y - 4.81, DRIVER_Y - 4.4, 2.9), ("p", DRIVER_Y + 0.65, DRIVER_Y + 1.06, 1.9))
+    for kind, y1, y2, half_width in supplies:
+        rect(cell, "tap", -half_width, y1, half_width, y2)
+        rect(cell, "nsdm" if kind == "n" else "psdm", -half_width - 0.125, y1 - 0.125, half_width + 0.125, y2 + 0.125)
+        rect(cell, "li", -half_width, y1, half_width, y2)
+        cut_line(cell, "licon", -half_width, y1, half_width, y2, 0.12)
+        cut_line(cell, "mcon", -half_width, y1, half_width, y2, 0.06)
+        rect(cell, "met1", -2.1 if kind == "p" else -half_width, y1, 2.1 if kind == "p" else half_width, y2)
+    vdd_y = DRIVER_Y - 4.605
+    vss_y = DRIVER_Y + 0.855
+    via1(cell, 0.35, vdd_y)
+    via1(cell, 0.0, vss_y)
+
+    # select trunks and the PMOS gate crossing
+    # Both PMOS gate buses arrive at the same height, so the right one drops
+    # 0.8 um on met2 before it crosses to sel_lo on met1.
+    n_gate_y = N_Y0 + FINGER + STRAP_GAP + STRAP / 2
+    rect(cell, "met2", -SELECT_X - 0.2, n_gate_y - 0.16, -SELECT_X + 0.2, P_GATE_Y - 0.64)
+    via1(cell, -SELECT_X, middle_y)
+    rect(cell, "met2", SELECT_X - 0.2, n_gate_y - 0.16, SELECT_X + 0.2, P_GATE_Y + 0.16)
+    via1(cell, SELECT_X, middle_y)
+    rect(cell, "met1", -JOG_X, P_GATE_Y - 0.115, SELECT_X, P_GATE_Y + 0.115)
+    via1(cell, SELECT_X, P_GATE_Y)
+    rect(cell, "met2", JOG_X - 0.2, P_GATE_Y - 0.96, JOG_X + 0.2, P_GATE_Y)
+    via1(cell, JOG_X, P_GATE_Y - 0.8)
+    rect(cell, "met1", -SELECT_X, P_GATE_Y - 0.915, JOG_X, P_GATE_Y - 0.685)
+    via1(cell, -SELECT_X, P_GATE_Y - 0.8)
+
+    # force and sense joins
+    force_x = FORCE_X + TRUNK / 2
+    sense_x = SENSE_X + TRUNK / 2
+    rect(cell, "met1", force_x, FORCE_Y - 0.16, -force_x, FORCE_Y + 0.16)
+    rect(cell, "met1", sense_x, SENSE_Y - 0.16, -sense_x, SENSE_Y + 0.16)
+    via1(cell, -3.5, FORCE_Y)
+    via1(cell, 3.5, SENSE_Y)
+
+    # terminals and their feeds
+    x1, y1, x2, y2 = t1_pad
+    terminals = {
+        "T1":    [(x1, y1, x2, y2)],
+        "FORCE": [(-4.5, TOP - PAD, -2.5, TOP)],
+        "VSS":   [(-1.0, TOP - PAD, 1.0, TOP)],
+        "SENSE": [(2.5, TOP - PAD, 4.5, TOP)],
+        "T10":   [(-x2, y1, -x1, y2)],
+        "RANGE": [(-2.35, 0.0, -0.15, PAD)],
+        "VDD":   [(0.15, 0.0, 2.35, PAD)],
+    }
+    for name in ("FORCE", "VSS", "SENSE", "RANGE", "VDD"):
+        rect(cell, "met2", *terminals[name][0])
+    rect(cell, "met2", -0.55, PAD - 0.1, -0.15, DRIVER_Y - 4.0)
+    rect(cell, "met2", 0.15, PAD - 0.1, 0.55, vdd_y)
+    rect(cell, "met2", -0.2, vss_y, 0.2, TOP - PAD + 0.1)
+
+    # lower left corner to the origin
+    shift = -cell.dbbox().left
+    cell.transform(db.Trans(db.Vector(round(shift / dbu), 0)))
+    for name, boxes in terminals.items():
+        terminals[name] = [(snap(a + shift), b, snap(c + shift), d) for a, b, c, d in boxes]
+    return cell, terminals
+
+
+# ============================================================================
+# Core assembly
+# ============================================================================
+PORTS = ("VDD", "VSS", "VREF", "TIN", "AMP", "FORCE", "SENSE", "RANGE", "IREF")
+
+# block terminals to core nets
+NETS = {
+    "ota":    {"INP": "VREF", "INN": "TIN", "OUT": "AMP", "IREF": "IREF", "stage1": "stage1",
+               "VDD": "VDD", "VSS": "VSS"},
+    "rz":     {"stage1": "stage1", "nz": "nz", "VSS": "VSS"},
+    "string": {"TIN": "TIN", "T1": "T1", "T10": "T10", "VSS": "VSS"},
+    "gates":  {"VDD": "VDD", "VSS": "VSS", "RANGE": "RANGE", "FORCE": "FORCE", "SENSE": "SENSE",
+               "T1": "T1", "T10": "T10"},
+    "mim":    {"nz": "nz", "OUT": "AMP", "TIN": "TIN", "T10": "T10", "T1": "T1"},
+}
+
+# track order in both channels, from the device row outwards
+TRACKS = ("VSS", "VDD", "IREF", "VREF", "RANGE", "SENSE", "FORCE", "stage1", "nz",
+          "AMP", "T10", "T1", "TIN")
+CHANNEL_WIDTH  = 1.0
+CHANNEL_SUPPLY = 2.0
+CHANNEL_SPACE  = 0.5
+CHANNEL_GAP    = 2.0
+BLOCK_GAP      = 4.0
+RISER_WIDTH    = 2.0
+RISER_SPACE    = 0.5
+METAL4_SPACE   = 0.3
+
+
+class Core:
+    """The core's top cell and the met4 drawn so far, for a spacing check."""
+
+    def __init__(self, layout):
+        self.layout = layout
+        self.cell = layout.create_cell("pura_core")
+        self.metal4 = []
+
+    def place(self, block, x, y, orient=db.DTrans.R0, above=False):
+        """Place a block cell with its left edge at x and its top edge at y (its
+        bottom edge with above); returns its terminals and outline in core
+        coordinates."""
+        cell, terminals = block
+        flip = db.DTrans(orient)
+        box = flip * cell.dbbox()
+        trans = db.DTrans(db.DVector(x - box.left, y - (box.bottom if above else box.top))) * flip
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+        moved = {net: [trans * db.DBox(*shape) for shape in boxes] for net, boxes in terminals.items()}
+        return moved, trans * cell.dbbox()
+
+    def collides(self, net, box):
+        margin = METAL4_SPACE - 0.001
+        return any(other != net and box.enlarged(margin, margin).overlaps(shape) for other, shape in self.metal4)
+
+    def vertical(self, net, x1, x2, y1, y2):
+        """met4 from y1 to y2, checked against every met4 of another net."""
+        box = db.DBox(x1, min(y1, y2), x2, max(y1, y2))
+        if self.collides(net, box):
+            raise ValueError(f"met4 of {net} collides with another net at {box}")
+        self.metal4.append((net, box))
+        rect(self.cell, "met4", box.left, box.bottom, box.right, box.top)
+
+    def landing(self, x1, x2, track):
+        centre, width = track
+        cuts(self.cell, "via3", x1, centre - width / 2, x2, centre + width / 2)
+
+
+def channel(nets, start, direction):
+    """{net: (centre y, width)} of tracks stacked from y = start away from the row."""
+    levels, y = {}, start
+    for net in [net for net in TRACKS if net in nets]:
+        width = CHANNEL_SUPPLY if net in ("VDD", "VSS") else CHANNEL_WIDTH
+        levels[net] = (snap(y + direction * width / 2), width)
+        y += direction * (width + CHANNEL_SPACE)
+    return levels, snap(y - direction * CHANNEL_SPACE + direction * CHANNEL_GAP)
+
+
+def draw_core(layout, row):
+    """row: [(name, (cell, terminals), orientation)] from left to right."""
+    core = Core(layout)
+
+    # device row, top edges on y = 0
+    pads, x, bottom = [], 0.0, 0.0
+    for name, block, orient in row:
+        terminals, outline = core.place(block, x, 0.0, orient)
+        if name == "ota":
+            riser_start, riser_stop = outline.left, outline.right
+        x, bottom = snap(outline.right + BLOCK_GAP), min(bottom, outline.bottom)
+        for terminal, boxes in terminals.items():
+            for pad in boxes:
+                up = pad.center().y - outline.bottom > outline.top - pad.center().y
+                pads.append((NETS[name][terminal], pad, "met2", up))
+
+    # a pad nearer its block's top edge goes to the channel over the row
+    upper = {net for net, _, _, up in pads if up} | set(NETS["mim"].values())
+    lower = {net for net, _, _, up in pads if not up}
+    upper_levels, upper_edge = channel(upper, CHANNEL_GAP, 1)
+    lower_levels, lower_edge = channel(lower, snap(bottom - CHANNEL_GAP), -1)
+
+    # MIM bank over the upper channel
+    terminals, _ = core.place(draw_mim(layout), 0.0, upper_edge, above=True)
+    pads += [(NETS["mim"][terminal], pad, "met3", True) for terminal, boxes in terminals.items() for pad in boxes]
+
+    # stubs from each pad to its own channel's track
+    spans = {}
+    for net, pad, metal, up in pads:
+        levels = upper_levels if up else lower_levels
+        centre, width = levels[net]
+        if metal == "met2":
+            rect(core.cell, "met3", pad.left, pad.bottom, pad.right, pad.top)
+            cuts(core.cell, "via2", pad.left, pad.bottom, pad.right, pad.top)
+        cuts(core.cell, "via3", pad.left, pad.bottom, pad.right, pad.top)
+        core.vertical(net, pad.left, pad.right, min(pad.bottom, centre - width / 2), max(pad.top, centre + width / 2))
+        core.landing(pad.left, pad.right, levels[net])
+        key = (net, levels is upper_levels)
+        spans[key] = [min(spans.get(key, [pad.left])[0], pad.left), max(spans.get(key, [0, pad.right])[1], pad.right)]
+
+    # Risers join a net's two tracks over the OTA, which is wired below met3,
+    # at the first places free of every other net's met4.
+    x = riser_start
+    for net in [net for net in TRACKS if net in upper and net in lower]:
+        y1 = lower_levels[net][0] - lower_levels[net][1] / 2
+        y2 = upper_levels[net][0] + upper_levels[net][1] / 2
+        while core.collides(net, db.DBox(x, y1, x + RISER_WIDTH, y2)):
+            x = snap(x + RISER_SPACE)
+            if x + RISER_WIDTH > riser_stop:
+                raise ValueError(f"no room for the riser of {net}")
+        core.vertical(net, x, x + RISER_WIDTH, y1, y2)
+        for levels, upper_side in ((upper_levels, True), (lower_levels, False)):
+            core.landing(x, x + RISER_WIDTH, levels[net])
+            span = spans[(net, upper_side)]
+            span[0], span[1] = min(span[0], x), max(span[1], x + RISER_WIDTH)
+        x = snap(x + RISER_WIDTH + METAL4_SPACE)
+
+    # tracks, with the port pins on the upper track where a net has one
+    for (net, upper_side), (x1, x2) in spans.items():
+        centre, width = (upper_levels if upper_side else lower_levels)[net]
+        rect(core.cell, "met3", x1, centre - width / 2, x2, centre + width / 2)
+        if net in PORTS and (upper_side or net not in upper):
+            rect(core.cell, "met3_pin", x1, centre - width / 2, x2, centre + width / 2)
+            core.cell.shapes(layer(layout, "met3_label")).insert(
+                db.DText(net, db.DTrans(db.DVector((x1 + x2) / 2, centre))))
+    return core.cell
+
+
+# ============================================================================
+# Output
+# ============================================================================
+def picture(gds, png, size=720):
+    """PNG of the drawn core in the kit's layer colours."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(gds)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, size, size)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw pura_core into a GDS file.")
+    parser.add_argument("gds", nargs="?", default="build/gds/pura_core.gds")
+    parser.add_argument("--png", help="also draw a picture of the layout")
+    args = parser.parse_args()
+
+    layout = new_layout()
+    row = [("ota", draw_ota(layout), db.DTrans.R0), ("rz", draw_rz(layout), db.DTrans.R0),
+           ("string", draw_string(layout), db.DTrans.M0), ("gates", draw_gates(layout), db.DTrans.R0)]
+    cell = draw_core(layout, row)
+    layout.write(args.gds)
+    box = cell.dbbox()
+    print(f"{args.gds}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
+    if args.png:
+        picture(args.gds, args.png)
+
+
+if __name__ == "__main__":
+    main()
