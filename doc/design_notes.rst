@@ -5,10 +5,12 @@
 PURA design notes
 =================
 
-These notes keep the block-level figures that set the first-cut sizes. Every
-figure comes from the schematic, with junction areas and estimated wire
-loads, through the run named beside it. The core is not drawn yet, so no
-figure here comes from an extracted layout.
+These notes keep the block-level figures behind the sizes, each with the run
+that made it. Sections 1 to 4 come from the schematic of the first circuit
+(commit f49a91d), with junction areas and estimated wire loads, before the
+resistors moved to characterised widths at the same values. Section 5 comes
+from the schematic after that change. Sections 6 and 7 come from the drawn
+and extracted core.
 
 1. Current reference
 --------------------
@@ -238,3 +240,48 @@ spread of the ratio is 0.05 dB at 3 sigma against the 0.3 dB of the
 specification. The 60 kOhm range's output stays within 39 mV of VREF at
 3 sigma, inside the 70 mV that the offset budget allows, and its THD with the
 0.9 H coil is 0.031% (0.062% at +3 sigma).
+
+6. Layout
+---------
+
+The core is drawn by ``layout/core.py`` (``make gds``) and is 232.1 um by
+322.3 um, 74 796 um2, from ``signoff run signoff/pura_core.toml`` on commit
+696981c. The figure of the layout is ``doc/img/pura_core.png``. The MIM bank
+of 42 units (7 columns by 6 rows) takes the upper 184 um. The device row
+under it holds, from left to right, the OTA, the nulling resistor, the
+string and the range gates, between two met3 channels with one track for
+each net. Every block is wired below met3, so the channels reach the blocks'
+pads through met4 stubs, and a net with pads on both edges of the row is
+joined by a met4 riser over the OTA.
+
+The layout gives the matching that the design needs:
+
+- The string is one row of 22 strips at a 3.45 um pitch. The order is a
+  dummy, R10A to R1A, R1B to R10B and a dummy, so every unit, and with it
+  R1 and the whole string, has its centroid at the row's centre. The mid
+  nodes are nested met1 arches over the upper heads and the taps nested
+  arches under the lower heads, so no wire crosses a resistor body.
+- The input quad is a 2 by 2 cross-coupled pair of rows (XM1A beside XM2A
+  over XM2B beside XM1B), with dummy poly at the row ends. The loads XM3
+  and XM4 are interdigitated by pairs. The bias, tail and sink devices are
+  unit fingers of one mirror (4 um by 4 um) in two rows.
+- The gates of the 60 kOhm range are a mirror copy of those of the 6 kOhm
+  range. The NMOS of each range sit in an isolated p-well tied to its tap,
+  both p-wells in one deep n-well whose ring is tied to VDD, and the PMOS of
+  each range in an n-well tied to its tap.
+
+The extraction holds 5.67 pF of wiring capacitance. The largest coupling to
+the virtual ground is 29 fF from AMP, against the 30 pF of C_LO.
+
+7. Range toggle
+---------------
+
+With the tone on, the output settles within 1% of full scale in 3 to 5 us
+after the edge into the 6 kOhm range at every corner. After the edge into
+the 60 kOhm range it takes 75 us at ss (0.5 H), from ``signoff sim
+signoff/pura.toml toggle --corner ss`` on the extracted core (79 us on the
+schematic). The loop itself settles in under 10 us. The rest is a 0.44 mV
+exponential with the coil's L/R time constant (250 us for 0.5 H): the
+OTA's input offset moves by about 15 uV between the ranges, because its
+output rests at another level, and the coil's DC current follows it through
+2 kOhm. The stretch limit is 200 us.

@@ -44,8 +44,9 @@ fix, and the bench, row or planted fault that covers it in this project.
      - The whole loop lies inside the drawn core, so the stab bench could
        not break it on the extracted netlist.
      - AMP and FORCE are separate ports of pura_core, joined in pura.
-     - Bench stab breaks the loop between AMP and FORCE. LVS of pura_core
-       is open until the core is drawn.
+     - Bench stab breaks the loop between AMP and FORCE on the extracted
+       core. LVS of pura_core in ``signoff/pura_core.toml`` matches both
+       ports.
    * - 4
      - Serious
      - A one-sided break at the OTA output reads 17 to 19 deg high, because

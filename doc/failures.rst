@@ -97,3 +97,30 @@ parameter. It writes the constant out.
 for the RANGE source after the first AC run, where the node's AC value is
 zero, so both runs measured the 6 kOhm range and the ratio came out 0 dB.
 The level is taken from the operating point and kept in a variable.
+
+5. Layout
+---------
+
+**Separate implants between the strips.** Each half strip first had its own
+rpm, psdm and npc. Two strips 0.6 um apart then broke rpm.2, which needs
+0.84 um between separate rpm shapes. One rpm, psdm and npc rectangle now
+covers the whole row of strips.
+
+**Cut arrays lost their enclosure.** Centring a cut array by rounding its
+start to the 5 nm grid could move it half a grid step, which left 2.5 nm too
+little enclosure on one side. The slack is now rounded down on the low side.
+The same helper first used 0.08 um for licon in tap, but licon.7 needs
+0.12 um from tap in one direction, so every licon array keeps 0.12 um.
+
+**Wide input fingers failed the latch-up rule.** Magic's full rules want a
+tap within 15 um of every point of diffusion. The input quad's 40 um fingers
+broke this, so every row now has a tap strip on both sides and the quad
+devices are 16 fingers of 20 um (same W and L).
+
+**Stubs of one net crossed another's.** With a single channel over the row,
+the OTA's pads on its lower edge (INP, IREF, VSS, OUT, INN) had to rise
+through the places of its upper pads (stage1, VDD), and the script's met4
+check stopped the build. The core now has a channel over and under the device
+row, each pad goes to the channel nearer its own edge, and a net with pads in
+both channels is joined by a met4 riser over the OTA, which is wired below
+met3.
