@@ -19,15 +19,15 @@ comma   := ,
 at       = --at range_hi=$(range_hi) --at lcoil=$(COIL) \
            $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: tia stab gds core crossings mismatch check test signoff pending venv
+.PHONY: tia stab gds core picture crossings mismatch check test signoff pending venv
 
 # The rows' verdicts are for signoff run, so a missed row does not stop these
 # targets. They fail when a run crashed, lost a figure or found the reference dead.
-tia: venv
+tia: gds
 	$(SIGNOFF) sim $(CONFIG) tia ac --corner $(CORNER) $(at) --out build/bench/tia || true
 	$(PYTHON) -m pura.figures build/bench/tia tia ac
 
-stab: venv
+stab: gds
 	$(SIGNOFF) sim $(CONFIG) stab --corner $(CORNER) $(at) --out build/bench/stab || true
 	$(PYTHON) -m pura.figures build/bench/stab stab
 
@@ -39,11 +39,15 @@ gds: venv
 core: gds
 	$(SIGNOFF) run signoff/pura_core.toml
 
+picture: venv
+	@mkdir -p build/gds doc/img
+	$(PYTHON) layout/core.py build/gds/pura_core.gds --png doc/img/pura_core.png
+
 # ------------------------------------------------ runs outside CI
-crossings: venv
+crossings: gds
 	$(PYTHON) -m pura.crossings
 
-mismatch: venv
+mismatch: gds
 	$(PYTHON) -m pura.mismatch
 
 # ------------------------------------------------ checks

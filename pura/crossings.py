@@ -164,9 +164,11 @@ def write(corners, results):
         "=========",
         "",
         f"Each block's shortest bench was run once at every crossing of the specification's supply, "
-        f"temperature and process ranges, on the schematic netlists with junction areas and estimated wire "
-        f"loads, by ``make crossings`` on commit {commit()}. The configuration is crossings/pura.toml, "
-        f"which adds the crossed corners to the locked ones and is not part of ``make check``.",
+        f"temperature and process ranges by ``make crossings`` on commit {commit()}. The startup, stab and "
+        f"tia benches ran on the extracted core with pura_bias and pura_rout from their schematics. The "
+        f"gates and ota block benches instantiate pura_range and pura_ota alone, so they ran on those "
+        f"schematics. The configuration is crossings/pura.toml, which adds the crossed corners to the "
+        f"locked ones and is not part of ``make check``.",
         "",
         "1. Reference and gates",
         "----------------------",
