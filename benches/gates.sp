@@ -3,6 +3,9 @@ PURA range gates bench
 * gates.sp  On-resistance of the force and sense gates
 * ----------------------------------------------------------------------------
 
+* The range network is drawn inside pura_core, so its schematic is included here
+.include ../spice/pura_range.spice
+
 * ------------------------------------------------ supply and range pins
 Vcell      cell      0    {vdd}
 Rcell      cell      vdd  10
