@@ -8,9 +8,8 @@ PURA design notes
 These notes keep the block-level figures behind the sizes, each with the run
 that made it. Sections 1 to 4 come from the schematic of the first circuit
 (commit f49a91d), with junction areas and estimated wire loads, before the
-resistors moved to characterised widths at the same values. Section 5 comes
-from the schematic after that change. Sections 6 and 7 come from the drawn
-and extracted core.
+resistors moved to characterised widths at the same values. Sections 5 to 7
+come from the drawn and extracted core.
 
 1. Current reference
 --------------------
@@ -171,10 +170,11 @@ no peak, as an 81 deg margin predicts. With the nulling resistor bypassed
 -----------
 
 The spreads below come from ``make mismatch`` (``python -m pura.mismatch``)
-on commit 54272c6, on the schematic netlists with 30 fixed-seed samples of
-the kit's mismatch models for each condition. The ratio bench ran at ss and
-ff, the tia bench at ss, 1.1 V, 0 C. Both coils gave the same spread to the
-digits shown, so each line covers both.
+on commit 4551cb8, with 30 fixed-seed samples of the kit's mismatch models
+for each condition. The ratio bench ran at ss and ff, the tia bench at ss,
+1.1 V, 0 C. Both ran on the extracted core, with pura_bias and pura_rout
+from their schematics. Both coils gave the same spread to the digits shown,
+so each line covers both, except THD, which is given for 0.5 H.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,7 @@ digits shown, so each line covers both.
      - 20.06 dB
      - 0.017 dB
      - 20.01 dB
-     - 20.11 dB
+     - 20.12 dB
    * - Range ratio
      - ff
      - 20.05 dB
@@ -199,47 +199,50 @@ digits shown, so each line covers both.
      - 20.10 dB
    * - Transimpedance, 6 kOhm range
      - ss, 1.1 V, 0 C
-     - 6.577 kOhm
-     - 0.012 kOhm
-     - 6.540 kOhm
+     - 6.574 kOhm
+     - 0.013 kOhm
+     - 6.534 kOhm
      - 6.614 kOhm
    * - Transimpedance, 60 kOhm range
      - ss, 1.1 V, 0 C
-     - 66.24 kOhm
+     - 66.23 kOhm
      - 0.039 kOhm
-     - 66.13 kOhm
-     - 66.36 kOhm
-   * - THD, 6 kOhm range, 0.5 H
+     - 66.12 kOhm
+     - 66.35 kOhm
+   * - THD, 6 kOhm range
      - ss, 1.1 V, 0 C
-     - 0.089%
+     - 0.090%
      - 0.005%
-     - 0.072%
-     - 0.105%
-   * - THD, 60 kOhm range, 0.5 H
+     - 0.076%
+     - 0.104%
+   * - THD, 60 kOhm range
      - ss, 1.1 V, 0 C
-     - 0.037%
-     - 0.010%
-     - 0.006%
-     - 0.068%
+     - 0.036%
+     - 0.008%
+     - 0.012%
+     - 0.060%
    * - Output DC level, 6 kOhm range
      - ss, 1.1 V, 0 C
-     - 0.55 mV
-     - 1.49 mV
-     - -3.9 mV
-     - 5.0 mV
+     - 0.27 mV
+     - 1.07 mV
+     - -2.9 mV
+     - 3.5 mV
    * - Output DC level, 60 kOhm range
      - ss, 1.1 V, 0 C
-     - 3.7 mV
-     - 11.5 mV
-     - -30.9 mV
-     - 38.3 mV
+     - 1.5 mV
+     - 8.3 mV
+     - -23.4 mV
+     - 26.5 mV
 
 The transimpedance at ss is 9.6% and 10.4% above nominal, because the
 res_high_po strips are 10% high at the slow corner's high passives. The
 spread of the ratio is 0.05 dB at 3 sigma against the 0.3 dB of the
-specification. The 60 kOhm range's output stays within 39 mV of VREF at
-3 sigma, inside the 70 mV that the offset budget allows, and its THD with the
-0.9 H coil is 0.031% (0.062% at +3 sigma).
+specification. The 60 kOhm range's output stays within 27 mV of VREF at
+3 sigma, inside the 70 mV that the offset budget allows. The same run on the
+schematic before the core was drawn (commit 54272c6) gave the same ratio and
+transimpedance spreads and a wider offset, 11.5 mV sigma in the 60 kOhm
+range, because the schematic's quad devices were eight-finger instances with
+one mismatch draw each, where the extraction gives every finger its own.
 
 6. Layout
 ---------
