@@ -1142,10 +1142,13 @@ def draw_core(layout, row):
 # ============================================================================
 # Output
 # ============================================================================
-def picture(gds, png, size=720):
+def picture(gds, png, height=720):
     """PNG of the drawn core in the kit's layer colours."""
     import klayout.lay as lay
 
+    outline = db.Layout()
+    outline.read(gds)
+    box = outline.top_cell().dbbox()
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -1153,7 +1156,7 @@ def picture(gds, png, size=720):
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, size, size)
+    view.save_image(png, round(height * box.width() / box.height()), height)
 
 
 def main():

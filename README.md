@@ -26,50 +26,57 @@ The blocks are one subcircuit a file in `spice/`.
 |---|---|---|
 | pura_bias | VDD VSS IREF | Beta-multiplier reference in weak inversion with a start-up leg, 2 uA into IREF |
 | pura_ota | VDD VSS INP INN OUT IREF | Two-stage Miller OTA, nfet_01v8_lvt input pair, res_high_po nulling resistor |
-| pura_range | VDD VSS TIN FORCE SENSE RANGE | Ten-unit string, shunt capacitors, body-tied force and sense gates and their drivers |
+| pura_range | VDD VSS TIN FORCE SENSE RANGE | Ten-unit string of half strips with two dummies, shunt capacitor arrays, body-tied force and sense gates and their drivers |
 | pura_rout | SENSE OUT VSS | Series output resistor |
-| pura_core | VDD VSS VREF TIN AMP FORCE SENSE RANGE IREF | pura_ota with pura_range |
+| pura_core | VDD VSS VREF TIN AMP FORCE SENSE RANGE IREF | pura_ota with pura_range, the drawn core |
 | pura | VDD VSS VREF TIN OUT RANGE | Top level, AMP joined to FORCE |
 
 ## 2. Results
 
-The table gives the worst figure of each locked row over the corners and conditions that the row names, from one run of `signoff run signoff/pura.toml` as `make check` runs it in CI. Every figure comes from the schematic netlists, with junction areas and estimated wire loads, because the core is not drawn or extracted yet. The bench that made each figure is named beside it. Rows that are not met or not measured stand in `signoff/pending`.
+The table gives the worst figure of each locked row over the corners and conditions that the row names, from `make check` on a fresh clone of commit 1cfad16 with `CI=true` (1 min 57 s on 8 cores). Every row of the front end is simulated on the extracted core (pura_core from its layout, with capacitance), with pura_bias and pura_rout from their schematics. The sign-off table marks these rows "met on the schematic" because those two blocks are not drawn. The startup row simulates pura_bias alone. Rows that are not met or not measured stand in `signoff/pending`.
 
 | Row | Bench | Limit | Worst | Where |
 |---|---|---|---|---|
 | function_tt | tia | -3 to 3% | -0.79% | tt, 6 kOhm, 0.9 H |
-| function | tia | -20 to 20% | -12.1% | ff, 6 kOhm, 0.9 H |
+| function | tia | -20 to 20% | -12.2% | ff, 6 kOhm, 0.5 H |
 | zt_lo | ac | 5.82 to 6.18 kOhm | 5.953 kOhm | tt |
 | zt_hi | ac | 58.2 to 61.8 kOhm | 59.90 kOhm | tt |
-| flatness | ac | at most 0.5 dB | 0.039 dB | ss, 60 kOhm, 0.5 H |
+| flatness | ac | at most 0.5 dB | 0.043 dB | ss, 60 kOhm, 0.5 H |
 | range_ratio | ratio | 19.7 to 20.3 dB | 20.06 dB | ss, 0.5 H |
-| range_ratio_mismatch | ratio, 30 samples | 19.7 to 20.3 dB at 3 sigma | 19.98 to 20.11 dB | tt, both coils |
-| phase_margin | stab | at least 55 deg | 70.9 deg | ff, 6 kOhm, 0.9 H |
-| noise_lo | noise | at most 8 uVrms | 3.43 uVrms | ss, 70 C, 0.5 H |
-| noise_hi | noise | at most 35 uVrms | 22.1 uVrms | ss, 70 C, 0.5 H |
-| noise_hi_stretch | noise | at most 25 uVrms (stretch) | 22.1 uVrms | ss, 70 C, 0.5 H |
-| thd | tia | at most 1% | 0.088% | ss, 6 kOhm, 0.5 H |
+| range_ratio_mismatch | ratio, 30 samples | 19.7 to 20.3 dB at 3 sigma | 20.00 to 20.10 dB | tt, 0.5 H |
+| phase_margin | stab | at least 55 deg | 69.9 deg | ff, 6 kOhm, 0.9 H |
+| noise_lo | noise | at most 8 uVrms | 3.45 uVrms | ss, 70 C, 0.5 H |
+| noise_hi | noise | at most 35 uVrms | 22.2 uVrms | ss, 70 C, 0.5 H |
+| noise_hi_stretch | noise | at most 25 uVrms (stretch) | 22.2 uVrms | ss, 70 C, 0.5 H |
+| thd | tia | at most 1% | 0.091% | ss, 6 kOhm, 0.5 H |
 | idd | tia | at most 60 uA | 48.0 uA | tt, 60 kOhm |
 | startup | startup | at most 100 us | 5.36 us | ss, 1 us ramp |
 | model_noise | model | at most 1 dB | not measured | the model is not built |
-| toggle_settle | toggle | at most 200 us (stretch) | 1.59 us | ss, 0.5 H |
+| ratio_budget | model | at most 0.3 dB | not measured | the model is not built |
+| toggle_settle | toggle | at most 200 us (stretch) | 75 us | ss, 0.5 H, into 60 kOhm |
 
-The two planted circuit faults in `tests/faults/` were caught in the same run. Without the start-up kicker the reference stays dead at ss and the startup row prints no figure. With the Miller capacitor bypassing the nulling resistor the phase margin falls to 0.7 deg at tt.
+The drawn core passes `signoff run signoff/pura_core.toml` in the same run with SIGNOFF PASS: no violation in the kit's KLayout deck or Magic's full rules, an LVS match of 48 devices and 9 ports, and a range ratio of the extracted core of 20.05 to 20.06 dB at every corner. The core is 232.1 um by 322.3 um (74 796 um2). Its picture, drawn from the GDS by `make picture`, is below. The MIM bank of 42 units lies over the device row, which holds, from left to right, the OTA, the nulling resistor, the common-centroid string and the range gates in their wells.
+
+![pura_core layout](doc/img/pura_core.png)
+
+The three planted faults were caught in the same run. Without the start-up kicker (`tests/faults/no_startup_leg.patch`) the reference stays dead at ss and the startup row prints no figure. With the Miller capacitor's top plate wired to stage1 in the layout script (`short_nulling_resistor.patch`) the phase margin falls to 0.5 deg at ff. With the 6 kOhm unit drawn at 1.41 um (`narrow_unit_one.patch`) the range ratio of the drawn core falls to 14.7 dB.
+
+The blocks' benches were also run outside CI at every crossing of supply, temperature, process and passives (`doc/crossings.rst`), and the mismatch spreads of the ratio and tia benches at ss and ff are kept in `doc/design_notes.rst`. No crossing misses a row.
 
 ## 3. Use
 
-Two commands cover normal use. The first runs the whole front end on transistors with the coil model through `signoff sim` and prints transimpedance, flatness, THD and supply current; with no arguments it runs both ranges and both coils at the typical corner.
+Two commands cover normal use. The first runs the whole front end on transistors with the coil model through `signoff sim` and prints transimpedance, flatness, THD and supply current for every run; with no arguments it runs both ranges and both coils at the typical corner. It exits 0 when every run printed its figures with a live reference, whatever the rows say, and fails on a crash, a missing figure or a dead reference.
 
 ```
 make tia RANGE=hi CORNER=ss VDD=1.1 TEMP=0
 make check
 ```
 
-`make check` runs the measurement tests, then `signoff run` on every configuration in `signoff/`, then prints the open items of `signoff/pending`. `make stab RANGE=lo COIL=0.9` prints the loop gain at 1 kHz and the phase margin.
+`make check` runs the measurement tests, draws the core into `build/gds/pura_core.gds`, runs `signoff run` on every configuration in `signoff/`, then prints the open items of `signoff/pending`. `make stab RANGE=lo COIL=0.9` prints the loop gain at 1 kHz and the phase margin. `make core` draws the core and runs its DRC, LVS, extraction and range ratio. `make crossings` and `make mismatch` are the longer runs kept out of CI, and `make picture` redraws the layout's picture.
 
 The project needs the sign-off tool `signoff`, which judges every row against the locked limits at the typical, slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-It also needs ngspice and the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 with venv. `make` builds a Python environment in `build/venv` with NumPy and pytest. `.ci/run` installs what is missing and runs `make check`.
+It also needs ngspice, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 with venv. `make` builds a Python environment in `build/venv` with NumPy, the KLayout Python module and pytest. `.ci/run` installs what is missing and runs `make check`.
 
 ## 4. Files
 
@@ -79,7 +86,9 @@ The project is laid out as follows.
 |---|---|
 | spice/ | One subcircuit a file |
 | benches/ | ngspice decks, and fixture.inc with the supply, reference, pad and load |
-| pura/ | Measurement code run as the benches' post steps (THD, noise integration, phase margin, settling) |
-| signoff/ | pura.toml, the locked pura.limits.toml, and pending |
-| tests/ | pytest tests of the measurement code, and faults/ with the planted circuit faults |
-| doc/ | Design review table, design notes and design failures |
+| layout/ | core.py, the klayout.db script that draws pura_core |
+| pura/ | Measurement code run as the benches' post steps (THD, noise integration, phase margin, settling), the figure reader of the make targets, and the crossings and mismatch runs |
+| signoff/ | pura.toml and pura_core.toml, the locked limits, and pending |
+| crossings/ | The configuration of the crossed corners, kept out of CI |
+| tests/ | pytest tests of the measurement code, and faults/ with the planted faults |
+| doc/ | Design review table, design notes, crossings, design failures and the layout picture |
