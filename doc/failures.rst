@@ -98,6 +98,12 @@ for the RANGE source after the first AC run, where the node's AC value is
 zero, so both runs measured the 6 kOhm range and the ratio came out 0 dB.
 The level is taken from the operating point and kept in a variable.
 
+**The gates bench lost its block.** Once pura_core was listed as the drawn
+cell, pura_range was no longer a cell that signoff supplies, and the gates
+bench, which instantiates pura_range alone, stopped with an unknown
+subcircuit. The crossings run reported it as missing gate figures at every
+crossing. The bench now includes the range network's schematic itself.
+
 5. Layout
 ---------
 
