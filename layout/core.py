@@ -1071,6 +1071,12 @@ def channel(nets, start, direction):
     return levels, snap(y - direction * CHANNEL_SPACE + direction * CHANNEL_GAP)
 
 
+def widen(spans, key, x1, x2):
+    """Stretch a track's span over x1 to x2."""
+    low, high = spans.get(key, (x1, x2))
+    spans[key] = (min(low, x1), max(high, x2))
+
+
 def draw_core(layout, row):
     """row: [(name, (cell, terminals), orientation)] from left to right."""
     core = Core(layout)
@@ -1091,7 +1097,7 @@ def draw_core(layout, row):
     upper = {net for net, _, _, up in pads if up} | set(NETS["mim"].values())
     lower = {net for net, _, _, up in pads if not up}
     upper_levels, upper_edge = channel(upper, CHANNEL_GAP, 1)
-    lower_levels, lower_edge = channel(lower, snap(bottom - CHANNEL_GAP), -1)
+    lower_levels, _ = channel(lower, snap(bottom - CHANNEL_GAP), -1)
 
     # MIM bank over the upper channel
     terminals, _ = core.place(draw_mim(layout), 0.0, upper_edge, above=True)
@@ -1108,8 +1114,7 @@ def draw_core(layout, row):
         cuts(core.cell, "via3", pad.left, pad.bottom, pad.right, pad.top)
         core.vertical(net, pad.left, pad.right, min(pad.bottom, centre - width / 2), max(pad.top, centre + width / 2))
         core.landing(pad.left, pad.right, levels[net])
-        key = (net, levels is upper_levels)
-        spans[key] = [min(spans.get(key, [pad.left])[0], pad.left), max(spans.get(key, [0, pad.right])[1], pad.right)]
+        widen(spans, (net, up), pad.left, pad.right)
 
     # Risers join a net's two tracks over the OTA, which is wired below met3,
     # at the first places free of every other net's met4.
@@ -1124,8 +1129,7 @@ def draw_core(layout, row):
         core.vertical(net, x, x + RISER_WIDTH, y1, y2)
         for levels, upper_side in ((upper_levels, True), (lower_levels, False)):
             core.landing(x, x + RISER_WIDTH, levels[net])
-            span = spans[(net, upper_side)]
-            span[0], span[1] = min(span[0], x), max(span[1], x + RISER_WIDTH)
+            widen(spans, (net, upper_side), x, x + RISER_WIDTH)
         x = snap(x + RISER_WIDTH + METAL4_SPACE)
 
     # tracks, with the port pins on the upper track where a net has one
