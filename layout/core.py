@@ -1028,6 +1028,7 @@ class Core:
     """The core's top cell and the met4 drawn so far, for a spacing check."""
 
     def __init__(self, layout):
+        # The layout owns the cell, so it is held here with it
         self.layout = layout
         self.cell = layout.create_cell("pura_core")
         self.metal4 = []

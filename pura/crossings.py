@@ -8,13 +8,12 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .figures import read_run
+from .figures import simulate
 from .wrdata import MeasurementError
 
 CONFIG = "crossings/pura.toml"
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.rst")
-JOBS = "4"
 
 # ------------------------------------------------ runs
 # Each bench runs once over the slow and fast corners moved to both supply and
@@ -42,18 +41,6 @@ LIMITS = {
 PARAMETER = re.compile(r"_(lcoil|range_hi|ramp_us|temp|vdd)_(-?[\d.]+)")
 
 
-def simulate(bench, corners, moves):
-    out = OUT / f"{bench}_{corners.split(',')[0]}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corners, "-j", JOBS, "--out", str(out),
-               *moves, *SWEEPS[bench]]
-    print(" ".join(command), flush=True)
-    subprocess.run(command, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    runs = sorted(path for path in (out / "spec" / bench).glob("*") if path.is_dir())
-    if not runs:
-        raise MeasurementError(f"{bench} at {corners}: no run folder was written")
-    return runs
-
-
 def condition(run_name, corners):
     """(corner, vdd, temp) and the bench parameters of one run folder's name."""
     found = dict(PARAMETER.findall(run_name))
@@ -75,9 +62,11 @@ def collect():
     table = {}
     for bench in SWEEPS:
         for names, moves in (MOVED, CROSSED):
-            for run in simulate(bench, names, moves):
-                key, parameters = condition(run.name, corners)
-                table.setdefault(key, {}).setdefault(bench, []).append((parameters, read_run(run)))
+            out = OUT / f"{bench}_{names.split(',')[0]}"
+            runs = simulate(CONFIG, bench, out, ["--corner", names, *moves, *SWEEPS[bench]])
+            for name, figures in runs.items():
+                key, parameters = condition(name, corners)
+                table.setdefault(key, {}).setdefault(bench, []).append((parameters, figures))
     return corners, table
 
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -45,6 +46,14 @@ def bench_runs(out, bench):
     if not runs:
         raise MeasurementError(f"{folder} holds no run of the {bench} bench")
     return {run.name: read_run(run) for run in runs}
+
+
+def simulate(config, bench, out, arguments, jobs="4"):
+    """Run one bench through signoff sim into out, whatever its rows say; {run name: figures}."""
+    command = ["signoff", "sim", config, bench, "-j", jobs, "--out", str(out), *arguments]
+    print(" ".join(command), flush=True)
+    subprocess.run(command, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    return bench_runs(out, bench)
 
 
 def check(bench, name, figures):

@@ -3,19 +3,17 @@
 # ----------------------------------------------------------------------------
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .figures import read_run
+from .figures import simulate
 from .wrdata import MeasurementError
 
 CONFIG = "signoff/pura.toml"
 OUT = Path("build/mismatch")
 SAMPLES = "30"
-JOBS = "4"
 
 # bench, corner, sweeps, figures
 RUNS = (
@@ -36,19 +34,18 @@ def spread(values):
     return mean, sigma, mean - 3 * sigma, mean + 3 * sigma
 
 
-def samples(folder, figure):
-    """{condition: [values]} of one figure over the sample runs of a bench folder."""
+def samples(runs, figure):
+    """{condition: [values]} of one figure over the sample runs of {run name: figures}."""
     found = {}
-    for run in sorted(path for path in folder.glob("*") if path.is_dir()):
-        match = SAMPLE.match(run.name)
+    for name, figures in runs.items():
+        match = SAMPLE.match(name)
         if not match:
             continue
-        figures = read_run(run)
         if figure not in figures:
-            raise MeasurementError(f"{run.name}: {figure} not printed")
+            raise MeasurementError(f"{name}: {figure} not printed")
         found.setdefault(match.group(1), []).append(figures[figure])
     if not found:
-        raise MeasurementError(f"{folder} holds no sample run")
+        raise MeasurementError("no sample run was found")
     return found
 
 
@@ -56,12 +53,10 @@ def main():
     print(f"{'bench':<6} {'condition':<40} {'figure':<11} {'n':>3} {'mean':>10} {'sigma':>10} {'-3 sigma':>10} {'+3 sigma':>10}")
     try:
         for bench, corner, sweeps, names in RUNS:
-            out = OUT / f"{bench}_{corner}"
-            command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", SAMPLES, "-j", JOBS,
-                       "--out", str(out), *sweeps]
-            subprocess.run(command, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+            runs = simulate(CONFIG, bench, OUT / f"{bench}_{corner}",
+                            ["--corner", corner, "--samples", SAMPLES, *sweeps])
             for figure in names:
-                for condition, values in samples(out / "spec" / bench, figure).items():
+                for condition, values in samples(runs, figure).items():
                     mean, sigma, low, high = spread(values)
                     print(f"{bench:<6} {condition:<40} {figure:<11} {len(values):>3} {mean:>10.4g} {sigma:>10.3g} {low:>10.4g} {high:>10.4g}")
     except MeasurementError as error:
