@@ -19,7 +19,7 @@ comma   := ,
 at       = --at range_hi=$(range_hi) --at lcoil=$(COIL) \
            $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: tia stab gds core picture crossings mismatch check test signoff pending venv
+.PHONY: tia stab model datasheet gds core picture crossings mismatch check test signoff pending venv
 
 # The rows' verdicts are for signoff run, so a missed row does not stop these
 # targets. They fail when a run crashed, lost a figure or found the reference dead.
@@ -30,6 +30,14 @@ tia: gds
 stab: gds
 	$(SIGNOFF) sim $(CONFIG) stab --corner $(CORNER) $(at) --out build/bench/stab || true
 	$(PYTHON) -m pura.figures build/bench/stab stab
+
+# ------------------------------------------------ model and datasheet
+model: gds
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/bench/model || true
+	$(PYTHON) -m pura.blocks --summary build/bench/model
+
+datasheet: gds
+	$(PYTHON) -m pura.datasheet
 
 # ------------------------------------------------ drawn core
 gds: venv

@@ -35,15 +35,23 @@ def settling_time(time, output, edge, end, band, period=PERIOD):
     return float(instants[outside[-1]] - edge)
 
 
-def measure(folder):
-    table = read(folder / "toggle.dat")
-    time = column(table, "time", "toggle.dat")
-    iref = float(np.min(column(table, "iref", "toggle.dat")[time >= EDGES[0]]))
-    figures = {"iref_ua": iref * 1e6}
+def output_after(path, start):
+    """Time, v(out) - v(vref) and the least reference current from start on, of a wrdata
+    table; the output is None when the reference is dead."""
+    table = read(path)
+    time = column(table, "time", path.name)
+    iref = float(np.min(column(table, "iref", path.name)[time >= start]))
     if iref < IREF_DEAD:
         print(DEAD_NOTE)
+        return time, None, iref
+    return time, column(table, "v(out)", path.name) - column(table, "v(vref)", path.name), iref
+
+
+def measure(folder):
+    time, output, iref = output_after(folder / "toggle.dat", EDGES[0])
+    figures = {"iref_ua": iref * 1e6}
+    if output is None:
         return figures
-    output = column(table, "v(out)", "toggle.dat") - column(table, "v(vref)", "toggle.dat")
     ends = (*EDGES[1:], END)
     up, down = (settling_time(time, output, edge, end, BAND * FULL_SCALE) for edge, end in zip(EDGES, ends))
     return figures | {"t_up_us": up * 1e6, "t_down_us": down * 1e6, "t_settle_us": max(up, down) * 1e6}

@@ -1,0 +1,73 @@
+PURA model: gates, string, shunt capacitors and output resistor
+* ----------------------------------------------------------------------------
+* network.sp  Gates, taps and shunt capacitors of the range network
+* ----------------------------------------------------------------------------
+
+$include
+
+* ------------------------------------------------ supply and reference
+Vcell     cell      0         {vdd}
+Rcell     cell      vdd       10
+Vref      vref_src  0         0.6
+Rref      vref_src  vref      10
+Rrange_lo range_lo  0         1k
+Rrange_hi range_hi  vdd       1k
+
+* ------------------------------------------------ four range networks
+* TIN is held at VREF, so the gates and taps sit at VREF. A unit test
+* current into FORCE crosses the force gate and the string, while SENSE
+* carries nothing and reads the tap. Into SENSE, it crosses the sense gate
+* and FORCE reads the tap.
+Xforce_lo vdd 0 vref force_flo sense_flo range_lo   pura_range
+Iforce_lo 0 force_flo dc 0 ac 1
+
+Xsense_lo vdd 0 vref force_slo sense_slo range_lo   pura_range
+Isense_lo 0 sense_slo dc 0 ac 1
+
+Xforce_hi vdd 0 vref force_fhi sense_fhi range_hi   pura_range
+Iforce_hi 0 force_fhi dc 0 ac 1
+
+Xsense_hi vdd 0 vref force_shi sense_shi range_hi   pura_range
+Isense_hi 0 sense_shi dc 0 ac 1
+
+* ------------------------------------------------ output resistor
+Vhold     sense_out vref      0
+Xrout     sense_out out_out   0                                           pura_rout
+Iout      0 out_out dc 0 ac 1
+
+.control
+save v(force_flo) v(sense_flo) v(force_slo) v(sense_slo)
+save v(force_fhi) v(sense_fhi) v(force_shi) v(sense_shi) v(out_out) v(vref)
+
+* ------------------------------------------------ resistances
+ac lin 1 10 10
+let r_force_lo = real(v(force_flo) - v(sense_flo))
+let r_force_hi = real(v(force_fhi) - v(sense_fhi))
+let r_sense_lo = real(v(sense_slo) - v(force_slo))
+let r_sense_hi = real(v(sense_shi) - v(force_shi))
+let r_tap_lo = real(v(sense_flo) - v(vref))
+let r_tap_hi = real(v(sense_fhi) - v(vref))
+let r_out = real(v(out_out) - v(vref))
+echo "r_force_lo = $&r_force_lo"
+echo "r_force_hi = $&r_force_hi"
+echo "r_sense_lo = $&r_sense_lo"
+echo "r_sense_hi = $&r_sense_hi"
+echo "r_tap_lo = $&r_tap_lo"
+echo "r_tap_hi = $&r_tap_hi"
+echo "r_out = $&r_out"
+
+* ------------------------------------------------ tap impedances at 100 kHz
+ac lin 1 100k 100k
+let z_tap_lo = v(sense_flo) - v(vref)
+let z_tap_hi = v(sense_fhi) - v(vref)
+let z_tap_lo_re = real(z_tap_lo)
+let z_tap_lo_im = imag(z_tap_lo)
+let z_tap_hi_re = real(z_tap_hi)
+let z_tap_hi_im = imag(z_tap_hi)
+echo "z_tap_lo_re = $&z_tap_lo_re"
+echo "z_tap_lo_im = $&z_tap_lo_im"
+echo "z_tap_hi_re = $&z_tap_hi_re"
+echo "z_tap_hi_im = $&z_tap_hi_im"
+.endc
+
+.end

@@ -1,0 +1,83 @@
+PURA model: OTA gain and input noise with the load of each range
+* ----------------------------------------------------------------------------
+* ota.sp  OTA loaded by its range network, loop opened at TIN
+* ----------------------------------------------------------------------------
+
+$include
+
+* ------------------------------------------------ supply and reference
+Vcell     cell      0         {vdd}
+Rcell     cell      vdd       10
+Vref      vref_src  0         0.6
+Rref      vref_src  vref      10
+
+* ------------------------------------------------ one OTA a range
+* The OTA and the range network are the blocks' schematics. The string
+* closes the loop at DC and sets the operating point. Above 1 Hz the 1 F
+* capacitor holds TIN at the test source, as the virtual ground does in
+* the front end, so the OTA drives its own range's string, sense path and
+* load to AC ground.
+Xbias_lo  vdd       0         iref_lo                          pura_bias
+Xota_lo   vdd       0         vref tin_lo amp_lo iref_lo       pura_ota
+Xrange_lo vdd       0         tin_lo amp_lo sense_lo range_lo  pura_range
+Xrout_lo  sense_lo  out_lo    0                                pura_rout
+Cw_iref_lo  iref_lo   0       10f
+Cw_sense_lo sense_lo  0       20f
+Rload_lo  out_lo    vref      50k
+Cload_lo  out_lo    vref      5p
+Rrange_lo range_lo  0         1k
+Cdrive_lo tin_lo    drive_lo  1
+Vtest_lo  drive_lo  vref      dc 0 ac 1
+
+Xbias_hi  vdd       0         iref_hi                          pura_bias
+Xota_hi   vdd       0         vref tin_hi amp_hi iref_hi       pura_ota
+Xrange_hi vdd       0         tin_hi amp_hi sense_hi range_hi  pura_range
+Xrout_hi  sense_hi  out_hi    0                                pura_rout
+Cw_iref_hi  iref_hi   0       10f
+Cw_sense_hi sense_hi  0       20f
+Rload_hi  out_hi    vref      50k
+Cload_hi  out_hi    vref      5p
+Rrange_hi range_hi  vdd       1k
+Cdrive_hi tin_hi    drive_hi  1
+Vtest_hi  drive_hi  vref      dc 0 ac 1
+
+.control
+save v(amp_lo) v(amp_hi) v(tin_lo) v(tin_hi) v(vref)
+save @m.xbias_lo.xmout.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias_hi.xmout.msky130_fd_pr__pfet_01v8_lvt[id]
+
+op
+let iref_lo_ua = abs(@m.xbias_lo.xmout.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let iref_hi_ua = abs(@m.xbias_hi.xmout.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+echo "iref_lo_ua = $&iref_lo_ua"
+echo "iref_hi_ua = $&iref_hi_ua"
+
+* ------------------------------------------------ gain
+* Twenty points a decade from 10 Hz put 1 kHz and 100 kHz on indices 40 and 80
+ac dec 20 10 100meg
+let gain_lo = -(v(amp_lo) - v(vref))/(v(tin_lo) - v(vref))
+let gain_hi = -(v(amp_hi) - v(vref))/(v(tin_hi) - v(vref))
+let a0_lo = mag(gain_lo[0])
+let a0_hi = mag(gain_hi[0])
+let a1k_lo = mag(gain_lo[40])
+let a1k_hi = mag(gain_hi[40])
+let gbw_lo_hz = mag(gain_lo[80])*real(frequency[80])
+let gbw_hi_hz = mag(gain_hi[80])*real(frequency[80])
+echo "a0_lo = $&a0_lo"
+echo "a0_hi = $&a0_hi"
+echo "a1k_lo = $&a1k_lo"
+echo "a1k_hi = $&a1k_hi"
+echo "gbw_lo_hz = $&gbw_lo_hz"
+echo "gbw_hi_hz = $&gbw_hi_hz"
+
+* ------------------------------------------------ input noise
+* The 60 kOhm copy gives the density; its load moves it by far less than 1%.
+set wr_singlescale
+set wr_vecnames
+* A save list would leave the noise vectors out
+save all
+noise v(amp_hi, vref) vtest_hi dec 20 10 100k
+setplot noise1
+wrdata ota_noise.dat inoise_spectrum
+.endc
+
+.end

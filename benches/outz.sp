@@ -1,0 +1,45 @@
+PURA outz: output impedance at 1 kHz with the coil in place
+* ----------------------------------------------------------------------------
+* outz.sp  Output impedance of the OUT pin at 1 kHz
+* ----------------------------------------------------------------------------
+
+.include fixture.inc
+
+.param range_hi=0 lcoil=0.9
+
+* ------------------------------------------------ coil, EMF at zero
+Vemf    vref    emf     dc 0
+Lcoil   emf     coil_l  {lcoil}
+Rcoil   coil_l  coil_r  2k
+Vcoil   coil_r  tin     0
+
+* ------------------------------------------------ range pin
+Vrange  rsel    0       {range_hi*vdd}
+Rrange  rsel    range   1k
+
+Xdut    vdd 0 vref tin out range pura
+
+* ------------------------------------------------ test current into OUT
+Iout    vref    out     dc 0 ac 1
+
+.control
+save v(out) v(vref) @m.xdut.xbias.xmout.msky130_fd_pr__pfet_01v8_lvt[id]
+op
+let iref_ua = abs(@m.xdut.xbias.xmout.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+echo "iref_ua = $&iref_ua"
+if iref_ua < 1
+  echo "the reference sits in its zero-current state: no figure is printed"
+  quit
+end
+
+* The fixture's 50 kOhm || 5 pF load stays on the pin, so its admittance
+* is taken out of the one measured with 1 A of test current.
+ac lin 1 1k 1k
+let zpin = v(out) - v(vref)
+let yout = 1/zpin - (1/50k + j(2*pi*frequency*5p))
+let zout = 1/yout
+let zout_kohm = mag(zout) / 1k
+let zout_deg = 180/pi*ph(zout)
+echo "zout_kohm = $&zout_kohm"
+echo "zout_deg = $&zout_deg"
+.endc

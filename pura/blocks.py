@@ -1,0 +1,320 @@
+# ----------------------------------------------------------------------------
+# blocks.py  Block simulations behind the model, and its comparison
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from . import model
+from .figures import FIGURE
+from .noise import integrate
+from .wrdata import IREF_DEAD, MeasurementError, column, read
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+SCHEMATICS = ROOT / "spice"
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# ------------------------------------------------ run conditions
+UNITS = 200
+UNIT_SEED = 17
+NOISE_POINTS = (100.0, 1e3, 10e3)
+TAP_FREQUENCY = 100e3
+CASES = [(range_hi, lcoil) for range_hi in (0, 1) for lcoil in (0.5, 0.9)]
+RUN_LIMIT = 1800
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set: run this as the model bench of signoff")
+    return value
+
+
+# ------------------------------------------------ decks
+def write_deck(name, folder, fields):
+    """The deck benches/model/NAME.sp with its fields filled, in its own run folder."""
+    text = (DECKS / f"{name}.sp").read_text()
+    for key in fields:
+        if f"${key}" not in text:
+            raise MeasurementError(f"benches/model/{name}.sp has no field ${key}")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / "run.sp"
+    deck.write_text(Template(text).safe_substitute(fields))
+    return deck
+
+
+def includes(header, netlist, *blocks):
+    """The corner's header, the run's netlist and the named schematics of spice/."""
+    lines = [f".include {header}", f".include {netlist}"]
+    lines += [f".include {SCHEMATICS / f'{block}.spice'}" for block in blocks]
+    return "\n".join(lines)
+
+
+def simulate(deck, needed):
+    """Run one deck in ngspice and return its printed figures; every needed one must be there."""
+    log = deck.parent / "run.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
+                                text=True, timeout=RUN_LIMIT)
+    except FileNotFoundError:
+        raise MeasurementError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"{deck} ran past {RUN_LIMIT} s") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"{log}: {line.strip()!r} is not a number") from None
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise MeasurementError(f"{deck} printed no {', '.join(missing)}, see {log}")
+    for name in needed:
+        if not np.isfinite(figures[name]):
+            raise MeasurementError(f"{deck} printed {name} = {figures[name]}, see {log}")
+    return figures
+
+
+def reference_alive(figures, names, deck):
+    for name in names:
+        if figures[name] * 1e-6 < IREF_DEAD:
+            raise MeasurementError(f"{deck}: the reference sits in its zero-current state ({name} = {figures[name]:.3g})")
+
+
+# ------------------------------------------------ OTA
+def ota(folder, header, netlist):
+    deck = write_deck("ota", folder / "ota", {"include": includes(header, netlist, "pura_ota", "pura_range")})
+    figures = simulate(deck, ["iref_lo_ua", "iref_hi_ua", "a0_lo", "a0_hi", "a1k_lo", "a1k_hi", "gbw_lo_hz", "gbw_hi_hz"])
+    reference_alive(figures, ["iref_lo_ua", "iref_hi_ua"], deck)
+
+    table = read(deck.parent / "ota_noise.dat")
+    frequency = np.real(column(table, "frequency", "ota_noise.dat"))
+    density = np.abs(column(table, "inoise_spectrum", "ota_noise.dat"))
+    points = np.exp(np.interp(np.log(NOISE_POINTS), np.log(frequency), np.log(density)))
+    white, corner, slope = model.fit_ota_noise(np.array(NOISE_POINTS), points)
+    figures |= {"en_100_nv": points[0] * 1e9, "en_1k_nv": points[1] * 1e9, "en_10k_nv": points[2] * 1e9}
+    return figures, white, corner, slope
+
+
+# ------------------------------------------------ range network
+def shunt_capacitors(r_unit, z_lo, z_hi, frequency=TAP_FREQUENCY):
+    """C_LO and C_HI from the two taps' impedances at one frequency, by fixed-point iteration.
+
+    The 6 kOhm tap sees R || C_LO beside 9R in series with C_HI, and the 60 kOhm tap
+    sees (R || C_LO) + 9R across C_HI; each capacitor moves the other tap's reading
+    only a little, so a few passes settle both.
+    """
+    omega = 2 * np.pi * frequency
+    c_lo = c_hi = 0.0
+    for _ in range(50):
+        far = 9 * r_unit + (1 / (1j * omega * c_hi) if c_hi > 0 else np.inf)
+        c_lo = np.imag(1 / z_lo - 1 / far) / omega
+        near = 1 / (1 / r_unit + 1j * omega * c_lo)
+        c_hi = np.imag(1 / z_hi - 1 / (near + 9 * r_unit)) / omega
+    if not (c_lo > 0 and c_hi > 0):
+        raise MeasurementError(f"the tap impedances give no positive shunt capacitors (C_LO {c_lo:.3g} F, C_HI {c_hi:.3g} F)")
+    return float(c_lo), float(c_hi)
+
+
+def network(folder, header, netlist):
+    deck = write_deck("network", folder / "network", {"include": includes(header, netlist, "pura_range")})
+    figures = simulate(deck, ["r_force_lo", "r_force_hi", "r_sense_lo", "r_sense_hi", "r_tap_lo", "r_tap_hi", "r_out",
+                              "z_tap_lo_re", "z_tap_lo_im", "z_tap_hi_re", "z_tap_hi_im"])
+    r_unit = figures["r_tap_lo"]
+    z_lo = complex(figures["z_tap_lo_re"], figures["z_tap_lo_im"])
+    z_hi = complex(figures["z_tap_hi_re"], figures["z_tap_hi_im"])
+    c_lo, c_hi = shunt_capacitors(r_unit, z_lo, z_hi)
+    return figures, r_unit, c_lo, c_hi
+
+
+# ------------------------------------------------ unit spread
+STRIP = re.compile(r"^\s*(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__res_high_po\S*)\s+(.*)$", re.IGNORECASE)
+
+
+def unit_strip(schematic=SCHEMATICS / "pura_range.spice"):
+    """Model and geometry of the string's half strips: the most common res_high_po of pura_range."""
+    strips = {}
+    for line in Path(schematic).read_text().splitlines():
+        match = STRIP.match(line.split("$")[0])
+        if match:
+            key = (match.group(5), " ".join(sorted(match.group(6).split())))
+            strips[key] = strips.get(key, 0) + 1
+    if not strips:
+        raise MeasurementError(f"{schematic} holds no res_high_po strip")
+    (device, geometry), count = max(strips.items(), key=lambda item: item[1])
+    if count < 20:
+        raise MeasurementError(f"{schematic}: the most common strip ({device} {geometry}) appears {count} times, not 20 or more")
+    return device, geometry
+
+
+def mismatch_header(header, folder):
+    """The corner's header with the kit's mismatch switched on and a fixed seed."""
+    text = Path(header).read_text()
+    text, switches = re.subn(r"(?im)^(\.param\s+MC_MM_SWITCH\s*=\s*)\S+", r"\g<1>1", text)
+    text, seeds = re.subn(r"(?im)^(\.option.*\bseed\s*=\s*)\d+", rf"\g<1>{UNIT_SEED}", text)
+    if switches != 1 or seeds != 1:
+        raise MeasurementError(f"{header}: expected one MC_MM_SWITCH and one seed line, found {switches} and {seeds}")
+    path = folder / "header_mismatch.spice"
+    path.write_text(text)
+    return path
+
+
+def unit(folder, header):
+    folder = folder / "unit"
+    folder.mkdir(parents=True, exist_ok=True)
+    device, geometry = unit_strip()
+    lines, prints = [], []
+    for index in range(UNITS):
+        lines.append(f"Vunit{index}  u{index}  0  1")
+        lines.append(f"XRa{index}  u{index}  m{index}  0  {device}  {geometry}")
+        lines.append(f"XRb{index}  m{index}  0  0  {device}  {geometry}")
+        prints.append(f"let g{index} = -i(vunit{index})\necho \"g{index} = $&g{index}\"")
+    fields = {"include": f".include {mismatch_header(header, folder)}", "units": "\n".join(lines), "prints": "\n".join(prints)}
+    deck = write_deck("unit", folder, fields)
+    figures = simulate(deck, [f"g{index}" for index in range(UNITS)])
+    resistance = 1 / np.array([figures[f"g{index}"] for index in range(UNITS)])
+    sigma = float(np.std(resistance, ddof=1) / np.mean(resistance))
+    if not sigma > 0:
+        raise MeasurementError(f"{deck}: the units do not vary, so the kit's mismatch models are not in use")
+    return {"unit_mean_ohm": float(np.mean(resistance)), "unit_sigma_pct": sigma * 100}, sigma, device, geometry
+
+
+# ------------------------------------------------ front end noise
+def frontend_noise(folder, header, netlist, range_hi, lcoil):
+    fields = {"include": includes(header, netlist, "pura"), "range_hi": str(range_hi), "lcoil": str(lcoil)}
+    deck = write_deck("noise", folder / f"noise_{range_hi}_{lcoil}", fields)
+    figures = simulate(deck, ["iref_ua"])
+    reference_alive(figures, ["iref_ua"], deck)
+    table = read(deck.parent / "noise.dat")
+    frequency = np.real(column(table, "frequency", "noise.dat"))
+    density = np.abs(column(table, "onoise_spectrum", "noise.dat"))
+    return integrate(frequency, density)
+
+
+# ------------------------------------------------ bench
+def case_name(range_hi, lcoil):
+    return f"{'hi' if range_hi else 'lo'}_{round(lcoil * 1000)}mh"
+
+
+def run(folder, header, netlist, temperature):
+    printed = {}
+
+    ota_figures, white, corner, slope = ota(folder, header, netlist)
+    network_figures, r_unit, c_lo, c_hi = network(folder, header, netlist)
+    unit_figures, sigma, device, geometry = unit(folder, header)
+    printed |= ota_figures | network_figures | unit_figures
+    print(f"unit strip: {device} {geometry}, {UNITS} units of two strips, seed {UNIT_SEED}")
+
+    parameters = model.Parameters(
+        temp_c=temperature,
+        ota_a0_lo=ota_figures["a0_lo"], ota_a0_hi=ota_figures["a0_hi"],
+        ota_gbw_lo_hz=ota_figures["gbw_lo_hz"], ota_gbw_hi_hz=ota_figures["gbw_hi_hz"],
+        ota_en_white=white, ota_flicker_corner_hz=corner, ota_flicker_slope=slope,
+        r_unit=r_unit, unit_sigma=sigma,
+        r_force_lo=network_figures["r_force_lo"], r_force_hi=network_figures["r_force_hi"],
+        r_sense_lo=network_figures["r_sense_lo"], r_sense_hi=network_figures["r_sense_hi"],
+        r_out=network_figures["r_out"], c_lo=c_lo, c_hi=c_hi)
+    model.write_parameters(parameters, folder / "parameters.txt")
+    for name, value in vars(parameters).items():
+        print(f"{name} = {value:.6g}")
+
+    errors = []
+    for range_hi, lcoil in CASES:
+        simulated = frontend_noise(folder, header, netlist, range_hi, lcoil)
+        modelled = model.integrated_noise(parameters, range_hi, lcoil)
+        error = 20 * np.log10(modelled / simulated)
+        name = case_name(range_hi, lcoil)
+        printed |= {f"vn_{name}_uv": simulated * 1e6, f"vn_model_{name}_uv": modelled * 1e6, f"noise_err_{name}_db": error}
+        errors.append(abs(error))
+
+    for lcoil in (min(model.COILS), max(model.COILS)):
+        terms = model.ratio_budget(parameters, lcoil)
+        for term, value in terms.items():
+            printed[f"ratio_{term.replace(' ', '_')}_{round(lcoil * 1000)}mh_db"] = value
+
+    printed["noise_err_db"] = max(errors)
+    printed["ratio_budget_db"] = model.ratio_budget_db(parameters)
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+
+
+# ------------------------------------------------ summary
+def summary(out):
+    """Tables of the model bench runs under a signoff sim output folder."""
+    runs = sorted(path for path in (Path(out) / "spec" / "model").glob("*") if path.is_dir())
+    if not runs:
+        raise MeasurementError(f"{out} holds no run of the model bench")
+    for folder in runs:
+        figures = read_run(folder / "command.log")
+        needed = ["noise_err_db", "ratio_budget_db"] + [f"{kind}_{case_name(*case)}_uv" for case in CASES for kind in ("vn", "vn_model")]
+        missing = [name for name in needed if name not in figures]
+        if missing:
+            raise MeasurementError(f"{folder}/command.log has no {', '.join(missing)}")
+        parameters = model.read_parameters(folder / "parameters.txt")
+
+        print(f"model bench, {folder.name} ({folder})")
+        for name, value in vars(parameters).items():
+            print(f"  {name:<24}{value:.5g}")
+        print(f"  {'range':<8}{'coil':>6}{'transistors':>14}{'model':>10}{'error':>9}")
+        for range_hi, lcoil in CASES:
+            name = case_name(range_hi, lcoil)
+            simulated, modelled = figures[f"vn_{name}_uv"], figures[f"vn_model_{name}_uv"]
+            error = 20 * np.log10(modelled / simulated)
+            print(f"  {'60k' if range_hi else '6k':<8}{lcoil:>4.1f} H{simulated:>11.3f} uVrms{modelled:>7.3f} uVrms{error:>+7.3f} dB")
+        print(f"  noise_err_db    = {figures['noise_err_db']:.3f} dB (the specification's limit: 1 dB)")
+        print(f"  ratio_budget_db = {figures['ratio_budget_db']:.3f} dB (the specification's limit: 0.3 dB)")
+
+
+def read_run(log):
+    if not log.is_file():
+        raise MeasurementError(f"{log} is missing")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return found
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if argv[:1] == ["--summary"] and len(argv) == 2:
+            summary(argv[1])
+            return 0
+        if argv:
+            raise MeasurementError(f"unknown arguments {' '.join(argv)}: use no argument, or --summary OUT")
+        folder = Path(environment("SIGNOFF_DIR"))
+        temperature = float(environment("SIGNOFF_TEMP"))
+        run(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), temperature)
+    except (MeasurementError, model.ParameterError, OSError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
