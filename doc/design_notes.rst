@@ -9,7 +9,7 @@ These notes keep the block-level figures behind the sizes, each with the run
 that made it. Sections 1 to 4 come from the schematic of the first circuit
 (commit f49a91d), with junction areas and estimated wire loads, before the
 resistors moved to characterised widths at the same values. Sections 5 to 7
-come from the drawn and extracted core.
+come from the drawn and extracted core, and section 8 from the model.
 
 1. Current reference
 --------------------
@@ -288,3 +288,113 @@ exponential with the coil's L/R time constant (250 us for 0.5 H): the
 OTA's input offset moves by about 15 uV between the ranges, because its
 output rests at another level, and the coil's DC current follows it through
 2 kOhm. The stretch limit is 200 us.
+
+8. Model
+--------
+
+The model (``pura/model.py``) solves the small-signal circuit of the front
+end at each frequency: the coil (L in series with 2 kOhm, 20 pF pad), the
+OTA as a one-pole gain A(f) = A0 / (1 + j f A0 / GBW) with its input noise
+e_n^2 = e_w^2 (1 + (f_c / f)^alpha), the string's impedance between TIN and
+the selected tap with C_LO and C_HI, the force and sense gates as
+resistances, pura_rout and the 50 kOhm || 5 pF load. Each noise source
+(OTA, string, force gate, sense path, load) is carried to OUT through the
+same nodal equations. Transimpedance is V(OUT) over the coil current, as in
+the benches, so its error from the loop is -1/(1 + A) whatever the coil,
+and the ratio budget comes out the same for every coil from 0.5 to 0.9 H.
+
+The command bench ``model`` (``pura/blocks.py``) takes the parameters
+from block simulations at the corner that signoff sets, through its header
+and netlist:
+
+* ``benches/model/ota.sp``: the schematics of pura_ota and pura_range with
+  pura_bias, pura_rout and the load, one copy a range. The string closes
+  the loop at DC, and a 1 F capacitor holds TIN at the test source above
+  1 Hz, so the OTA drives its range's string to AC ground as it does at the
+  virtual ground. A0 is read at 10 Hz and GBW at 100 kHz. The input noise
+  density at 100 Hz, 1 kHz and 10 kHz gives e_w, f_c and alpha exactly.
+* ``benches/model/network.sp``: the schematic of pura_range with TIN held
+  at VREF gives each gate's resistance at VREF, the taps' resistances and,
+  from the taps' impedances at 100 kHz, C_LO and C_HI with the string's own
+  capacitance. pura_rout is measured alongside.
+* ``benches/model/unit.sp``: 200 separate units of two half strips, with
+  the geometry of pura_range's strips, under the kit's mismatch models with
+  seed 17, give the unit's spread.
+* ``benches/model/noise.sp``: .noise of the whole front end with the
+  extracted core, in both ranges with both coils, for the comparison.
+
+The OTA's gain in the 6 kOhm range is 118 to 133, well under the 200 that
+the ota bench reads with the coil as the string's far end, because the
+string here ends at a virtual ground. The model takes the lower figure,
+which is the one the loop sees.
+
+The table gives the parameters that the bench took at each corner, from
+``signoff sim signoff/pura.toml model`` on commit a57a7a0 (the same
+figures as that tree's ``signoff run``).
+
+========================  ==========  ==========  ==========
+Parameter                 tt          ss          ff
+========================  ==========  ==========  ==========
+A0, 6 kOhm range          130.2       117.7       133.4
+A0, 60 kOhm range         604.7       490.0       659.1
+GBW, 6 kOhm range         1.132 MHz   0.917 MHz   1.462 MHz
+GBW, 60 kOhm range        1.722 MHz   1.334 MHz   2.277 MHz
+e_w                       14.04 nV    14.16 nV    13.98 nV
+f_c                       450 Hz      442 Hz      473 Hz
+alpha                     1.125       1.112       1.138
+unit                      6.483 kOhm  7.258 kOhm  5.681 kOhm
+unit sigma                0.178%      0.178%      0.178%
+force gate                108.7 Ohm   647.5 Ohm   49.9 Ohm
+sense gate                37.6 Ohm    236.8 Ohm   17.1 Ohm
+pura_rout                 3.986 kOhm  4.463 kOhm  3.493 kOhm
+C_LO                      31.8 pF     35.1 pF     28.3 pF
+C_HI                      22.1 pF     24.0 pF     19.9 pF
+========================  ==========  ==========  ==========
+
+The model's output noise from 100 Hz to 10 kHz is compared below with the
+front end's own .noise on the extracted core, from the same runs. The worst
+difference, 0.060 dB, is the figure of the model_noise row (limit 1 dB).
+
+==========  =====  ===============  ===============  ===============
+Range       Coil   tt               ss (0 C)         ff (70 C)
+==========  =====  ===============  ===============  ===============
+6 kOhm      0.5 H  2.875 / 2.861    3.013 / 2.992    2.757 / 2.747
+6 kOhm      0.9 H  2.542 / 2.530    2.638 / 2.621    2.467 / 2.458
+60 kOhm     0.5 H  17.68 / 17.71    19.22 / 19.22    16.09 / 16.13
+60 kOhm     0.9 H  14.13 / 14.16    15.33 / 15.34    12.92 / 12.95
+==========  =====  ===============  ===============  ===============
+
+Each cell gives transistors / model in uVrms.
+
+The range-ratio budget is the systematic error at 1 kHz plus 3 sigma of
+the unit spread. With equal sense gates the systematic part is almost all
+the loop's: the 6 kOhm range loses 1/A of its transimpedance against a
+fifth of that in the 60 kOhm range, so the ratio reads high.
+
+==============================  ==========  ==========  ==========
+Term                            tt          ss          ff
+==============================  ==========  ==========  ==========
+loop gain                       0.0519 dB   0.0554 dB   0.0515 dB
+switches                        0.0012 dB   0.0071 dB   0.0006 dB
+systematic                      0.0531 dB   0.0625 dB   0.0522 dB
+spread, 3 sigma                 0.0441 dB   0.0441 dB   0.0441 dB
+budget (ratio_budget row)       0.097 dB    0.107 dB    0.096 dB
+==============================  ==========  ==========  ==========
+
+The systematic part agrees with the ratio bench on the extracted core,
+which reads 20.052 to 20.063 dB over the corners. The budget leaves out
+the sense gates' mismatch (about 0.005 dB), the offset's shift of the
+gates' resistance between ranges, and gradients across the string, which
+the common-centroid layout is there to cancel and which no simulation
+here covers.
+
+The model's planted fault (``tests/faults/short_mirror_loads.patch``)
+writes the OTA's mirror loads at 0.35 um in the schematic. A0 in the 6 kOhm
+range falls to 15 to 30 and the budget reaches 0.34 dB at tt and 0.50 dB
+at ff, while the front end, simulated on the drawn core, does not move, so
+model_noise also misses by 9 to 10 dB. Two milder slips were tried first
+and did not move a model figure past its limit: the 60 kOhm sense gate at
+a tenth of its width gave a budget of 0.286 dB at ss and 0.05 to 0.07 dB
+elsewhere, and the sink at the minimum length of 0.15 um cut the gain in
+the 60 kOhm range to 255 to 333 while the 6 kOhm range kept 87 to 163, so
+the two ranges' errors came closer and the budget fell to 0.080 dB at tt.
