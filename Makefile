@@ -73,7 +73,8 @@ signoff: venv
 
 pending:
 	@echo "== open items (signoff/pending)"
-	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+	@test -f signoff/pending
+	@items=$$(grep -v -e '^\s*#' -e '^\s*$$' signoff/pending); echo "$${items:-none}"
 
 # ------------------------------------------------ python environment
 venv: $(VENV)/.done

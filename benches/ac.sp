@@ -20,6 +20,8 @@ Rrange  rsel    range   1k
 Xdut    vdd 0 vref tin out range pura
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let iref_ua = abs(@m.xdut.xbias.xmout.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
 echo "iref_ua = $&iref_ua"
@@ -35,4 +37,9 @@ let zt_kohm = zt_1k / 1k
 let flat_db = vecmax(abs(db(zt / zt_1k)))
 echo "zt_kohm = $&zt_kohm"
 echo "flat_db = $&flat_db"
+
+* ------------------------------------------------ curve, 10 Hz to 1 MHz
+ac dec 20 10 1meg
+let zt_curve = (v(out) - v(vref)) / i(vcoil)
+wrdata ac.dat zt_curve
 .endc

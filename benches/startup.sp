@@ -25,7 +25,10 @@ Xdiode  diode  diode  0  0   sky130_fd_pr__nfet_01v8_lvt  w=4  l=4  nf=1  ad=1.1
 .save v(vdd) i(viref)
 
 .control
+set wr_singlescale
+set wr_vecnames
 run
+wrdata startup.dat v(vdd) i(viref)
 
 * final values
 let n = length(time)

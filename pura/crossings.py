@@ -29,7 +29,7 @@ SWEEPS = {
 }
 
 # ------------------------------------------------ limits
-# Rows of the specification and the plan's gate bounds, as (figure, low, high)
+# Rows of the specification and the gate bounds, as (figure, low, high)
 LIMITS = {
     "t_on_us":   (None, 100.0),
     "pm_deg":    (55.0, None),
@@ -196,7 +196,7 @@ def write(corners, results):
     else:
         lines.append("Every block works at every crossing. The start-up time, phase margin, THD and "
                      "transimpedance error meet the startup, phase_margin, thd and function rows, and the "
-                     "gates stay under the plan's bounds of 1 kOhm (force) and 300 Ohm (sense).")
+                     "gates stay under the bounds of 1 kOhm (force) and 300 Ohm (sense) set in PURA architecture, section 5.1.")
     lines.append("")
     DOC.write_text("\n".join(lines))
     return found

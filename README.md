@@ -51,15 +51,17 @@ The table gives the worst figure of each locked row over the corners and conditi
 | thd | tia | at most 1% | 0.091% | ss, 6 kOhm, 0.5 H |
 | idd | tia | at most 60 uA | 48.0 uA | tt, 60 kOhm |
 | startup | startup | at most 100 us | 5.36 us | ss, 1 us ramp |
-| model_noise | model | at most 1 dB | not measured | the model is not built |
-| ratio_budget | model | at most 0.3 dB | not measured | the model is not built |
+| model_noise | model | at most 1 dB | 0.060 dB | ss |
+| ratio_budget | model | at most 0.3 dB | 0.107 dB | ss |
 | toggle_settle | toggle | at most 200 us (stretch) | 75 us | ss, 0.5 H, into 60 kOhm |
 
 The drawn core passes `signoff run signoff/pura_core.toml` in the same run with SIGNOFF PASS: no violation in the kit's KLayout deck or Magic's full rules, an LVS match of 48 devices and 9 ports, and a range ratio of the extracted core of 20.05 to 20.06 dB at every corner. The core is 232.1 um by 322.3 um (74 796 um2). Its picture, drawn from the GDS by `make picture`, is below. The MIM bank of 42 units lies over the device row, which holds, from left to right, the OTA, the nulling resistor, the common-centroid string and the range gates in their wells.
 
 ![pura_core layout](doc/img/pura_core.png)
 
-The three planted faults were caught in the same run. Without the start-up kicker (`tests/faults/no_startup_leg.patch`) the reference stays dead at ss and the startup row prints no figure. With the Miller capacitor's top plate wired to stage1 in the layout script (`short_nulling_resistor.patch`) the phase margin falls to 0.5 deg at ff. With the 6 kOhm unit drawn at 1.41 um (`narrow_unit_one.patch`) the range ratio of the drawn core falls to 14.7 dB.
+The model rows compare the Python model of errors and noise with the transistors. Its parameters come from block simulations at each corner (the OTA and the range network from their schematics, the unit's spread from the kit's mismatch models), and its output noise is compared with the front end's own .noise on the extracted core. `doc/design_notes.rst`, section 8, gives the parameters and the comparison.
+
+The four planted faults were caught in the same run. Without the start-up kicker (`tests/faults/no_startup_leg.patch`) the reference stays dead at ss and the startup row prints no figure. With the Miller capacitor's top plate wired to stage1 in the layout script (`short_nulling_resistor.patch`) the phase margin falls to 0.5 deg at ff. With the OTA's mirror loads written at 0.35 um in its schematic (`short_mirror_loads.patch`) the model's gain in the 6 kOhm range falls several times over and the ratio budget reaches 0.50 dB at ff. With the 6 kOhm unit drawn at 1.41 um (`narrow_unit_one.patch`) the range ratio of the drawn core falls to 14.7 dB.
 
 The blocks' benches were also run outside CI at every crossing of supply, temperature, process and passives (`doc/crossings.rst`), and the mismatch spreads of the ratio and tia benches at ss and ff are kept in `doc/design_notes.rst`. No crossing misses a row.
 
@@ -72,11 +74,13 @@ make tia RANGE=hi CORNER=ss VDD=1.1 TEMP=0
 make check
 ```
 
-`make check` runs the measurement tests, draws the core into `build/gds/pura_core.gds`, runs `signoff run` on every configuration in `signoff/`, then prints the open items of `signoff/pending`. `make stab RANGE=lo COIL=0.9` prints the loop gain at 1 kHz and the phase margin. `make core` draws the core and runs its DRC, LVS, extraction and range ratio. `make crossings` and `make mismatch` are the longer runs kept out of CI, and `make picture` redraws the layout's picture.
+`make model` runs the model's bench at the typical corner (`CORNER=ss` for another) and prints the parameters it took, its output noise against the transistors in both ranges with both coils, and the range-ratio budget. `make datasheet` builds `doc/datasheet.md` and its plots in `doc/img/` from the last `signoff run` of both configurations and from benches that it runs itself at the typical corner (output impedance, supply rejection, overload recovery and the typical curves). It takes about two and a half minutes and fails when a run or a figure that it needs is missing.
+
+`make check` runs the measurement tests, draws the core into `build/gds/pura_core.gds`, runs `signoff run` on every configuration in `signoff/`, then prints the open items of `signoff/pending` (none at present). `make stab RANGE=lo COIL=0.9` prints the loop gain at 1 kHz and the phase margin. `make core` draws the core and runs its DRC, LVS, extraction and range ratio. `make crossings` and `make mismatch` are the longer runs kept out of CI, and `make picture` redraws the layout's picture.
 
 The project needs the sign-off tool `signoff`, which judges every row against the locked limits at the typical, slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-It also needs ngspice, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 with venv. `make` builds a Python environment in `build/venv` with NumPy, the KLayout Python module and pytest. `.ci/run` installs what is missing and runs `make check`.
+It also needs ngspice, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 with venv. `make` builds a Python environment in `build/venv` with NumPy, Matplotlib, the KLayout Python module and pytest. `.ci/run` installs what is missing and runs `make check`.
 
 ## 4. Files
 
@@ -85,10 +89,10 @@ The project is laid out as follows.
 | Path | Contents |
 |---|---|
 | spice/ | One subcircuit a file |
-| benches/ | ngspice decks, and fixture.inc with the supply, reference, pad and load |
+| benches/ | ngspice decks, and fixture.inc with the supply, reference, pad and load; model/ holds the decks of the model's block simulations |
 | layout/ | core.py, the klayout.db script that draws pura_core |
-| pura/ | Measurement code run as the benches' post steps (THD, noise integration, phase margin, settling), the figure reader of the make targets, and the crossings and mismatch runs |
+| pura/ | Measurement code run as the benches' post steps (THD, noise integration, phase margin, settling, overload recovery), the model (model.py) and its bench (blocks.py), the datasheet builder, the figure reader of the make targets, and the crossings and mismatch runs |
 | signoff/ | pura.toml and pura_core.toml, the locked limits, and pending |
 | crossings/ | The configuration of the crossed corners, kept out of CI |
-| tests/ | pytest tests of the measurement code, and faults/ with the planted faults |
-| doc/ | Design review table, design notes, crossings, design failures and the layout picture |
+| tests/ | pytest tests of the measurement code, the model and the datasheet builder, cases/ with their inputs, and faults/ with the planted faults |
+| doc/ | The datasheet (generated) with its plots, design review table, design notes, crossings, design failures and the layout picture |
