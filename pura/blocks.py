@@ -12,7 +12,7 @@ from string import Template
 import numpy as np
 
 from . import model
-from .figures import FIGURE
+from .figures import figures_in, read_run
 from .noise import integrate
 from .wrdata import IREF_DEAD, MeasurementError, column, read
 
@@ -78,14 +78,7 @@ def simulate(deck, needed):
     if result.returncode != 0:
         raise MeasurementError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
 
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise MeasurementError(f"{log}: {line.strip()!r} is not a number") from None
+    figures = figures_in(result.stdout)
     missing = [name for name in needed if name not in figures]
     if missing:
         raise MeasurementError(f"{deck} printed no {', '.join(missing)}, see {log}")
@@ -265,7 +258,7 @@ def summary(out):
     if not runs:
         raise MeasurementError(f"{out} holds no run of the model bench")
     for folder in runs:
-        figures = read_run(folder / "command.log")
+        figures = read_run(folder)
         needed = ["noise_err_db", "ratio_budget_db"] + [f"{kind}_{case_name(*case)}_uv" for case in CASES for kind in ("vn", "vn_model")]
         missing = [name for name in needed if name not in figures]
         if missing:
@@ -283,20 +276,6 @@ def summary(out):
             print(f"  {'60k' if range_hi else '6k':<8}{lcoil:>4.1f} H{simulated:>11.3f} uVrms{modelled:>7.3f} uVrms{error:>+7.3f} dB")
         print(f"  noise_err_db    = {figures['noise_err_db']:.3f} dB (the specification's limit: 1 dB)")
         print(f"  ratio_budget_db = {figures['ratio_budget_db']:.3f} dB (the specification's limit: 0.3 dB)")
-
-
-def read_run(log):
-    if not log.is_file():
-        raise MeasurementError(f"{log} is missing")
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return found
 
 
 def main(argv=None):

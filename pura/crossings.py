@@ -2,13 +2,11 @@
 # crossings.py  Block benches at the crossings, written to doc/crossings.rst
 # ----------------------------------------------------------------------------
 
-import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from .figures import simulate
+from .figures import commit, run_conditions, simulate
 from .wrdata import MeasurementError
 
 CONFIG = "crossings/pura.toml"
@@ -38,19 +36,18 @@ LIMITS = {
     "r_force":   (None, 1000.0),
     "r_sense":   (None, 300.0),
 }
-PARAMETER = re.compile(r"_(lcoil|range_hi|ramp_us|temp|vdd)_(-?[\d.]+)")
+PARAMETERS = ("lcoil", "range_hi", "ramp_us", "temp", "vdd")
 
 
 def condition(run_name, corners):
     """(corner, vdd, temp) and the bench parameters of one run folder's name."""
-    found = dict(PARAMETER.findall(run_name))
-    corner = PARAMETER.split(run_name)[0]
+    corner, found = run_conditions(run_name, PARAMETERS)
     if corner not in corners:
         raise MeasurementError(f"{run_name}: unknown corner {corner!r}")
     base = corners[corner]
     vdd = float(found.pop("vdd", base["vdd"]))
     temp = float(found.pop("temp", base["temp"]))
-    return (corner, vdd, temp), {name: float(value) for name, value in found.items()}
+    return (corner, vdd, temp), found
 
 
 def collect():
@@ -134,10 +131,9 @@ def table(lines, header, rows):
     lines.append("")
 
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
-    return f"{head or 'unknown'}{' with uncommitted changes' if dirty else ''}"
+def tree_name():
+    head, dirty = commit()
+    return f"{head}{' with uncommitted changes' if dirty else ''}"
 
 
 def write(corners, results):
@@ -153,7 +149,7 @@ def write(corners, results):
         "=========",
         "",
         f"Each block's shortest bench was run once at every crossing of the specification's supply, "
-        f"temperature and process ranges by ``make crossings`` on commit {commit()}. The startup, stab and "
+        f"temperature and process ranges by ``make crossings`` on commit {tree_name()}. The startup, stab and "
         f"tia benches ran on the extracted core with pura_bias and pura_rout from their schematics. The "
         f"gates and ota block benches instantiate pura_range and pura_ota alone, so they ran on those "
         f"schematics. The configuration is crossings/pura.toml, which adds the crossed corners to the "

@@ -10,7 +10,6 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 import tomllib
@@ -25,7 +24,8 @@ import numpy as np
 from matplotlib.ticker import NullFormatter, ScalarFormatter
 
 from . import model
-from .figures import read_run
+from .figures import commit, read_run, run_conditions
+from .figures import simulate as simulate_bench
 from .wrdata import IREF_DEAD, MeasurementError, column, read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -402,21 +402,6 @@ def same_extraction(own_folder, signoff_folder):
                                  f"the core or a block changed since that run")
 
 
-def commit(root):
-    """Short commit of the tree, and whether files other than the datasheet's own differ from it."""
-    try:
-        head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
-                              capture_output=True, text=True, check=True).stdout.strip()
-        status = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no",
-                                 "--", ".", f":!{DOC}", f":!{IMAGES}"],
-                                capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise DatasheetError(f"git could not name the commit of {root} ({error})") from None
-    if not head:
-        raise DatasheetError(f"git gave no commit for {root}")
-    return head, bool(status)
-
-
 # ------------------------------------------------ faults, crossings, notes
 
 def fault_rows(reports, configs):
@@ -564,9 +549,7 @@ def block_diagram(path):
 
 def run_key(name, sweeps):
     """(corner, tuple of the swept parameters in the sweeps' order) of a run folder's name."""
-    pattern = re.compile(r"_(" + "|".join(re.escape(parameter) for parameter in sweeps) + r")_(-?[\d.]+)")
-    found = {parameter: float(value) for parameter, value in pattern.findall(name)}
-    corner = pattern.sub("", name)
+    corner, found = run_conditions(name, sweeps)
     if set(found) != set(sweeps) or "_" in corner:
         raise DatasheetError(f"run folder {name} does not hold exactly the conditions {', '.join(sweeps)}")
     return corner, tuple(found[parameter] for parameter in sweeps)
@@ -617,20 +600,7 @@ def sweep_arguments(sweeps):
 def simulate(bench, sweeps):
     """Run one bench at tt into build/datasheet/BENCH; its checked runs."""
     out = ROOT / OUT / bench
-    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "-j", JOBS, "--out", str(OUT / bench),
-               *sweep_arguments(sweeps)]
-    print(" ".join(command), flush=True)
-    log = ROOT / OUT / f"{bench}.log"
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise DatasheetError(f"signoff sim {bench} ran over {TIMEOUT} s") from None
-    log.write_text(result.stdout + result.stderr)
-
-    # signoff sim exits 1 when a row misses, which the datasheet benches and the
-    # THD sweep's overdriven runs do by design; the runs themselves are checked.
-    if result.returncode not in (0, 1):
-        raise DatasheetError(f"signoff sim {bench} failed with status {result.returncode} (see {log})")
+    simulate_bench(CONFIG, bench, out, ["--corner", "tt", *sweep_arguments(sweeps)], jobs=JOBS, timeout=TIMEOUT)
     return collect_runs(out, bench, sweeps)
 
 
@@ -1111,7 +1081,7 @@ def model_figures(parameters):
 def gather():
     """Every input that needs no simulation, read and checked."""
     reports = {name: read_report(ROOT / SIGNOFF / name, config) for name, config in CONFIGS.items()}
-    head, dirty = commit(ROOT)
+    head, dirty = commit(ROOT, excluded=(DOC, IMAGES))
     configs = {name: read_config(config) for name, config in CONFIGS.items()}
     specs = {spec["name"]: spec for spec in configs["pura"]["spec"]}
     values = read_values(ROOT / SIGNOFF / "pura/spec/values.csv")

@@ -20,23 +20,51 @@ NEEDED = {
 REFERENCE = {"tia": "iref_ua", "ac": "iref_ua", "stab": "iref_rest_ua"}
 
 
+def figures_in(text):
+    """{name: value} of every "name = number" line of a log."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    return found
+
+
 def read_run(folder):
-    """{name: value} of every figure line in a run's ngspice and post-step logs."""
+    """{name: value} of every figure line in a run's ngspice, post-step or command logs."""
     folder = Path(folder)
-    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+    logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
     if not logs:
-        raise MeasurementError(f"{folder} holds no run.log")
+        raise MeasurementError(f"{folder} holds no run.log or command.log")
     found = {}
     for log in logs:
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE.match(line)
-            if not match:
-                continue
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
+        found |= figures_in(log.read_text(errors="replace"))
     return found
+
+
+def run_conditions(name, parameters):
+    """(corner, {parameter: value}) of a run folder's name such as ss_lcoil_0.5_range_hi_1."""
+    pattern = re.compile(r"_(" + "|".join(re.escape(parameter) for parameter in parameters) + r")_(-?[\d.]+)")
+    return pattern.sub("", name), {parameter: float(value) for parameter, value in pattern.findall(name)}
+
+
+def commit(root=".", excluded=()):
+    """Short commit of HEAD in root, and whether tracked files outside excluded differ from it."""
+    paths = ["--", ".", *(f":!{path}" for path in excluded)]
+    try:
+        head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
+                              capture_output=True, text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no", *paths],
+                                capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise MeasurementError(f"git could not name the commit of {root} ({error})") from None
+    if not head:
+        raise MeasurementError(f"git gave no commit for {root}")
+    return head, bool(status)
 
 
 def bench_runs(out, bench):
@@ -48,11 +76,23 @@ def bench_runs(out, bench):
     return {run.name: read_run(run) for run in runs}
 
 
-def simulate(config, bench, out, arguments, jobs="4"):
-    """Run one bench through signoff sim into out, whatever its rows say; {run name: figures}."""
+def simulate(config, bench, out, arguments, jobs="4", timeout=None):
+    """Run one bench through signoff sim into out, whatever its rows say; {run name: figures}.
+    Its output goes to OUT.log."""
     command = ["signoff", "sim", config, bench, "-j", jobs, "--out", str(out), *arguments]
     print(" ".join(command), flush=True)
-    subprocess.run(command, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    log = Path(f"{out}.log")
+    log.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"signoff sim {bench} ran over {timeout} s") from None
+    log.write_text(result.stdout + result.stderr)
+
+    # signoff sim exits 1 when a row misses, which runs outside the rows' conditions
+    # do by design; each run is checked by its reader.
+    if result.returncode not in (0, 1):
+        raise MeasurementError(f"signoff sim {bench} failed with status {result.returncode} (see {log})")
     return bench_runs(out, bench)
 
 
