@@ -14,7 +14,7 @@ import numpy as np
 from . import model
 from .figures import figures_in, read_run
 from .noise import integrate
-from .wrdata import IREF_DEAD, MeasurementError, column, read
+from .wrdata import IREF_DEAD, MeasurementError, column, parameter, read, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -286,9 +286,7 @@ def main(argv=None):
             return 0
         if argv:
             raise MeasurementError(f"unknown arguments {' '.join(argv)}: use no argument, or --summary OUT")
-        folder = Path(environment("SIGNOFF_DIR"))
-        temperature = float(environment("SIGNOFF_TEMP"))
-        run(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), temperature)
+        run(run_folder(), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), parameter("temp"))
     except (MeasurementError, model.ParameterError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
