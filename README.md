@@ -33,7 +33,7 @@ The blocks are one subcircuit a file in `spice/`.
 
 ## 2. Results
 
-The table gives the worst figure of each locked row over the corners and conditions that the row names, from `make check` on commit 66046d2 (2 min 16 s on 8 cores), the same run from which `doc/datasheet.md` takes its minimum, typical and maximum figures. Every row of the front end is simulated on the extracted core (pura_core from its layout, with capacitance), with pura_bias and pura_rout from their schematics. The sign-off table marks these rows "met on the schematic" because those two blocks are not drawn. The startup row simulates pura_bias alone. Rows that are not met or not measured stand in `signoff/pending`.
+The table gives the worst figure of each locked row over the corners and conditions that the row names, from `make check` on commit 45169f7 (2 min 14 s on 8 cores), the same run from which `doc/datasheet.md` takes its minimum, typical and maximum figures. Every row of the front end is simulated on the extracted core (pura_core from its layout, with capacitance), with pura_bias and pura_rout from their schematics. The sign-off table marks these rows "met on the schematic" because those two blocks are not drawn. The startup row simulates pura_bias alone. Rows that are not met or not measured stand in `signoff/pending`.
 
 | Row | Bench | Limit | Worst | Where |
 |---|---|---|---|---|

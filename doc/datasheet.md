@@ -66,7 +66,7 @@ The block is specified over the conditions below, which are the corners and benc
 
 ## 5. Electrical characteristics
 
-The first table comes from the last sign-off run of signoff/pura.toml (signoff 1.6c, verdict PASS). Its recorded inputs match the files of commit 66046d2. Its extracted netlists equal those of the builder's own runs. Every row of the front end simulates pura_core from its layout, extracted with capacitance, with pura_bias and pura_rout from their schematics. The sign-off marks these rows met on the schematic, because those two blocks are not drawn. The startup row simulates pura_bias alone, on its schematic, and the model rows come from the model and its bench. Minimum and maximum are taken over the tt, ss and ff corners and over the conditions that each row names (both ranges and both coils unless stated), and the typical column gives the tt values. Every row is met in that run.
+The first table comes from the last sign-off run of signoff/pura.toml (signoff 1.6c, verdict PASS). Its recorded inputs match the files of commit 45169f7. Its extracted netlists equal those of the builder's own runs. Every row of the front end simulates pura_core from its layout, extracted with capacitance, with pura_bias and pura_rout from their schematics. The sign-off marks these rows met on the schematic, because those two blocks are not drawn. The startup row simulates pura_bias alone, on its schematic, and the model rows come from the model and its bench. Minimum and maximum are taken over the tt, ss and ff corners and over the conditions that each row names (both ranges and both coils unless stated), and the typical column gives the tt values. Every row is met in that run.
 
 The rows of the specification are given below with their limits.
 
@@ -90,7 +90,7 @@ The rows of the specification are given below with their limits.
 | Model noise agreement               | model against .noise            | 0.03142  | 0.04340             | 0.05976 | dB    | at most 1                      | model                 | `model_noise`          |
 | Range-ratio error budget            | model, 0.5 to 0.9 H             | 0.09623  | 0.09713             | 0.1066  | dB    | at most 0.3                    | model                 | `ratio_budget`         |
 
-Output impedance, supply rejection and overload recovery are printed by benches that no row judges. The table below gives them at tt with the 0.9 H coil, from the builder's own runs at commit 66046d2 on the extracted core, with pura_bias and pura_rout from their schematics (`signoff sim signoff/pura.toml outz --corner tt --at range_hi=0,1 --at lcoil=0.9`, `signoff sim signoff/pura.toml overload --corner tt --at range_hi=0,1 --at lcoil=0.9` and `signoff sim signoff/pura.toml psrr --corner tt --at range_hi=0,1 --at lcoil=0.9`). Supply rejection is the AC amplitude at VDD over that at OUT, and recovery is timed from the end of a burst at 20 times full scale until the output stays within 1% of full scale from one period to the next.
+Output impedance, supply rejection and overload recovery are printed by benches that no row judges. The table below gives them at tt with the 0.9 H coil, from the builder's own runs at commit 45169f7 on the extracted core, with pura_bias and pura_rout from their schematics (`signoff sim signoff/pura.toml outz --corner tt --at range_hi=0,1 --at lcoil=0.9`, `signoff sim signoff/pura.toml overload --corner tt --at range_hi=0,1 --at lcoil=0.9` and `signoff sim signoff/pura.toml psrr --corner tt --at range_hi=0,1 --at lcoil=0.9`). Supply rejection is the AC amplitude at VDD over that at OUT, and recovery is timed from the end of a burst at 20 times full scale until the output stays within 1% of full scale from one period to the next.
 
 | Parameter                            | 6 kOhm range | 60 kOhm range | Unit |
 |--------------------------------------|--------------|---------------|------|
@@ -108,23 +108,23 @@ The curves below are at tt (1.3 V, 27 C).
 
 ![Transimpedance against frequency](img/transimpedance.png)
 
-*Figure 1. Transimpedance magnitude from the coil current to OUT, both ranges and both coils. The dotted lines mark the 100 Hz to 10 kHz band. The two coils' curves differ by less than 0.001 dB, because the coil's current is sensed at a virtual ground. From the builder's own tt run at commit 66046d2, `signoff sim signoff/pura.toml ac --corner tt --at range_hi=0,1 --at lcoil=0.5,0.9`, extracted core with pura_bias and pura_rout from their schematics.*
+*Figure 1. Transimpedance magnitude from the coil current to OUT, both ranges and both coils. The dotted lines mark the 100 Hz to 10 kHz band. The two coils' curves differ by less than 0.001 dB, because the coil's current is sensed at a virtual ground. From the builder's own tt run at commit 45169f7, `signoff sim signoff/pura.toml ac --corner tt --at range_hi=0,1 --at lcoil=0.5,0.9`, extracted core with pura_bias and pura_rout from their schematics.*
 
 ![Output noise density](img/noise.png)
 
-*Figure 2. Output noise density at OUT with the 0.5 H coil, its resistance noiseless, from .noise (solid) and from the model with the sign-off run's tt parameters (dashed). The transistors integrate to 2.88 uVrms in the 6 kOhm range and 17.7 uVrms in the 60 kOhm range from 100 Hz to 10 kHz. From the builder's own tt run at commit 66046d2, `signoff sim signoff/pura.toml noise --corner tt --at range_hi=0,1 --at lcoil=0.5 --at temp=27`, extracted core with pura_bias and pura_rout from their schematics.*
+*Figure 2. Output noise density at OUT with the 0.5 H coil, its resistance noiseless, from .noise (solid) and from the model with the sign-off run's tt parameters (dashed). The transistors integrate to 2.88 uVrms in the 6 kOhm range and 17.7 uVrms in the 60 kOhm range from 100 Hz to 10 kHz. From the builder's own tt run at commit 45169f7, `signoff sim signoff/pura.toml noise --corner tt --at range_hi=0,1 --at lcoil=0.5 --at temp=27`, extracted core with pura_bias and pura_rout from their schematics.*
 
 ![Loop gain](img/loop_gain.png)
 
-*Figure 3. Loop gain T between AMP and FORCE at rest with the 0.5 H coil. The phase margin is 76.0 deg in the 6 kOhm range and 95.9 deg in the 60 kOhm range, worst of rest and both signal peaks. From the builder's own tt run at commit 66046d2, `signoff sim signoff/pura.toml stab --corner tt --at range_hi=0,1 --at lcoil=0.5`, extracted core with pura_bias and pura_rout from their schematics.*
+*Figure 3. Loop gain T between AMP and FORCE at rest with the 0.5 H coil. The phase margin is 76.0 deg in the 6 kOhm range and 95.9 deg in the 60 kOhm range, worst of rest and both signal peaks. From the builder's own tt run at commit 45169f7, `signoff sim signoff/pura.toml stab --corner tt --at range_hi=0,1 --at lcoil=0.5`, extracted core with pura_bias and pura_rout from their schematics.*
 
 ![THD against output level](img/thd.png)
 
-*Figure 4. THD at 1 kHz against output level in the 6 kOhm range with the 0.5 H coil, the EMF scaled from 0.25 to 4 times full scale (24 mVrms, dotted). THD stays under 1% up to 70.7 mVrms and reaches 9.95% at 87.7 mVrms. By hand calculation the class-A second stage sets this limit: at 4 times full scale the OTA must sink about 25 uA of string and load current at one peak, against its 24 uA sink. From the builder's own tt run at commit 66046d2, `signoff sim signoff/pura.toml tia --corner tt --at range_hi=0 --at lcoil=0.5 --at level=0.25,0.5,1,2,3,4`, extracted core with pura_bias and pura_rout from their schematics.*
+*Figure 4. THD at 1 kHz against output level in the 6 kOhm range with the 0.5 H coil, the EMF scaled from 0.25 to 4 times full scale (24 mVrms, dotted). THD stays under 1% up to 70.7 mVrms and reaches 9.95% at 87.7 mVrms. By hand calculation the class-A second stage sets this limit: at 4 times full scale the OTA must sink about 25 uA of string and load current at one peak, against its 24 uA sink. From the builder's own tt run at commit 45169f7, `signoff sim signoff/pura.toml tia --corner tt --at range_hi=0 --at lcoil=0.5 --at level=0.25,0.5,1,2,3,4`, extracted core with pura_bias and pura_rout from their schematics.*
 
 ![Reference start-up](img/startup.png)
 
-*Figure 5. IREF and VDD after a 1 us supply ramp, pura_bias into the OTA's bias diode. VDD reaches 95% at 5.98 us and IREF is within 5% of its final value 3.56 us later. From the builder's own tt run at commit 66046d2, `signoff sim signoff/pura.toml startup --corner tt --at ramp_us=1`, pura_bias on its schematic.*
+*Figure 5. IREF and VDD after a 1 us supply ramp, pura_bias into the OTA's bias diode. VDD reaches 95% at 5.98 us and IREF is within 5% of its final value 3.56 us later. From the builder's own tt run at commit 45169f7, `signoff sim signoff/pura.toml startup --corner tt --at ramp_us=1`, pura_bias on its schematic.*
 
 ## 7. Model
 
