@@ -13,8 +13,8 @@ import numpy as np
 
 from . import model
 from .figures import figures_in, read_run
-from .noise import integrate
-from .wrdata import IREF_DEAD, MeasurementError, column, parameter, read, run_folder
+from .noise import integrate, spectrum
+from .wrdata import IREF_DEAD, MeasurementError, parameter, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -100,9 +100,7 @@ def ota(folder, header, netlist):
     figures = simulate(deck, ["iref_lo_ua", "iref_hi_ua", "a0_lo", "a0_hi", "a1k_lo", "a1k_hi", "gbw_lo_hz", "gbw_hi_hz"])
     reference_alive(figures, ["iref_lo_ua", "iref_hi_ua"], deck)
 
-    table = read(deck.parent / "ota_noise.dat")
-    frequency = np.real(column(table, "frequency", "ota_noise.dat"))
-    density = np.abs(column(table, "inoise_spectrum", "ota_noise.dat"))
+    frequency, density = spectrum(deck.parent / "ota_noise.dat", "inoise_spectrum")
     points = np.exp(np.interp(np.log(NOISE_POINTS), np.log(frequency), np.log(density)))
     white, corner, slope = model.fit_ota_noise(np.array(NOISE_POINTS), points)
     figures |= {"en_100_nv": points[0] * 1e9, "en_1k_nv": points[1] * 1e9, "en_10k_nv": points[2] * 1e9}
@@ -198,9 +196,7 @@ def frontend_noise(folder, header, netlist, range_hi, lcoil):
     deck = write_deck("noise", folder / f"noise_{range_hi}_{lcoil}", fields)
     figures = simulate(deck, ["iref_ua"])
     reference_alive(figures, ["iref_ua"], deck)
-    table = read(deck.parent / "noise.dat")
-    frequency = np.real(column(table, "frequency", "noise.dat"))
-    density = np.abs(column(table, "onoise_spectrum", "noise.dat"))
+    frequency, density = spectrum(deck.parent / "noise.dat")
     return integrate(frequency, density)
 
 

@@ -26,6 +26,7 @@ from matplotlib.ticker import NullFormatter, ScalarFormatter
 from . import model
 from .figures import commit, read_run, run_conditions
 from .figures import simulate as simulate_bench
+from .noise import spectrum
 from .wrdata import IREF_DEAD, MeasurementError, column, read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -654,9 +655,7 @@ def plot_noise(runs, parameters, folder):
     plt.figure(figsize=(8, 5))
     for key, (run, _) in sorted(runs.items()):
         condition = conditions_of("noise", key)
-        table = read(run / "noise.dat")
-        frequency = np.real(column(table, "frequency", run / "noise.dat"))
-        density = np.abs(column(table, "onoise_spectrum", run / "noise.dat"))
+        frequency, density = spectrum(run / "noise.dat")
         name = range_name(condition["range_hi"])
         line, = plt.loglog(frequency, density * 1e9, label=f"{name}, transistors")
         predicted = model.output_noise_density(parameters, int(condition["range_hi"]), condition["lcoil"], frequency)

@@ -35,15 +35,19 @@ def integrate(frequency, density, low=LOW, high=HIGH):
     return float(np.sqrt(total))
 
 
+def spectrum(path, name="onoise_spectrum"):
+    """(frequency, density) of a wrdata table written from ngspice's noise1 plot."""
+    table = read(path)
+    return np.real(column(table, "frequency", path)), np.abs(column(table, name, path))
+
+
 def measure(folder):
     iref = float(column(read(folder / "iref.dat"), "iref", folder / "iref.dat")[0])
     figures = {"iref_ua": iref * 1e6}
     if iref < IREF_DEAD:
         print(DEAD_NOTE)
         return figures
-    table = read(folder / "noise.dat")
-    frequency = np.real(column(table, "frequency", folder / "noise.dat"))
-    density = np.abs(column(table, "onoise_spectrum", folder / "noise.dat"))
+    frequency, density = spectrum(folder / "noise.dat")
     figures["vn_uv"] = integrate(frequency, density) * 1e6
     return figures
 
