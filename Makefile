@@ -39,17 +39,26 @@ model: gds
 datasheet: gds
 	$(PYTHON) -m pura.datasheet
 
-# ------------------------------------------------ drawn core
+# ------------------------------------------------ drawn blocks
+DRAWN := pura_core pura_bias pura_rout pura_top
+
 gds: venv
-	@mkdir -p build/gds
+	@mkdir -p build/gds build/lef
 	$(PYTHON) layout/core.py build/gds/pura_core.gds
+	$(PYTHON) layout/bias.py build/gds/pura_bias.gds
+	$(PYTHON) layout/rout.py build/gds/pura_rout.gds
+	$(PYTHON) layout/pura.py build/gds/pura.gds --lef build/lef/pura.lef
 
 core: gds
-	$(SIGNOFF) run signoff/pura_core.toml
+	@status=0; for config in $(DRAWN); do \
+	  echo "== signoff run signoff/$$config.toml"; \
+	  $(SIGNOFF) run signoff/$$config.toml || status=1; \
+	done; exit $$status
 
-picture: venv
-	@mkdir -p build/gds doc/img
+picture: gds
+	@mkdir -p doc/img
 	$(PYTHON) layout/core.py build/gds/pura_core.gds --png doc/img/pura_core.png
+	$(PYTHON) layout/pura.py build/gds/pura.gds --lef build/lef/pura.lef --png doc/img/pura.png
 
 # ------------------------------------------------ runs outside CI
 crossings: gds

@@ -9,8 +9,4 @@ Xbias  VDD VSS IREF                                   pura_bias
 Xcore  VDD VSS VREF TIN AMP AMP SENSE RANGE IREF      pura_core
 Xrout  SENSE OUT VSS                                  pura_rout
 
-* ------------------------------------------------ wire loads
-Cw_iref   IREF   VSS  10f    $ wire load, bias block to core
-Cw_sense  SENSE  VSS  20f    $ wire load, core to output resistor
-
 .ends pura
