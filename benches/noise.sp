@@ -24,8 +24,7 @@ Xdut    vdd 0 vref tin out range pura
 set wr_singlescale
 set wr_vecnames
 op
-let iref = abs(@m.xdut.xbias.xmout.msky130_fd_pr__pfet_01v8_lvt[id])
-wrdata iref.dat iref
+wrdata cell.dat i(vcell)
 
 noise v(out, vref) vemf dec 40 100 10k
 setplot noise1

@@ -35,14 +35,13 @@ Cdrive  inn     drive   1
 Vtest   drive   vref    dc 0 ac 1
 
 .control
-save v(amp) v(inn) v(vref) v(tin) i(vota)
+save v(amp) v(inn) v(vref) v(tin) i(vota) i(vcell)
 
 op
-let iref = abs(@m.xbias.xmout.msky130_fd_pr__pfet_01v8_lvt[id])
-let iref_ua = iref*1e6
-echo "iref_ua = $&iref_ua"
-if iref < 1u
-  echo "the reference sits in its zero-current state: no figure is printed"
+let icell_ua = -i(vcell)*1e6
+echo "icell_ua = $&icell_ua"
+if icell_ua < supply_dead_ua
+  echo "the supply current shows the reference in its zero-current state: no figure is printed"
   quit
 end
 let idd_ua = i(vota)*1e6

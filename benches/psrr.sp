@@ -20,12 +20,12 @@ Rrange  rsel    range   1k
 Xdut    vdd 0 vref tin out range pura
 
 .control
-save v(vdd) v(out) v(vref) @m.xdut.xbias.xmout.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vdd) v(out) v(vref) i(vcell)
 op
-let iref_ua = abs(@m.xdut.xbias.xmout.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
-echo "iref_ua = $&iref_ua"
-if iref_ua < 1
-  echo "the reference sits in its zero-current state: no figure is printed"
+let icell_ua = -i(vcell)*1e6
+echo "icell_ua = $&icell_ua"
+if icell_ua < supply_dead_ua
+  echo "the supply current shows the reference in its zero-current state: no figure is printed"
   quit
 end
 

@@ -22,12 +22,12 @@ Xdut    vdd 0 vref tin out range pura
 .control
 * 6 kOhm range
 op
-let iref_ua = abs(@m.xdut.xbias.xmout.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let icell_ua = -i(vcell)*1e6
 let level = v(cell)
 set level = "$&level"
-echo "iref_lo_ua = $&iref_ua"
-if iref_ua < 1
-  echo "the reference sits in its zero-current state: no figure is printed"
+echo "icell_lo_ua = $&icell_ua"
+if icell_ua < supply_dead_ua
+  echo "the supply current shows the reference in its zero-current state: no figure is printed"
   quit
 end
 ac lin 1 1k 1k
@@ -39,10 +39,10 @@ set zt_lo = "$&zt"
 * reset loses the kit's FET model parameters.
 alter vrange dc = $level
 op
-let iref_ua = abs(@m.xdut.xbias.xmout.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
-echo "iref_hi_ua = $&iref_ua"
-if iref_ua < 1
-  echo "the reference sits in its zero-current state: no figure is printed"
+let icell_ua = -i(vcell)*1e6
+echo "icell_hi_ua = $&icell_ua"
+if icell_ua < supply_dead_ua
+  echo "the supply current shows the reference in its zero-current state: no figure is printed"
   quit
 end
 ac lin 1 1k 1k

@@ -40,7 +40,7 @@ Vpeak   peak    0       {emf_peak}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(amp) v(force) v(peak) i(vinj)
+save v(amp) v(force) v(peak) i(vinj) i(vcell)
 
 op
 let emf_neg = -v(peak)
@@ -52,12 +52,11 @@ foreach k 1 2 3
   alter vemf dc = $emfs[$k]
 
   op
-  let iref = abs(@m.xbias.xmout.msky130_fd_pr__pfet_01v8_lvt[id])
-  let iref_ua = iref*1e6
-  echo "iref_ua = $&iref_ua"
-  wrdata iref_{$point}.dat iref
-  if iref < 1u
-    echo "$point: the reference sits in its zero-current state, no loop data"
+  let icell_ua = -i(vcell)*1e6
+  echo "icell_ua = $&icell_ua"
+  wrdata cell_{$point}.dat i(vcell)
+  if icell_ua < supply_dead_ua
+    echo "$point: the supply current shows the reference in its zero-current state, no loop data"
     continue
   end
 

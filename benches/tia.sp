@@ -26,8 +26,7 @@ Xdut    vdd 0 vref tin out range pura
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vref) i(vcoil) i(vcell) @m.xdut.xbias.xmout.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(out) v(vref) i(vcoil) i(vcell)
 tran 1u 9m 0 1u
-let iref = abs(@m.xdut.xbias.xmout.msky130_fd_pr__pfet_01v8_lvt[id])
-wrdata tia.dat v(out) v(vref) i(vcoil) i(vcell) iref
+wrdata tia.dat v(out) v(vref) i(vcoil) i(vcell)
 .endc

@@ -27,8 +27,7 @@ Xdut    vdd 0 vref tin out range pura
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vref) @m.xdut.xbias.xmout.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(out) v(vref) i(vcell)
 tran 1u 7m 0 1u
-let iref = abs(@m.xdut.xbias.xmout.msky130_fd_pr__pfet_01v8_lvt[id])
-wrdata toggle.dat v(out) v(vref) iref
+wrdata toggle.dat v(out) v(vref) i(vcell)
 .endc

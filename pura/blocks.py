@@ -14,7 +14,7 @@ import numpy as np
 from . import model
 from .figures import figures_in, read_run
 from .noise import integrate, spectrum
-from .wrdata import IREF_DEAD, MeasurementError, parameter, run_folder
+from .wrdata import MeasurementError, parameter, require_alive, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -90,15 +90,14 @@ def simulate(deck, needed):
 
 def reference_alive(figures, names, deck):
     for name in names:
-        if figures[name] * 1e-6 < IREF_DEAD:
-            raise MeasurementError(f"{deck}: the reference sits in its zero-current state ({name} = {figures[name]:.3g})")
+        require_alive(figures, name, deck)
 
 
 # ------------------------------------------------ OTA
 def ota(folder, header, netlist):
     deck = write_deck("ota", folder / "ota", {"include": includes(header, netlist, "pura_ota", "pura_range")})
-    figures = simulate(deck, ["iref_lo_ua", "iref_hi_ua", "a0_lo", "a0_hi", "a1k_lo", "a1k_hi", "gbw_lo_hz", "gbw_hi_hz"])
-    reference_alive(figures, ["iref_lo_ua", "iref_hi_ua"], deck)
+    figures = simulate(deck, ["icell_lo_ua", "icell_hi_ua", "a0_lo", "a0_hi", "a1k_lo", "a1k_hi", "gbw_lo_hz", "gbw_hi_hz"])
+    reference_alive(figures, ["icell_lo_ua", "icell_hi_ua"], deck)
 
     frequency, density = spectrum(deck.parent / "ota_noise.dat", "inoise_spectrum")
     points = np.exp(np.interp(np.log(NOISE_POINTS), np.log(frequency), np.log(density)))
@@ -194,8 +193,8 @@ def unit(folder, header):
 def frontend_noise(folder, header, netlist, range_hi, lcoil):
     fields = {"include": includes(header, netlist, "pura"), "range_hi": str(range_hi), "lcoil": str(lcoil)}
     deck = write_deck("noise", folder / f"noise_{range_hi}_{lcoil}", fields)
-    figures = simulate(deck, ["iref_ua"])
-    reference_alive(figures, ["iref_ua"], deck)
+    figures = simulate(deck, ["icell_ua"])
+    reference_alive(figures, ["icell_ua"], deck)
     frequency, density = spectrum(deck.parent / "noise.dat")
     return integrate(frequency, density)
 

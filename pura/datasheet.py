@@ -27,7 +27,7 @@ from . import model
 from .figures import commit, read_run, run_conditions
 from .figures import simulate as simulate_bench
 from .noise import spectrum
-from .wrdata import IREF_DEAD, MeasurementError, column, read
+from .wrdata import IREF_DEAD_UA, SUPPLY_DEAD_UA, MeasurementError, column, read
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -81,7 +81,10 @@ NEEDED = {
     "psrr":     (("psrr_100_db", "psrr_1k_db", "psrr_10k_db"),     ()),
     "overload": (("t_recover_us", "v_peak_mv"),                    ()),
 }
-REFERENCE = {"stab": "iref_rest_ua"}
+
+# bench: (figure, least live value in uA) that shows the reference alive
+ALIVE = {"stab": ("icell_rest_ua", SUPPLY_DEAD_UA), "startup": ("iref_ua", IREF_DEAD_UA)}
+CELL_ALIVE = ("icell_ua", SUPPLY_DEAD_UA)
 
 # ------------------------------------------------ netlist of each bench
 NETLIST = {
@@ -566,14 +569,14 @@ def collect_runs(out, bench, sweeps):
             if corner == "tt":
                 found[key] = path
     figures_needed, files_needed = NEEDED[bench]
-    reference = REFERENCE.get(bench, "iref_ua")
+    reference, least = ALIVE.get(bench, CELL_ALIVE)
     runs = {}
     for key in itertools.product(*sweeps.values()):
         condition = ", ".join(f"{name}={value:g}" for name, value in zip(sweeps, key))
         if key not in found:
             raise DatasheetError(f"{bench}: no tt run at {condition} in {folder}")
         figures = read_run(found[key])
-        if figures.get(reference, 0.0) < IREF_DEAD * 1e6:
+        if not figures.get(reference, 0.0) >= least:
             raise DatasheetError(f"{bench} at {condition}: the reference is dead or {reference} was not printed")
         missing = [name for name in figures_needed if name not in figures]
         missing += [name for name in files_needed if not (found[key] / name).is_file()]

@@ -7,17 +7,17 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .wrdata import IREF_DEAD, MeasurementError
+from .wrdata import MeasurementError, require_alive
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
-# Figures that each bench must print, and the reference current it reports
+# Figures that each bench must print, and the supply current that shows its reference alive
 NEEDED = {
     "tia":  ("zt_kohm", "zt_err_pct", "thd_pct", "vout_dc_mv", "idd_ua"),
     "ac":   ("zt_kohm", "flat_db"),
     "stab": ("t1k_db", "pm_rest_deg", "pm_pos_deg", "pm_neg_deg", "pm_deg"),
 }
-REFERENCE = {"tia": "iref_ua", "ac": "iref_ua", "stab": "iref_rest_ua"}
+REFERENCE = {"tia": "icell_ua", "ac": "icell_ua", "stab": "icell_rest_ua"}
 
 
 def figures_in(text):
@@ -98,12 +98,8 @@ def simulate(config, bench, out, arguments, jobs="4", timeout=None):
 
 def check(bench, name, figures):
     """Raise unless the run has a live reference and every figure the bench must print."""
-    reference = REFERENCE.get(bench)
-    if reference:
-        if reference not in figures:
-            raise MeasurementError(f"{bench} {name}: no {reference} was printed")
-        if figures[reference] < IREF_DEAD * 1e6:
-            raise MeasurementError(f"{bench} {name}: the reference sits in its zero-current state ({figures[reference]:.3g} uA)")
+    if bench in REFERENCE:
+        require_alive(figures, REFERENCE[bench], f"{bench} {name}")
     missing = [figure for figure in NEEDED.get(bench, ()) if figure not in figures]
     if missing:
         raise MeasurementError(f"{bench} {name}: {', '.join(missing)} not printed")

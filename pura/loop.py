@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from .wrdata import DEAD_NOTE, IREF_DEAD, MeasurementError, column, post_step, read
+from .wrdata import MeasurementError, cell_current_ua, column, post_step, read, require_alive
 
 POINTS = ("rest", "pos", "neg")
 
@@ -60,11 +60,9 @@ def margins(tables):
 def measure(folder):
     figures, tables = {}, {}
     for point in POINTS:
-        iref = float(column(read(folder / f"iref_{point}.dat"), "iref", f"iref_{point}.dat")[0])
-        figures[f"iref_{point}_ua"] = iref * 1e6
-        if iref < IREF_DEAD:
-            print(f"{DEAD_NOTE} (at {point})")
-            return figures
+        cell = column(read(folder / f"cell_{point}.dat"), "i(vcell)", f"cell_{point}.dat")
+        figures[f"icell_{point}_ua"] = cell_current_ua(cell[0])
+        require_alive(figures, f"icell_{point}_ua", f"cell_{point}.dat")
         tables[point] = read(folder / f"loop_{point}.dat")
     return figures | margins(tables)
 

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from .wrdata import DEAD_NOTE, IREF_DEAD, MeasurementError, column, post_step, read
+from .wrdata import MeasurementError, cell_current_ua, column, post_step, read, require_alive
 
 LOW = 100.0
 HIGH = 10e3
@@ -42,11 +42,9 @@ def spectrum(path, name="onoise_spectrum"):
 
 
 def measure(folder):
-    iref = float(column(read(folder / "iref.dat"), "iref", folder / "iref.dat")[0])
-    figures = {"iref_ua": iref * 1e6}
-    if iref < IREF_DEAD:
-        print(DEAD_NOTE)
-        return figures
+    cell = column(read(folder / "cell.dat"), "i(vcell)", folder / "cell.dat")
+    figures = {"icell_ua": cell_current_ua(cell[0])}
+    require_alive(figures, "icell_ua", folder / "cell.dat")
     frequency, density = spectrum(folder / "noise.dat")
     figures["vn_uv"] = integrate(frequency, density) * 1e6
     return figures

@@ -14,10 +14,7 @@ END = 12.0e-3
 
 
 def measure(folder):
-    time, output, iref = output_after(folder / "overload.dat", BURST[0])
-    figures = {"iref_ua": iref * 1e6}
-    if output is None:
-        return figures
+    time, output, figures = output_after(folder / "overload.dat", BURST[0])
     burst = (time >= BURST[0]) & (time <= BURST[1])
     recovery = settling_time(time, output, BURST[1], END, BAND * FULL_SCALE)
     return figures | {"t_recover_us": recovery * 1e6, "v_peak_mv": float(np.max(np.abs(output[burst]))) * 1e3}

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from .wrdata import DEAD_NOTE, IREF_DEAD, MeasurementError, column, post_step, read
+from .wrdata import MeasurementError, cell_current_ua, column, post_step, read, require_alive
 
 EDGES = (3.0e-3, 5.0e-3)
 END = 7.0e-3
@@ -36,22 +36,20 @@ def settling_time(time, output, edge, end, band, period=PERIOD):
 
 
 def output_after(path, start):
-    """Time, v(out) - v(vref) and the least reference current from start on, of a wrdata
-    table; the output is None when the reference is dead."""
+    """Time, v(out) - v(vref) and the least current drawn from the cell from start on, of a
+    wrdata table; DeadReference when that current shows the reference dead."""
     table = read(path)
     time = column(table, "time", path.name)
-    iref = float(np.min(column(table, "iref", path.name)[time >= start]))
-    if iref < IREF_DEAD:
-        print(DEAD_NOTE)
-        return time, None, iref
-    return time, column(table, "v(out)", path.name) - column(table, "v(vref)", path.name), iref
+    cell = column(table, "i(vcell)", path.name)[time >= start]
+    if len(cell) == 0:
+        raise MeasurementError(f"{path.name} ends before {start * 1e3:.4g} ms")
+    figures = {"icell_ua": min(cell_current_ua(value) for value in cell)}
+    require_alive(figures, "icell_ua", path.name)
+    return time, column(table, "v(out)", path.name) - column(table, "v(vref)", path.name), figures
 
 
 def measure(folder):
-    time, output, iref = output_after(folder / "toggle.dat", EDGES[0])
-    figures = {"iref_ua": iref * 1e6}
-    if output is None:
-        return figures
+    time, output, figures = output_after(folder / "toggle.dat", EDGES[0])
     ends = (*EDGES[1:], END)
     up, down = (settling_time(time, output, edge, end, BAND * FULL_SCALE) for edge, end in zip(EDGES, ends))
     return figures | {"t_up_us": up * 1e6, "t_down_us": down * 1e6, "t_settle_us": max(up, down) * 1e6}

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import spectrum
-from .wrdata import DEAD_NOTE, IREF_DEAD, MeasurementError, column, parameter, post_step, read
+from .wrdata import MeasurementError, cell_current_ua, column, parameter, post_step, read, require_alive
 
 FREQUENCY = 1e3
 SETTLE = 4e-3
@@ -18,11 +18,9 @@ NOMINAL = {0: 6e3, 1: 60e3}
 def figures(table, range_hi, path="tia.dat"):
     """{figure: value} of one settled tia run."""
     time = column(table, "time", path)
-    iref = column(table, "iref", path)
-    found = {"iref_ua": float(np.mean(iref[time >= SETTLE])) * 1e6}
-    if found["iref_ua"] < IREF_DEAD * 1e6:
-        print(DEAD_NOTE)
-        return found
+    cell = column(table, "i(vcell)", path)
+    found = {"icell_ua": cell_current_ua(np.mean(cell[time >= SETTLE]))}
+    require_alive(found, "icell_ua", path)
 
     def settled(name):
         return spectrum.resample(time, column(table, name, path), SETTLE, PERIODS, FREQUENCY)
@@ -37,7 +35,7 @@ def figures(table, range_hi, path="tia.dat"):
     found["vout_mvrms"] = abs(output[1]) / np.sqrt(2) * 1e3
     found["thd_pct"] = spectrum.thd(output) * 100
     found["vout_dc_mv"] = float(np.real(output[0])) * 1e3
-    found["idd_ua"] = -float(np.mean(settled("i(vcell)"))) * 1e6
+    found["idd_ua"] = cell_current_ua(np.mean(settled("i(vcell)")))
     return found
 
 

@@ -8,12 +8,40 @@ from pathlib import Path
 import numpy as np
 
 
-IREF_DEAD = 1e-6
-DEAD_NOTE = "the reference sits in its zero-current state: no figure is printed"
+# A live front end draws about 45 uA from the cell and a dead reference well
+# under 1 uA. The decks' own copy is the .csparam in benches/fixture.inc.
+SUPPLY_DEAD_UA = 10.0
+
+# The startup bench reads IREF through its own source, outside the IP
+IREF_DEAD_UA = 1.0
 
 
 class MeasurementError(Exception):
     """A bench's output is missing, garbled or unusable."""
+
+
+class DeadReference(MeasurementError):
+    """The supply current shows the reference in its zero-current state."""
+
+    def __init__(self, figures, name, where=""):
+        self.figures = dict(figures)
+        value = self.figures[name]
+        place = f"{where}: " if where else ""
+        super().__init__(f"{place}{name} = {value:.3g}, under {SUPPLY_DEAD_UA:g} uA: the reference sits in "
+                         f"its zero-current state, so no figure is printed")
+
+
+def cell_current_ua(current):
+    """Current drawn from the cell in uA, from ngspice's i(vcell), which is negative while it supplies."""
+    return -float(current) * 1e6
+
+
+def require_alive(figures, name, where=""):
+    """Raise DeadReference unless figures[name], a supply current in uA, reaches SUPPLY_DEAD_UA."""
+    if name not in figures:
+        raise MeasurementError(f"{where + ': ' if where else ''}no {name} was printed")
+    if not figures[name] >= SUPPLY_DEAD_UA:
+        raise DeadReference(figures, name, where)
 
 
 def run_folder():
@@ -76,6 +104,11 @@ def post_step(measure):
     """Print the figures that measure(run folder) returns, or its error with exit status 1."""
     try:
         figures = measure(run_folder())
+    except DeadReference as error:
+        for name, value in error.figures.items():
+            print(f"{name} = {value:.6g}")
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
     except MeasurementError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -267,32 +267,44 @@ def run_folder(out, bench, name, log):
 def test_runs_by_condition(tmp_path):
     for range_hi in ("0.0", "1.0"):
         run_folder(tmp_path, "outz", f"tt_lcoil_0.9_range_hi_{range_hi}",
-                   f"iref_ua = 2.0006\nzout_kohm = {4 + float(range_hi)}\nzout_deg = -1\n")
+                   f"icell_ua = 45.1\nzout_kohm = {4 + float(range_hi)}\nzout_deg = -1\n")
     runs = datasheet.collect_runs(tmp_path, "outz", {"range_hi": (0, 1), "lcoil": (0.9,)})
     assert runs[(1, 0.9)][1]["zout_kohm"] == 5.0
     assert runs[(0, 0.9)][1]["zout_kohm"] == 4.0
 
 
 def test_missing_run_fails(tmp_path):
-    run_folder(tmp_path, "outz", "tt_lcoil_0.9_range_hi_0.0", "iref_ua = 2\nzout_kohm = 4\nzout_deg = -1\n")
+    run_folder(tmp_path, "outz", "tt_lcoil_0.9_range_hi_0.0", "icell_ua = 45\nzout_kohm = 4\nzout_deg = -1\n")
     with pytest.raises(DatasheetError, match="no tt run at range_hi=1, lcoil=0.9"):
         datasheet.collect_runs(tmp_path, "outz", {"range_hi": (0, 1), "lcoil": (0.9,)})
 
 
-def test_dead_reference_fails(tmp_path):
-    run_folder(tmp_path, "outz", "tt_lcoil_0.9_range_hi_0.0", "iref_ua = 3.1e-05\n")
+@pytest.mark.parametrize("log", ["icell_ua = 0.31\nzout_kohm = 4\nzout_deg = -1\n",
+                                 "icell_ua = -45\nzout_kohm = 4\nzout_deg = -1\n",
+                                 "iref_ua = 2\nzout_kohm = 4\nzout_deg = -1\n"])
+def test_dead_reference_fails(tmp_path, log):
+    run_folder(tmp_path, "outz", "tt_lcoil_0.9_range_hi_0.0", log)
     with pytest.raises(DatasheetError, match="reference is dead"):
         datasheet.collect_runs(tmp_path, "outz", {"range_hi": (0,), "lcoil": (0.9,)})
 
 
+def test_startup_judged_by_its_own_reference(tmp_path):
+    folder = run_folder(tmp_path, "startup", "tt_ramp_us_1", "iref_ua = 2.1\nt_on_us = 3\nvdd95_us = 5.9\n")
+    (folder / "startup.dat").write_text("")
+    assert datasheet.collect_runs(tmp_path, "startup", {"ramp_us": (1,)})[(1,)][1]["t_on_us"] == 3
+    (folder / "run.log").write_text("iref_ua = 0.02\n")
+    with pytest.raises(DatasheetError, match="reference is dead"):
+        datasheet.collect_runs(tmp_path, "startup", {"ramp_us": (1,)})
+
+
 def test_missing_figure_or_file_fails(tmp_path):
-    run_folder(tmp_path, "ac", "tt_lcoil_0.5_range_hi_0.0", "iref_ua = 2\nzt_kohm = 5.95\nflat_db = 0.007\n")
+    run_folder(tmp_path, "ac", "tt_lcoil_0.5_range_hi_0.0", "icell_ua = 45\nzt_kohm = 5.95\nflat_db = 0.007\n")
     with pytest.raises(DatasheetError, match="ac.dat missing"):
         datasheet.collect_runs(tmp_path, "ac", {"range_hi": (0,), "lcoil": (0.5,)})
 
 
 def test_run_at_other_conditions_fails(tmp_path):
-    run_folder(tmp_path, "noise", "tt_lcoil_0.5_range_hi_0.0_temp_70", "iref_ua = 2\nvn_uv = 3.1\n")
+    run_folder(tmp_path, "noise", "tt_lcoil_0.5_range_hi_0.0_temp_70", "icell_ua = 45\nvn_uv = 3.1\n")
     with pytest.raises(DatasheetError, match="exactly the conditions"):
         datasheet.collect_runs(tmp_path, "noise", {"range_hi": (0,), "lcoil": (0.5,)})
 

@@ -9,7 +9,7 @@ from pura.wrdata import MeasurementError
 
 AC_LOG = """Circuit: PURA ac
 xdut.tin                0.600012
-iref_ua = 2.0006
+icell_ua = 45.123
 zt_kohm = 5.9532
 flat_db = 0.0067021
 """
@@ -24,7 +24,7 @@ def ac_run(tmp_path, text=AC_LOG, name="tt_lcoil_0.5_range_hi_0"):
 
 def test_figure_lines_only(tmp_path):
     found = figures.read_run(ac_run(tmp_path))
-    assert found == {"iref_ua": 2.0006, "zt_kohm": 5.9532, "flat_db": 0.0067021}
+    assert found == {"icell_ua": 45.123, "zt_kohm": 5.9532, "flat_db": 0.0067021}
 
 
 def test_post_log_adds_figures(tmp_path):
@@ -49,8 +49,14 @@ def test_missing_figure_fails(tmp_path):
     assert figures.main([str(tmp_path), "ac"]) == 1
 
 
-def test_dead_reference_fails(tmp_path):
-    ac_run(tmp_path, AC_LOG.replace("iref_ua = 2.0006", "iref_ua = 3.1e-05"))
+@pytest.mark.parametrize("current", ["3.1e-05", "9.99", "-45.1"])
+def test_dead_reference_fails(tmp_path, current):
+    ac_run(tmp_path, AC_LOG.replace("icell_ua = 45.123", f"icell_ua = {current}"))
+    assert figures.main([str(tmp_path), "ac"]) == 1
+
+
+def test_supply_current_not_printed_fails(tmp_path):
+    ac_run(tmp_path, AC_LOG.replace("icell_ua = 45.123\n", ""))
     assert figures.main([str(tmp_path), "ac"]) == 1
 
 

@@ -77,9 +77,9 @@ def test_loop_gain_at_1khz():
     assert gain == pytest.approx(20 * np.log10(1e4 / np.sqrt(101)), abs=0.05)
 
 
-def write_point(folder, point, gain, iref=2e-6):
+def write_point(folder, point, gain, current=-45e-6):
     write_table(folder / f"loop_{point}.dat", {"frequency": FREQUENCY, "tloop": gain})
-    write_table(folder / f"iref_{point}.dat", {"a": [1.0], "iref": [iref]})
+    write_table(folder / f"cell_{point}.dat", {"a": [1.0], "i(vcell)": [current]})
 
 
 def test_main(run_dir, capsys):
@@ -90,11 +90,15 @@ def test_main(run_dir, capsys):
     assert float(printed["pm_deg"]) == pytest.approx(known_margin()[0], abs=0.2)
 
 
-def test_main_dead_reference(run_dir, capsys):
+@pytest.mark.parametrize("dead", loop.POINTS)
+def test_main_dead_reference(run_dir, capsys, dead):
     for point in loop.POINTS:
-        write_point(run_dir, point, two_pole(), iref=0.0)
-    assert loop.main() == 0
-    assert "pm_deg" not in capsys.readouterr().out
+        write_point(run_dir, point, two_pole(), current=-0.5e-6 if point == dead else -45e-6)
+    assert loop.main() == 1
+    captured = capsys.readouterr()
+    assert "pm_deg" not in captured.out
+    assert f"icell_{dead}_ua = 0.5" in captured.out
+    assert "zero-current" in captured.err
 
 
 def test_main_missing_point(run_dir, capsys):

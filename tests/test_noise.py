@@ -47,20 +47,38 @@ def test_nonpositive_density():
 
 
 def test_main(run_dir, capsys):
-    write_table(run_dir / "iref.dat", {"a": [1.0], "iref": [2e-6]})
+    write_table(run_dir / "cell.dat", {"a": [1.0], "i(vcell)": [-45e-6]})
     write_table(run_dir / "noise.dat", {"frequency": FREQUENCY, "onoise_spectrum": np.full_like(FREQUENCY, 20e-9)})
     assert noise.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["vn_uv"]) == pytest.approx(20e-3 * np.sqrt(9900), rel=1e-5)
 
 
-def test_main_dead_reference(run_dir, capsys):
-    write_table(run_dir / "iref.dat", {"a": [1.0], "iref": [1e-12]})
+@pytest.mark.parametrize("current", [-0.2e-6, -9.9e-6, 45e-6])
+def test_main_dead_reference(run_dir, capsys, current):
+    write_table(run_dir / "cell.dat", {"a": [1.0], "i(vcell)": [current]})
+    write_table(run_dir / "noise.dat", {"frequency": FREQUENCY, "onoise_spectrum": np.full_like(FREQUENCY, 20e-9)})
+    assert noise.main() == 1
+    captured = capsys.readouterr()
+    assert "vn_uv" not in captured.out
+    assert "zero-current" in captured.err
+
+
+def test_main_prints_supply_current(run_dir, capsys):
+    write_table(run_dir / "cell.dat", {"a": [1.0], "i(vcell)": [-45e-6]})
+    write_table(run_dir / "noise.dat", {"frequency": FREQUENCY, "onoise_spectrum": np.full_like(FREQUENCY, 20e-9)})
     assert noise.main() == 0
-    assert "vn_uv" not in capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["icell_ua"]) == pytest.approx(45.0)
+
+
+def test_main_missing_supply_current(run_dir, capsys):
+    write_table(run_dir / "noise.dat", {"frequency": FREQUENCY, "onoise_spectrum": np.full_like(FREQUENCY, 20e-9)})
+    assert noise.main() == 1
+    assert "cell.dat is missing" in capsys.readouterr().err
 
 
 def test_main_missing_spectrum(run_dir, capsys):
-    write_table(run_dir / "iref.dat", {"a": [1.0], "iref": [2e-6]})
+    write_table(run_dir / "cell.dat", {"a": [1.0], "i(vcell)": [-45e-6]})
     assert noise.main() == 1
     assert "noise.dat is missing" in capsys.readouterr().err

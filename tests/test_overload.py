@@ -14,7 +14,7 @@ BAND = settle.BAND * settle.FULL_SCALE
 START, STOP = overload.BURST
 
 
-def burst_run(folder, tail=0.3, tau=450e-6, extra=0.0, iref=2e-6, time=TIME):
+def burst_run(folder, tail=0.3, tau=450e-6, extra=0.0, current=-45e-6, time=TIME):
     """Full-scale tone, 20 times that in the burst, then a decaying offset of tail volts."""
     tone = settle.FULL_SCALE * np.sin(2 * np.pi * 1e3 * time)
     inside = (time >= START) & (time < STOP)
@@ -23,7 +23,7 @@ def burst_run(folder, tail=0.3, tau=450e-6, extra=0.0, iref=2e-6, time=TIME):
     output = output + np.where(after, tail * np.exp(-np.clip(time - STOP, 0, None) / tau), 0.0)
     output = output + extra * np.sin(2 * np.pi * 1.25e3 * time) * after
     write_table(folder / "overload.dat", {"time": time, "v(out)": 0.6 + output, "v(vref)": np.full_like(time, 0.6),
-                                          "iref": np.full_like(time, iref)})
+                                          "i(vcell)": np.full_like(time, current)})
 
 
 def expected(tail, tau):
@@ -42,7 +42,7 @@ def test_tail_after_burst(run_dir, capsys, tau):
     found = printed(capsys)
     assert float(found["t_recover_us"]) == pytest.approx(expected(0.3, tau) * 1e6, abs=2)
     assert float(found["v_peak_mv"]) == pytest.approx(20 * settle.FULL_SCALE * 1e3, rel=1e-4)
-    assert float(found["iref_ua"]) == pytest.approx(2.0)
+    assert float(found["icell_ua"]) == pytest.approx(45.0)
 
 
 def test_negative_tail_alike(run_dir, capsys):
@@ -79,11 +79,12 @@ def test_run_too_short(run_dir, capsys):
 
 
 def test_dead_reference(run_dir, capsys):
-    burst_run(run_dir, iref=0.0)
-    assert overload.main() == 0
-    out = capsys.readouterr().out
-    assert "iref_ua = 0" in out
-    assert "t_recover_us" not in out and "v_peak_mv" not in out
+    burst_run(run_dir, current=-0.2e-6)
+    assert overload.main() == 1
+    captured = capsys.readouterr()
+    assert "icell_ua = 0.2" in captured.out
+    assert "t_recover_us" not in captured.out and "v_peak_mv" not in captured.out
+    assert "zero-current" in captured.err
 
 
 def test_missing_run(run_dir, capsys):

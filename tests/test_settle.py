@@ -63,10 +63,10 @@ def test_window_outside_run():
         settle.settling_time(TIME, TONE, 3e-3, 8e-3, BAND)
 
 
-def write_run(folder, first_tau, second_tau, iref=2e-6):
+def write_run(folder, first_tau, second_tau, cell=None):
     output = 0.6 + TONE + step(3e-3, 0.01, first_tau) + step(5e-3, -0.01, second_tau)
     write_table(folder / "toggle.dat", {"time": TIME, "v(out)": output, "v(vref)": np.full_like(TIME, 0.6),
-                                        "iref": np.full_like(TIME, iref)})
+                                        "i(vcell)": np.full_like(TIME, -45e-6) if cell is None else cell})
 
 
 def printed(capsys):
@@ -86,9 +86,23 @@ def test_worst_edge_either_order(run_dir, capsys):
 
 
 def test_dead_reference(run_dir, capsys):
-    write_run(run_dir, 10e-6, 10e-6, iref=0.0)
-    assert settle.main() == 0
+    write_run(run_dir, 10e-6, 10e-6, cell=np.full_like(TIME, -0.3e-6))
+    assert settle.main() == 1
+    captured = capsys.readouterr()
+    assert "t_settle_us" not in captured.out
+    assert "zero-current" in captured.err
+
+
+def test_reference_dying_after_the_edge(run_dir, capsys):
+    write_run(run_dir, 10e-6, 10e-6, cell=np.where(TIME < 4e-3, -45e-6, -0.3e-6))
+    assert settle.main() == 1
     assert "t_settle_us" not in capsys.readouterr().out
+
+
+def test_least_supply_current_after_the_edge(run_dir, capsys):
+    write_run(run_dir, 10e-6, 10e-6, cell=np.where(TIME < 2e-3, -0.3e-6, np.where(TIME < 4e-3, -45e-6, -30e-6)))
+    assert settle.main() == 0
+    assert float(printed(capsys)["icell_ua"]) == pytest.approx(30.0)
 
 
 def test_missing_run(run_dir, capsys):

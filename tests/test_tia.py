@@ -6,11 +6,11 @@ import numpy as np
 import pytest
 
 from pura import spectrum, tia
-from pura.wrdata import MeasurementError, read
+from pura.wrdata import DeadReference, MeasurementError, read
 from conftest import write_table
 
 # ------------------------------------------------ synthetic run
-def run(zt=6e3, second=0.0, third=0.0, idd=50e-6, iref=2e-6, offset=0.0, end=9e-3, step=1e-6, phase=0.3):
+def run(zt=6e3, second=0.0, third=0.0, idd=50e-6, offset=0.0, end=9e-3, step=1e-6, phase=0.3):
     """A settled tia run: coil current of 5.657 uA peak, output of -zt times it plus harmonics."""
     time = np.arange(0, end + step / 2, step)
     current = 5.657e-6 * np.sin(2 * np.pi * 1e3 * time + phase)
@@ -23,7 +23,6 @@ def run(zt=6e3, second=0.0, third=0.0, idd=50e-6, iref=2e-6, offset=0.0, end=9e-
         "v(vref)": np.full_like(time, 0.6),
         "i(vcoil)": current,
         "i(vcell)": np.full_like(time, -idd),
-        "iref": np.full_like(time, iref),
     }
 
 
@@ -62,9 +61,24 @@ def test_output_offset(tmp_path):
     assert figures(tmp_path, offset=-0.012)["vout_dc_mv"] == pytest.approx(-12.0, abs=0.01)
 
 
-def test_dead_reference_prints_no_figure(tmp_path):
-    found = figures(tmp_path, iref=1e-12)
-    assert list(found) == ["iref_ua"]
+def test_supply_current_shows_reference(tmp_path):
+    assert figures(tmp_path, idd=10.5e-6)["icell_ua"] == pytest.approx(10.5, rel=1e-6)
+    assert figures(tmp_path, idd=45e-6)["icell_ua"] == pytest.approx(45.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("idd", [0.3e-6, 9.5e-6, -45e-6])
+def test_dead_reference_fails(tmp_path, idd):
+    with pytest.raises(DeadReference, match="zero-current"):
+        figures(tmp_path, idd=idd)
+
+
+def test_main_dead_reference(run_dir, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_RANGE_HI", "0")
+    write_table(run_dir / "tia.dat", run(idd=0.4e-6))
+    assert tia.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out.splitlines() == ["icell_ua = 0.4"]
+    assert "zero-current" in captured.err
 
 
 def test_run_too_short(tmp_path):

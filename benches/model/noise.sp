@@ -32,10 +32,10 @@ Xdut    vdd 0 vref tin out range pura
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vref) @m.xdut.xbias.xmout.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(out) v(vref) i(vcell)
 op
-let iref_ua = abs(@m.xdut.xbias.xmout.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
-echo "iref_ua = $&iref_ua"
+let icell_ua = -i(vcell)*1e6
+echo "icell_ua = $&icell_ua"
 * A save list would leave the noise vectors out
 save all
 noise v(out, vref) vemf dec 40 100 10k

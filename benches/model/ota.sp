@@ -6,8 +6,11 @@ PURA model: OTA gain and input noise with the load of each range
 $include
 
 * ------------------------------------------------ supply and reference
-Vcell     cell      0         {vdd}
-Rcell     cell      vdd       10
+* Each copy has its own cell, so that its current shows its own reference alive
+Vcell_lo  cell_lo   0         {vdd}
+Rcell_lo  cell_lo   vdd_lo    10
+Vcell_hi  cell_hi   0         {vdd}
+Rcell_hi  cell_hi   vdd_hi    10
 Vref      vref_src  0         0.6
 Rref      vref_src  vref      10
 
@@ -17,9 +20,9 @@ Rref      vref_src  vref      10
 * capacitor holds TIN at the test source, as the virtual ground does in
 * the front end, so the OTA drives its own range's string, sense path and
 * load to AC ground.
-Xbias_lo  vdd       0         iref_lo                          pura_bias
-Xota_lo   vdd       0         vref tin_lo amp_lo iref_lo       pura_ota
-Xrange_lo vdd       0         tin_lo amp_lo sense_lo range_lo  pura_range
+Xbias_lo  vdd_lo    0         iref_lo                          pura_bias
+Xota_lo   vdd_lo    0         vref tin_lo amp_lo iref_lo       pura_ota
+Xrange_lo vdd_lo    0         tin_lo amp_lo sense_lo range_lo  pura_range
 Xrout_lo  sense_lo  out_lo    0                                pura_rout
 Cw_iref_lo  iref_lo   0       10f
 Cw_sense_lo sense_lo  0       20f
@@ -29,27 +32,27 @@ Rrange_lo range_lo  0         1k
 Cdrive_lo tin_lo    drive_lo  1
 Vtest_lo  drive_lo  vref      dc 0 ac 1
 
-Xbias_hi  vdd       0         iref_hi                          pura_bias
-Xota_hi   vdd       0         vref tin_hi amp_hi iref_hi       pura_ota
-Xrange_hi vdd       0         tin_hi amp_hi sense_hi range_hi  pura_range
+Xbias_hi  vdd_hi    0         iref_hi                          pura_bias
+Xota_hi   vdd_hi    0         vref tin_hi amp_hi iref_hi       pura_ota
+Xrange_hi vdd_hi    0         tin_hi amp_hi sense_hi range_hi  pura_range
 Xrout_hi  sense_hi  out_hi    0                                pura_rout
 Cw_iref_hi  iref_hi   0       10f
 Cw_sense_hi sense_hi  0       20f
 Rload_hi  out_hi    vref      50k
 Cload_hi  out_hi    vref      5p
-Rrange_hi range_hi  vdd       1k
+Rrange_hi range_hi  vdd_hi    1k
 Cdrive_hi tin_hi    drive_hi  1
 Vtest_hi  drive_hi  vref      dc 0 ac 1
 
 .control
 save v(amp_lo) v(amp_hi) v(tin_lo) v(tin_hi) v(vref)
-save @m.xbias_lo.xmout.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias_hi.xmout.msky130_fd_pr__pfet_01v8_lvt[id]
+save i(vcell_lo) i(vcell_hi)
 
 op
-let iref_lo_ua = abs(@m.xbias_lo.xmout.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
-let iref_hi_ua = abs(@m.xbias_hi.xmout.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
-echo "iref_lo_ua = $&iref_lo_ua"
-echo "iref_hi_ua = $&iref_hi_ua"
+let icell_lo_ua = -i(vcell_lo)*1e6
+let icell_hi_ua = -i(vcell_hi)*1e6
+echo "icell_lo_ua = $&icell_lo_ua"
+echo "icell_hi_ua = $&icell_hi_ua"
 
 * ------------------------------------------------ gain
 * Twenty points a decade from 10 Hz put 1 kHz and 100 kHz on indices 40 and 80
