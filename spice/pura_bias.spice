@@ -5,17 +5,17 @@
 .subckt pura_bias VDD VSS IREF
 
 * ------------------------------------------------ PMOS mirror
-XMP1   pgate   pgate  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  w=32   l=8   nf=1  ad=9.28    as=9.28    pd=64.58   ps=64.58    $ 0.25 uA/sq, 0.66 V of gate at ss, 0 C
-XMP2   ngate   pgate  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  w=32   l=8   nf=1  ad=9.28    as=9.28    pd=64.58   ps=64.58    $ matches XMP1
-XMP3   cgate   pgate  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  w=16   l=8   nf=1  ad=4.64    as=4.64    pd=32.58   ps=32.58    $ half a branch for the cascode bias
-XMOUT  IREF    pgate  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  w=64   l=8   nf=1  ad=18.56   as=18.56   pd=128.58  ps=128.58   $ 2:1 gives 2 uA, 8 um holds the supply shift under 2.5%
+XMP1   pgate   pgate  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  w=32   l=8   nf=4  ad=4.64    as=4.64    pd=33.16   ps=33.16    $ 0.25 uA/sq, 0.66 V of gate at ss, 0 C
+XMP2   ngate   pgate  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  w=32   l=8   nf=4  ad=4.64    as=6.96    pd=33.16   ps=49.74    $ matches XMP1
+XMP3   cgate   pgate  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  w=16   l=8   nf=2  ad=2.32    as=2.32    pd=16.58   ps=16.58    $ half a branch for the cascode bias
+XMOUT  IREF    pgate  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  w=64   l=8   nf=8  ad=9.28    as=13.92   pd=66.32   ps=99.48    $ 2:1 gives 2 uA, 8 um holds the supply shift under 2.5%
 
 * ------------------------------------------------ NMOS pair
 * XMN1 is cascoded because its drain follows the supply. Without the cascode
 * its drain-induced threshold shift moved the current about 7% from 1.1 to 1.6 V.
-XMN2   ngate   ngate  VSS     VSS  sky130_fd_pr__nfet_01v8_lvt  w=50   l=2   nf=1  ad=14.5    as=14.5    pd=100.58  ps=100.58   $ 40 nA/sq, gm/Id near 26 V^-1
-XMN1   drain1  ngate  rtop    VSS  sky130_fd_pr__nfet_01v8_lvt  w=400  l=2   nf=1  ad=116     as=116     pd=800.58  ps=800.58   $ eight times XMN2
-XMC1   pgate   cgate  drain1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50   l=1   nf=1  ad=14.5    as=14.5    pd=100.58  ps=100.58   $ wide, leaves 0.25 V across itself at ss, 1.1 V
+XMN2   ngate   ngate  VSS     VSS  sky130_fd_pr__nfet_01v8_lvt  w=50   l=2   nf=2  ad=7.25    as=14.5    pd=50.58   ps=101.16   $ 40 nA/sq, gm/Id near 26 V^-1
+XMN1   drain1  ngate  rtop    VSS  sky130_fd_pr__nfet_01v8_lvt  w=400  l=2   nf=16 ad=58      as=72.5    pd=404.64  ps=505.8    $ eight times XMN2
+XMC1   pgate   cgate  drain1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=50   l=1   nf=2  ad=7.25    as=14.5    pd=50.58   ps=101.16   $ wide, leaves 0.25 V across itself at ss, 1.1 V
 XMCB   cgate   cgate  VSS     VSS  sky130_fd_pr__nfet_01v8_lvt  w=1    l=8   nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58     $ narrow diode puts drain1 near 0.2 V
 
 * ------------------------------------------------ reference resistor
@@ -23,6 +23,8 @@ XR1    rtop    rmid1  VSS  sky130_fd_pr__res_high_po  w=1.41  l=65.32    $ 61 kO
 XR2    rmid1   rmid2  VSS  sky130_fd_pr__res_high_po  w=1.41  l=65.32    $ identical strip
 XR3    rmid2   rmid3  VSS  sky130_fd_pr__res_high_po  w=1.41  l=65.32    $ identical strip
 XR4    rmid3   VSS    VSS  sky130_fd_pr__res_high_po  w=1.41  l=65.32    $ identical strip
+XRD1   VSS     VSS    VSS  sky130_fd_pr__res_high_po  w=1.41  l=65.32    $ dummy, left end of the row
+XRD2   VSS     VSS    VSS  sky130_fd_pr__res_high_po  w=1.41  l=65.32    $ dummy, right end of the row
 
 * ------------------------------------------------ start-up leg
 * The pull-up gates sit on ngate, so the stack is fully on only while the
@@ -35,12 +37,7 @@ XMSP5  pull5   ngate  pull4   VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=
 XMSP6  pull6   ngate  pull5   VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42     $ as XMSP1
 XMSP7  pull7   ngate  pull6   VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42     $ as XMSP1
 XMSP8  kick    ngate  pull7   VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42     $ as XMSP1
-XMSD   kick    ngate  VSS     VSS  sky130_fd_pr__nfet_01v8_lvt  w=10   l=2   nf=1  ad=2.9     as=2.9     pd=20.58   ps=20.58    $ a fifth of XMN2, holds kick under 10 mV
+XMSD   kick    ngate  VSS     VSS  sky130_fd_pr__nfet_01v8_lvt  w=10   l=2   nf=2  ad=1.45    as=2.9     pd=10.58   ps=21.16    $ a fifth of XMN2, holds kick under 10 mV
 XMSK   pgate   kick   VSS     VSS  sky130_fd_pr__nfet_01v8_lvt  w=1    l=1   nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58     $ pulls the mirror gates down, pA when off
-
-* ------------------------------------------------ wire loads
-Cw_pgate  pgate  VSS  20f    $ wire load, mirror gates
-Cw_ngate  ngate  VSS  20f    $ wire load, pair and start-up gates
-Cw_kick   kick   VSS  5f     $ wire load
 
 .ends pura_bias
