@@ -39,10 +39,12 @@ model: gds
 datasheet: gds
 	$(PYTHON) -m pura.datasheet
 
-# ------------------------------------------------ drawn core
+# ------------------------------------------------ drawn blocks
 gds: venv
 	@mkdir -p build/gds
 	$(PYTHON) layout/core.py build/gds/pura_core.gds
+	$(PYTHON) layout/bias.py build/gds/pura_bias.gds
+	$(PYTHON) layout/rout.py build/gds/pura_rout.gds
 
 core: gds
 	$(SIGNOFF) run signoff/pura_core.toml

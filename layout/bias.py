@@ -6,8 +6,8 @@ import argparse
 
 import klayout.db as db
 
-from kit import (HEAD, cut_line, cuts, layer, mos, new_layout, picture, ptap, rect, res_implants,
-                 res_strip, snap, via1)
+from kit import (HEAD, box, cut_line, cuts, layer, mos, new_layout, picture, ptap, rect,
+                 res_implants, res_strip, snap, via1)
 
 PORTS = ("VDD", "VSS", "IREF")
 
@@ -116,7 +116,7 @@ def draw_resistor(cell):
     ptap(cell, 0, 0, TAP, top)
     ptap(cell, right_tap, 0, right_tap + TAP, top)
 
-    # heads: rtop at R1's foot, R1-R2 and R3-R4 over the top, R2-R3 and R4 to VSS at the foot
+    # heads: rtop at R1's foot, R1-R2 and R3-R4 joined at the top, R2-R3 and R4-VSS at the foot
     low, high = (RES_Y, RES_Y + HEAD_BOX), (top - HEAD_BOX, top)
     for (a, b), (y1, y2) in (((1, 2), high), ((3, 4), high), ((2, 3), low), ((4, 5), low)):
         rect(cell, "met1", x[a] + RES_WIDTH, y1, x[b], y2)
@@ -132,7 +132,8 @@ def draw_resistor(cell):
 
 def draw_pair(cell, channel, x0):
     """XMN1 in two halves around XMN2, XMC1 and XMCB beside them. Returns the
-    x of the pgate stripe and the right edge of the row."""
+    x of the pgate stripe, the span of the rtop track, the right edge and
+    top of the row, and the x span of each island of the pair by net."""
     y0 = PAIR_Y
     rows = []
     x = x0
@@ -156,7 +157,8 @@ def draw_pair(cell, channel, x0):
     middle = rows[1][0]["centres"][1]
     stripe(cell, middle, strap_y, y0)
 
-    # XMCB, drawn on its side in a cell of its own
+    # XMCB is drawn on its side in a cell of its own, because an 8 um gate
+    # across the row would not fit beside XMC1.
     diode = cell.layout().create_cell("pura_bias_cb")
     cb = mos(diode, 0, 0, "n", 8.0, 1.0, 1, True, gate_side=1)
     strap = cb["strap"]
@@ -197,13 +199,17 @@ def draw_pair(cell, channel, x0):
     for centre in rows[1][0]["centres"][0::2]:
         stripe(cell, centre, top, top + TAP_GAP + TAP / 2)
     pgate_x = cascode["centres"][1]
-    return pgate_x, span["rtop"], snap(cb_x + 1.0), top
+    islands = {"XMN1": [], "XMN2": []}
+    for (device, nets), name in zip(rows, ("XMN1", "XMN2", "XMN1")):
+        islands[name].append((device["centres"][0] - 0.145, device["centres"][-1] + 0.145))
+    return pgate_x, span["rtop"], snap(cb_x + 1.0), top, islands
 
 
 def draw_startup(cell, x0, y0):
     """Eight long pull-ups in four rows, the chain snaking from VDD at the
     right end of the lowest row to kick at the right end of the highest.
-    Returns the kick via and the top of the stack."""
+    Returns the gate riser's x, the strap heights, the kick stripe, the VDD
+    stripe and the top of the stack."""
     rows = []
     y = y0
     for _ in range(4):
@@ -228,13 +234,17 @@ def draw_startup(cell, x0, y0):
 
 
 def draw_mirror(cell, channel, x0, y0):
-    """3 by 3 common-centroid grid of finger pairs, straps on top."""
+    """3 by 3 common-centroid grid of finger pairs, straps on top. Returns
+    the grid's right edge and top, and the centre of every pair by net."""
     y = y0
+    pairs = {}
     for row in GRID:
         nets = ["VDD"]
         for drain in row:
             nets += [drain, "VDD"]
         device = mos(cell, x0, y, "p", MIRROR_L, MIRROR_W, 6, True)
+        for index, net in enumerate(row):
+            pairs.setdefault(net, []).append((device["centres"][2 * index + 1], snap(y + MIRROR_W / 2)))
         tracks = {"VDD": snap(y + 1.2), row[0]: snap(y + 4.0), row[1]: snap(y + 6.8)}
         for centre, net in zip(device["centres"], nets):
             via1(cell, centre, tracks[net])
@@ -245,7 +255,7 @@ def draw_mirror(cell, channel, x0, y0):
         strap_y = strap_contact(cell, device["strap"], device["strap"][0], device["strap"][2])
         channel.stub("pgate", x0 + 1.0, strap_y)
         y = snap(y + MIRROR_W + 0.485 + ROW_GAP)
-    return snap(x0 + device["width"]), snap(y - ROW_GAP)
+    return snap(x0 + device["width"]), snap(y - ROW_GAP), pairs
 
 
 # ============================================================================
@@ -261,7 +271,7 @@ def draw_bias(layout):
     x0 = snap(channel.x[TRUNK_NETS[-1]] + TRUNK + 0.6)
 
     # pair row, with the substrate rail under everything
-    pgate_x, rtop_span, row_right, pair_top = draw_pair(cell, channel, x0)
+    pgate_x, rtop_span, row_right, pair_top, islands = draw_pair(cell, channel, x0)
 
     # rtop from XMN1's sources to R1's foot
     rect(cell, "met2", r1[0], 2.3 - 0.2, rtop_span[1] + 0.16, 2.3 + 0.2)
@@ -324,7 +334,7 @@ def draw_bias(layout):
     grid_right = snap(x0 + 6 * (MIRROR_L + 0.29) + 0.29)
     ntap(cell, x0, grid_tap, grid_right, grid_tap + TAP)
     channel.stub("VDD", x0 + 0.3, snap(grid_tap + TAP / 2))
-    grid_right, grid_top = draw_mirror(cell, channel, x0, snap(grid_tap + TAP + TAP_GAP))
+    grid_right, grid_top, mirror = draw_mirror(cell, channel, x0, snap(grid_tap + TAP + TAP_GAP))
     top_tap = snap(grid_top + ROW_GAP)
     ntap(cell, x0, top_tap, grid_right, top_tap + TAP)
     channel.stub("VDD", x0 + 0.3, snap(top_tap + TAP / 2))
@@ -333,7 +343,7 @@ def draw_bias(layout):
     well = db.Region()
     for x1, y1, x2, y2 in ((x0 - 0.18, well_y, x0 + 2 * (KICK_L + 0.29) + 0.29 + 0.18, grid_tap),
                            (x0 - 0.18, snap(grid_tap - 0.18), grid_right + 0.18, snap(top_tap + TAP + 0.18))):
-        well += db.Region(db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
+        well += db.Region(box(layout, x1, y1, x2, y2))
     cell.shapes(layer(layout, "nwell")).insert(well.merged())
 
     # Substrate rail along the foot. Its cuts stop short of the column's
@@ -373,7 +383,7 @@ def draw_bias(layout):
         rect(cell, "met3_pin", *pad)
         cell.shapes(layer(layout, "met3_label")).insert(
             db.DText(net, db.DTrans(db.DVector((pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2))))
-    return cell
+    return cell, {"mirror": mirror, "pair": islands}
 
 
 def main():
@@ -383,7 +393,7 @@ def main():
     args = parser.parse_args()
 
     layout = new_layout()
-    cell = draw_bias(layout)
+    cell, _ = draw_bias(layout)
     layout.write(args.gds)
     box = cell.dbbox()
     print(f"{args.gds}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")

@@ -1,0 +1,157 @@
+# ----------------------------------------------------------------------------
+# test_layout_blocks.py  Geometry of the drawn reference and output resistor
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+import bias  # noqa: E402
+import kit  # noqa: E402
+import rout  # noqa: E402
+
+CHARACTERISED = {350, 690, 1410, 2850, 5730}   # res_high_po widths in nm
+
+
+@pytest.fixture(scope="module")
+def reference():
+    layout = kit.new_layout()
+    cell, groups = bias.draw_bias(layout)
+    # The layout owns the cell, so it is kept alive with it
+    return layout, cell, groups
+
+
+@pytest.fixture(scope="module")
+def resistor():
+    layout = kit.new_layout()
+    return layout, rout.draw_rout(layout)
+
+
+def boxes(cell, name):
+    return [shape.box for shape in cell.shapes(kit.layer(cell.layout(), name)).each()]
+
+
+def ports(cell):
+    """{net: (pin box, edges it touches)} from the met3 labels and pins."""
+    layout = cell.layout()
+    outline = cell.bbox()
+    pins = boxes(cell, "met3_pin")
+    found = {}
+    for shape in cell.shapes(kit.layer(layout, "met3_label")).each():
+        text = shape.text
+        point = text.trans.disp
+        holders = [pin for pin in pins if pin.contains(kit.db.Point(point.x, point.y))]
+        assert len(holders) == 1, f"{text.string} sits on {len(holders)} pins"
+        pin = holders[0]
+        edges = {edge for edge, touches in (("south", pin.bottom == outline.bottom),
+                                            ("north", pin.top == outline.top),
+                                            ("west", pin.left == outline.left),
+                                            ("east", pin.right == outline.right)) if touches}
+        found[text.string] = (pin, edges)
+    return found
+
+
+# ------------------------------------------------ ports
+
+@pytest.mark.parametrize("net, edge", [("VDD", "south"), ("VSS", "south"), ("IREF", "north")])
+def test_reference_port_on_its_edge(reference, net, edge):
+    _, cell, _ = reference
+    found = ports(cell)
+    assert set(found) == set(bias.PORTS)
+    pin, edges = found[net]
+    assert edge in edges
+    assert pin.width() >= 2000 and pin.height() >= 2000
+    metal = kit.db.Region(boxes(cell, "met3"))
+    assert kit.db.Region(pin).not_(metal).is_empty()
+
+
+@pytest.mark.parametrize("net, edge", [("SENSE", "north"), ("OUT", "west"), ("VSS", "south")])
+def test_output_resistor_port_on_its_edge(resistor, net, edge):
+    _, cell = resistor
+    found = ports(cell)
+    assert set(found) == set(rout.PORTS)
+    pin, edges = found[net]
+    assert edge in edges
+    assert pin.width() >= 2000 and pin.height() >= 2000
+
+
+def test_port_check_sees_a_pad_off_the_edge():
+    layout = kit.new_layout()
+    cell = layout.create_cell("pura_probe")
+    kit.rect(cell, "met1", 0, 0, 10, 10)
+    rout.label(cell, "OUT", 3, 3, 5, 5)
+    assert ports(cell)["OUT"][1] == set()
+
+
+def test_met3_only_under_pads(reference, resistor):
+    for cell in (reference[1], resistor[1]):
+        pads = kit.db.Region(boxes(cell, "met3_pin"))
+        metal = kit.db.Region(boxes(cell, "met3"))
+        assert metal.not_(pads).is_empty()
+        for name in ("via3", "met4", "met5"):
+            assert not boxes(cell, name)
+
+
+# ------------------------------------------------ resistors
+
+def test_reference_strips_characterised_with_dummies(reference):
+    _, cell, _ = reference
+    bodies = sorted(boxes(cell, "polyres"), key=lambda body: body.left)
+    assert len(bodies) == 6
+    assert {body.width() for body in bodies} == {1410}
+    assert {body.height() for body in bodies} == {65320}
+    assert len({right.left - left.left for left, right in zip(bodies, bodies[1:])}) == 1
+
+
+def test_output_strip_characterised_with_dummies(resistor):
+    _, cell = resistor
+    bodies = sorted(boxes(cell, "polyres"), key=lambda body: body.left)
+    assert len(bodies) == 3
+    assert {body.width() for body in bodies} == {2850}
+    assert {body.height() for body in bodies} == {33740}
+    assert bodies[1].left - bodies[0].left == bodies[2].left - bodies[1].left
+
+
+def test_every_strip_width_is_characterised(reference, resistor):
+    for cell in (reference[1], resistor[1]):
+        assert {body.width() for body in boxes(cell, "polyres")} <= CHARACTERISED
+
+
+# ------------------------------------------------ matching
+
+def test_mirror_centroids_coincide(reference):
+    _, _, groups = reference
+    mirror = groups["mirror"]
+    assert {net: len(pairs) for net, pairs in mirror.items()} == {"IREF": 4, "pgate": 2, "ngate": 2, "cgate": 1}
+    centres = {net: (sum(x for x, _ in pairs) / len(pairs), sum(y for _, y in pairs) / len(pairs))
+               for net, pairs in mirror.items()}
+    reference_centre = centres["cgate"]
+    for net, (x, y) in centres.items():
+        assert x == pytest.approx(reference_centre[0], abs=1e-3), net
+        assert y == pytest.approx(reference_centre[1], abs=1e-3), net
+
+
+def test_pair_is_common_centroid(reference):
+    _, _, groups = reference
+    outer, inner = groups["pair"]["XMN1"], groups["pair"]["XMN2"]
+    assert len(outer) == 2 and len(inner) == 1
+    assert outer[0][1] - outer[0][0] == pytest.approx(outer[1][1] - outer[1][0], abs=1e-3)
+    centre = (outer[0][0] + outer[1][1]) / 2
+    assert (inner[0][0] + inner[0][1]) / 2 == pytest.approx(centre, abs=1e-3)
+
+
+# ------------------------------------------------ area
+
+def test_output_resistor_inside_area_aim(resistor):
+    assert resistor[1].dbbox().area() <= 400
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the reference is 4,823 um2 against an aim of 3,500 um2")
+def test_reference_inside_area_aim(reference):
+    assert reference[1].dbbox().area() <= 3500
+
+
+def test_reference_inside_its_floorplan(reference):
+    assert reference[1].dbbox().area() <= 5000
