@@ -383,6 +383,12 @@ def draw_bias(layout):
         rect(cell, "met3_pin", *pad)
         cell.shapes(layer(layout, "met3_label")).insert(
             db.DText(net, db.DTrans(db.DVector((pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2))))
+
+    # lower left corner to the origin
+    shift = -cell.dbbox().p1
+    cell.transform(db.DTrans(shift))
+    mirror = {net: [(snap(x + shift.x), snap(y + shift.y)) for x, y in pairs] for net, pairs in mirror.items()}
+    islands = {net: [(snap(x1 + shift.x), snap(x2 + shift.x)) for x1, x2 in spans] for net, spans in islands.items()}
     return cell, {"mirror": mirror, "pair": islands}
 
 

@@ -79,6 +79,9 @@ def draw_rout(layout):
     vss = (snap(x[2] + WIDTH - PAD), south, snap(x[2] + WIDTH), snap(south + PAD))
     via_stack(cell, vss[0], 0, vss[2], TAP_HEIGHT)
     label(cell, "VSS", *vss)
+
+    # lower left corner to the origin
+    cell.transform(db.DTrans(-cell.dbbox().p1))
     return cell
 
 
