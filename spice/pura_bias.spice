@@ -29,14 +29,14 @@ XRD2   VSS     VSS    VSS  sky130_fd_pr__res_high_po  w=1.41  l=65.32    $ dummy
 * ------------------------------------------------ start-up leg
 * The pull-up gates sit on ngate, so the stack is fully on only while the
 * reference is off and draws at most about 60 nA once it runs.
-XMSP1  pull1   ngate  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42     $ long and narrow, weak pull-up
-XMSP2  pull2   ngate  pull1   VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42     $ as XMSP1
-XMSP3  pull3   ngate  pull2   VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42     $ as XMSP1
-XMSP4  pull4   ngate  pull3   VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42     $ as XMSP1
-XMSP5  pull5   ngate  pull4   VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42     $ as XMSP1
-XMSP6  pull6   ngate  pull5   VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42     $ as XMSP1
-XMSP7  pull7   ngate  pull6   VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42     $ as XMSP1
-XMSP8  kick    ngate  pull7   VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42     $ as XMSP1
+XMSP1  pull1   ngate  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=1  ad=0.0609  as=0.1218  pd=0.71    ps=1.42     $ long and narrow, weak pull-up
+XMSP2  pull2   ngate  pull1   VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=1  ad=0.1218  as=0.0609  pd=1.42    ps=0.71     $ as XMSP1
+XMSP3  pull3   ngate  pull2   VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=1  ad=0.0609  as=0.1218  pd=0.71    ps=1.42     $ as XMSP1
+XMSP4  pull4   ngate  pull3   VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=1  ad=0.1218  as=0.0609  pd=1.42    ps=0.71     $ as XMSP1
+XMSP5  pull5   ngate  pull4   VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=1  ad=0.0609  as=0.1218  pd=0.71    ps=1.42     $ as XMSP1
+XMSP6  pull6   ngate  pull5   VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=1  ad=0.1218  as=0.0609  pd=1.42    ps=0.71     $ as XMSP1
+XMSP7  pull7   ngate  pull6   VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=1  ad=0.0609  as=0.1218  pd=0.71    ps=1.42     $ as XMSP1
+XMSP8  kick    ngate  pull7   VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20  nf=1  ad=0.1218  as=0.0609  pd=1.42    ps=0.71     $ as XMSP1
 XMSD   kick    ngate  VSS     VSS  sky130_fd_pr__nfet_01v8_lvt  w=10   l=2   nf=2  ad=1.45    as=2.9     pd=10.58   ps=21.16    $ a fifth of XMN2, holds kick under 10 mV
 XMSK   pgate   kick   VSS     VSS  sky130_fd_pr__nfet_01v8_lvt  w=1    l=1   nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58     $ pulls the mirror gates down, pA when off
 
