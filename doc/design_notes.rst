@@ -398,3 +398,102 @@ a tenth of its width gave a budget of 0.286 dB at ss and 0.05 to 0.07 dB
 elsewhere, and the sink at the minimum length of 0.15 um cut the gain in
 the 60 kOhm range to 255 to 333 while the 6 kOhm range kept 87 to 163, so
 the two ranges' errors came closer and the budget fell to 0.080 dB at tt.
+
+9. Drawn reference and output resistor
+--------------------------------------
+
+pura_bias is drawn by ``layout/bias.py`` and pura_rout by
+``layout/rout.py`` (``make gds``). Both blocks are wired on li, met1 and
+met2 only, and use met3 for their port pads alone, so the top cell can route
+met3 and met4 over them.
+
+The reference is drawn as follows:
+
+- The four strips of the 61 kOhm resistor (1.41 um by 65.32 um) stand side
+  by side in one rpm between two dummy strips of the same size, and are
+  joined head to head in series. The dummies' heads are tied to the
+  substrate taps on both sides of the column.
+- XMP1, XMP2, XMP3 and XMOUT are 18 fingers of 8/8, paired around their
+  drain stripes, in a 3 by 3 array of finger pairs whose rows read XMOUT,
+  XMP1, XMOUT, then XMP2, XMP3, XMP2, then XMOUT, XMP1, XMOUT. Every device
+  has its centroid at the centre pair.
+- XMN1 is 16 fingers of 25/2 in two islands of eight on either side of XMN2
+  (two fingers), so the 1:8 pair is common-centroid along its row. XMC1 (two
+  fingers of 25/1) and XMCB, drawn on its side, close the row.
+- The start-up stack is eight 0.42/20 devices in four rows of two, in the
+  mirror's n-well, with XMSD and XMSK beside it outside the well. XMSK sits
+  directly over the drain of XMC1, which it shares.
+- Every PMOS is pfet_01v8_lvt in one n-well tied to VDD by three tap strips,
+  and every NMOS row has a substrate tap on both sides.
+- A channel between the resistor column and the devices carries the met1
+  trunks of VDD, pgate, ngate, cgate and IREF, and every net leaves the
+  devices on met2.
+
+The schematic gives each device its drawn finger count and junction areas
+(a shared stripe split between its devices), holds the two dummy strips with
+both ends on VSS, and has lost its estimated wire loads, because LVS refuses
+ideal elements. The output resistor is one strip of 2.85 um by 33.74 um
+between two dummies of the same size, over a substrate tap strip. As in
+pura_range, the dummies are res_high_po with both ends on VSS.
+
+Each port is a 2 by 2 um met3 pad with its pin shape and label, on the
+cell's bounding box. The table gives the pads in um from each cell's lower
+left corner, which is its origin.
+
+=========  ======================  =====  =====  =========================
+Cell       Size                    Port   Edge   Pad
+=========  ======================  =====  =====  =========================
+pura_bias  68.12 x 70.805 um       VDD    south  (13.385, 0) (15.385, 2)
+                                   VSS    south  (18.185, 0) (20.185, 2)
+                                   IREF   north  (15.885, 68.805) (17.885, 70.805)
+pura_rout  10.15 x 39.225 um       SENSE  north  (4.075, 37.225) (6.075, 39.225)
+                                   OUT    west   (0, 1.125) (2, 3.125)
+                                   VSS    south  (7.95, 0) (9.95, 2)
+=========  ======================  =====  =====  =========================
+
+pura_rout takes 398 um2, inside its aim of 400 um2. pura_bias takes
+4,823 um2 against an aim of 3,500 um2, and the test of that aim is kept as
+an expected failure. The schematic's sizes set most of it: the gates alone
+take 2,200 um2 (1,152 um2 of PMOS mirror at L = 8 um and 900 um2 of NMOS
+pair), the resistor column is 70.8 um tall and sets the block's height, and
+the 50 um wide mirror array sets the device column's width. The device
+column is 9 um shorter than the resistor, and about 450 um2 over the mirror
+is empty.
+
+The figures below come from ``signoff run signoff/pura_bias.toml`` and
+``signoff run signoff/pura_rout.toml`` on commit c6c3c89, each with SIGNOFF
+PASS. Each row was simulated with its own block extracted with capacitance,
+and the ac bench kept the other blocks schematic.
+
+==========================  ===============================  ===============================
+Check                       pura_bias                        pura_rout
+==========================  ===============================  ===============================
+DRC, KLayout and Magic      no violation                     no violation
+LVS                         24 devices and 3 ports match     3 devices and 3 ports match
+Wiring capacitance          508.6 fF                         4.8 fF
+Row                         startup, 5.08 us worst (ss)      zt_lo, 5.953 kOhm (tt)
+Planted fault               open_kick_via, caught            narrow_output_resistor, caught
+==========================  ===============================  ===============================
+
+The start-up row of the extracted reference reads as below, with the 1 us
+supply ramp. With the 1000 us ramp t_on_us is 0 at every corner.
+
+======  ==========  ========
+Corner  IREF        t_on_us
+======  ==========  ========
+tt      1.993 uA    3.40 us
+ss      1.601 uA    5.08 us
+ff      2.630 uA    2.67 us
+======  ==========  ========
+
+The schematic starts in 4.63 us at ss (``signoff sim
+signoff/pura_bias.toml startup --schematic --corner ss``), so the drawn
+wiring adds about 0.45 us there. zt_lo reads 5.953 kOhm with both coils on
+the extracted output resistor, the same as on the schematic.
+
+With the via between the top of the start-up stack and the kick node left
+out (``tests/faults/open_kick_via.patch``), the reference stays dead at ss
+with both ramps (IREF near 8 pA), and at tt it starts by leakage alone
+after 128.8 us. With the output strip drawn at 1.41 um
+(``tests/faults/narrow_output_resistor.patch``), zt_lo falls to
+5.537 kOhm.

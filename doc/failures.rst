@@ -130,3 +130,31 @@ check stopped the build. The core now has a channel over and under the device
 row, each pad goes to the channel nearer its own edge, and a net with pads in
 both channels is joined by a met4 riser over the OTA, which is wired below
 met3.
+
+6. Drawn reference and output resistor
+--------------------------------------
+
+**Implants between a tap and the resistor strips.** The substrate taps sat
+0.5 um from the resistor poly, as poly.9 asks, but their psdm and the
+strips' psdm were then 0.265 um apart against the 0.38 um of psdm.1. One
+psdm rectangle now covers the taps, the gap and the strips in both blocks.
+
+**nsdm between neighbouring NMOS.** The islands of the NMOS pair are 0.4 um
+apart, which left their nsdm 0.15 um apart against the 0.38 um of nsdm.1.
+XMSK beside XMSD, and XMSD under the mirror's well tap, had the same gap.
+One nsdm rectangle now covers each group.
+
+**A pad's via2 outside its met3.** The via2 array under pura_rout's SENSE
+pad filled the whole head of the strip, so the cuts nearest the body stood
+outside the 2 um pad (m3.4). The array is now cut inside the pad's own box.
+
+**A stripe drawn across the block.** A stripe's x span was passed where its
+y span belonged, which drew one met1 sheet over the device column. VDD, VSS
+and IREF were shorted and extraction refused the layout. Every stripe
+extension now goes through one helper that takes the centre and two heights.
+
+**The front end's start-up fault stopped applying.** Removing the wire
+loads from pura_bias's schematic and writing XMSD as two fingers changed
+the lines around XMSK, so ``no_startup_leg.patch`` no longer applied to the
+schematic. The patch was rewritten against the new schematic and checked to
+leave the reference dead at ss.
