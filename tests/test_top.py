@@ -2,15 +2,21 @@
 # test_top.py  Top cell assembly and its abstract
 # ----------------------------------------------------------------------------
 
+import importlib.util
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+LAYOUT = Path(__file__).resolve().parents[1] / "layout"
+sys.path.insert(0, str(LAYOUT))
 import kit  # noqa: E402
-import pura as top_script  # noqa: E402
+
+# layout/pura.py shares its name with the measurement package, so it is loaded by path
+_spec = importlib.util.spec_from_file_location("pura_top_script", LAYOUT / "pura.py")
+top_script = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(top_script)
 
 # stand-in leaves: size and port pads (edge, position along it)
 LEAVES = {
