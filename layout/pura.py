@@ -22,18 +22,20 @@ PINS = {
 }
 
 # ------------------------------------------------ floorplan (um)
-RAIL_VSS    = (0.0, 2.5)      # met3 rails along the south edge
-RAIL_VDD    = (3.5, 6.0)
 STRIP_Y     = 9.0             # leaves' bottom edge
 LEAF_GAP    = 3.0             # between the leaves in the strip
 TRACK       = 1.0             # met3 channel track
 TRACK_PITCH = 2.5
 STUB        = 2.0             # met3 past a pad's edge, holding the via3 array
 CHANNEL_GAP = 1.5             # strip top to the first track, last track to the core's stubs
-METAL4_SPACE = 0.5
+SPACE       = 0.4             # met3 and met4 of two nets, the core's own pad gap
+DROP        = 2.0             # supply riser from its track to its rail, east of the strip
 
-# nets of the channel between the strip and the core, from the strip upwards
-CHANNEL = ("IREF", "SENSE")
+# Tracks of the channel between the strip and the core, from the strip upwards.
+# A core pad's riser covers every track above its own, so a core net whose pad
+# lies over a leaf's pad of another net must take the higher track.
+CHANNEL = ("SENSE", "IREF", "VDD", "VSS")
+SUPPLIES = {"VSS": (0.0, 2.5), "VDD": (3.5, 6.0)}     # met3 rails along the south edge
 
 
 # ============================================================================
@@ -90,7 +92,7 @@ class Top:
 
     def metal(self, name, net, x1, y1, x2, y2):
         shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        margin = METAL4_SPACE - 0.001
+        margin = SPACE - 0.001
         for other, drawn in self.drawn[name]:
             if other != net and shape.enlarged(margin, margin).overlaps(drawn):
                 raise ValueError(f"{name} of {net} runs into {other} at {shape}")
@@ -105,9 +107,13 @@ class Top:
         """met3 stub past the pad's outer edge and a met4 riser from it to y_to."""
         if up:
             stub = self.metal("met3", net, pad.left, pad.top, pad.right, pad.top + STUB)
+            outer = (stub.center().y, stub.top)
         else:
             stub = self.metal("met3", net, pad.left, pad.bottom - STUB, pad.right, pad.bottom)
-        self.via3(stub.left, stub.bottom, stub.right, stub.top)
+            outer = (stub.bottom, stub.center().y)
+
+        # met4 keeps to the stub's outer half, clear of the leaf's own metal
+        self.via3(stub.left, outer[0], stub.right, outer[1])
         self.metal("met4", net, stub.left, stub.center().y, stub.right, y_to)
         return stub
 
@@ -146,28 +152,36 @@ def draw_top(layout, leaves):
     amp, force = core["AMP"], core["FORCE"]
     top.metal("met3", "AMP", min(amp.left, force.left), core_y - STUB, max(amp.right, force.right), core_y)
 
-    # ------------------------------------------------ reference current and sense
+    # ------------------------------------------------ supply rails and drops from the leaves
+    for net, (y1, y2) in SUPPLIES.items():
+        top.metal("met3", net, 0.0, y1, width, y2)
+    for pads in (bias, rout):
+        for net in SUPPLIES:
+            if net in pads:
+                top.riser(net, pads[net], SUPPLIES[net][0], up=False)
+                top.via3(pads[net].left, SUPPLIES[net][0], pads[net].right, SUPPLIES[net][1])
+
+    # ------------------------------------------------ channel
     sources = {"IREF": bias["IREF"], "SENSE": rout["SENSE"]}
+    drop_x = {"VSS": snap(width - 12.0), "VDD": snap(width - 9.0)}
     for net in CHANNEL:
         y1, y2 = track_y[net]
-        leaf_pad, core_pad = sources[net], core[net]
-        top.riser(net, leaf_pad, y2, up=True)
-        top.riser(net, core_pad, y1, up=False)
-        top.landing(net, leaf_pad.left, leaf_pad.right, y1, y2)
-        top.landing(net, core_pad.left, core_pad.right, y1, y2)
-        top.metal("met3", net, min(leaf_pad.left, core_pad.left), y1, max(leaf_pad.right, core_pad.right), y2)
-
-    # ------------------------------------------------ supplies
-    rails = {"VSS": RAIL_VSS, "VDD": RAIL_VDD}
-    for net, (y1, y2) in rails.items():
-        top.metal("met3", net, 0.0, y1, width, y2)
-    drops = [(net, core[net], False) for net in rails]
-    drops += [(net, bias[net], False) for net in rails if net in bias]
-    drops += [(net, rout[net], False) for net in rails if net in rout]
-    for net, pad, _ in drops:
-        y1, y2 = rails[net]
+        pad = core[net]
         top.riser(net, pad, y1, up=False)
-        top.via3(pad.left, y1, pad.right, y2)
+        top.landing(net, pad.left, pad.right, y1, y2)
+        if net in sources:
+            leaf_pad = sources[net]
+            top.riser(net, leaf_pad, y2, up=True)
+            top.landing(net, leaf_pad.left, leaf_pad.right, y1, y2)
+            x1, x2 = min(leaf_pad.left, pad.left), max(leaf_pad.right, pad.right)
+        else:
+            x = drop_x[net]
+            rail = SUPPLIES[net]
+            top.metal("met4", net, x, rail[0], x + DROP, y2)
+            top.via3(x, rail[0], x + DROP, rail[1])
+            top.via3(x, y1, x + DROP, y2)
+            x1, x2 = min(x, pad.left), max(x + DROP, pad.right)
+        top.metal("met3", net, x1, y1, x2, y2)
 
     # ------------------------------------------------ pins on the block's edge
     for net in ("TIN", "VREF"):
@@ -177,11 +191,12 @@ def draw_top(layout, leaves):
     if range_pad.right < width:
         top.metal("met3", "RANGE", range_pad.right, range_pad.bottom, width, range_pad.top)
     top.pin("RANGE", "met3", db.DBox(snap(width - 2.0), range_pad.bottom, width, range_pad.top))
-    top.pin("VSS", "met3", db.DBox(0.0, RAIL_VSS[0], width, RAIL_VSS[1]))
+    vss, vdd = SUPPLIES["VSS"], SUPPLIES["VDD"]
+    top.pin("VSS", "met3", db.DBox(0.0, vss[0], width, vss[1]))
     vdd_x = snap(width - 4.0)
-    top.metal("met4", "VDD", vdd_x, 0.0, vdd_x + 2.5, RAIL_VDD[1])
-    top.via3(vdd_x, RAIL_VDD[0], vdd_x + 2.5, RAIL_VDD[1])
-    top.pin("VDD", "met4", db.DBox(vdd_x, 0.0, snap(vdd_x + 2.5), 2.5))
+    top.metal("met4", "VDD", vdd_x, 0.0, vdd_x + 2.5, vdd[1])
+    top.via3(vdd_x, vdd[0], vdd_x + 2.5, vdd[1])
+    top.pin("VDD", "met4", db.DBox(vdd_x, 0.0, snap(vdd_x + 2.5), vss[1]))
 
     outline = db.DBox(0.0, 0.0, width, height)
     for net, shapes in pin_boxes(top.cell).items():
