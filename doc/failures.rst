@@ -158,3 +158,24 @@ loads from pura_bias's schematic and writing XMSD as two fingers changed
 the lines around XMSK, so ``no_startup_leg.patch`` no longer applied to the
 schematic. The patch was rewritten against the new schematic and checked to
 leave the reference dead at ss.
+
+7. Top cell
+-----------
+
+**A core riser crossed a leaf's.** The first top cell ran the supplies from
+the core's pads straight down to the rails on met4 and gave only IREF and
+SENSE a channel track. The core's VSS riser then lay over the output
+resistor's SENSE riser, and the script's own spacing check refused it. The
+supplies now take channel tracks too, above SENSE and IREF, and reach the
+rails through two met4 drops east of the strip, so a core riser always ends
+above every leaf riser that it overlaps.
+
+**Via3 outside its met4.** The stubs under the core's pads held via3 over
+their whole length while the riser's met4 began at the stub's middle, so 135
+cuts stood outside met4 (m4.3_a, and Magic's met4.3). The cuts are now drawn
+in the stub's outer half only, under the riser.
+
+**A module named like the package.** The tests imported layout/pura.py as
+``pura``, which the measurement package already holds once any other test
+has run, so the top's tests failed in the whole suite and passed alone. The
+tests load the script by its path under another module name.
