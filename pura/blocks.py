@@ -33,6 +33,9 @@ UNIT_SEED = 17
 NOISE_POINTS = (100.0, 1e3, 10e3)
 TAP_FREQUENCY = 100e3
 CASES = [(range_hi, lcoil) for range_hi in (0, 1) for lcoil in (0.5, 0.9)]
+
+# The noise rows hold tt and ss at 0 and 70 C, so the comparison runs there too
+NOISE_TEMPERATURES = {"tt": (0.0, 70.0), "ss": (0.0, 70.0)}
 RUN_LIMIT = 1800
 
 
@@ -58,7 +61,8 @@ def write_deck(name, folder, fields):
 
 
 def includes(header, netlist, *blocks):
-    """The corner's header, the run's netlist and the named schematics of spice/."""
+    """The corner's header, the run's netlist (the bench's cells, extracted where drawn) and
+    the named schematics of spice/ that sit above them."""
     lines = [f".include {header}", f".include {netlist}"]
     lines += [f".include {SCHEMATICS / f'{block}.spice'}" for block in blocks]
     return "\n".join(lines)
@@ -95,7 +99,7 @@ def reference_alive(figures, names, deck):
 
 # ------------------------------------------------ OTA
 def ota(folder, header, netlist):
-    deck = write_deck("ota", folder / "ota", {"include": includes(header, netlist, "pura_ota", "pura_range")})
+    deck = write_deck("ota", folder / "ota", {"include": includes(header, netlist)})
     figures = simulate(deck, ["icell_lo_ua", "icell_hi_ua", "a0_lo", "a0_hi", "a1k_lo", "a1k_hi", "gbw_lo_hz", "gbw_hi_hz"])
     reference_alive(figures, ["icell_lo_ua", "icell_hi_ua"], deck)
 
@@ -127,7 +131,7 @@ def shunt_capacitors(r_unit, z_lo, z_hi, frequency=TAP_FREQUENCY):
 
 
 def network(folder, header, netlist):
-    deck = write_deck("network", folder / "network", {"include": includes(header, netlist, "pura_range")})
+    deck = write_deck("network", folder / "network", {"include": includes(header, netlist)})
     figures = simulate(deck, ["r_force_lo", "r_force_hi", "r_sense_lo", "r_sense_hi", "r_tap_lo", "r_tap_hi", "r_out",
                               "z_tap_lo_re", "z_tap_lo_im", "z_tap_hi_re", "z_tap_hi_im"])
     r_unit = figures["r_tap_lo"]
@@ -141,19 +145,20 @@ def network(folder, header, netlist):
 STRIP = re.compile(r"^\s*(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__res_high_po\S*)\s+(.*)$", re.IGNORECASE)
 
 
-def unit_strip(schematic=SCHEMATICS / "pura_range.spice"):
-    """Model and geometry of the string's half strips: the most common res_high_po of pura_range."""
+def unit_strip(netlist):
+    """Model and geometry of the string's half strips: the most common res_high_po of the
+    netlist that the bench simulates (the extracted core's, once it is drawn)."""
     strips = {}
-    for line in Path(schematic).read_text().splitlines():
+    for line in Path(netlist).read_text().splitlines():
         match = STRIP.match(line.split("$")[0])
         if match:
             key = (match.group(5), " ".join(sorted(match.group(6).split())))
             strips[key] = strips.get(key, 0) + 1
     if not strips:
-        raise MeasurementError(f"{schematic} holds no res_high_po strip")
+        raise MeasurementError(f"{netlist} holds no res_high_po strip")
     (device, geometry), count = max(strips.items(), key=lambda item: item[1])
     if count < 20:
-        raise MeasurementError(f"{schematic}: the most common strip ({device} {geometry}) appears {count} times, not 20 or more")
+        raise MeasurementError(f"{netlist}: the most common strip ({device} {geometry}) appears {count} times, not 20 or more")
     return device, geometry
 
 
@@ -169,10 +174,10 @@ def mismatch_header(header, folder):
     return path
 
 
-def unit(folder, header):
+def unit(folder, header, netlist):
     folder = folder / "unit"
     folder.mkdir(parents=True, exist_ok=True)
-    device, geometry = unit_strip()
+    device, geometry = unit_strip(netlist)
     lines, prints = [], []
     for index in range(UNITS):
         lines.append(f"Vunit{index}  u{index}  0  1")
@@ -204,14 +209,32 @@ def case_name(range_hi, lcoil):
     return f"{'hi' if range_hi else 'lo'}_{round(lcoil * 1000)}mh"
 
 
-def run(folder, header, netlist, temperature):
-    printed = {}
+def temperature_suffix(temperature, own):
+    return "" if temperature == own else f"_{temperature:g}c"
 
+
+def temperatures(corner, own):
+    """The corner's own temperature first, then the others at which the noise rows judge it."""
+    return [own, *(other for other in NOISE_TEMPERATURES.get(corner, ()) if other != own)]
+
+
+def temperature_header(header, folder, temperature):
+    """The corner's header moved to another temperature."""
+    text, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temperature:g}", Path(header).read_text())
+    if count != 1:
+        raise MeasurementError(f"{header}: expected one .temp line, found {count}")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header.spice"
+    path.write_text(text)
+    return path
+
+
+def fit(folder, header, netlist, temperature):
+    """Model parameters from the block simulations at one temperature, and their figures."""
     ota_figures, white, corner, slope = ota(folder, header, netlist)
     network_figures, r_unit, c_lo, c_hi = network(folder, header, netlist)
-    unit_figures, sigma, device, geometry = unit(folder, header)
-    printed |= ota_figures | network_figures | unit_figures
-    print(f"unit strip: {device} {geometry}, {UNITS} units of two strips, seed {UNIT_SEED}")
+    unit_figures, sigma, device, geometry = unit(folder, header, netlist)
+    print(f"unit strip at {temperature:g} C: {device} {geometry}, {UNITS} units of two strips, seed {UNIT_SEED}")
 
     parameters = model.Parameters(
         temp_c=temperature,
@@ -223,30 +246,54 @@ def run(folder, header, netlist, temperature):
         r_sense_lo=network_figures["r_sense_lo"], r_sense_hi=network_figures["r_sense_hi"],
         r_out=network_figures["r_out"], c_lo=c_lo, c_hi=c_hi)
     model.write_parameters(parameters, folder / "parameters.txt")
-    for name, value in vars(parameters).items():
-        print(f"{name} = {value:.6g}")
+    return parameters, ota_figures | network_figures | unit_figures
 
-    errors = []
+
+def compare(folder, header, netlist, parameters, suffix):
+    """{figure: value} of the model against the front end's .noise in every case, and the errors in dB."""
+    printed, errors = {}, []
     for range_hi, lcoil in CASES:
         simulated = frontend_noise(folder, header, netlist, range_hi, lcoil)
         modelled = model.integrated_noise(parameters, range_hi, lcoil)
         error = 20 * np.log10(modelled / simulated)
-        name = case_name(range_hi, lcoil)
+        name = case_name(range_hi, lcoil) + suffix
         printed |= {f"vn_{name}_uv": simulated * 1e6, f"vn_model_{name}_uv": modelled * 1e6, f"noise_err_{name}_db": error}
         errors.append(abs(error))
+    return printed, errors
 
-    for lcoil in (min(model.COILS), max(model.COILS)):
-        terms = model.ratio_budget(parameters, lcoil)
-        for term, value in terms.items():
-            printed[f"ratio_{term.replace(' ', '_')}_{round(lcoil * 1000)}mh_db"] = value
+
+def run(folder, header, netlist, corner, own):
+    printed, errors = {}, []
+    for temperature in temperatures(corner, own):
+        suffix = temperature_suffix(temperature, own)
+        place, deck_header = folder, header
+        if suffix:
+            place = folder / f"temp{suffix}"
+            deck_header = temperature_header(header, place, temperature)
+
+        parameters, block_figures = fit(place, deck_header, netlist, temperature)
+        if not suffix:
+            printed |= block_figures | vars(parameters)
+            for lcoil in (min(model.COILS), max(model.COILS)):
+                for term, value in model.ratio_budget(parameters, lcoil).items():
+                    printed[f"ratio_{term.replace(' ', '_')}_{round(lcoil * 1000)}mh_db"] = value
+            printed["ratio_budget_db"] = model.ratio_budget_db(parameters)
+        else:
+            printed[f"ratio_budget{suffix}_db"] = model.ratio_budget_db(parameters)
+
+        compared, found = compare(place, deck_header, netlist, parameters, suffix)
+        printed |= compared
+        errors += found
 
     printed["noise_err_db"] = max(errors)
-    printed["ratio_budget_db"] = model.ratio_budget_db(parameters)
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
 
 
 # ------------------------------------------------ summary
+SUFFIX = re.compile(r"^noise_err_(?:lo|hi)_\d+mh(_-?[\d.]+c)?_db$")
+
+
 def summary(out):
     """Tables of the model bench runs under a signoff sim output folder."""
     runs = sorted(path for path in (Path(out) / "spec" / "model").glob("*") if path.is_dir())
@@ -254,7 +301,9 @@ def summary(out):
         raise MeasurementError(f"{out} holds no run of the model bench")
     for folder in runs:
         figures = read_run(folder)
-        needed = ["noise_err_db", "ratio_budget_db"] + [f"{kind}_{case_name(*case)}_uv" for case in CASES for kind in ("vn", "vn_model")]
+        suffixes = sorted({match.group(1) or "" for match in map(SUFFIX.match, figures) if match})
+        needed = ["noise_err_db", "ratio_budget_db"] + [f"{kind}_{case_name(*case)}{suffix}_uv" for case in CASES
+                                                        for kind in ("vn", "vn_model") for suffix in suffixes or [""]]
         missing = [name for name in needed if name not in figures]
         if missing:
             raise MeasurementError(f"{folder}/command.log has no {', '.join(missing)}")
@@ -263,12 +312,15 @@ def summary(out):
         print(f"model bench, {folder.name} ({folder})")
         for name, value in vars(parameters).items():
             print(f"  {name:<24}{value:.5g}")
-        print(f"  {'range':<8}{'coil':>6}{'transistors':>14}{'model':>10}{'error':>9}")
-        for range_hi, lcoil in CASES:
-            name = case_name(range_hi, lcoil)
-            simulated, modelled = figures[f"vn_{name}_uv"], figures[f"vn_model_{name}_uv"]
-            error = 20 * np.log10(modelled / simulated)
-            print(f"  {'60k' if range_hi else '6k':<8}{lcoil:>4.1f} H{simulated:>11.3f} uVrms{modelled:>7.3f} uVrms{error:>+7.3f} dB")
+        print(f"  {'range':<8}{'coil':>6}{'temp':>7}{'transistors':>14}{'model':>10}{'error':>9}")
+        for suffix in suffixes:
+            temperature = f"{suffix[1:-1]} C" if suffix else f"{parameters.temp_c:g} C"
+            for range_hi, lcoil in CASES:
+                name = case_name(range_hi, lcoil) + suffix
+                simulated, modelled = figures[f"vn_{name}_uv"], figures[f"vn_model_{name}_uv"]
+                error = 20 * np.log10(modelled / simulated)
+                print(f"  {'60k' if range_hi else '6k':<8}{lcoil:>4.1f} H{temperature:>7}{simulated:>11.3f} uVrms"
+                      f"{modelled:>7.3f} uVrms{error:>+7.3f} dB")
         print(f"  noise_err_db    = {figures['noise_err_db']:.3f} dB (the specification's limit: 1 dB)")
         print(f"  ratio_budget_db = {figures['ratio_budget_db']:.3f} dB (the specification's limit: 0.3 dB)")
 
@@ -281,7 +333,8 @@ def main(argv=None):
             return 0
         if argv:
             raise MeasurementError(f"unknown arguments {' '.join(argv)}: use no argument, or --summary OUT")
-        run(run_folder(), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), parameter("temp"))
+        run(run_folder(), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), environment("SIGNOFF_CORNER"),
+            parameter("temp"))
     except (MeasurementError, model.ParameterError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,8 @@
 # test_blocks.py  Tests of the model bench's block measurements
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -32,9 +34,17 @@ def test_shunt_capacitors_refuses_resistive_taps():
 
 # ------------------------------------------------ unit strip
 def test_unit_strip_of_the_schematic():
-    device, geometry = blocks.unit_strip()
+    device, geometry = blocks.unit_strip(blocks.SCHEMATICS / "pura_range.spice")
     assert device == "sky130_fd_pr__res_high_po"
     assert geometry == "l=27.2 w=2.85"
+
+
+def test_unit_strip_of_an_extraction(tmp_path):
+    units = [f"X{index} n{index} n{index + 1} VSS sky130_fd_pr__res_high_po_2p85 l=27.2" for index in range(22)]
+    others = ["X90 a b VSS sky130_fd_pr__res_high_po_2p85 l=33.74", "X91 c d VSS sky130_fd_pr__res_high_po_0p69 l=4"]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join([".subckt pura_core VDD VSS", *others, *units, ".ends"]) + "\n")
+    assert blocks.unit_strip(netlist) == ("sky130_fd_pr__res_high_po_2p85", "l=27.2")
 
 
 def test_unit_strip_needs_twenty(tmp_path):
@@ -113,3 +123,57 @@ def test_main_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert blocks.main([]) == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+# ------------------------------------------------ comparison temperatures
+def test_temperatures_of_the_noise_rows():
+    assert blocks.temperatures("tt", 27.0) == [27.0, 0.0, 70.0]
+    assert blocks.temperatures("ss", 0.0) == [0.0, 70.0]
+    assert blocks.temperatures("ff", 70.0) == [70.0]
+
+
+def test_temperature_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    text = blocks.temperature_header(header, tmp_path / "hot", 70.0).read_text()
+    assert ".temp 70\n" in text and ".temp 27" not in text
+    assert ".option seed=1 reltol=1e-4" in text
+
+
+def test_temperature_header_without_temp_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace(".temp 27\n", ""))
+    with pytest.raises(MeasurementError, match="one .temp line"):
+        blocks.temperature_header(header, tmp_path / "hot", 70.0)
+
+
+# ------------------------------------------------ summary
+TYPICAL = Path(__file__).parent / "cases" / "model_typical.txt"
+
+
+def model_run(out, suffixes, drop=None):
+    folder = out / "spec" / "model" / "ss"
+    folder.mkdir(parents=True)
+    (folder / "parameters.txt").write_text(TYPICAL.read_text())
+    lines = ["noise_err_db = 0.31", "ratio_budget_db = 0.107"]
+    for suffix in suffixes:
+        for range_hi, lcoil in blocks.CASES:
+            name = blocks.case_name(range_hi, lcoil) + suffix
+            transistors = 20.0 if suffix else 10.0
+            lines += [f"vn_{name}_uv = {transistors}", f"vn_model_{name}_uv = {transistors * 10 ** (0.31 / 20)}",
+                      f"noise_err_{name}_db = 0.31"]
+    (folder / "command.log").write_text("\n".join(line for line in lines if not line.startswith(f"{drop} ")) + "\n")
+
+
+def test_summary_lists_every_temperature(tmp_path, capsys):
+    model_run(tmp_path, ["", "_70c"])
+    blocks.summary(tmp_path)
+    out = capsys.readouterr().out
+    assert out.count("70 C") == len(blocks.CASES)
+    assert out.count("+0.310 dB") == 2 * len(blocks.CASES)
+
+
+def test_summary_fails_on_a_missing_temperature_figure(tmp_path):
+    model_run(tmp_path, ["", "_70c"], drop="vn_model_hi_900mh_70c_uv")
+    with pytest.raises(MeasurementError, match="vn_model_hi_900mh_70c_uv"):
+        blocks.summary(tmp_path)

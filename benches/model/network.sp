@@ -1,6 +1,6 @@
 PURA model: gates, string, shunt capacitors and output resistor
 * ----------------------------------------------------------------------------
-* network.sp  Gates, taps and shunt capacitors of the range network
+* network.sp  Gates, taps and shunt capacitors through the core's ports
 * ----------------------------------------------------------------------------
 
 $include
@@ -13,21 +13,27 @@ Rref      vref_src  vref      10
 Rrange_lo range_lo  0         1k
 Rrange_hi range_hi  vdd       1k
 
-* ------------------------------------------------ four range networks
-* TIN is held at VREF, so the gates and taps sit at VREF. A unit test
-* current into FORCE crosses the force gate and the string, while SENSE
-* carries nothing and reads the tap. Into SENSE, it crosses the sense gate
-* and FORCE reads the tap.
-Xforce_lo vdd 0 vref force_flo sense_flo range_lo   pura_range
+* ------------------------------------------------ four cores
+* Each copy is pura_core as the sign-off netlist gives it, with its own
+* pura_bias, and every gate is reached through the core's ports. AMP is
+* left open, so the OTA drives nothing. TIN is held at VREF, so the gates
+* and taps sit at VREF. A unit test current into FORCE crosses the force
+* gate and the string, while SENSE carries nothing and reads the tap. Into
+* SENSE, it crosses the sense gate and FORCE reads the tap.
+Xbias_flo vdd 0 iref_flo                                                    pura_bias
+Xforce_lo vdd 0 vref vref amp_flo force_flo sense_flo range_lo iref_flo     pura_core
 Iforce_lo 0 force_flo dc 0 ac 1
 
-Xsense_lo vdd 0 vref force_slo sense_slo range_lo   pura_range
+Xbias_slo vdd 0 iref_slo                                                    pura_bias
+Xsense_lo vdd 0 vref vref amp_slo force_slo sense_slo range_lo iref_slo     pura_core
 Isense_lo 0 sense_slo dc 0 ac 1
 
-Xforce_hi vdd 0 vref force_fhi sense_fhi range_hi   pura_range
+Xbias_fhi vdd 0 iref_fhi                                                    pura_bias
+Xforce_hi vdd 0 vref vref amp_fhi force_fhi sense_fhi range_hi iref_fhi     pura_core
 Iforce_hi 0 force_fhi dc 0 ac 1
 
-Xsense_hi vdd 0 vref force_shi sense_shi range_hi   pura_range
+Xbias_shi vdd 0 iref_shi                                                    pura_bias
+Xsense_hi vdd 0 vref vref amp_shi force_shi sense_shi range_hi iref_shi     pura_core
 Isense_hi 0 sense_shi dc 0 ac 1
 
 * ------------------------------------------------ output resistor

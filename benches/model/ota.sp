@@ -1,6 +1,6 @@
 PURA model: OTA gain and input noise with the load of each range
 * ----------------------------------------------------------------------------
-* ota.sp  OTA loaded by its range network, loop opened at TIN
+* ota.sp  OTA of the core loaded by its range, loop opened at TIN
 * ----------------------------------------------------------------------------
 
 $include
@@ -14,16 +14,16 @@ Rcell_hi  cell_hi   vdd_hi    10
 Vref      vref_src  0         0.6
 Rref      vref_src  vref      10
 
-* ------------------------------------------------ one OTA a range
-* The OTA and the range network are the blocks' schematics. The string
-* closes the loop at DC and sets the operating point. Above 1 Hz the 1 F
-* capacitor holds TIN at the test source, as the virtual ground does in
-* the front end, so the OTA drives its own range's string, sense path and
-* load to AC ground.
-Xbias_lo  vdd_lo    0         iref_lo                          pura_bias
-Xota_lo   vdd_lo    0         vref tin_lo amp_lo iref_lo       pura_ota
-Xrange_lo vdd_lo    0         tin_lo amp_lo sense_lo range_lo  pura_range
-Xrout_lo  sense_lo  out_lo    0                                pura_rout
+* ------------------------------------------------ one core a range
+* Each copy is pura_core as the sign-off netlist gives it, with pura_bias
+* and pura_rout. AMP and FORCE, which the core leaves open, are joined
+* here as in the top level. The string closes the loop at DC and sets the
+* operating point. Above 1 Hz the 1 F capacitor holds TIN at the test
+* source, as the virtual ground does in the front end, so the OTA drives
+* its own range's string, sense path and load to AC ground.
+Xbias_lo  vdd_lo    0         iref_lo                                           pura_bias
+Xcore_lo  vdd_lo    0         vref tin_lo amp_lo amp_lo sense_lo range_lo iref_lo  pura_core
+Xrout_lo  sense_lo  out_lo    0                                                 pura_rout
 Cw_iref_lo  iref_lo   0       10f
 Cw_sense_lo sense_lo  0       20f
 Rload_lo  out_lo    vref      50k
@@ -32,10 +32,9 @@ Rrange_lo range_lo  0         1k
 Cdrive_lo tin_lo    drive_lo  1
 Vtest_lo  drive_lo  vref      dc 0 ac 1
 
-Xbias_hi  vdd_hi    0         iref_hi                          pura_bias
-Xota_hi   vdd_hi    0         vref tin_hi amp_hi iref_hi       pura_ota
-Xrange_hi vdd_hi    0         tin_hi amp_hi sense_hi range_hi  pura_range
-Xrout_hi  sense_hi  out_hi    0                                pura_rout
+Xbias_hi  vdd_hi    0         iref_hi                                           pura_bias
+Xcore_hi  vdd_hi    0         vref tin_hi amp_hi amp_hi sense_hi range_hi iref_hi  pura_core
+Xrout_hi  sense_hi  out_hi    0                                                 pura_rout
 Cw_iref_hi  iref_hi   0       10f
 Cw_sense_hi sense_hi  0       20f
 Rload_hi  out_hi    vref      50k
