@@ -305,78 +305,107 @@ and the ratio budget comes out the same for every coil from 0.5 to 0.9 H.
 
 The command bench ``model`` (``pura/blocks.py``) takes the parameters
 from block simulations at the corner that signoff sets, through its header
-and netlist:
+and netlist. Every block simulation instantiates pura_core as that netlist
+gives it, which is the core's extraction with capacitance, beside pura_bias
+and pura_rout. Inner nodes of the core are never probed, and every figure
+is read at the core's ports:
 
-* ``benches/model/ota.sp``: the schematics of pura_ota and pura_range with
-  pura_bias, pura_rout and the load, one copy a range. The string closes
-  the loop at DC, and a 1 F capacitor holds TIN at the test source above
-  1 Hz, so the OTA drives its range's string to AC ground as it does at the
-  virtual ground. A0 is read at 10 Hz and GBW at 100 kHz. The input noise
-  density at 100 Hz, 1 kHz and 10 kHz gives e_w, f_c and alpha exactly.
-* ``benches/model/network.sp``: the schematic of pura_range with TIN held
-  at VREF gives each gate's resistance at VREF, the taps' resistances and,
-  from the taps' impedances at 100 kHz, C_LO and C_HI with the string's own
-  capacitance. pura_rout is measured alongside.
+* ``benches/model/ota.sp``: one core a range, each with its own pura_bias,
+  pura_rout, load and cell source. AMP is joined to FORCE as in the top
+  level. The string closes the loop at DC, and a 1 F capacitor holds TIN at
+  the test source above 1 Hz, so the OTA drives its range's string to AC
+  ground as it does at the virtual ground. A0 is read at 10 Hz and GBW at
+  100 kHz. The input noise density at 100 Hz, 1 kHz and 10 kHz gives e_w,
+  f_c and alpha exactly.
+* ``benches/model/network.sp``: four cores with TIN held at VREF and AMP
+  left open. A test current into FORCE or SENSE gives each gate's
+  resistance at VREF, the taps' resistances and, from the taps'
+  impedances at 100 kHz, C_LO and C_HI with the string's own and the
+  extracted wiring capacitance. pura_rout is measured alongside.
 * ``benches/model/unit.sp``: 200 separate units of two half strips, with
-  the geometry of pura_range's strips, under the kit's mismatch models with
-  seed 17, give the unit's spread.
-* ``benches/model/noise.sp``: .noise of the whole front end with the
-  extracted core, in both ranges with both coils, for the comparison.
+  the device and geometry of the most common res_high_po strip in the
+  netlist (the extracted sky130_fd_pr__res_high_po_2p85 at l = 27.2 um),
+  under the kit's mismatch models with seed 17, give the unit's spread.
+* ``benches/model/noise.sp``: .noise of the whole front end, in both ranges
+  with both coils, for the comparison.
 
-The OTA's gain in the 6 kOhm range is 118 to 133, well under the 200 that
+The comparison runs at the corner's own temperature and, at tt and ss,
+also at 0 and 70 C, which are the conditions of the noise rows. At each of
+those temperatures the block simulations are repeated, so the model is
+always compared with parameters taken at its own temperature. The
+model_noise figure is the worst error over every temperature, range and
+coil. Each run's supply current through its cell source must exceed
+10 uA, or the bench stops, because a dead reference would give the
+block simulations a silent OTA.
+
+The OTA's gain in the 6 kOhm range is 117 to 134, well under the 200 that
 the ota bench reads with the coil as the string's far end, because the
 string here ends at a virtual ground. The model takes the lower figure,
 which is the one the loop sees.
 
-The table gives the parameters that the bench took at each corner, from
-``signoff sim signoff/pura.toml model`` on commit a57a7a0 (the same
-figures as that tree's ``signoff run``).
+The table gives the parameters that the bench took at each corner's own
+temperature, from ``signoff sim signoff/pura.toml model --corner tt,ss,ff``
+on commit c7ed336, with pura_core extracted and pura_bias and pura_rout
+from their schematics. Against the earlier fit to the schematics, the
+extracted wiring adds about 1.6 pF to C_LO and 1.2 pF to C_HI and lowers
+GBW in the 6 kOhm range by 5%.
 
 ========================  ==========  ==========  ==========
 Parameter                 tt          ss          ff
 ========================  ==========  ==========  ==========
-A0, 6 kOhm range          130.2       117.7       133.4
-A0, 60 kOhm range         604.7       490.0       659.1
-GBW, 6 kOhm range         1.132 MHz   0.917 MHz   1.462 MHz
-GBW, 60 kOhm range        1.722 MHz   1.334 MHz   2.277 MHz
-e_w                       14.04 nV    14.16 nV    13.98 nV
-f_c                       450 Hz      442 Hz      473 Hz
-alpha                     1.125       1.112       1.138
+A0, 6 kOhm range          130.2       117.2       134.0
+A0, 60 kOhm range         604.9       488.0       661.6
+GBW, 6 kOhm range         1.079 MHz   0.870 MHz   1.394 MHz
+GBW, 60 kOhm range        1.649 MHz   1.273 MHz   2.180 MHz
+e_w                       14.04 nV    14.22 nV    13.94 nV
+f_c                       450 Hz      439 Hz      476 Hz
+alpha                     1.125       1.111       1.139
 unit                      6.483 kOhm  7.258 kOhm  5.681 kOhm
 unit sigma                0.178%      0.178%      0.178%
-force gate                108.7 Ohm   647.5 Ohm   49.9 Ohm
-sense gate                37.6 Ohm    236.8 Ohm   17.1 Ohm
+force gate                109.5 Ohm   656.1 Ohm   50.0 Ohm
+sense gate                37.9 Ohm    240.3 Ohm   17.1 Ohm
 pura_rout                 3.986 kOhm  4.463 kOhm  3.493 kOhm
-C_LO                      31.8 pF     35.1 pF     28.3 pF
-C_HI                      22.1 pF     24.0 pF     19.9 pF
+C_LO                      33.5 pF     36.9 pF     30.0 pF
+C_HI                      23.3 pF     25.3 pF     21.2 pF
 ========================  ==========  ==========  ==========
 
 The model's output noise from 100 Hz to 10 kHz is compared below with the
 front end's own .noise on the extracted core, from the same runs. The worst
-difference, 0.060 dB, is the figure of the model_noise row (limit 1 dB).
+difference, 0.045 dB, is the figure of the model_noise row (limit 1 dB) at
+every corner.
 
-==========  =====  ===============  ===============  ===============
-Range       Coil   tt               ss (0 C)         ff (70 C)
-==========  =====  ===============  ===============  ===============
-6 kOhm      0.5 H  2.875 / 2.861    3.013 / 2.992    2.757 / 2.747
-6 kOhm      0.9 H  2.542 / 2.530    2.638 / 2.621    2.467 / 2.458
-60 kOhm     0.5 H  17.68 / 17.71    19.22 / 19.22    16.09 / 16.13
-60 kOhm     0.9 H  14.13 / 14.16    15.33 / 15.34    12.92 / 12.95
-==========  =====  ===============  ===============  ===============
+==========  =====  ==============  ==============  ==============  ==============  ==============  ==============
+Range       Coil   tt, 27 C        tt, 0 C         tt, 70 C        ss, 0 C         ss, 70 C        ff, 70 C
+==========  =====  ==============  ==============  ==============  ==============  ==============  ==============
+6 kOhm      0.5 H  2.875 / 2.861   2.731 / 2.717   3.118 / 3.103   3.013 / 2.998   3.447 / 3.429   2.757 / 2.743
+6 kOhm      0.9 H  2.542 / 2.529   2.416 / 2.404   2.751 / 2.738   2.638 / 2.625   3.007 / 2.992   2.467 / 2.454
+60 kOhm     0.5 H  17.68 / 17.71   16.76 / 16.78   19.31 / 19.33   19.22 / 19.25   22.22 / 22.24   16.09 / 16.11
+60 kOhm     0.9 H  14.13 / 14.15   13.41 / 13.44   15.39 / 15.41   15.33 / 15.36   17.64 / 17.67   12.92 / 12.94
+==========  =====  ==============  ==============  ==============  ==============  ==============  ==============
 
 Each cell gives transistors / model in uVrms.
 
+The agreement is close by construction. The OTA's input noise is fitted
+exactly through three points of the same core's .noise, and it carries 94
+to 98% of the output noise power in the 60 kOhm range and 75 to 83% in the
+6 kOhm range, so the comparison mostly checks the noise gain of the loop
+with the coil, pad, string and shunt capacitors. The 1 dB row would still
+pass a model that left out the string's noise altogether (at most 15% of
+the power, 0.7 dB), and it cannot see an error that both sides share, such
+as the kit's flicker model or the wiring resistance that a capacitance-only
+extraction leaves out.
+
 The range-ratio budget is the systematic error at 1 kHz plus 3 sigma of
-the unit spread. With equal sense gates the systematic part is almost all
+the unit spread, from the same runs. With equal sense gates the systematic part is almost all
 the loop's: the 6 kOhm range loses 1/A of its transimpedance against a
 fifth of that in the 60 kOhm range, so the ratio reads high.
 
 ==============================  ==========  ==========  ==========
 Term                            tt          ss          ff
 ==============================  ==========  ==========  ==========
-loop gain                       0.0519 dB   0.0554 dB   0.0515 dB
-switches                        0.0012 dB   0.0071 dB   0.0006 dB
-systematic                      0.0531 dB   0.0625 dB   0.0522 dB
+loop gain                       0.0518 dB   0.0556 dB   0.0513 dB
+switches                        0.0012 dB   0.0072 dB   0.0006 dB
+systematic                      0.0531 dB   0.0628 dB   0.0519 dB
 spread, 3 sigma                 0.0441 dB   0.0441 dB   0.0441 dB
 budget (ratio_budget row)       0.097 dB    0.107 dB    0.096 dB
 ==============================  ==========  ==========  ==========
@@ -389,12 +418,17 @@ the common-centroid layout is there to cancel and which no simulation
 here covers.
 
 The model's planted fault (``tests/faults/short_mirror_loads.patch``)
-writes the OTA's mirror loads at 0.35 um in the schematic. A0 in the 6 kOhm
-range falls to 15 to 30 and the budget reaches 0.34 dB at tt and 0.50 dB
-at ff, while the front end, simulated on the drawn core, does not move, so
-model_noise also misses by 9 to 10 dB. Two milder slips were tried first
-and did not move a model figure past its limit: the 60 kOhm sense gate at
-a tenth of its width gave a budget of 0.286 dB at ss and 0.05 to 0.07 dB
-elsewhere, and the sink at the minimum length of 0.15 um cut the gain in
-the 60 kOhm range to 255 to 333 while the 6 kOhm range kept 87 to 163, so
-the two ranges' errors came closer and the budget fell to 0.080 dB at tt.
+writes the OTA's mirror loads at 0.35 um in the schematic and draws them at
+0.35 um in layout/core.py, so LVS accepts the faulty core. Run on a copy
+with the patch applied (``signoff sim signoff/pura.toml model --corner
+ff,tt,ss`` on commit c7ed336), A0 in the 6 kOhm range falls to 23 at tt and
+the budget reaches 0.287 dB at tt and 0.495 dB at ff, so ratio_budget fails
+at ss and ff. model_noise misses by 14 to 17 dB as well, because the
+faulty OTA's flicker corner moves to about 12 kHz and its three-point fit
+no longer describes the 60 kOhm range's noise. Two milder slips were tried
+first, on the schematic, and did not move a model figure past its limit:
+the 60 kOhm sense gate at a tenth of its width gave a budget of 0.286 dB at
+ss and 0.05 to 0.07 dB elsewhere, and the sink at the minimum length of
+0.15 um cut the gain in the 60 kOhm range to 255 to 333 while the 6 kOhm
+range kept 87 to 163, so the two ranges' errors came closer and the budget
+fell to 0.080 dB at tt.

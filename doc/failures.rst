@@ -130,3 +130,15 @@ check stopped the build. The core now has a channel over and under the device
 row, each pad goes to the channel nearer its own edge, and a net with pads in
 both channels is joined by a met4 riser over the OTA, which is wired below
 met3.
+
+6. Model and its planted fault
+------------------------------
+
+**Short loads could not be drawn in the load rows.** The mirror-load fault
+first set the load rows' gate length to 0.35 um and nothing else. The rows
+shrank, the VDD, mirror and OUT trunks beside them moved into the input
+rows' span and crossed their VSS tracks, and the 1 um met1 straps of
+neighbouring strips overlapped at the 0.64 um pitch, so LVS found VDD
+shorted to the substrate and to stage1. The fault now keeps the rows'
+footprint of 8 um gates and narrows each strap to the pitch less 0.14 um.
+Its extraction then matches the faulty schematic.
