@@ -347,8 +347,8 @@ The table gives the parameters that the bench took at each corner's own
 temperature, from ``signoff sim signoff/pura.toml model --corner tt,ss,ff``
 on commit c7ed336, with pura_core extracted and pura_bias and pura_rout
 from their schematics. Against the earlier fit to the schematics, the
-extracted wiring adds about 1.6 pF to C_LO and 1.2 pF to C_HI and lowers
-GBW in the 6 kOhm range by 5%.
+extracted wiring adds about 1.7 pF to C_LO and 1.3 pF to C_HI and lowers
+GBW in the 6 kOhm range by about 5%.
 
 ========================  ==========  ==========  ==========
 Parameter                 tt          ss          ff
