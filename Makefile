@@ -64,11 +64,19 @@ check: test gds signoff pending
 test: venv
 	$(PYTHON) -m pytest -q
 
+# signoff records no commit, so each run's folder gets one, with the model
+# and post-step files that differed from it, for the datasheet.
 signoff: venv
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
+	  head=$$(git rev-parse HEAD); \
+	  changed=$$(git status --porcelain --untracked-files=all -- pura benches/model | cut -c4-); \
 	  $(SIGNOFF) run $$config || status=1; \
+	  out=build/signoff/$$(basename $$config .toml); \
+	  if [ -d $$out ]; then \
+	    { echo "commit $$head"; for path in $$changed; do echo "uncommitted $$path"; done; } > $$out/commit; \
+	  fi; \
 	done; exit $$status
 
 pending:

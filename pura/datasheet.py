@@ -10,6 +10,7 @@ import json
 import os
 import re
 import shutil
+import subprocess
 import sys
 import time
 import tomllib
@@ -39,6 +40,9 @@ DOC        = Path("doc/datasheet.md")
 IMAGES     = Path("doc/img")
 GDS        = Path("build/gds/pura_core.gds")
 PICTURE    = Path("doc/img/pura_core.png")
+TOP_GDS    = Path("build/gds/pura.gds")
+TOP_PICTURE = Path("doc/img/pura.png")
+RUN_COMMIT = Path("build/signoff/pura/commit")
 PARAMETERS = Path("build/signoff/pura/spec/model/tt/parameters.txt")
 CROSSINGS  = Path("doc/crossings.rst")
 NOTES      = Path("doc/design_notes.rst")
@@ -86,17 +90,22 @@ NEEDED = {
 ALIVE = {"stab": ("icell_rest_ua", SUPPLY_DEAD_UA), "startup": ("iref_ua", IREF_DEAD_UA)}
 CELL_ALIVE = ("icell_ua", SUPPLY_DEAD_UA)
 
-# ------------------------------------------------ netlist of each bench
-NETLIST = {
-    "tia":     "extracted core",
-    "ac":      "extracted core",
-    "ratio":   "extracted core",
-    "stab":    "extracted core",
-    "noise":   "extracted core",
-    "toggle":  "extracted core",
-    "startup": "schematic (pura_bias)",
-    "model":   "model",
-}
+# ------------------------------------------------ model and post-step code
+# signoff records spice/, the decks, the GDS and the patches, not these
+MODEL_CODE = ("pura", "benches/model")
+
+# ------------------------------------------------ views of the hard block
+# view: path or glob, from the project's root
+VIEWS = (
+    ("SPICE",             "spice/*.spice"),
+    ("GDS",               "build/gds/pura.gds"),
+    ("LEF",               "build/lef/pura.lef"),
+    ("Verilog",           "verilog/pura.v"),
+    ("Extracted netlist", "build/extracted/pura.spice"),
+    ("Model",             "pura/model.py"),
+)
+# metal: (label layer, pin layer)
+PIN_LAYERS = {"met3": ((70, 5), (70, 16)), "met4": ((71, 5), (71, 16))}
 
 # ------------------------------------------------ electrical characteristics
 # label, row, selected conditions, condition text
@@ -337,23 +346,24 @@ def limit_text(spec):
     raise DatasheetError(f"row {spec['name']} has no limit")
 
 
-def characteristics_table(values, specs):
-    """Rows of the electrical characteristics table from the sign-off values and the rows' limits."""
+def characteristics_table(values, specs, labels):
+    """Rows of the electrical characteristics table from the sign-off values, the rows' limits
+    and the netlist label of each bench ({bench: label})."""
     rows = []
     for label, row, conditions, condition in LINES:
         if row not in specs:
             raise DatasheetError(f"the configuration has no row {row}")
         spec = specs[row]
         bench = spec["figure"].split(".")[0]
-        if bench not in NETLIST:
-            raise DatasheetError(f"row {row}: the netlist of bench {bench} is not known")
+        if bench not in labels:
+            raise DatasheetError(f"row {row}: the sign-off run left no netlist of bench {bench}")
         least, typical, greatest, unit = characteristic(values, row, conditions)
         limit = limit_text(spec) + (" (stretch)" if spec.get("stretch") else "")
         if row in STRETCH:
             limit += f", stretch {limit_text(specs[STRETCH[row]])}"
         shown_typical = "" if spec.get("statistic") else span(typical)
         rows.append([label, condition, show(least), shown_typical, show(greatest), unit, limit,
-                     NETLIST[bench], f"`{row}`"])
+                     labels[bench], f"`{row}`"])
     return rows
 
 
@@ -404,6 +414,176 @@ def same_extraction(own_folder, signoff_folder):
         if netlist.read_bytes() != other.read_bytes():
             raise DatasheetError(f"{netlist} differs from the sign-off run's {other}: "
                                  f"the core or a block changed since that run")
+
+
+# ------------------------------------------------ netlists of a run
+
+CELL_HEADER = re.compile(r"^\*\s+(\w+)(?:,\s+extracted by\s+(\S.*?))?\s*$")
+
+
+def bench_cells(path):
+    """{cell: "extracted" or "schematic"} of one run's cells.spice, from the header that
+    signoff writes above each cell."""
+    path = require(path, "the run left no cells.spice")
+    lines = path.read_text().splitlines()
+    if not lines or not re.match(r"^\*\s+The cells of bench \S+", lines[0]):
+        raise DatasheetError(f"{path} does not start with the line '* The cells of bench ...'")
+    defined = {line.split()[1].lower() for line in lines if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    cells = {}
+    for line in lines[1:]:
+        match = CELL_HEADER.match(line)
+        if match and match.group(1).lower() in defined:
+            cells[match.group(1)] = "extracted" if match.group(2) else "schematic"
+    if not cells:
+        raise DatasheetError(f"{path} names no cell")
+    return cells
+
+
+def cells_text(cells):
+    """'pura_core extracted, pura_bias and pura_rout schematic' from {cell: kind}."""
+    parts = []
+    for kind in ("extracted", "schematic"):
+        names = sorted(name for name, found in cells.items() if found == kind)
+        if names:
+            joined = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+            parts.append(f"{joined} {kind}")
+    return ", ".join(parts)
+
+
+def run_cells(folder, bench):
+    """{cell: kind} common to every run of one bench under a run's spec folder."""
+    found = sorted((Path(folder) / "spec" / bench).glob("*/cells.spice"))
+    if not found:
+        raise DatasheetError(f"{folder}/spec/{bench} holds no run with a cells.spice")
+    cells = bench_cells(found[0])
+    for other in found[1:]:
+        if bench_cells(other) != cells:
+            raise DatasheetError(f"the runs of bench {bench} in {folder} simulated different netlists "
+                                 f"({found[0].parent.name} and {other.parent.name})")
+    return cells
+
+
+def netlist_labels(folder, values, specs):
+    """{bench: label} of every bench that a row of the run uses, checked against the netlist
+    column of its values.csv."""
+    labels = {}
+    for spec in specs.values():
+        bench = spec["figure"].split(".")[0]
+        words = {value["netlist"] for value in values if value["row"] == spec["name"]}
+        if not words:
+            continue
+        cells = run_cells(folder, bench)
+        schematic = [name for name, kind in cells.items() if kind == "schematic"]
+        if ("schematic" in words) != bool(schematic):
+            raise DatasheetError(f"row {spec['name']}: values.csv says {', '.join(sorted(words))}, but bench {bench} "
+                                 f"simulated {cells_text(cells)}")
+        text = cells_text(cells)
+        labels[bench] = f"model, blocks {text}" if bench == "model" else text
+    return labels
+
+
+# ------------------------------------------------ the run's commit and the model's code
+
+def run_commit(path):
+    """(commit, paths uncommitted at the run) that make signoff recorded beside a run."""
+    path = require(path, "the sign-off run names no commit: run it through make signoff")
+    commit, uncommitted = None, []
+    for index, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split(maxsplit=1)
+        if len(words) == 2 and words[0] == "commit" and re.fullmatch(r"[0-9a-f]{7,40}", words[1]) and commit is None:
+            commit = words[1]
+        elif len(words) == 2 and words[0] == "uncommitted":
+            uncommitted.append(words[1])
+        elif line.strip():
+            raise DatasheetError(f"{path}, line {index}: {line!r} is neither a commit nor an uncommitted path")
+    if commit is None:
+        raise DatasheetError(f"{path} names no commit")
+    return commit, sorted(uncommitted)
+
+
+def git_lines(root, *arguments):
+    try:
+        result = subprocess.run(["git", "-C", str(root), *arguments], capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        detail = getattr(error, "stderr", "") or error
+        raise DatasheetError(f"git {' '.join(arguments)} failed in {root} ({str(detail).strip()})") from None
+    return [line for line in result.stdout.splitlines() if line.strip()]
+
+
+def model_code_changes(root, commit, uncommitted=()):
+    """{path: how} of the files under MODEL_CODE that differ from the run's commit: changed
+    since that commit, or uncommitted when the run was made."""
+    changes = {path: "changed since the run" for path in git_lines(root, "diff", "--name-only", commit, "--", *MODEL_CODE)}
+    for path in git_lines(root, "ls-files", "--others", "--exclude-standard", "--", *MODEL_CODE):
+        changes[path] = "added since the run"
+    for path in uncommitted:
+        if path.startswith(tuple(f"{folder}/" for folder in MODEL_CODE)):
+            changes[path] = "uncommitted when the run was made"
+    return dict(sorted(changes.items()))
+
+
+# ------------------------------------------------ the hard block's views
+
+def hard_block(path, cell_name="pura"):
+    """(width, height, pins) of the top cell; pins is [(name, metal, box, edge)] in um."""
+    path = require(path, "draw the hard block first")
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise DatasheetError(f"{path} holds no cell {cell_name}")
+    box = cell.dbbox()
+    if box.empty():
+        raise DatasheetError(f"{path}: cell {cell_name} is empty")
+
+    pins = []
+    for metal, (label_layer, pin_layer) in PIN_LAYERS.items():
+        labels = layout.find_layer(*label_layer)
+        shapes = layout.find_layer(*pin_layer)
+        if labels is None:
+            continue
+        boxes = [shape.dbbox() for shape in cell.shapes(shapes).each()] if shapes is not None else []
+        for shape in cell.shapes(labels).each():
+            if not shape.is_text():
+                continue
+            where = shape.dtext.trans.disp
+            inside = [pin for pin in boxes if pin.contains(db.DPoint(where.x, where.y))]
+            if not inside:
+                raise DatasheetError(f"{path}: label {shape.dtext.string} on {metal} lies on no pin shape "
+                                     f"({pin_layer[0]}/{pin_layer[1]})")
+            pins.append((shape.dtext.string, metal, inside[0], pin_edge(inside[0], box)))
+    return box.width(), box.height(), pins
+
+
+def pin_edge(pin, box, tolerance=1e-3):
+    """The side of the cell's box that a pin touches, or 'inside'."""
+    sides = [("left", pin.left - box.left), ("right", box.right - pin.right),
+             ("bottom", pin.bottom - box.bottom), ("top", box.top - pin.top)]
+    touching = [side for side, gap in sides if abs(gap) <= tolerance]
+    return " and ".join(touching) if touching else "inside"
+
+
+def check_pins(pins, expected, where):
+    names = [name for name, *_ in pins]
+    missing = [name for name in expected if name not in names]
+    doubled = sorted({name for name in names if names.count(name) > 1})
+    extra = sorted({name for name in names if name not in expected})
+    if missing or doubled or extra:
+        problems = [f"{words} {', '.join(found)}" for words, found in
+                    (("no pin for", missing), ("more than one pin for", doubled), ("pins not of the top level:", extra)) if found]
+        raise DatasheetError(f"{where}: {'; '.join(problems)}")
+    return sorted(pins, key=lambda pin: list(expected).index(pin[0]))
+
+
+def view_files(root):
+    """[(view, files)] of the hard block; a missing view is an error."""
+    found = []
+    for view, pattern in VIEWS:
+        files = sorted(path.relative_to(root).as_posix() for path in root.glob(pattern) if path.is_file())
+        if not files:
+            raise DatasheetError(f"the {view} view ({pattern}) is missing")
+        found.append((view, files))
+    return found
 
 
 # ------------------------------------------------ faults, crossings, notes
@@ -832,22 +1012,32 @@ def conditions(facts):
 
 def provenance(facts):
     report = facts["reports"]["pura"]
+    commit, changes = facts["run_commit"], facts["model_changes"]
     lines = [f"The first table comes from the last sign-off run of signoff/pura.toml (signoff {report['version']}, "
-             f"verdict {report['verdict']})."]
+             f"verdict {report['verdict']}), made on commit {commit}."]
     if facts["changed"]:
-        lines.append(f"Its recorded inputs match the files of {facts['tree']}, except {', '.join(facts['changed'])}, "
-                     f"which changed after that run.")
+        lines.append(f"The circuit files and decks that it recorded match the files of {facts['tree']}, except "
+                     f"{', '.join(facts['changed'])}, which changed after that run.")
     else:
-        lines.append(f"Its recorded inputs match the files of {facts['tree']}.")
+        lines.append(f"The circuit files and decks that it recorded match the files of {facts['tree']}.")
+    if changes:
+        lines.append("The model and the post steps, which the sign-off does not record, differ from that commit in " +
+                     ", ".join(f"{path} ({how})" for path, how in changes.items()) +
+                     ", so this datasheet's model figures may not be those of the run.")
+    else:
+        lines.append(f"The model and the post steps ({' and '.join(f'{folder}/' for folder in MODEL_CODE)}), which the "
+                     "sign-off does not record, equal those of that commit.")
     corners = list(facts["corners"])
+    schematic_rows = sorted({value["row"] for value in facts["values"] if value["netlist"] == "schematic"})
     lines.append(
-        "Its extracted netlists equal those of the builder's own runs. Every row of the front end simulates "
-        "pura_core from its layout, extracted with capacitance, with pura_bias and pura_rout from their "
-        "schematics. The sign-off marks these rows met on the schematic, because those two blocks are not "
-        "drawn. The startup row simulates pura_bias alone, on its schematic, and the model rows come from the "
-        f"model and its bench. Minimum and maximum are taken over the {', '.join(corners[:-1])} and {corners[-1]} "
-        "corners and over the conditions that each row names (both ranges and both coils unless stated), and the typical column "
-        "gives the tt values.")
+        "Its extracted netlists equal those of the builder's own runs. The Netlist column names what each row's "
+        "bench simulated in that run, read from the run's own netlists.")
+    if schematic_rows:
+        lines.append(f"The sign-off marks {len(schematic_rows)} rows as simulated with a block on its schematic.")
+    lines.append(
+        f"Minimum and maximum are taken over the {', '.join(corners[:-1])} and {corners[-1]} corners and over the "
+        "conditions that each row names (both ranges and both coils unless stated), and the typical column gives "
+        "the tt values.")
     unmet = facts["open"]
     if unmet:
         lines.append("These rows are not met in that run: " +
@@ -877,7 +1067,7 @@ def characteristics(facts):
         *markdown_table(columns, facts["characteristics"]),
         "Output impedance, supply rejection and overload recovery are printed by benches that no row judges. "
         f"The table below gives them at tt with the {BENCH_COIL:g} H coil, from the builder's own runs at "
-        f"{facts['tree']} on the extracted core, with pura_bias and pura_rout from their schematics ({commands}). "
+        f"{facts['tree']} with {own_label(facts, benches)} ({commands}). "
         "Supply rejection is the AC amplitude at VDD over that at OUT, and recovery is timed from the end of "
         "a burst at 20 times full scale until the output stays within 1% of full scale from one period to "
         "the next.",
@@ -886,23 +1076,27 @@ def characteristics(facts):
     ]
 
 
-def caption(index, text, bench, source):
-    return [f"*Figure {index}. {text} From the builder's own tt run at {source['tree']}, "
-            f"`{run_command(bench, RUNS[bench])}`, {source['netlist']}.*", ""]
+def own_label(facts, benches):
+    """The netlists of the builder's own runs of some benches, which must agree."""
+    labels = {facts["own_labels"][bench] for bench in benches}
+    if len(labels) != 1:
+        raise DatasheetError(f"the builder's runs of {', '.join(benches)} simulated different netlists")
+    return labels.pop()
+
+
+def caption(index, text, bench, facts):
+    return [f"*Figure {index}. {text} From the builder's own tt run at {facts['tree']}, "
+            f"`{run_command(bench, RUNS[bench])}`, with {facts['own_labels'][bench]}.*", ""]
 
 
 def curves(facts):
     runs, plots = facts["runs"], facts["plots"]
-    extracted = {"tree": facts["tree"], "netlist": "extracted core with pura_bias and pura_rout from their schematics"}
-    schematic = {"tree": facts["tree"], "netlist": "pura_bias on its schematic"}
     points = sorted((figures["vout_mvrms"], figures["thd_pct"]) for _, figures in runs["tia"].values())
     below = [level for level, thd in points if thd < 1.0]
     above = [(level, thd) for level, thd in points if thd >= 1.0]
     if above:
         clipping = (f"THD stays under 1% up to {show(max(below), 3)} mVrms and reaches {show(above[0][1], 3)}% "
-                    f"at {show(above[0][0], 3)} mVrms. By hand calculation the class-A second stage sets this limit: "
-                    f"at 4 times full scale the OTA must sink about 25 uA of string and load current at "
-                    f"one peak, against its 24 uA sink.")
+                    f"at {show(above[0][0], 3)} mVrms.")
     else:
         clipping = f"THD stays under 1% over the whole sweep, up to {show(points[-1][0], 3)} mVrms."
     difference = coil_difference_db(runs["ac"])
@@ -923,29 +1117,29 @@ def curves(facts):
         "",
         *caption(1, "Transimpedance magnitude from the coil current to OUT, both ranges and both coils. The dotted "
                     f"lines mark the 100 Hz to 10 kHz band. The two coils' curves differ by {coils}, because the "
-                    "coil's current is sensed at a virtual ground.", "ac", extracted),
+                    "coil's current is sensed at a virtual ground.", "ac", facts),
         f"![Output noise density](img/{plots['noise'].name})",
         "",
         *caption(2, f"Output noise density at OUT with the {CURVE_COIL:g} H coil, its resistance noiseless, from .noise (solid) "
                     "and from the model with the sign-off run's tt parameters (dashed). The transistors integrate "
                     f"to {show(noise[0], 3)} uVrms in the 6 kOhm range and {show(noise[1], 3)} uVrms "
-                    "in the 60 kOhm range from 100 Hz to 10 kHz.", "noise", extracted),
+                    "in the 60 kOhm range from 100 Hz to 10 kHz.", "noise", facts),
         f"![Loop gain](img/{plots['loop_gain'].name})",
         "",
         *caption(3, f"Loop gain T between AMP and FORCE at rest with the {CURVE_COIL:g} H coil. The phase margin is "
                     f"{show(margin[0], 3)} deg in the 6 kOhm range and "
                     f"{show(margin[1], 3)} deg in the 60 kOhm range, worst of rest and both "
-                    "signal peaks.", "stab", extracted),
+                    "signal peaks.", "stab", facts),
         f"![THD against output level](img/{plots['thd'].name})",
         "",
         *caption(4, f"THD at 1 kHz against output level in the 6 kOhm range with the {CURVE_COIL:g} H coil, the EMF "
                     f"scaled from {min(levels):g} to {max(levels):g} times full scale (24 mVrms, dotted). {clipping}",
-                 "tia", extracted),
+                 "tia", facts),
         f"![Reference start-up](img/{plots['startup'].name})",
         "",
         *caption(5, f"IREF and VDD after a {ramp:g} us supply ramp, pura_bias into the OTA's bias diode. VDD reaches 95% "
                     f"at {show(startup['vdd95_us'], 3)} us and IREF is within 5% of its final value "
-                    f"{show(startup['t_on_us'], 3)} us later.", "startup", schematic),
+                    f"{show(startup['t_on_us'], 3)} us later.", "startup", facts),
     ]
 
 
@@ -975,7 +1169,8 @@ def model_section(facts):
         "",
         "The model (pura/model.py) solves the small-signal loop with the coil, pad, OTA, string and shunt "
         "capacitors, gates, output resistor and load, and adds the noise of each part. Its parameters come from "
-        f"block simulations at the same corner by the model bench of the sign-off run ({PARAMETERS}). The tt "
+        f"block simulations at the same corner by the model bench of the sign-off run ({PARAMETERS}), which "
+        f"simulated {facts['labels']['model'].removeprefix('model, blocks ')}. The tt "
         "parameters below are the ones used in this section and in figure 2.",
         "",
         *markdown_table(["Parameter", "Meaning", "Value", "Unit"], parameter_rows),
@@ -992,7 +1187,26 @@ def model_section(facts):
         f"(`{run_command('noise', RUNS['noise'])}`) for comparison.",
         "",
         *markdown_table(["Source", "6 kOhm range (uVrms)", "60 kOhm range (uVrms)"], breakdown_rows),
+        agreement(modelled["breakdown"]),
+        "",
     ]
+
+
+def agreement(breakdown):
+    """Why the model's noise agrees so closely with .noise, and what the 1 dB row leaves open."""
+    shares = {range_hi: {source: value ** 2 / sum(other ** 2 for other in sources.values())
+                         for source, value in sources.items()} for range_hi, sources in breakdown.items()}
+    for range_hi, found in shares.items():
+        if "ota" not in found or "string" not in found:
+            raise DatasheetError(f"the model's noise breakdown of the {range_name(range_hi)} has no ota or string term")
+    without_string = max(-10 * np.log10(1 - found["string"]) for found in shares.values())
+    return (f"The agreement is close by construction. The OTA's input noise is fitted exactly through the same "
+            f"core's .noise at three frequencies, and at tt it carries {shares[1]['ota'] * 100:.0f}% of the output "
+            f"noise power in the 60 kOhm range and {shares[0]['ota'] * 100:.0f}% in the 6 kOhm range, so the "
+            f"comparison mostly tests the loop's noise gain with the coil, pad, string and shunt capacitors. The 1 dB "
+            f"row would still pass a model that left out the string's noise altogether ({without_string:.2f} dB at "
+            f"tt), and it cannot see an error that both sides share, such as the kit's flicker model or the wire "
+            f"resistance that a capacitance-only extraction leaves out.")
 
 
 def layout_section(facts):
@@ -1023,11 +1237,37 @@ def layout_section(facts):
     ]
 
 
+def views_section(facts):
+    width, height, pins = facts["hard_block"]
+    pin_rows = [[f"`{name}`", metal, f"{box.left:.2f}, {box.bottom:.2f}", f"{box.right:.2f}, {box.top:.2f}", edge]
+                for name, metal, box, edge in pins]
+    view_rows = [[view, ", ".join(files) if len(files) <= 3 else f"{files[0]} and {len(files) - 1} more"]
+                 for view, files in facts["views"]]
+    return [
+        "## 9. Physical views",
+        "",
+        f"The hard block is the top cell pura in {TOP_GDS}, with pura_bias, pura_core and pura_rout placed and "
+        f"wired. Its bounding box is {width:.2f} um by {height:.2f} um ({width * height:.0f} um2).",
+        "",
+        f"![pura layout](img/{TOP_PICTURE.name})",
+        "",
+        f"*Figure 7. Layout of pura, drawn from {TOP_GDS} by `make picture`, not by this build.*",
+        "",
+        "The pins below are read from the labels and pin shapes in the top cell. Coordinates are in um from the "
+        "origin of the cell.",
+        "",
+        *markdown_table(["Pin", "Metal", "Lower left", "Upper right", "Edge"], pin_rows),
+        "The block's views are listed below. Each was present when this datasheet was built.",
+        "",
+        *markdown_table(["View", "Files"], view_rows),
+    ]
+
+
 def corners_section(facts):
     crossing_commit, count, worst, result = facts["crossings"]
     notes_commit, (notes_header, notes_rows) = facts["mismatch"]
     return [
-        "## 9. Corners and mismatch",
+        "## 10. Corners and mismatch",
         "",
         "Each block's shortest bench was run at every crossing of the supply, temperature, process and passives "
         f"ranges ({count} conditions) by `make crossings` on commit {crossing_commit}, outside the sign-off. "
@@ -1047,7 +1287,7 @@ def corners_section(facts):
 
 def faults_section(facts):
     return [
-        "## 10. Planted faults",
+        "## 11. Planted faults",
         "",
         "Each planted fault is a patch applied to a copy of the project, and the sign-off run must see the row "
         "that it names fail. The results of the last sign-off runs are listed below.",
@@ -1058,7 +1298,8 @@ def faults_section(facts):
 
 def sections(facts):
     return (description(facts) + pins(facts) + conditions(facts) + characteristics(facts) + curves(facts)
-            + model_section(facts) + layout_section(facts) + corners_section(facts) + faults_section(facts))
+            + model_section(facts) + layout_section(facts) + views_section(facts) + corners_section(facts)
+            + faults_section(facts))
 
 
 # ------------------------------------------------ build
@@ -1093,6 +1334,10 @@ def gather():
             raise DatasheetError(f"{CONFIG} has no bench {bench}")
         require(ROOT / decks[bench], f"the deck of bench {bench} is missing")
     require(ROOT / PICTURE, "run make picture")
+    require(ROOT / TOP_PICTURE, "run make picture")
+    labels = netlist_labels(ROOT / SIGNOFF / "pura", values, specs)
+    run_commit_name, uncommitted = run_commit(ROOT / RUN_COMMIT)
+    width, height, pins = hard_block(ROOT / TOP_GDS)
     parameters = read_model_parameters(ROOT / PARAMETERS)
     modelled = model_figures(parameters)
     signed_off = [value["value"] for value in selected(values, "ratio_budget", {}) if value["corner"] == "tt"]
@@ -1113,7 +1358,13 @@ def gather():
         "reports": reports,
         "specs": specs,
         "changed": check_inputs(reports.values(), ROOT),
-        "characteristics": characteristics_table(values, specs),
+        "values": values,
+        "labels": labels,
+        "characteristics": characteristics_table(values, specs, labels),
+        "run_commit": run_commit_name,
+        "model_changes": model_code_changes(ROOT, run_commit_name, uncommitted),
+        "hard_block": (width, height, check_pins(pins, PINS, TOP_GDS)),
+        "views": view_files(ROOT),
         "open": open_items(reports["pura"]) + open_items(reports["pura_core"]),
         "model": modelled,
         "parameters": parameters,
@@ -1138,6 +1389,7 @@ def build():
     facts["runs"] = {bench: simulate(bench, sweeps) for bench, sweeps in RUNS.items()}
     for bench in RUNS:
         same_extraction(ROOT / OUT / bench, ROOT / SIGNOFF / "pura")
+    facts["own_labels"] = {bench: cells_text(run_cells(ROOT / OUT / bench, bench)) for bench in RUNS}
 
     # plots and text are staged, so a failure leaves the last datasheet whole
     staging = ROOT / OUT / "staging"

@@ -4,8 +4,11 @@
 
 import hashlib
 import json
+import subprocess
 from pathlib import Path
 
+import klayout.db as db
+import numpy as np
 import pytest
 
 from pura import datasheet
@@ -108,18 +111,24 @@ def test_row_without_typical_fails(values):
         datasheet.characteristic(without, "flatness")
 
 
+LABELS = {bench: "pura_core extracted, pura_bias and pura_rout schematic"
+          for bench in ("tia", "ac", "ratio", "stab", "noise", "toggle")}
+LABELS |= {"startup": "pura_bias schematic", "model": "model, blocks pura_core extracted"}
+
+
 def test_table_has_every_line(values, specs):
-    rows = datasheet.characteristics_table(values, specs)
+    rows = datasheet.characteristics_table(values, specs, LABELS)
     assert len(rows) == len(datasheet.LINES)
     table = {(row[0], row[1]): row for row in rows}
     zt_lo = table[("Transimpedance, 6 kOhm range", "1 kHz, into the load")]
-    assert zt_lo[2:9] == ["5.953", "5.953", "5.953", "kOhm", "5.82 to 6.18", "extracted core", "`zt_lo`"]
+    assert zt_lo[2:9] == ["5.953", "5.953", "5.953", "kOhm", "5.82 to 6.18",
+                          "pura_core extracted, pura_bias and pura_rout schematic", "`zt_lo`"]
     noise = table[("Output noise, 60 kOhm range", "100 Hz to 10 kHz, 0 and 70 C")]
     assert noise[3] == "16.76 to 19.31"
     assert noise[6] == "at most 35, stretch at most 25"
     startup = table[("Start-up time", "1 us supply ramp")]
     assert startup[2:5] == ["2.735", "3.565", "5.356"]
-    assert startup[7] == "schematic (pura_bias)"
+    assert startup[7] == "pura_bias schematic"
     mismatch = table[("Range ratio under mismatch", "30 samples, mean +/- 3 sigma")]
     assert mismatch[2:5] == ["20.00", "", "20.10"]
 
@@ -127,7 +136,13 @@ def test_table_has_every_line(values, specs):
 def test_table_fails_on_a_missing_row(values, specs):
     without = [value for value in values if value["row"] != "model_noise"]
     with pytest.raises(DatasheetError, match="model_noise"):
-        datasheet.characteristics_table(without, specs)
+        datasheet.characteristics_table(without, specs, LABELS)
+
+
+def test_table_fails_on_a_bench_without_netlist(values, specs):
+    labels = {bench: label for bench, label in LABELS.items() if bench != "stab"}
+    with pytest.raises(DatasheetError, match="no netlist of bench stab"):
+        datasheet.characteristics_table(values, specs, labels)
 
 
 def test_limits():
@@ -436,3 +451,257 @@ def test_project_crossings_and_notes_read():
 
 def test_pins_of_the_top_level():
     assert datasheet.top_pins(datasheet.ROOT / "spice/pura.spice") == list(datasheet.PINS)
+
+
+# ------------------------------------------------ netlists of a run
+
+EXTRACTED = """* pura_core, extracted by Magic
+.subckt pura_core VDD VSS
+X0 a b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+.ends
+"""
+BIAS = """* pura_bias
+.subckt pura_bias VDD VSS IREF
+* bias mirror
+XMP1 a a VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+.ends pura_bias
+"""
+
+
+def cells_file(folder, bench, run, *blocks):
+    path = folder / "spec" / bench / run / "cells.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* The cells of bench {bench}\n" + "".join(blocks))
+    return path
+
+
+def test_cells_of_a_run(tmp_path):
+    path = cells_file(tmp_path, "tia", "tt", EXTRACTED, BIAS)
+    assert datasheet.bench_cells(path) == {"pura_core": "extracted", "pura_bias": "schematic"}
+    assert datasheet.cells_text(datasheet.bench_cells(path)) == "pura_core extracted, pura_bias schematic"
+    assert datasheet.cells_text({"c": "extracted", "a": "extracted", "b": "extracted"}) == "a, b and c extracted"
+
+
+def test_cells_file_without_its_title_fails(tmp_path):
+    path = cells_file(tmp_path, "tia", "tt", EXTRACTED)
+    path.write_text(EXTRACTED)
+    with pytest.raises(DatasheetError, match="The cells of bench"):
+        datasheet.bench_cells(path)
+
+
+def test_cells_file_naming_no_cell_fails(tmp_path):
+    path = cells_file(tmp_path, "tia", "tt", ".subckt pura_core A B\n.ends\n")
+    with pytest.raises(DatasheetError, match="names no cell"):
+        datasheet.bench_cells(path)
+
+
+def test_runs_of_a_bench_must_agree(tmp_path):
+    cells_file(tmp_path, "ac", "tt_a", EXTRACTED, BIAS)
+    cells_file(tmp_path, "ac", "tt_b", EXTRACTED.replace(", extracted by Magic", ""), BIAS)
+    with pytest.raises(DatasheetError, match="different netlists"):
+        datasheet.run_cells(tmp_path, "ac")
+
+
+SPECS = {"zt_lo": {"name": "zt_lo", "figure": "ac.zt_kohm"}, "model_noise": {"name": "model_noise", "figure": "model.noise_err_db"}}
+
+
+def values_of(netlist):
+    return [{"row": "zt_lo", "netlist": netlist}, {"row": "model_noise", "netlist": netlist}]
+
+
+def test_labels_of_a_run_with_a_schematic_block(tmp_path):
+    cells_file(tmp_path, "ac", "tt_lcoil_0.5", EXTRACTED, BIAS)
+    cells_file(tmp_path, "model", "tt", EXTRACTED, BIAS)
+    labels = datasheet.netlist_labels(tmp_path, values_of("schematic"), SPECS)
+    assert labels == {"ac": "pura_core extracted, pura_bias schematic",
+                      "model": "model, blocks pura_core extracted, pura_bias schematic"}
+
+
+def test_labels_of_a_run_on_layouts_only(tmp_path):
+    cells_file(tmp_path, "ac", "tt_lcoil_0.5", EXTRACTED, BIAS.replace("* pura_bias", "* pura_bias, extracted by Magic"))
+    cells_file(tmp_path, "model", "tt", EXTRACTED)
+    labels = datasheet.netlist_labels(tmp_path, values_of("configured"), SPECS)
+    assert labels["ac"] == "pura_bias and pura_core extracted"
+
+
+@pytest.mark.parametrize("netlist, bias", [("configured", BIAS), ("schematic", BIAS.replace("* pura_bias", "* pura_bias, extracted by Magic"))])
+def test_labels_that_contradict_values_fail(tmp_path, netlist, bias):
+    cells_file(tmp_path, "ac", "tt_lcoil_0.5", EXTRACTED, bias)
+    cells_file(tmp_path, "model", "tt", EXTRACTED, bias)
+    with pytest.raises(DatasheetError, match="values.csv says"):
+        datasheet.netlist_labels(tmp_path, values_of(netlist), SPECS)
+
+
+# ------------------------------------------------ the run's commit and the model's code
+
+def test_run_commit(tmp_path):
+    path = tmp_path / "commit"
+    path.write_text("commit 565906bd0c\nuncommitted pura/model.py\nuncommitted benches/model/ota.sp\n")
+    assert datasheet.run_commit(path) == ("565906bd0c", ["benches/model/ota.sp", "pura/model.py"])
+
+
+@pytest.mark.parametrize("text, message", [("uncommitted pura/model.py\n", "names no commit"),
+                                           ("commit 565906b\nmodel changed\n", "line 2"),
+                                           ("commit \n", "line 1")])
+def test_garbled_run_commit_fails(tmp_path, text, message):
+    path = tmp_path / "commit"
+    path.write_text(text)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.run_commit(path)
+
+
+def test_missing_run_commit_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="make signoff"):
+        datasheet.run_commit(tmp_path / "commit")
+
+
+def git(root, *arguments):
+    subprocess.run(["git", "-C", str(root), "-c", "user.name=test", "-c", "user.email=test@localhost", *arguments],
+                   check=True, capture_output=True)
+
+
+@pytest.fixture
+def repository(tmp_path):
+    for name, text in {"pura/model.py": "GAIN = 1\n", "benches/model/ota.sp": "ota\n", "spice/pura.spice": "top\n"}.items():
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(text)
+    git(tmp_path, "init", "-q")
+    git(tmp_path, "add", ".")
+    git(tmp_path, "commit", "-q", "-m", "run")
+    return tmp_path
+
+
+def head(root):
+    return subprocess.run(["git", "-C", str(root), "rev-parse", "HEAD"], check=True, capture_output=True,
+                          text=True).stdout.strip()
+
+
+def test_model_code_unchanged(repository):
+    assert datasheet.model_code_changes(repository, head(repository)) == {}
+
+
+def test_changed_model_file_is_named(repository):
+    commit = head(repository)
+    (repository / "pura/model.py").write_text("GAIN = 2\n")
+    (repository / "pura/extra.py").write_text("\n")
+    (repository / "spice/pura.spice").write_text("changed top\n")
+    assert datasheet.model_code_changes(repository, commit) == {"pura/extra.py": "added since the run",
+                                                                "pura/model.py": "changed since the run"}
+
+
+def test_model_file_committed_after_the_run_is_named(repository):
+    commit = head(repository)
+    (repository / "benches/model/ota.sp").write_text("ota, changed\n")
+    git(repository, "commit", "-q", "-a", "-m", "later")
+    assert datasheet.model_code_changes(repository, commit) == {"benches/model/ota.sp": "changed since the run"}
+
+
+def test_model_file_uncommitted_at_the_run_is_named(repository):
+    found = datasheet.model_code_changes(repository, head(repository), ["pura/blocks.py", "spice/pura.spice"])
+    assert found == {"pura/blocks.py": "uncommitted when the run was made"}
+
+
+def test_unknown_run_commit_fails(repository):
+    with pytest.raises(DatasheetError, match="git diff"):
+        datasheet.model_code_changes(repository, "0123456789abcdef")
+
+
+# ------------------------------------------------ the hard block's views
+
+def top_gds(path, pins, width=200.0, height=150.0):
+    """A tiny top cell pura with a leaf, a boundary and the given (name, metal, box) pins."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top, leaf = layout.create_cell("pura"), layout.create_cell("pura_core")
+    leaf.shapes(layout.layer(68, 20)).insert(db.DBox(10, 10, 50, 50))
+    top.insert(db.DCellInstArray(leaf.cell_index(), db.DTrans(db.DVector(20, 20))))
+    top.shapes(layout.layer(71, 20)).insert(db.DBox(0, 0, width, height))
+    for name, metal, (x1, y1, x2, y2) in pins:
+        number = {"met3": 70, "met4": 71}[metal]
+        top.shapes(layout.layer(number, 16)).insert(db.DBox(x1, y1, x2, y2))
+        top.shapes(layout.layer(number, 5)).insert(db.DText(name, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
+    layout.write(str(path))
+    return path
+
+
+PIN_BOXES = [("VDD", "met4", (0, 140, 4, 150)), ("VSS", "met4", (196, 140, 200, 150)),
+             ("VREF", "met3", (0, 20, 2, 24)), ("TIN", "met3", (0, 40, 2, 44)),
+             ("OUT", "met3", (0, 60, 2, 64)), ("RANGE", "met3", (198, 20, 200, 24))]
+
+
+def test_hard_block_size_and_pins(tmp_path):
+    width, height, pins = datasheet.hard_block(top_gds(tmp_path / "pura.gds", PIN_BOXES))
+    assert (width, height) == pytest.approx((200.0, 150.0))
+    found = {name: (metal, (box.left, box.bottom, box.right, box.top), edge) for name, metal, box, edge in pins}
+    assert found["TIN"] == ("met3", (0, 40, 2, 44), "left")
+    assert found["RANGE"][2] == "right"
+    assert found["VDD"] == ("met4", (0, 140, 4, 150), "left and top")
+    ordered = datasheet.check_pins(pins, datasheet.PINS, "pura.gds")
+    assert [name for name, *_ in ordered] == list(datasheet.PINS)
+
+
+def test_label_without_pin_shape_fails(tmp_path):
+    path = top_gds(tmp_path / "pura.gds", PIN_BOXES)
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.cell("pura").shapes(layout.layer(70, 5)).insert(db.DText("OUT", db.DTrans(db.DVector(100, 75))))
+    layout.write(str(path))
+    with pytest.raises(DatasheetError, match="label OUT on met3 lies on no pin shape"):
+        datasheet.hard_block(path)
+
+
+def test_missing_and_doubled_pins_fail(tmp_path):
+    pins = [pin for pin in PIN_BOXES if pin[0] != "RANGE"] + [("TIN", "met4", (100, 0, 104, 2))]
+    _, _, found = datasheet.hard_block(top_gds(tmp_path / "pura.gds", pins))
+    with pytest.raises(DatasheetError, match="no pin for RANGE; more than one pin for TIN"):
+        datasheet.check_pins(found, datasheet.PINS, "pura.gds")
+
+
+def test_gds_without_top_cell_fails(tmp_path):
+    layout = db.Layout()
+    layout.create_cell("pura_core").shapes(layout.layer(68, 20)).insert(db.DBox(0, 0, 1, 1))
+    layout.write(str(tmp_path / "pura.gds"))
+    with pytest.raises(DatasheetError, match="no cell pura"):
+        datasheet.hard_block(tmp_path / "pura.gds")
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="pura.gds is missing"):
+        datasheet.hard_block(tmp_path / "pura.gds")
+
+
+def views_tree(root, skip=None):
+    for name in ("spice/pura.spice", "spice/pura_core.spice", "build/gds/pura.gds", "build/lef/pura.lef",
+                 "verilog/pura.v", "build/extracted/pura.spice", "pura/model.py"):
+        if name != skip:
+            (root / name).parent.mkdir(parents=True, exist_ok=True)
+            (root / name).write_text("view\n")
+
+
+def test_every_view_listed(tmp_path):
+    views_tree(tmp_path)
+    found = dict(datasheet.view_files(tmp_path))
+    assert found["SPICE"] == ["spice/pura.spice", "spice/pura_core.spice"]
+    assert found["LEF"] == ["build/lef/pura.lef"]
+    assert list(found) == [view for view, _ in datasheet.VIEWS]
+
+
+def test_missing_view_fails(tmp_path):
+    views_tree(tmp_path, skip="verilog/pura.v")
+    with pytest.raises(DatasheetError, match="Verilog view"):
+        datasheet.view_files(tmp_path)
+
+
+# ------------------------------------------------ model agreement
+
+def test_agreement_from_the_breakdown():
+    breakdown = {0: {"ota": 0.8 ** 0.5, "string": 0.15 ** 0.5, "load": 0.05 ** 0.5},
+                 1: {"ota": 0.96 ** 0.5, "string": 0.04 ** 0.5, "load": 0.0}}
+    text = datasheet.agreement(breakdown)
+    assert "96% of the output noise power in the 60 kOhm range and 80% in the 6 kOhm range" in text
+    assert f"({-10 * np.log10(0.85):.2f} dB at tt)" in text
+
+
+def test_agreement_without_an_ota_term_fails():
+    with pytest.raises(DatasheetError, match="no ota or string term"):
+        datasheet.agreement({0: {"string": 1.0}, 1: {"ota": 1.0, "string": 0.1}})
