@@ -86,15 +86,17 @@ fix, and the bench, row or planted fault that covers it in this project.
        flicker corner leaves under 16% of margin to 35 uVrms.
      - OTA noise budgeted at ss and 70 C: 12 nV/rtHz white with its
        f^-1.2 flicker part equal at 700 Hz.
-     - Row noise_hi at tt and ss, 0 and 70 C. Row model_noise is open until
-       the model is built.
+     - Row noise_hi at tt and ss, 0 and 70 C. Row model_noise at every
+       corner, whose comparison also runs at 0 and 70 C at tt and ss.
    * - 9
      - Moderate
      - 60 kOhm range: a DC noise gain of 33 turns 3 mV of offset into
        100 mV at the output, which steps at each toggle.
-     - OTA offset under 2 mV at 3 sigma, carried in the ratio budget.
-     - Row range_ratio_mismatch (30 samples). Bench tia prints the output's
-       DC level (vout_dc_mv).
+     - OTA offset under 2 mV at 3 sigma.
+     - Row range_ratio_mismatch, 30 samples at tt, which draw the OTA's
+       offset with every other mismatch. The model's ratio budget has no
+       offset term. Bench tia prints the output's DC level (vout_dc_mv),
+       which no row judges.
    * - 10
      - Moderate
      - The gain deficit at 1 kHz was counted as 1/T, but the rows divide by
@@ -114,7 +116,9 @@ fix, and the bench, row or planted fault that covers it in this project.
        maximum, and sense-gate mismatch differs between the ranges.
      - flat_db and zt_kohm are printed as magnitudes. Sense-gate mismatch
        enters as its difference over 54 kOhm.
-     - Rows flatness and range_ratio_mismatch.
+     - Row flatness for the droop. Row range_ratio_mismatch, 30 samples at
+       tt, for the sense gates' mismatch, which the model's ratio budget
+       leaves out.
 
 Review of the first circuit
 ===========================
@@ -176,3 +180,110 @@ were repaired before the core was drawn.
        through both edges. Each instant after an edge is compared with the
        same instant one period later, to 1% of the full-scale peak.
      - Row toggle_settle at every corner, ``tests/test_settle.py``.
+
+Review of the drawn core, the model and the datasheet
+=====================================================
+
+The drawn core, the model and the datasheet were reviewed by reading the
+layout script, the model, its bench and the datasheet builder, by drawing
+the core again and measuring its geometry, by a whole sign-off run on a
+fresh clone, and by running the peaking, supply rejection and overload
+benches on the extracted core. Every locked row was met. Findings 17 to 21
+were repaired in the model, its bench and the datasheet builder, and
+findings 22 to 25 in the hard block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 17
+     - Serious
+     - The model's block simulations used the schematics of pura_ota and
+       pura_range, while its comparison ran on the extracted core. Its
+       planted fault changed the schematic alone, which LVS would refuse,
+       so no layout slip could move the model.
+     - ``benches/model/ota.sp`` and ``network.sp`` instantiate pura_core
+       from the sign-off netlist and reach it through its ports, with AMP
+       joined to FORCE or left open. ``tests/faults/short_mirror_loads.patch``
+       writes the mirror loads at 0.35 um in the schematic and draws them
+       so in ``layout/core.py``, and its fault entry redraws the core.
+     - Bench model on the extracted core at every corner. Fault
+       short_mirror_loads must fail ratio_budget; on a patched copy it
+       reached 0.495 dB at ff, and model_noise missed by 14 to 17 dB.
+   * - 18
+     - Serious
+     - The datasheet said that the run's recorded inputs matched its
+       commit, but the sign-off records no file of ``pura/`` or
+       ``benches/model/``, so a changed model went unnoticed.
+     - ``make signoff`` writes the commit beside each run. The builder
+       compares ``pura/`` and ``benches/model/`` with it and names every
+       file that differs.
+     - ``tests/test_datasheet.py``, with a model file changed, added and
+       committed after the run.
+   * - 19
+     - Moderate
+     - The datasheet's netlist column and its sentences about the
+       extracted core were fixed text, and the THD caption's 25 uA and
+       24 uA were constants.
+     - Each row's netlist is read from the run: the netlist column of its
+       values.csv and the header of each cell in its benches' netlists.
+       The THD caption keeps only figures of the run.
+     - ``tests/test_datasheet.py``, with a run that holds a schematic
+       block and runs that contradict their values.csv.
+   * - 20
+     - Moderate
+     - The model was compared with the transistors only at each corner's
+       own temperature, never at ss and 70 C where noise_hi is worst, and
+       the datasheet did not say why the agreement is so close.
+     - The comparison also runs at 0 and 70 C at tt and ss, with the block
+       simulations repeated there, and model_noise is the worst of all.
+       The datasheet gives the OTA's share of the output noise and what
+       the 1 dB row cannot see.
+     - Row model_noise at ss, which includes 70 C (0.045 dB).
+   * - 21
+     - Minor
+     - This table said that the offset and the sense gates' mismatch were
+       carried in the ratio budget, which has neither term, and row 8
+       still called model_noise open.
+     - Rows 8, 9 and 12 name what covers each case.
+     - Reading this table.
+   * - 22
+     - Serious
+     - The hard block could not be placed: pura_bias and pura_rout had no
+       layout, the top cell had no layout, abstract or netlist view, and
+       the core alone was 74,796 um2 with its MIM bank beside a half-empty
+       device row.
+     - Every block drawn, the top drawn whole with its LEF and Verilog
+       views, stacked MIM and a packed device row, the whole block at most
+       0.06 mm2.
+     - drc, lvs, pex and lef of the top in ``signoff/pura_top.toml``. The
+       front end's rows in ``signoff/pura.toml`` on drawn blocks only. The
+       area read from the top's GDS.
+   * - 23
+     - Moderate
+     - The string's met1 arches added about 220 Ohm to the 60 kOhm path
+       and 3 Ohm to the 6 kOhm path (+0.025 dB), which capacitance-only
+       extraction, LVS and the centroid test cannot see.
+     - Arches sized so that their resistance is in the units' ratio, and
+       each range's sense connection on its own wire.
+     - The arch-sum test in ``tests/test_layout.py``. The extraction of
+       pura_core with wire resistance, recorded in the design notes.
+   * - 24
+     - Moderate
+     - TIN was the met4 top plate of 30 MIM units, open to whatever the
+       integrator routes on met5 above.
+     - TIN on met4 between plates of T1 or T10 in the stacked bank, and
+       met5 under OBS over the bank in the LEF.
+     - lef check of ``signoff/pura_top.toml``. The top's extraction.
+   * - 25
+     - Minor
+     - TIN's riser and channel track ran beside AMP's for about 131 um and
+       80 um (29 fF).
+     - TIN, the Miller node and AMP leave the OTA on the side nearest the
+       string, with VSS beside TIN.
+     - The top's extraction (coupling from TIN to AMP and OUT).
