@@ -51,6 +51,18 @@ draws 2.5 uA at tt beside IREF, of which the running start-up leg takes
 2.5% at ss and 1.6% at ff (scratch DC runs of pura_bias with the kit's
 corner models).
 
+Every bench of the front end judges the reference alive by the current
+drawn from the fixture's cell source, -i(vcell), because a probe on XMOUT
+is lost once pura_bias is simulated from its extraction, where devices are
+renumbered. A live front end drew 41.7 to 54.2 uA at tt (the stab bench's
+signal peaks and the noise bench at 0 and 70 C), 38.3 uA at ss and 63.3 uA
+at ff in the runs of ``signoff sim`` on commit 565906b and c7ed336. A run
+that draws under 10 uA prints no figure. This threshold stands once, as
+``.csparam supply_dead_ua`` in ``benches/fixture.inc`` for the decks and as
+``SUPPLY_DEAD_UA`` in ``pura/wrdata.py`` for the post steps, and a test
+holds the two equal. The startup bench keeps reading IREF through its own
+source, outside the IP.
+
 2. Range gates
 --------------
 
