@@ -1021,19 +1021,21 @@ def provenance(facts):
     else:
         lines.append(f"The circuit files and decks that it recorded match the files of {facts['tree']}.")
     if changes:
-        lines.append("The model and the post steps, which the sign-off does not record, differ from that commit in " +
+        lines.append(f"The model and the post steps, which the sign-off does not record, differ from commit {commit} in " +
                      ", ".join(f"{path} ({how})" for path, how in changes.items()) +
                      ", so this datasheet's model figures may not be those of the run.")
     else:
         lines.append(f"The model and the post steps ({' and '.join(f'{folder}/' for folder in MODEL_CODE)}), which the "
-                     "sign-off does not record, equal those of that commit.")
+                     f"sign-off does not record, equal those of commit {commit}.")
     corners = list(facts["corners"])
     schematic_rows = sorted({value["row"] for value in facts["values"] if value["netlist"] == "schematic"})
     lines.append(
         "Its extracted netlists equal those of the builder's own runs. The Netlist column names what each row's "
         "bench simulated in that run, read from the run's own netlists.")
     if schematic_rows:
-        lines.append(f"The sign-off marks {len(schematic_rows)} rows as simulated with a block on its schematic.")
+        count = len(schematic_rows)
+        lines.append(f"The sign-off marks {count} {'row' if count == 1 else 'rows'} as simulated with a block on its "
+                     "schematic.")
     lines.append(
         f"Minimum and maximum are taken over the {', '.join(corners[:-1])} and {corners[-1]} corners and over the "
         "conditions that each row names (both ranges and both coils unless stated), and the typical column gives "

@@ -705,3 +705,21 @@ def test_agreement_from_the_breakdown():
 def test_agreement_without_an_ota_term_fails():
     with pytest.raises(DatasheetError, match="no ota or string term"):
         datasheet.agreement({0: {"string": 1.0}, 1: {"ota": 1.0, "string": 0.1}})
+
+
+def provenance_facts(changes):
+    return {"reports": {"pura": {"version": "1.6c", "verdict": "PASS"}}, "run_commit": "565906b",
+            "model_changes": changes, "changed": [], "tree": "commit ff6767c", "open": [],
+            "corners": {"tt": {}, "ss": {}, "ff": {}}, "values": [{"row": "zt_lo", "netlist": "schematic"}]}
+
+
+def test_provenance_names_a_changed_model_file():
+    text = datasheet.provenance(provenance_facts({"pura/model.py": "changed since the run"}))
+    assert "made on commit 565906b" in text
+    assert "differ from commit 565906b in pura/model.py (changed since the run)" in text
+    assert "marks 1 row as simulated with a block on its schematic" in text
+
+
+def test_provenance_of_unchanged_model_code():
+    text = datasheet.provenance(provenance_facts({}))
+    assert "(pura/ and benches/model/), which the sign-off does not record, equal those of commit 565906b" in text
