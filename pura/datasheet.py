@@ -525,7 +525,7 @@ def model_code_changes(root, commit, uncommitted=()):
 # ------------------------------------------------ the hard block's views
 
 def hard_block(path, cell_name="pura"):
-    """(width, height, pins) of the top cell; pins is [(name, metal, box, edge)] in um."""
+    """(width, height, pins, child cells) of the top cell; pins is [(name, metal, box, edge)] in um."""
     path = require(path, "draw the hard block first")
     layout = db.Layout()
     layout.read(str(path))
@@ -552,7 +552,8 @@ def hard_block(path, cell_name="pura"):
                 raise DatasheetError(f"{path}: label {shape.dtext.string} on {metal} lies on no pin shape "
                                      f"({pin_layer[0]}/{pin_layer[1]})")
             pins.append((shape.dtext.string, metal, inside[0], pin_edge(inside[0], box)))
-    return box.width(), box.height(), pins
+    children = sorted(layout.cell(index).name for index in cell.each_child_cell())
+    return box.width(), box.height(), pins, children
 
 
 def pin_edge(pin, box, tolerance=1e-3):
@@ -1240,7 +1241,10 @@ def layout_section(facts):
 
 
 def views_section(facts):
-    width, height, pins = facts["hard_block"]
+    width, height, pins, children = facts["hard_block"]
+    if not children:
+        raise DatasheetError(f"{TOP_GDS}: the top cell pura places no cell")
+    placed = children[0] if len(children) == 1 else ", ".join(children[:-1]) + " and " + children[-1]
     pin_rows = [[f"`{name}`", metal, f"{box.left:.2f}, {box.bottom:.2f}", f"{box.right:.2f}, {box.top:.2f}", edge]
                 for name, metal, box, edge in pins]
     view_rows = [[view, ", ".join(files) if len(files) <= 3 else f"{files[0]} and {len(files) - 1} more"]
@@ -1248,8 +1252,8 @@ def views_section(facts):
     return [
         "## 9. Physical views",
         "",
-        f"The hard block is the top cell pura in {TOP_GDS}, with pura_bias, pura_core and pura_rout placed and "
-        f"wired. Its bounding box is {width:.2f} um by {height:.2f} um ({width * height:.0f} um2).",
+        f"The hard block is the top cell pura in {TOP_GDS}, which places {placed}. Its bounding box is "
+        f"{width:.2f} um by {height:.2f} um ({width * height:.0f} um2).",
         "",
         f"![pura layout](img/{TOP_PICTURE.name})",
         "",
@@ -1339,7 +1343,7 @@ def gather():
     require(ROOT / TOP_PICTURE, "run make picture")
     labels = netlist_labels(ROOT / SIGNOFF / "pura", values, specs)
     run_commit_name, uncommitted = run_commit(ROOT / RUN_COMMIT)
-    width, height, pins = hard_block(ROOT / TOP_GDS)
+    width, height, pins, children = hard_block(ROOT / TOP_GDS)
     parameters = read_model_parameters(ROOT / PARAMETERS)
     modelled = model_figures(parameters)
     signed_off = [value["value"] for value in selected(values, "ratio_budget", {}) if value["corner"] == "tt"]
@@ -1363,9 +1367,9 @@ def gather():
         "values": values,
         "labels": labels,
         "characteristics": characteristics_table(values, specs, labels),
-        "run_commit": run_commit_name,
+        "run_commit": run_commit_name[:7],
         "model_changes": model_code_changes(ROOT, run_commit_name, uncommitted),
-        "hard_block": (width, height, check_pins(pins, PINS, TOP_GDS)),
+        "hard_block": (width, height, check_pins(pins, PINS, TOP_GDS), children),
         "views": view_files(ROOT),
         "open": open_items(reports["pura"]) + open_items(reports["pura_core"]),
         "model": modelled,

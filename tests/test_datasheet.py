@@ -630,8 +630,9 @@ PIN_BOXES = [("VDD", "met4", (0, 140, 4, 150)), ("VSS", "met4", (196, 140, 200, 
 
 
 def test_hard_block_size_and_pins(tmp_path):
-    width, height, pins = datasheet.hard_block(top_gds(tmp_path / "pura.gds", PIN_BOXES))
+    width, height, pins, children = datasheet.hard_block(top_gds(tmp_path / "pura.gds", PIN_BOXES))
     assert (width, height) == pytest.approx((200.0, 150.0))
+    assert children == ["pura_core"]
     found = {name: (metal, (box.left, box.bottom, box.right, box.top), edge) for name, metal, box, edge in pins}
     assert found["TIN"] == ("met3", (0, 40, 2, 44), "left")
     assert found["RANGE"][2] == "right"
@@ -652,7 +653,7 @@ def test_label_without_pin_shape_fails(tmp_path):
 
 def test_missing_and_doubled_pins_fail(tmp_path):
     pins = [pin for pin in PIN_BOXES if pin[0] != "RANGE"] + [("TIN", "met4", (100, 0, 104, 2))]
-    _, _, found = datasheet.hard_block(top_gds(tmp_path / "pura.gds", pins))
+    _, _, found, _ = datasheet.hard_block(top_gds(tmp_path / "pura.gds", pins))
     with pytest.raises(DatasheetError, match="no pin for RANGE; more than one pin for TIN"):
         datasheet.check_pins(found, datasheet.PINS, "pura.gds")
 
