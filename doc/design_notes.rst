@@ -346,9 +346,9 @@ also at 0 and 70 C, which are the conditions of the noise rows. At each of
 those temperatures the block simulations are repeated, so the model is
 always compared with parameters taken at its own temperature. The
 model_noise figure is the worst error over every temperature, range and
-coil. Each run's supply current through its cell source must exceed
-10 uA, or the bench stops, because a dead reference would give the
-block simulations a silent OTA.
+coil. Every OTA and front-end run must draw over 10 uA from its cell
+source, or the bench stops, because a dead reference would give the model
+a silent OTA.
 
 The OTA's gain in the 6 kOhm range is 117 to 134, well under the 200 that
 the ota bench reads with the coil as the string's far end, because the
