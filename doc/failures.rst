@@ -179,3 +179,15 @@ in the stub's outer half only, under the riser.
 ``pura``, which the measurement package already holds once any other test
 has run, so the top's tests failed in the whole suite and passed alone. The
 tests load the script by its path under another module name.
+
+8. Model and its planted fault
+------------------------------
+
+**Short loads could not be drawn in the load rows.** The mirror-load fault
+first set the load rows' gate length to 0.35 um and nothing else. The rows
+shrank, the VDD, mirror and OUT trunks beside them moved into the input
+rows' span and crossed their VSS tracks, and the 1 um met1 straps of
+neighbouring strips overlapped at the 0.64 um pitch, so LVS found VDD
+shorted to the substrate and to stage1. The fault now keeps the rows'
+footprint of 8 um gates and narrows each strap to the pitch less 0.14 um.
+Its extraction then matches the faulty schematic.
