@@ -160,6 +160,19 @@ def res_strip(cell, x, y, width, length, implants=True):
         cuts(cell, "mcon", *box)
 
 
+def res_strip_across(cell, x, y, width, length, implants=True):
+    """Horizontal res_high_po strip with its lower left poly corner at (x, y),
+    the vertical strip mirrored about the diagonal."""
+    layout = cell.layout()
+    scratch = layout.create_cell(cell.name + "_strip")
+    res_strip(scratch, 0, 0, width, length, implants)
+    flip = db.Trans(db.Trans.M45, db.Vector(round(snap(x) / layout.dbu), round(snap(y) / layout.dbu)))
+    for index in layout.layer_indices():
+        for shape in scratch.shapes(index).each():
+            cell.shapes(index).insert(shape.box.transformed(flip))
+    layout.delete_cell(scratch.cell_index())
+
+
 def ptap(cell, x1, y1, x2, y2):
     """Substrate tap strip with li and met1 over the whole box."""
     rect(cell, "tap", x1, y1, x2, y2)

@@ -6,11 +6,12 @@ import argparse
 
 import klayout.db as db
 
-from kit import HEAD, cuts, layer, new_layout, picture, ptap, rect, res_implants, res_strip, snap
+from kit import HEAD, cuts, layer, new_layout, picture, ptap, rect, res_implants, res_strip_across, snap
 
 # ============================================================================
 # Geometry
 # ============================================================================
+# The strips lie along x, stacked dummy, strip, dummy over a substrate tap.
 WIDTH       = 2.85     # characterised width, also for the dummies
 LENGTH      = 33.74
 GAP         = 0.6      # strip to strip inside one rpm
@@ -22,6 +23,7 @@ PORTS       = ("SENSE", "OUT", "VSS")
 STRIP_Y     = snap(TAP_HEIGHT + TAP_GAP)
 TOTAL       = snap(LENGTH + 2 * HEAD)
 HEAD_BOX    = HEAD + 0.08
+BAR         = 1.0      # met1 from the tap to the upper dummy
 
 
 def label(cell, net, x1, y1, x2, y2):
@@ -42,41 +44,50 @@ def via_stack(cell, x1, y1, x2, y2):
 def draw_rout(layout):
     cell = layout.create_cell("pura_rout")
     pitch = snap(WIDTH + GAP)
-    x = [0.0, pitch, snap(2 * pitch)]
-    top = snap(STRIP_Y + TOTAL)
+    y = [STRIP_Y, snap(STRIP_Y + pitch), snap(STRIP_Y + 2 * pitch)]
+    top = snap(y[2] + WIDTH)
 
     # dummy, strip, dummy
-    res_strip(cell, x[0], STRIP_Y, WIDTH, LENGTH, implants=False)
-    res_strip(cell, x[1], STRIP_Y, WIDTH, LENGTH, implants=False)
-    res_strip(cell, x[2], STRIP_Y, WIDTH, LENGTH, implants=False)
-    res_implants(cell, x[0], STRIP_Y, x[2] + WIDTH, top)
+    res_strip_across(cell, 0, y[0], WIDTH, LENGTH, implants=False)
+    res_strip_across(cell, 0, y[1], WIDTH, LENGTH, implants=False)
+    res_strip_across(cell, 0, y[2], WIDTH, LENGTH, implants=False)
+    res_implants(cell, 0, y[0], TOTAL, top)
 
-    # substrate tap under the row, dummies tied to it
-    ptap(cell, x[0], 0, x[2] + WIDTH, TAP_HEIGHT)
-    rect(cell, "psdm", x[0] - 0.11, TAP_HEIGHT, x[2] + WIDTH + 0.11, STRIP_Y)
-    for left in (x[0], x[2]):
-        middle = left + WIDTH / 2
-        rect(cell, "met1", middle - 0.5, TAP_HEIGHT, middle + 0.5, top - 0.5)
+    # substrate tap under the row
+    ptap(cell, 0, 0, TOTAL, TAP_HEIGHT)
+    rect(cell, "psdm", -0.11, TAP_HEIGHT, TOTAL + 0.11, STRIP_Y)
+
+    # dummies to the tap: the lower one's heads straight down, the upper one
+    # along its body and down a bar that crosses the strip's body on met1
+    for x1 in (0, snap(TOTAL - HEAD_BOX)):
+        rect(cell, "met1", x1, TAP_HEIGHT, x1 + HEAD_BOX, y[0])
+    middle = snap(y[2] + WIDTH / 2)
+    rect(cell, "met1", HEAD_BOX, middle - BAR / 2, TOTAL - HEAD_BOX, middle + BAR / 2)
+    bar = snap(TOTAL / 2 - BAR / 2)
+    rect(cell, "met1", bar, TAP_HEIGHT, bar + BAR, middle)
 
     # pads on the bounding box
     bounds = cell.dbbox()
     south, west, north = bounds.bottom, bounds.left, bounds.top
-    centre = snap(x[1] + WIDTH / 2)
+    head_low, head_high = snap(y[1] + 0.1), snap(y[1] + WIDTH - 0.1)
 
-    sense = (snap(centre - PAD / 2), snap(north - PAD), snap(centre + PAD / 2), north)
-    rect(cell, "met2", sense[0], top - HEAD_BOX + 0.1, sense[2], top - 0.1)
-    cuts(cell, "via", sense[0], top - HEAD_BOX + 0.1, sense[2], top - 0.1)
-    cuts(cell, "via2", sense[0], sense[1], sense[2], top - 0.1)
-    label(cell, "SENSE", *sense)
-
-    # OUT leaves the lower head on met2 over the left dummy's head
-    out = (west, STRIP_Y, snap(west + PAD), snap(STRIP_Y + PAD))
-    rect(cell, "met2", west, STRIP_Y + 0.1, x[1] + WIDTH, STRIP_Y + HEAD_BOX - 0.1)
-    cuts(cell, "via", x[1], STRIP_Y + 0.1, x[1] + WIDTH, STRIP_Y + HEAD_BOX - 0.1)
-    cuts(cell, "via2", west, STRIP_Y + 0.1, snap(west + PAD), snap(STRIP_Y + PAD))
+    # OUT on the strip's west head
+    out = (west, head_low, snap(west + PAD), snap(head_low + PAD))
+    rect(cell, "met2", west, head_low, HEAD_BOX, head_high)
+    cuts(cell, "via", 0.1, head_low, HEAD_BOX - 0.1, head_high)
+    cuts(cell, "via2", *out)
     label(cell, "OUT", *out)
 
-    vss = (snap(x[2] + WIDTH - PAD), south, snap(x[2] + WIDTH), snap(south + PAD))
+    # SENSE rises from the east head over the upper dummy's head
+    east = snap(TOTAL - HEAD_BOX)
+    sense = (snap(TOTAL - PAD), snap(north - PAD), TOTAL, north)
+    rect(cell, "met2", east, head_low, TOTAL, head_high)
+    rect(cell, "met2", sense[0], head_low, sense[2], north)
+    cuts(cell, "via", east + 0.1, head_low, TOTAL - 0.1, head_high)
+    cuts(cell, "via2", *sense)
+    label(cell, "SENSE", *sense)
+
+    vss = (snap(TOTAL * 0.75), south, snap(TOTAL * 0.75 + PAD), snap(south + PAD))
     via_stack(cell, vss[0], 0, vss[2], TAP_HEIGHT)
     label(cell, "VSS", *vss)
 
