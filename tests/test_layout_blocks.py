@@ -98,11 +98,12 @@ def test_met3_only_under_pads(reference, resistor):
 
 def test_reference_strips_characterised_with_dummies(reference):
     _, cell, _ = reference
-    bodies = sorted(boxes(cell, "polyres"), key=lambda body: body.left)
+    bodies = sorted(boxes(cell, "polyres"), key=lambda body: body.bottom)
     assert len(bodies) == 6
-    assert {body.width() for body in bodies} == {1410}
-    assert {body.height() for body in bodies} == {65320}
-    assert len({right.left - left.left for left, right in zip(bodies, bodies[1:])}) == 1
+    assert {body.height() for body in bodies} == {1410}
+    assert {body.width() for body in bodies} == {65320}
+    assert len({body.left for body in bodies}) == 1
+    assert len({upper.bottom - lower.bottom for lower, upper in zip(bodies, bodies[1:])}) == 1
 
 
 def test_output_strip_characterised_with_dummies(resistor):
@@ -125,7 +126,7 @@ def test_every_strip_width_is_characterised(reference, resistor):
 def test_mirror_centroids_coincide(reference):
     _, _, groups = reference
     mirror = groups["mirror"]
-    assert {net: len(pairs) for net, pairs in mirror.items()} == {"IREF": 4, "pgate": 2, "ngate": 2, "cgate": 1}
+    assert {net: len(pairs) for net, pairs in mirror.items()} == {"IREF": 8, "pgate": 4, "ngate": 4, "cgate": 2}
     centres = {net: (sum(x for x, _ in pairs) / len(pairs), sum(y for _, y in pairs) / len(pairs))
                for net, pairs in mirror.items()}
     reference_centre = centres["cgate"]
@@ -155,10 +156,21 @@ def test_output_resistor_fits_the_strip(resistor):
     assert outline.height() <= 36 and outline.width() <= 45
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the reference is 4,823 um2 against an aim of 3,500 um2")
+@pytest.mark.xfail(strict=True, reason="listed miss: the reference is 4,621 um2 against an aim of 3,500 um2")
 def test_reference_inside_area_aim(reference):
     assert reference[1].dbbox().area() <= 3500
 
 
 def test_reference_inside_its_floorplan(reference):
     assert reference[1].dbbox().area() <= 5000
+
+
+def test_reference_fits_the_strip(reference):
+    outline = reference[1].dbbox()
+    assert outline.height() <= 36 and outline.width() <= 160
+
+
+def test_subcells_carry_their_block_name(reference, resistor):
+    for cell in (reference[1], resistor[1]):
+        for index in cell.each_child_cell():
+            assert cell.layout().cell(index).name.startswith(cell.name + "_")
