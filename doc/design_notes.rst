@@ -405,36 +405,43 @@ the two ranges' errors came closer and the budget fell to 0.080 dB at tt.
 pura_bias is drawn by ``layout/bias.py`` and pura_rout by
 ``layout/rout.py`` (``make gds``). Both blocks are wired on li, met1 and
 met2 only, and use met3 for their port pads alone, so the top cell can route
-met3 and met4 over them.
+met3 and met4 over them. Both lie flat, with every resistor strip along x,
+so that they share one strip under the core that is at most 36 um tall.
 
 The reference is drawn as follows:
 
-- The four strips of the 61 kOhm resistor (1.41 um by 65.32 um) stand side
-  by side in one rpm between two dummy strips of the same size, and are
-  joined head to head in series. The dummies' heads are tied to the
-  substrate taps on both sides of the column.
-- XMP1, XMP2, XMP3 and XMOUT are 18 fingers of 8/8, paired around their
-  drain stripes, in a 3 by 3 array of finger pairs whose rows read XMOUT,
-  XMP1, XMOUT, then XMP2, XMP3, XMP2, then XMOUT, XMP1, XMOUT. Every device
-  has its centroid at the centre pair.
-- XMN1 is 16 fingers of 25/2 in two islands of eight on either side of XMN2
-  (two fingers), so the 1:8 pair is common-centroid along its row. XMC1 (two
-  fingers of 25/1) and XMCB, drawn on its side, close the row.
-- The start-up stack is eight 0.42/20 devices in four rows of two, in the
-  mirror's n-well, with XMSD and XMSK beside it outside the well. XMSK sits
-  directly over the drain of XMC1, which it shares.
-- Every PMOS is pfet_01v8_lvt in one n-well tied to VDD by three tap strips,
-  and every NMOS row has a substrate tap on both sides.
-- A channel between the resistor column and the devices carries the met1
-  trunks of VDD, pgate, ngate, cgate and IREF, and every net leaves the
-  devices on met2.
+- The NMOS pair sits at the left. XMN1 is 16 fingers of 25/2 in two islands
+  of eight on either side of XMN2 (two fingers), so the 1:8 pair is
+  common-centroid along its row. XMC1 (two fingers of 25/1) and XMCB, drawn
+  on its side, close the row. A substrate rail runs under the row and a tap
+  strip over it, joined by a met1 link at the left edge.
+- A channel right of the pair carries the met1 trunks of IREF, ngate,
+  pgate, cgate and VDD, and every net leaves its devices on met2.
+- XMP1, XMP2, XMP3 and XMOUT are 36 fingers of 4/8 in three rows of twelve.
+  Each row holds three cells of two finger pairs, paired around their drain
+  stripes, and the rows read XMOUT, XMP1, XMOUT, then XMP2, XMP3, XMP2, then
+  XMOUT, XMP1, XMOUT. Every device has its centroid at the centre cell. The
+  grid spans the block right of the channel, with an n-well tap strip above
+  and below it.
+- Under the grid, XMSD and XMSK stand on the rail next to the channel, and
+  the start-up stack of eight 0.42/20 devices follows in eight rows of one,
+  in the grid's n-well. Its gates share a met1 riser, and its kick end is
+  the lower left stripe, beside XMSD's drain.
+- The four strips of the 61 kOhm resistor (1.41 um by 65.32 um) lie along x
+  in one rpm between two dummy strips of the same size, right of the stack,
+  and are joined head to head in series. The dummies' heads are tied to the
+  substrate taps under and over the row. rtop runs on met2 along the rail
+  from XMN1's sources to R1's head.
 
 The schematic gives each device its drawn finger count and junction areas
 (a shared stripe split between its devices), holds the two dummy strips with
-both ends on VSS, and has lost its estimated wire loads, because LVS refuses
-ideal elements. The output resistor is one strip of 2.85 um by 33.74 um
-between two dummies of the same size, over a substrate tap strip. As in
-pura_range, the dummies are res_high_po with both ends on VSS.
+both ends on VSS, and has no estimated wire loads, because LVS refuses ideal
+elements. Each start-up device now has both of its stripes to itself. The
+output resistor is one strip of 2.85 um by 33.74 um between two dummies of
+the same size, all three along x over a substrate tap strip. The lower
+dummy's heads drop onto the tap, and the upper dummy is tied down by a met1
+bar that crosses the body of the strip. As in pura_range, the dummies are
+res_high_po with both ends on VSS.
 
 Each port is a 2 by 2 um met3 pad with its pin shape and label, on the
 cell's bounding box. The table gives the pads in um from each cell's lower
@@ -443,25 +450,28 @@ left corner, which is its origin.
 =========  ======================  =====  =====  =========================
 Cell       Size                    Port   Edge   Pad
 =========  ======================  =====  =====  =========================
-pura_bias  68.12 x 70.805 um       VDD    south  (13.385, 0) (15.385, 2)
-                                   VSS    south  (18.185, 0) (20.185, 2)
-                                   IREF   north  (15.885, 68.805) (17.885, 70.805)
-pura_rout  10.15 x 39.225 um       SENSE  north  (4.075, 37.225) (6.075, 39.225)
-                                   OUT    west   (0, 1.125) (2, 3.125)
-                                   VSS    south  (7.95, 0) (9.95, 2)
+pura_bias  153.685 x 30.07 um      VDD    south  (52.635, 0) (54.635, 2)
+                                   VSS    south  (1.325, 0) (3.325, 2)
+                                   IREF   north  (49.135, 28.07) (51.135, 30.07)
+pura_rout  38.3 x 11.075 um        SENSE  north  (36.1, 9.075) (38.1, 11.075)
+                                   OUT    west   (0, 4.675) (2, 6.675)
+                                   VSS    south  (28.625, 0) (30.625, 2)
 =========  ======================  =====  =====  =========================
 
-pura_rout takes 398 um2, inside its aim of 400 um2. pura_bias takes
-4,823 um2 against an aim of 3,500 um2, and the test of that aim is kept as
-an expected failure. The schematic's sizes set most of it: the gates alone
-take 2,200 um2 (1,152 um2 of PMOS mirror at L = 8 um and 900 um2 of NMOS
-pair), the resistor column is 70.8 um tall and sets the block's height, and
-the 50 um wide mirror array sets the device column's width. The device
-column is 9 um shorter than the resistor, and about 450 um2 over the mirror
-is empty.
+pura_bias takes 4,621 um2 against an aim of 3,500 um2, and the test of that
+aim is kept as an expected failure. The schematic's sizes set most of it:
+the gates alone take 2,200 um2 (1,152 um2 of PMOS mirror at L = 8 um and
+900 um2 of NMOS pair), and the resistor row is 70.7 um long. The pair sets
+the block's height at the left and the mirror grid its width, which is
+about 2 um more than the stack and the resistor row under it need. Both
+blocks fit the strip of the hard block (section 11 of the architecture) at
+30.07 um tall, against 70.8 um before they were laid flat. pura_rout takes
+424 um2 against its aim of 400 um2, because the rpm overhang and the tap
+now lie along the 38 um side, and that test is kept as an expected failure
+too.
 
 The figures below come from ``signoff run signoff/pura_bias.toml`` and
-``signoff run signoff/pura_rout.toml`` on commit c6c3c89, each with SIGNOFF
+``signoff run signoff/pura_rout.toml`` on commit d48d2b5, each with SIGNOFF
 PASS. Each row was simulated with its own block extracted with capacitance,
 and the ac bench kept the other blocks schematic.
 
@@ -470,8 +480,8 @@ Check                       pura_bias                        pura_rout
 ==========================  ===============================  ===============================
 DRC, KLayout and Magic      no violation                     no violation
 LVS                         24 devices and 3 ports match     3 devices and 3 ports match
-Wiring capacitance          508.6 fF                         4.8 fF
-Row                         startup, 5.08 us worst (ss)      zt_lo, 5.953 kOhm (tt)
+Wiring capacitance          573.3 fF                         4.7 fF
+Row                         startup, 5.15 us worst (ss)      zt_lo, 5.953 kOhm (tt)
 Planted fault               open_kick_via, caught            narrow_output_resistor, caught
 ==========================  ===============================  ===============================
 
@@ -481,19 +491,21 @@ supply ramp. With the 1000 us ramp t_on_us is 0 at every corner.
 ======  ==========  ========
 Corner  IREF        t_on_us
 ======  ==========  ========
-tt      1.993 uA    3.40 us
-ss      1.601 uA    5.08 us
-ff      2.630 uA    2.67 us
+tt      1.995 uA    3.36 us
+ss      1.602 uA    5.15 us
+ff      2.638 uA    2.84 us
 ======  ==========  ========
 
-The schematic starts in 4.63 us at ss (``signoff sim
-signoff/pura_bias.toml startup --schematic --corner ss``), so the drawn
-wiring adds about 0.45 us there. zt_lo reads 5.953 kOhm with both coils on
-the extracted output resistor, the same as on the schematic.
+The schematic starts in 4.63 us at ss, so the drawn wiring adds about
+0.5 us there. That schematic figure comes from the earlier commit c6c3c89
+(``signoff sim signoff/pura_bias.toml startup --schematic --corner ss``)
+and was not run again after the junction areas of the mirror and the stack
+changed. zt_lo reads 5.953 kOhm with both coils on the extracted output
+resistor, the same as on the schematic.
 
-With the via between the top of the start-up stack and the kick node left
-out (``tests/faults/open_kick_via.patch``), the reference stays dead at ss
-with both ramps (IREF near 8 pA), and at tt it starts by leakage alone
-after 128.8 us. With the output strip drawn at 1.41 um
-(``tests/faults/narrow_output_resistor.patch``), zt_lo falls to
+With the via between the kick end of the start-up stack and the kick node
+left out (``tests/faults/open_kick_via.patch``), the reference stays dead
+at ss with both ramps (IREF near 14 pA), at tt it starts by leakage alone
+after 88.6 us, and at ff after 6.87 us. With the output strip drawn at
+1.41 um (``tests/faults/narrow_output_resistor.patch``), zt_lo falls to
 5.537 kOhm.
