@@ -146,7 +146,6 @@ def test_pair_is_common_centroid(reference):
 
 # ------------------------------------------------ area
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the flat output resistor is 424 um2 against an aim of 400 um2")
 def test_output_resistor_inside_area_aim(resistor):
     assert resistor[1].dbbox().area() <= 400
 
