@@ -347,21 +347,19 @@ def draw_bias(layout):
     rect(cell, "met2", foot[0] + 0.1, RTOP_Y - 0.2, foot[1] - 0.1, r1[1] - 0.1)
     cuts(cell, "via", foot[0] + 0.1, r1[0] + 0.1, foot[1] - 0.1, r1[1] - 0.1)
 
-    # mirror grid over the stack and the resistor, tapped above and below
+    # Mirror grid over the stack and the resistor. Its one tap strip lies
+    # under it, which keeps the top row's far edge 14.1 um from the tap.
     grid_tap = snap(row_top + WELL_GAP + 0.18)
     grid_right = snap(n0 + 12 * (MIRROR_L + 0.29) + 0.29)
     ntap(cell, n0, grid_tap, grid_right, grid_tap + TAP)
     channel.stub("VDD", n0 + 0.3, snap(grid_tap + TAP / 2))
     stripe(cell, vdd_x, stack_top - 0.485, grid_tap)
     grid_right, grid_top, mirror = draw_mirror(cell, channel, n0, snap(grid_tap + TAP + TAP_GAP))
-    top_tap = snap(grid_top + ROW_GAP)
-    ntap(cell, n0, top_tap, grid_right, top_tap + TAP)
-    channel.stub("VDD", n0 + 0.3, snap(top_tap + TAP / 2))
 
     # one n-well for the stack and the grid
     well = db.Region()
     for x1, y1, x2, y2 in ((s0 - 0.18, KICK_Y - 0.18, s0 + 2 * 0.29 + KICK_L + 0.18, grid_tap),
-                           (n0 - 0.18, snap(grid_tap - 0.18), grid_right + 0.18, snap(top_tap + TAP + 0.18))):
+                           (n0 - 0.18, snap(grid_tap - 0.18), grid_right + 0.18, grid_top)):
         well += db.Region(box(layout, x1, y1, x2, y2))
     cell.shapes(layer(layout, "nwell")).insert(well.merged())
 

@@ -144,6 +144,27 @@ def test_pair_is_common_centroid(reference):
     assert (inner[0][0] + inner[0][1]) / 2 == pytest.approx(centre, abs=1e-3)
 
 
+def far_from_taps(cell):
+    """Diffusion more than 15 um from every tap."""
+    layout = cell.layout()
+    diffusion = kit.db.Region(cell.begin_shapes_rec(kit.layer(layout, "diff")))
+    taps = kit.db.Region(cell.begin_shapes_rec(kit.layer(layout, "tap")))
+    assert not diffusion.is_empty()
+    return diffusion.not_(taps.sized(15000, 15000, 2))
+
+
+def test_every_diffusion_near_a_tap(reference):
+    assert far_from_taps(reference[1]).is_empty()
+
+
+def test_tap_check_sees_a_far_diffusion():
+    layout = kit.new_layout()
+    cell = layout.create_cell("pura_probe")
+    kit.rect(cell, "tap", 0, 0, 1, 1)
+    kit.rect(cell, "diff", 0, 16.5, 1, 17)
+    assert not far_from_taps(cell).is_empty()
+
+
 # ------------------------------------------------ area
 
 def test_output_resistor_inside_area_aim(resistor):
@@ -155,7 +176,7 @@ def test_output_resistor_fits_the_strip(resistor):
     assert outline.height() <= 36 and outline.width() <= 45
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the reference is 4,621 um2 against an aim of 3,500 um2")
+@pytest.mark.xfail(strict=True, reason="listed miss: the reference is 4,458 um2 against an aim of 3,500 um2")
 def test_reference_inside_area_aim(reference):
     assert reference[1].dbbox().area() <= 3500
 
