@@ -421,8 +421,8 @@ The reference is drawn as follows:
   Each row holds three cells of two finger pairs, paired around their drain
   stripes, and the rows read XMOUT, XMP1, XMOUT, then XMP2, XMP3, XMP2, then
   XMOUT, XMP1, XMOUT. Every device has its centroid at the centre cell. The
-  grid spans the block right of the channel, with an n-well tap strip above
-  and below it.
+  grid spans the block right of the channel over one n-well tap strip,
+  which keeps the far edge of the top row 14.1 um from the tap.
 - Under the grid, XMSD and XMSK stand on the rail next to the channel, and
   the start-up stack of eight 0.42/20 devices follows in eight rows of one,
   in the grid's n-well. Its gates share a met1 riser, and its kick end is
@@ -438,10 +438,10 @@ The schematic gives each device its drawn finger count and junction areas
 both ends on VSS, and has no estimated wire loads, because LVS refuses ideal
 elements. Each start-up device now has both of its stripes to itself. The
 output resistor is one strip of 2.85 um by 33.74 um between two dummies of
-the same size, all three along x over a substrate tap strip. The lower
-dummy's heads drop onto the tap, and the upper dummy is tied down by a met1
-bar that crosses the body of the strip. As in pura_range, the dummies are
-res_high_po with both ends on VSS.
+the same size, all three along x, with a substrate tap strip at their west
+end. Each dummy's west head is tied to the tap and its heads are joined by
+met1 along its body. As in pura_range, the dummies are res_high_po with
+both ends on VSS.
 
 Each port is a 2 by 2 um met3 pad with its pin shape and label, on the
 cell's bounding box. The table gives the pads in um from each cell's lower
@@ -450,28 +450,26 @@ left corner, which is its origin.
 =========  ======================  =====  =====  =========================
 Cell       Size                    Port   Edge   Pad
 =========  ======================  =====  =====  =========================
-pura_bias  153.685 x 30.07 um      VDD    south  (52.635, 0) (54.635, 2)
+pura_bias  153.685 x 29.01 um      VDD    south  (52.635, 0) (54.635, 2)
                                    VSS    south  (1.325, 0) (3.325, 2)
-                                   IREF   north  (49.135, 28.07) (51.135, 30.07)
-pura_rout  38.3 x 11.075 um        SENSE  north  (36.1, 9.075) (38.1, 11.075)
-                                   OUT    west   (0, 4.675) (2, 6.675)
-                                   VSS    south  (28.625, 0) (30.625, 2)
+                                   IREF   north  (49.135, 27.01) (51.135, 29.01)
+pura_rout  39.225 x 10.15 um       SENSE  north  (37.025, 8.15) (39.025, 10.15)
+                                   OUT    west   (0, 3.75) (2, 5.75)
+                                   VSS    south  (0, 0) (2, 2)
 =========  ======================  =====  =====  =========================
 
-pura_bias takes 4,621 um2 against an aim of 3,500 um2, and the test of that
+pura_bias takes 4,458 um2 against an aim of 3,500 um2, and the test of that
 aim is kept as an expected failure. The schematic's sizes set most of it:
 the gates alone take 2,200 um2 (1,152 um2 of PMOS mirror at L = 8 um and
-900 um2 of NMOS pair), and the resistor row is 70.7 um long. The pair sets
-the block's height at the left and the mirror grid its width, which is
-about 2 um more than the stack and the resistor row under it need. Both
-blocks fit the strip of the hard block (section 11 of the architecture) at
-30.07 um tall, against 70.8 um before they were laid flat. pura_rout takes
-424 um2 against its aim of 400 um2, because the rpm overhang and the tap
-now lie along the 38 um side, and that test is kept as an expected failure
-too.
+900 um2 of NMOS pair), and the resistor row is 70.7 um long. The mirror
+grid sets the block's width, about 2 um more than the stack and the
+resistor row under it need, and also its height, 1.7 um more than the
+pair's. Both blocks fit the strip of the hard block (section 11 of the
+architecture) at 29.01 um tall, against 70.8 um before they were laid flat.
+pura_rout takes 398 um2, inside its aim of 400 um2.
 
 The figures below come from ``signoff run signoff/pura_bias.toml`` and
-``signoff run signoff/pura_rout.toml`` on commit d48d2b5, each with SIGNOFF
+``signoff run signoff/pura_rout.toml`` on commit 145acb0, each with SIGNOFF
 PASS. Each row was simulated with its own block extracted with capacitance,
 and the ac bench kept the other blocks schematic.
 
@@ -480,7 +478,7 @@ Check                       pura_bias                        pura_rout
 ==========================  ===============================  ===============================
 DRC, KLayout and Magic      no violation                     no violation
 LVS                         24 devices and 3 ports match     3 devices and 3 ports match
-Wiring capacitance          573.3 fF                         4.7 fF
+Wiring capacitance          547.8 fF                         5.3 fF
 Row                         startup, 5.15 us worst (ss)      zt_lo, 5.953 kOhm (tt)
 Planted fault               open_kick_via, caught            narrow_output_resistor, caught
 ==========================  ===============================  ===============================
@@ -491,21 +489,19 @@ supply ramp. With the 1000 us ramp t_on_us is 0 at every corner.
 ======  ==========  ========
 Corner  IREF        t_on_us
 ======  ==========  ========
-tt      1.995 uA    3.36 us
+tt      1.995 uA    3.34 us
 ss      1.602 uA    5.15 us
-ff      2.638 uA    2.84 us
+ff      2.638 uA    2.83 us
 ======  ==========  ========
 
-The schematic starts in 4.63 us at ss, so the drawn wiring adds about
-0.5 us there. That schematic figure comes from the earlier commit c6c3c89
-(``signoff sim signoff/pura_bias.toml startup --schematic --corner ss``)
-and was not run again after the junction areas of the mirror and the stack
-changed. zt_lo reads 5.953 kOhm with both coils on the extracted output
+The schematic starts in 4.54 us at ss (``signoff sim
+signoff/pura_bias.toml startup --schematic --corner ss`` on the same
+commit), so the drawn wiring adds about 0.6 us there. zt_lo reads 5.953 kOhm with both coils on the extracted output
 resistor, the same as on the schematic.
 
 With the via between the kick end of the start-up stack and the kick node
 left out (``tests/faults/open_kick_via.patch``), the reference stays dead
 at ss with both ramps (IREF near 14 pA), at tt it starts by leakage alone
-after 88.6 us, and at ff after 6.87 us. With the output strip drawn at
+after 85.5 us, and at ff after 6.60 us. With the output strip drawn at
 1.41 um (``tests/faults/narrow_output_resistor.patch``), zt_lo falls to
 5.537 kOhm.

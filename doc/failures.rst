@@ -171,7 +171,10 @@ start-up devices changed the lines around XMSK that ``no_startup_leg.patch``
 holds as context. All three patches were rewritten against the new files.
 The kick via is now at the foot of the stack, and that patch says so.
 
-**The output resistor missed its area aim once laid flat.** Along x, the
-rpm overhang and the substrate tap add to the 38 um side, so pura_rout grew
-from 398 um2 to 424 um2 against its aim of 400 um2. The aim's test is kept
-as an expected failure.
+**The output resistor missed its area aim once laid flat.** With the strips
+along x over a tap strip, the tap, its gap and the rpm overhang added to the
+short side, and pura_rout grew from 398 um2 to 424 um2 against its aim of
+400 um2. The tap was moved to the west end, where the 0.2 um rpm overhang it
+replaces offsets most of it, and each dummy's heads were joined along its
+own body instead of through a bar across the strip. The block is 398 um2
+again.
