@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+sys.path.append(str(Path(__file__).resolve().parents[1] / "layout"))
 import core  # noqa: E402
 
 

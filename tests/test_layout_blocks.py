@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+sys.path.append(str(Path(__file__).resolve().parents[1] / "layout"))
 import bias  # noqa: E402
 import kit  # noqa: E402
 import rout  # noqa: E402
@@ -98,25 +98,27 @@ def test_met3_only_under_pads(reference, resistor):
 
 def test_reference_strips_characterised_with_dummies(reference):
     _, cell, _ = reference
-    bodies = sorted(boxes(cell, "polyres"), key=lambda body: body.left)
+    bodies = sorted(boxes(cell, "polyres"), key=lambda body: body.bottom)
     assert len(bodies) == 6
-    assert {body.width() for body in bodies} == {1410}
-    assert {body.height() for body in bodies} == {65320}
-    assert len({right.left - left.left for left, right in zip(bodies, bodies[1:])}) == 1
+    assert {body.height() for body in bodies} == {1410}
+    assert {body.width() for body in bodies} == {65320}
+    assert len({body.left for body in bodies}) == 1
+    assert len({upper.bottom - lower.bottom for lower, upper in zip(bodies, bodies[1:])}) == 1
 
 
 def test_output_strip_characterised_with_dummies(resistor):
     _, cell = resistor
-    bodies = sorted(boxes(cell, "polyres"), key=lambda body: body.left)
+    bodies = sorted(boxes(cell, "polyres"), key=lambda body: body.bottom)
     assert len(bodies) == 3
-    assert {body.width() for body in bodies} == {2850}
-    assert {body.height() for body in bodies} == {33740}
-    assert bodies[1].left - bodies[0].left == bodies[2].left - bodies[1].left
+    assert {body.height() for body in bodies} == {2850}
+    assert {body.width() for body in bodies} == {33740}
+    assert len({body.left for body in bodies}) == 1
+    assert bodies[1].bottom - bodies[0].bottom == bodies[2].bottom - bodies[1].bottom
 
 
 def test_every_strip_width_is_characterised(reference, resistor):
     for cell in (reference[1], resistor[1]):
-        assert {body.width() for body in boxes(cell, "polyres")} <= CHARACTERISED
+        assert {min(body.width(), body.height()) for body in boxes(cell, "polyres")} <= CHARACTERISED
 
 
 # ------------------------------------------------ matching
@@ -124,7 +126,7 @@ def test_every_strip_width_is_characterised(reference, resistor):
 def test_mirror_centroids_coincide(reference):
     _, _, groups = reference
     mirror = groups["mirror"]
-    assert {net: len(pairs) for net, pairs in mirror.items()} == {"IREF": 4, "pgate": 2, "ngate": 2, "cgate": 1}
+    assert {net: len(pairs) for net, pairs in mirror.items()} == {"IREF": 8, "pgate": 4, "ngate": 4, "cgate": 2}
     centres = {net: (sum(x for x, _ in pairs) / len(pairs), sum(y for _, y in pairs) / len(pairs))
                for net, pairs in mirror.items()}
     reference_centre = centres["cgate"]
@@ -142,16 +144,53 @@ def test_pair_is_common_centroid(reference):
     assert (inner[0][0] + inner[0][1]) / 2 == pytest.approx(centre, abs=1e-3)
 
 
+def far_from_taps(cell):
+    """Diffusion more than 15 um from every tap."""
+    layout = cell.layout()
+    diffusion = kit.db.Region(cell.begin_shapes_rec(kit.layer(layout, "diff")))
+    taps = kit.db.Region(cell.begin_shapes_rec(kit.layer(layout, "tap")))
+    assert not diffusion.is_empty()
+    return diffusion.not_(taps.sized(15000, 15000, 2))
+
+
+def test_every_diffusion_near_a_tap(reference):
+    assert far_from_taps(reference[1]).is_empty()
+
+
+def test_tap_check_sees_a_far_diffusion():
+    layout = kit.new_layout()
+    cell = layout.create_cell("pura_probe")
+    kit.rect(cell, "tap", 0, 0, 1, 1)
+    kit.rect(cell, "diff", 0, 16.5, 1, 17)
+    assert not far_from_taps(cell).is_empty()
+
+
 # ------------------------------------------------ area
 
 def test_output_resistor_inside_area_aim(resistor):
     assert resistor[1].dbbox().area() <= 400
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the reference is 4,823 um2 against an aim of 3,500 um2")
+def test_output_resistor_fits_the_strip(resistor):
+    outline = resistor[1].dbbox()
+    assert outline.height() <= 36 and outline.width() <= 45
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the reference is 4,458 um2 against an aim of 3,500 um2")
 def test_reference_inside_area_aim(reference):
     assert reference[1].dbbox().area() <= 3500
 
 
 def test_reference_inside_its_floorplan(reference):
     assert reference[1].dbbox().area() <= 5000
+
+
+def test_reference_fits_the_strip(reference):
+    outline = reference[1].dbbox()
+    assert outline.height() <= 36 and outline.width() <= 160
+
+
+def test_subcells_carry_their_block_name(reference, resistor):
+    for cell in (reference[1], resistor[1]):
+        for index in cell.each_child_cell():
+            assert cell.layout().cell(index).name.startswith(cell.name + "_")

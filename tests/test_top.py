@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 LAYOUT = Path(__file__).resolve().parents[1] / "layout"
-sys.path.insert(0, str(LAYOUT))
+sys.path.append(str(LAYOUT))
 import kit  # noqa: E402
 
 # layout/pura.py shares its name with the measurement package, so it is loaded by path
