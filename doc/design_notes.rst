@@ -247,34 +247,63 @@ one mismatch draw each, where the extraction gives every finger its own.
 6. Layout
 ---------
 
-The core is drawn by ``layout/core.py`` (``make gds``) and is 232.1 um by
-322.3 um, 74 796 um2, from ``signoff run signoff/pura_core.toml`` on commit
-696981c. The figure of the layout is ``doc/img/pura_core.png``. The MIM bank
-of 42 units (7 columns by 6 rows) takes the upper 184 um. The device row
-under it holds, from left to right, the OTA, the nulling resistor, the
-string and the range gates, between two met3 channels with one track for
-each net. Every block is wired below met3, so the channels reach the blocks'
-pads through met4 stubs, and a net with pads on both edges of the row is
-joined by a met4 riser over the OTA.
+6.1 Floorplan
+~~~~~~~~~~~~~
 
-The layout gives the matching that the design needs:
+The whole hard block (bias, core, output resistor, top wiring and pins) must
+fit 0.06 mm2, so the core was planned before it was drawn again. The MIM
+bank is the largest item. cap_mim_m3_2 is stacked over cap_mim_m3_1 at every
+position, and the kit models both with the same capacitance per area
+(camimc and cpmimc) and the same edge bias, so one stacked position of two
+28.72 um units holds exactly two of the old units. The 42 units become 21
+positions in 7 columns by 3 rows, with the Miller capacitor in the middle
+two columns over the OTA's output and the nulling resistor, C_HI in the two
+columns to the west and C_LO in the three to the east, over the string.
 
-- The string is one row of 22 strips at a 3.45 um pitch. The order is a
-  dummy, R10A to R1A, R1B to R10B and a dummy, so every unit, and with it
-  R1 and the whole string, has its centroid at the row's centre. The mid
-  nodes are nested met1 arches over the upper heads and the taps nested
-  arches under the lower heads, so no wire crosses a resistor body.
-- The input quad is a 2 by 2 cross-coupled pair of rows (XM1A beside XM2A
-  over XM2B beside XM1B), with dummy poly at the row ends. The loads XM3
-  and XM4 are interdigitated by pairs. The bias, tail and sink devices are
-  unit fingers of one mirror (4 um by 4 um) in two rows.
-- The gates of the 60 kOhm range are a mirror copy of those of the 6 kOhm
-  range. The NMOS of each range sit in an isolated p-well tied to its tap,
-  both p-wells in one deep n-well whose ring is tied to VDD, and the PMOS of
-  each range in an n-well tied to its tap.
+Every block is wired below met3, so the tracks between blocks run on met3
+over the blocks and their stubs on met4, in one band of tracks between the
+range gates and the string. No channel is drawn beside the device row. The
+sum below is the plan, with the blocks at their sizes before this work.
 
-The extraction holds 5.67 pF of wiring capacitance. The largest coupling to
-the virtual ground is 29 fF from AMP, against the 30 pF of C_LO.
+.. list-table:: Floorplan sum of the hard block
+   :header-rows: 1
+
+   * - Item
+     - Size (um)
+     - Area (um2)
+   * - MIM bank, 21 stacked positions
+     - 211.4 x 95.0
+     - 20 090
+   * - OTA
+     - 97.2 x 102.8
+     - 9 995
+   * - Nulling resistor
+     - 4.3 x 68.6
+     - 295
+   * - String
+     - 78.6 x 51.3
+     - 4 030
+   * - Range gates
+     - 40.0 x 44.8
+     - 1 790
+   * - Track band, pins and gaps inside the core
+     - 
+     - 6 800
+   * - Core bounding box
+     - 211.4 x 203.4
+     - 43 000
+   * - Bias, output resistor, top wiring and pins
+     - 
+     - 4 000
+   * - Strip of 30 um under the core for the top
+     - 211.4 x 30
+     - 6 340
+   * - Hard block, with the strip
+     - 211.4 x 233.4
+     - 49 340
+
+The plan leaves about 10 600 um2 of the 60 000 um2 for the string's wider
+arches, the top's own wiring and any growth of the bias block.
 
 7. Range toggle
 ---------------
