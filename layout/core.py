@@ -8,7 +8,7 @@ import math
 import klayout.db as db
 
 from kit import (ENDCAP, HEAD, RING, RING_GAP, SOURCE_DRAIN, STRAP, STRAP_GAP, box, cut_line,
-                 cuts, layer, mim_unit, mos, new_layout, picture, ptap, rect, res_implants, res_strip,
+                 cuts, layer, mim_stack_unit, mos, new_layout, picture, ptap, rect, res_implants, res_strip,
                  snap, tap_ring, via1, via_pad)
 
 # ============================================================================
@@ -24,7 +24,7 @@ RES_TAP_GAP      = 1.0
 RES_TAP_WIDTH    = 0.5
 
 
-def draw_string(layout, name="pura_string"):
+def draw_string(layout, name="pura_core_string"):
     cell = layout.create_cell(name)
     pitch = STRING_WIDTH + STRING_GAP
     total = STRING_LENGTH + 2 * HEAD
@@ -108,7 +108,7 @@ RZ_WIDTH  = 1.41
 RZ_LENGTH = 64.0
 
 
-def draw_rz(layout, name="pura_rz"):
+def draw_rz(layout, name="pura_core_rz"):
     cell = layout.create_cell(name)
     total = RZ_LENGTH + 2 * HEAD
     res_strip(cell, 0, 0, RZ_WIDTH, RZ_LENGTH)
@@ -135,78 +135,97 @@ def draw_rz(layout, name="pura_rz"):
 # ============================================================================
 # MIM bank
 # ============================================================================
-MIM_SIDE       = 28.72
-MIM_ENCLOSURE  = 0.2    # met3 plate around capm
-MIM_GAP        = 1.2    # capm to capm on one plate
-MIM_PLATE_GAP  = 2.0    # capm to capm across plates
-MIM_ROWS       = 6
-MIM_TAB        = 3.0
-MIM_TAB_CLEAR  = 2.0    # tab to capm, over the 1.34 um of capm.11
-MIM_STRAP      = 4.0
+MIM_SIDE        = 28.72
+MIM_ENCLOSURE   = 0.2     # met3 and met4 plates around capm and capm2
+MIM_GAP         = 1.5     # capm to capm on one plate, keeps the met5 plates 1.6 apart
+MIM_GROUP_GAP   = 2.0     # capm to capm across plates
+MIM_ROWS        = 3
+MIM_BOTTOM      = 2.6     # bank edge to capm, room for the outer plates' via3
+MIM_TAB         = 2.0
+MIM_CLEAR       = 1.5     # foreign met4 to capm2, over the 1.34 um of cap2m.11
+MIM_STRAP       = 4.0
+MIM_ISLAND      = 1.6
 
-# column groups, left to right: (instance, top net, bottom net, columns)
+# groups, west to east: (instance, outer net on met3 and met5, middle net on met4, columns)
 MIM_GROUPS = [
-    ("XCC",   "nz",  "OUT", 2),
-    ("XC_HI", "TIN", "T10", 2),
-    ("XC_LO", "TIN", "T1",  3),
+    ("XC_HI", "T10", "TIN", 2),
+    ("XCC",   "AMP", "nz",  2),
+    ("XC_LO", "T1",  "TIN", 3),
 ]
 
 
-
-def draw_mim(layout, name="pura_mim"):
-    cell = layout.create_cell(name)
-    unit = mim_unit(layout, name + "_unit", MIM_SIDE)
-    inset = 0.195
-    base_y = snap(MIM_TAB + MIM_TAB_CLEAR)
-    row_y = [snap(base_y + r * (MIM_SIDE + MIM_GAP)) for r in range(MIM_ROWS)]
-
-    # column positions (capm left edges)
-    columns = []
-    x = MIM_ENCLOSURE
-    for index, (_, top_net, bottom_net, count) in enumerate(MIM_GROUPS):
-        for c in range(count):
+def mim_columns():
+    """(capm left edge, group index) of every column, in bank coordinates."""
+    columns, x = [], MIM_ENCLOSURE
+    for index, (_, _, _, count) in enumerate(MIM_GROUPS):
+        for column in range(count):
             if columns:
-                x += MIM_SIDE + (MIM_GAP if c else MIM_PLATE_GAP)
+                x += MIM_SIDE + (MIM_GAP if column else MIM_GROUP_GAP)
             columns.append((snap(x), index))
+    return columns
 
-    # units
-    for cx, _ in columns:
-        for y in row_y:
+
+def draw_mim(layout, tabs, name="pura_core_mim"):
+    """Stacked bank. tabs: [(group index, net, x)] of the 2 um met4 tabs
+    that leave the bank's south edge; an outer net's tab reaches its met3
+    plate through via3, a middle net's tab is part of its met4 plate."""
+    cell = layout.create_cell(name)
+    unit = mim_stack_unit(layout, name + "_unit", MIM_SIDE)
+    columns = mim_columns()
+    rows = [snap(MIM_BOTTOM + r * (MIM_SIDE + MIM_GAP)) for r in range(MIM_ROWS)]
+    top = snap(rows[-1] + MIM_SIDE)
+    island = (snap(top + MIM_CLEAR), snap(top + MIM_CLEAR + MIM_ISLAND))
+    height = snap(island[1] + MIM_ENCLOSURE)
+
+    for x, _ in columns:
+        for y in rows:
             cell.insert(db.CellInstArray(unit.cell_index(),
-                                         db.Trans(round(cx / layout.dbu), round(y / layout.dbu))))
+                                         db.Trans(round(x / layout.dbu), round(y / layout.dbu))))
 
-    # bottom plates
+    # plates: met3 over the whole group, met4 over its capm2
+    spans = []
     for index in range(len(MIM_GROUPS)):
-        xs = [cx for cx, g in columns if g == index]
-        rect(cell, "met3", xs[0] - MIM_ENCLOSURE, row_y[0] - MIM_ENCLOSURE,
-             xs[-1] + MIM_SIDE + MIM_ENCLOSURE, row_y[-1] + MIM_SIDE + MIM_ENCLOSURE)
+        xs = [x for x, g in columns if g == index]
+        x1, x2 = snap(xs[0] - MIM_ENCLOSURE), snap(xs[-1] + MIM_SIDE + MIM_ENCLOSURE)
+        spans.append((x1, x2))
+        rect(cell, "met3", x1, 0, x2, height)
+        rect(cell, "met4", x1, rows[0] - MIM_ENCLOSURE, x2, top + MIM_ENCLOSURE)
 
-    # top plate straps, up each column and across columns of one top net
-    half = MIM_STRAP / 2
-    for i, (cx, g) in enumerate(columns):
-        mid = snap(cx + MIM_SIDE / 2)
-        rect(cell, "met4", mid - half, row_y[0] + inset, mid + half, row_y[-1] + MIM_SIDE - inset)
-        if i + 1 < len(columns) and MIM_GROUPS[columns[i + 1][1]][1] == MIM_GROUPS[g][1]:
-            for y in row_y:
-                ym = snap(y + MIM_SIDE / 2)
-                rect(cell, "met4", cx + MIM_SIDE - inset, ym - half,
-                     columns[i + 1][0] + inset, ym + half)
+    # top plates: a met5 strap up each column to a met4 island over the met3 plate
+    for x, _ in columns:
+        middle = snap(x + MIM_SIDE / 2)
+        x1, x2 = snap(middle - MIM_STRAP / 2), snap(middle + MIM_STRAP / 2)
+        rect(cell, "met5", x1, rows[0] + 0.08, x2, island[1])
+        rect(cell, "met4", x1, island[0], x2, island[1])
+        cuts(cell, "via4", x1, island[0], x2, island[1])
+        cuts(cell, "via3", x1, island[0], x2, island[1])
 
-    # tabs along the bottom edge
+    # tabs on the south edge
     terminals = {}
-    for index, (_, top_net, bottom_net, _) in enumerate(MIM_GROUPS):
-        xs = [cx for cx, g in columns if g == index]
-        if top_net not in terminals:
-            tx = snap(xs[0] + 2.0)
-            box = (tx, 0, tx + MIM_TAB, MIM_TAB)
-            rect(cell, "met3", *box)
-            rect(cell, "met4", tx, 0, tx + MIM_TAB, row_y[0] + 2.0)
+    for index, net, x in tabs:
+        _, outer, middle, _ = MIM_GROUPS[index]
+        x1, x2 = spans[index]
+        if not (x1 <= x and x + MIM_TAB <= x2):
+            raise ValueError(f"tab of {net} at {x} lies outside its group")
+        if net == outer:
+            box = (x, MIM_ENCLOSURE, snap(x + MIM_TAB), snap(rows[0] - MIM_CLEAR))
+            rect(cell, "met4", *box)
             cuts(cell, "via3", *box)
-            terminals[top_net] = [box]
-        bx = snap(xs[1] + 2.0)
-        rect(cell, "met3", bx, 0, bx + MIM_TAB, row_y[0])
-        terminals[bottom_net] = [(bx, 0, bx + MIM_TAB, MIM_TAB)]
+        elif net == middle:
+            rect(cell, "met4", x, 0, snap(x + MIM_TAB), rows[0])
+        else:
+            raise ValueError(f"{net} has no plate in {MIM_GROUPS[index][0]}")
+        terminals.setdefault(net, []).append((x, 0.0, snap(x + MIM_TAB), 0.5))
     return cell, terminals
+
+
+def mim_extent():
+    """Width and height of the bank in um."""
+    columns = mim_columns()
+    width = snap(columns[-1][0] + MIM_SIDE + MIM_ENCLOSURE)
+    height = snap(MIM_BOTTOM + MIM_ROWS * MIM_SIDE + (MIM_ROWS - 1) * MIM_GAP
+                  + MIM_CLEAR + MIM_ISLAND + MIM_ENCLOSURE)
+    return width, height
 
 
 # ============================================================================
@@ -368,8 +387,8 @@ def pairs(drains, source):
     return strips
 
 
-def draw_ota(layout):
-    cell = layout.create_cell("ota_core")
+def draw_ota(layout, tin_y=50.0, amp_y=94.5):
+    cell = layout.create_cell("pura_core_ota")
     wires = []
 
     # Every row has a tap strip on both sides, because Magic's latch-up check
@@ -499,6 +518,8 @@ def draw_ota(layout):
         reach["VDD"] += [y1, y2]
 
     # ------------------------------------------------ terminals
+    # INN, stage1 and OUT leave on the east edge, which faces the string,
+    # and OUT also reaches the south edge beside them for the AMP port.
     terminals = {}
 
     def pad(net, x1, y1):
@@ -512,15 +533,24 @@ def draw_ota(layout):
         rect(cell, "met2", x1, y1, x2, y2)
         cuts(cell, "via", max(x1, mx1), y1, min(x2, mx2), y2)
         reach[net] += [y1, y2]
-        terminals[net] = [(x1, y1, x2, y2)]
+        terminals.setdefault(net, []).append((x1, y1, x2, y2))
 
-    pad("INP",    0.0,                  0.0)
-    pad("IREF",   2.4,                  0.0)
-    pad("VSS",    5.4,                  0.0)
-    pad("OUT",    snap(width - 4.4),    0.0)
-    pad("INN",    snap(width - 2.0),    0.0)
-    pad("stage1", 1.0,                  snap(height - 2.0))
-    pad("VDD",    vdd_x[0],             snap(height - 2.0))
+    east = snap(width - 2.0)
+    pad("INP",    0.0,       10.0)
+    pad("IREF",   2.4,       0.0)
+    pad("VSS",    5.4,       0.0)
+    pad("OUT",    east,      0.0)
+    pad("OUT",    east,      snap(amp_y))
+    pad("INN",    east,      snap(tin_y))
+    pad("VDD",    vdd_x[0],  snap(height - 2.0))
+
+    # stage1 leaves on the lowest quad track, carried on met2 over the east trunks
+    y1, y2 = min((y1, y2) for (net, y1, y2) in merged if net == "stage1")
+    x2 = merged[("stage1", y1, y2)][1]
+    middle = (y1 + y2) / 2
+    rect(cell, "met2", x2, y1, width, y2)
+    rect(cell, "met2", east, snap(middle - 1.0), width, snap(middle + 1.0))
+    terminals["stage1"] = [(east, snap(middle - 1.0), width, snap(middle + 1.0))]
 
     for net, (x1, x2) in trunk_x.items():
         if reach[net]:
@@ -615,7 +645,7 @@ def gate_row(cell, x0, y0, kind, length, force, sense, gate_x):
 def draw_half(layout):
     """The 6 kOhm range (body T1) on the left of x = 0; the 60 kOhm range is
     its mirror image, so both are drawn exactly alike."""
-    cell = layout.create_cell("gates_range")
+    cell = layout.create_cell("pura_core_gates_range")
 
     gate_row(cell, P_X0, P_Y0, "p", P_LENGTH, P_FORCE, P_SENSE, -JOG_X)
     n_bus = gate_row(cell, N_X0, N_Y0, "n", N_LENGTH, N_FORCE, N_SENSE, -SELECT_X)
@@ -636,7 +666,7 @@ def draw_half(layout):
 def draw_inverter(layout):
     """Select driver: PMOS over NMOS, output on the right, input on met2 at
     the far right. Local origin at the NMOS diff's lower left."""
-    cell = layout.create_cell("gates_inverter")
+    cell = layout.create_cell("pura_core_gates_inverter")
     n = mos(cell, 0.5, 0.0, "n", 0.5, 1.0, 1, False, gate_side=-1)
     p = mos(cell, 0.0, 1.7, "p", 1.0, 2.0, 1, True, gate_side=1)
 
@@ -659,7 +689,7 @@ def draw_inverter(layout):
 # ================================================================ block
 
 def draw_gates(layout):
-    cell = layout.create_cell("range_gates")
+    cell = layout.create_cell("pura_core_gates")
     half, t1_pad = draw_half(layout)
     inverter = draw_inverter(layout)
     dbu = layout.dbu
@@ -752,149 +782,217 @@ def draw_gates(layout):
 # ============================================================================
 PORTS = ("VDD", "VSS", "VREF", "TIN", "AMP", "FORCE", "SENSE", "RANGE", "IREF")
 
-# block terminals to core nets
-NETS = {
-    "ota":    {"INP": "VREF", "INN": "TIN", "OUT": "AMP", "IREF": "IREF", "stage1": "stage1",
-               "VDD": "VDD", "VSS": "VSS"},
-    "rz":     {"stage1": "stage1", "nz": "nz", "VSS": "VSS"},
-    "string": {"TIN": "TIN", "T1": "T1", "T10": "T10", "VSS": "VSS"},
-    "gates":  {"VDD": "VDD", "VSS": "VSS", "RANGE": "RANGE", "FORCE": "FORCE", "SENSE": "SENSE",
-               "T1": "T1", "T10": "T10"},
-    "mim":    {"nz": "nz", "OUT": "AMP", "TIN": "TIN", "T10": "T10", "T1": "T1"},
-}
-
-# track order in both channels, from the device row outwards
-TRACKS = ("VSS", "VDD", "IREF", "VREF", "RANGE", "SENSE", "FORCE", "stage1", "nz",
-          "AMP", "T10", "T1", "TIN")
-CHANNEL_WIDTH  = 1.0
-CHANNEL_SUPPLY = 2.0
-CHANNEL_SPACE  = 0.5
-CHANNEL_GAP    = 2.0
+# met3 tracks over the range gates, from the bottom up; TIN runs between VSS tracks
+BAND = (("FORCE", 1.0), ("SENSE", 1.0), ("VSS", 2.0), ("TIN", 2.0), ("VSS", 2.0), ("T10", 1.0))
+BAND_SPACE     = 0.5
+BAND_CLEAR     = 0.55     # gate pads to the lowest track
 BLOCK_GAP      = 4.0
-RISER_WIDTH    = 2.0
-RISER_SPACE    = 0.5
+BANK_GAP       = 0.3
+PIN            = 2.0
+SOUTH_STRAP    = (2.4, 4.4)                   # VDD and RANGE along the south edge
+C_HI_TABS      = {"TIN": 10.0, "T10": 20.0}   # C_HI's tabs, over the OTA's west half
+METAL3_SPACE   = 0.3
 METAL4_SPACE   = 0.3
 
 
 class Core:
-    """The core's top cell and the met4 drawn so far, for a spacing check."""
+    """The core's top cell with its met3 and met4 drawn so far, for spacing checks."""
 
     def __init__(self, layout):
         # The layout owns the cell, so it is held here with it
         self.layout = layout
         self.cell = layout.create_cell("pura_core")
-        self.metal4 = []
+        self.metal3, self.metal4 = [], []
+        self.spans = {}
 
-    def place(self, block, x, y, orient=db.DTrans.R0, above=False):
-        """Place a block cell with its left edge at x and its top edge at y (its
-        bottom edge with above); returns its terminals and outline in core
-        coordinates."""
+    def place(self, block, x, y, orient=db.DTrans.R0):
+        """Place a block with its outline's lower left corner at (x, y);
+        returns its terminals and outline in core coordinates."""
         cell, terminals = block
         flip = db.DTrans(orient)
-        box = flip * cell.dbbox()
-        trans = db.DTrans(db.DVector(x - box.left, y - (box.bottom if above else box.top))) * flip
+        outline = flip * cell.dbbox()
+        trans = db.DTrans(db.DVector(x - outline.left, y - outline.bottom)) * flip
         self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
         moved = {net: [trans * db.DBox(*shape) for shape in boxes] for net, boxes in terminals.items()}
         return moved, trans * cell.dbbox()
 
-    def collides(self, net, box):
-        margin = METAL4_SPACE - 0.001
-        return any(other != net and box.enlarged(margin, margin).overlaps(shape) for other, shape in self.metal4)
+    def draw(self, drawn, name, space, net, box):
+        margin = space - 0.001
+        for other, shape in drawn:
+            if other != net and box.enlarged(margin, margin).overlaps(shape):
+                raise ValueError(f"{name} of {net} at {box} collides with {other} at {shape}")
+        drawn.append((net, box))
+        rect(self.cell, name, box.left, box.bottom, box.right, box.top)
 
-    def vertical(self, net, x1, x2, y1, y2):
-        """met4 from y1 to y2, checked against every met4 of another net."""
-        box = db.DBox(x1, min(y1, y2), x2, max(y1, y2))
-        if self.collides(net, box):
-            raise ValueError(f"met4 of {net} collides with another net at {box}")
-        self.metal4.append((net, box))
-        rect(self.cell, "met4", box.left, box.bottom, box.right, box.top)
+    def wire3(self, net, x1, y1, x2, y2):
+        self.draw(self.metal3, "met3", METAL3_SPACE, net, db.DBox(x1, y1, x2, y2))
 
-    def landing(self, x1, x2, track):
-        centre, width = track
-        cuts(self.cell, "via3", x1, centre - width / 2, x2, centre + width / 2)
+    def wire4(self, net, x1, y1, x2, y2):
+        self.draw(self.metal4, "met4", METAL4_SPACE, net, db.DBox(x1, y1, x2, y2))
 
-
-def channel(nets, start, direction):
-    """{net: (centre y, width)} of tracks stacked from y = start away from the row."""
-    levels, y = {}, start
-    for net in [net for net in TRACKS if net in nets]:
-        width = CHANNEL_SUPPLY if net in ("VDD", "VSS") else CHANNEL_WIDTH
-        levels[net] = (snap(y + direction * width / 2), width)
-        y += direction * (width + CHANNEL_SPACE)
-    return levels, snap(y - direction * CHANNEL_SPACE + direction * CHANNEL_GAP)
-
-
-def widen(spans, key, x1, x2):
-    """Stretch a track's span over x1 to x2."""
-    low, high = spans.get(key, (x1, x2))
-    spans[key] = (min(low, x1), max(high, x2))
-
-
-def draw_core(layout, row):
-    """row: [(name, (cell, terminals), orientation)] from left to right."""
-    core = Core(layout)
-
-    # device row, top edges on y = 0
-    pads, x, bottom = [], 0.0, 0.0
-    for name, block, orient in row:
-        terminals, outline = core.place(block, x, 0.0, orient)
-        if name == "ota":
-            riser_start, riser_stop = outline.left, outline.right
-        x, bottom = snap(outline.right + BLOCK_GAP), min(bottom, outline.bottom)
-        for terminal, boxes in terminals.items():
-            for pad in boxes:
-                up = pad.center().y - outline.bottom > outline.top - pad.center().y
-                pads.append((NETS[name][terminal], pad, "met2", up))
-
-    # a pad nearer its block's top edge goes to the channel over the row
-    upper = {net for net, _, _, up in pads if up} | set(NETS["mim"].values())
-    lower = {net for net, _, _, up in pads if not up}
-    upper_levels, upper_edge = channel(upper, CHANNEL_GAP, 1)
-    lower_levels, _ = channel(lower, snap(bottom - CHANNEL_GAP), -1)
-
-    # MIM bank over the upper channel
-    terminals, _ = core.place(draw_mim(layout), 0.0, upper_edge, above=True)
-    pads += [(NETS["mim"][terminal], pad, "met3", True) for terminal, boxes in terminals.items() for pad in boxes]
-
-    # stubs from each pad to its own channel's track
-    spans = {}
-    for net, pad, metal, up in pads:
-        levels = upper_levels if up else lower_levels
-        centre, width = levels[net]
+    def pad(self, net, pad, metal="met2"):
+        """met3 over a block's pad, through via2 where the pad is met2."""
         if metal == "met2":
-            rect(core.cell, "met3", pad.left, pad.bottom, pad.right, pad.top)
-            cuts(core.cell, "via2", pad.left, pad.bottom, pad.right, pad.top)
-        cuts(core.cell, "via3", pad.left, pad.bottom, pad.right, pad.top)
-        core.vertical(net, pad.left, pad.right, min(pad.bottom, centre - width / 2), max(pad.top, centre + width / 2))
-        core.landing(pad.left, pad.right, levels[net])
-        widen(spans, (net, up), pad.left, pad.right)
+            cuts(self.cell, "via2", pad.left, pad.bottom, pad.right, pad.top)
+        self.wire3(net, pad.left, pad.bottom, pad.right, pad.top)
 
-    # Risers join a net's two tracks over the OTA, which is wired below met3,
-    # at the first places free of every other net's met4.
-    x = riser_start
-    for net in [net for net in TRACKS if net in upper and net in lower]:
-        y1 = lower_levels[net][0] - lower_levels[net][1] / 2
-        y2 = upper_levels[net][0] + upper_levels[net][1] / 2
-        while core.collides(net, db.DBox(x, y1, x + RISER_WIDTH, y2)):
-            x = snap(x + RISER_SPACE)
-            if x + RISER_WIDTH > riser_stop:
-                raise ValueError(f"no room for the riser of {net}")
-        core.vertical(net, x, x + RISER_WIDTH, y1, y2)
-        for levels, upper_side in ((upper_levels, True), (lower_levels, False)):
-            core.landing(x, x + RISER_WIDTH, levels[net])
-            widen(spans, (net, upper_side), x, x + RISER_WIDTH)
-        x = snap(x + RISER_WIDTH + METAL4_SPACE)
+    def riser(self, net, pad, y, metal="met2"):
+        """met4 from a pad to height y, with the pad's via3."""
+        if metal != "met4":
+            self.pad(net, pad, metal)
+            cuts(self.cell, "via3", pad.left, pad.bottom, pad.right, pad.top)
+        self.wire4(net, pad.left, min(pad.bottom, y), pad.right, max(pad.top, y))
 
-    # tracks, with the port pins on the upper track where a net has one
-    for (net, upper_side), (x1, x2) in spans.items():
-        centre, width = (upper_levels if upper_side else lower_levels)[net]
-        rect(core.cell, "met3", x1, centre - width / 2, x2, centre + width / 2)
-        if net in PORTS and (upper_side or net not in upper):
-            rect(core.cell, "met3_pin", x1, centre - width / 2, x2, centre + width / 2)
-            core.cell.shapes(layer(layout, "met3_label")).insert(
-                db.DText(net, db.DTrans(db.DVector((x1 + x2) / 2, centre))))
-    return core.cell
+    def land(self, net, x1, x2, level):
+        """via3 from a riser onto a band track, which then spans the riser."""
+        cuts(self.cell, "via3", x1, level[0], x2, level[1])
+        low, high = self.spans.get((net, level), (x1, x2))
+        self.spans[(net, level)] = (min(low, x1), max(high, x2))
 
+    def pin(self, net, x1, y1, x2, y2):
+        rect(self.cell, "met3_pin", x1, y1, x2, y2)
+        self.cell.shapes(layer(self.layout, "met3_label")).insert(
+            db.DText(net, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
+
+
+def band_levels(base):
+    """{net: [(y1, y2), ...]} of the band's tracks from height base."""
+    levels, y = {}, snap(base)
+    for net, width in BAND:
+        levels.setdefault(net, []).append((y, snap(y + width)))
+        y = snap(y + width + BAND_SPACE)
+    return levels, snap(y - BAND_SPACE)
+
+
+def draw_core(layout):
+    core = Core(layout)
+    gates_block, string_block, rz_block = draw_gates(layout), draw_string(layout), draw_rz(layout)
+    levels, band_top = band_levels(gates_block[0].dbbox().height() + BAND_CLEAR)
+
+    # device row on y = 0: OTA, nulling resistor, then the gates under the string
+    ota, ota_box = core.place(draw_ota(layout, tin_y=levels["TIN"][0][0]), 0.0, 0.0)
+    rz_cell, rz_terminals = rz_block
+    rz_y = ota["stage1"][0].bottom - (rz_terminals["stage1"][0][1] - rz_cell.dbbox().bottom)
+    rz, rz_box = core.place(rz_block, snap(ota_box.right + BLOCK_GAP), snap(rz_y))
+
+    # The string sits over the track band with its taps facing down, and the
+    # gates under it are shifted so that its T1 lies over theirs.
+    column = snap(rz_box.right + BLOCK_GAP)
+    string_cell, string_terminals = string_block
+    string_y = band_top + METAL3_SPACE - (min(b[1] for b in string_terminals["T1"]) - string_cell.dbbox().bottom)
+    string, string_box = core.place(string_block, column, snap(string_y + 0.005), db.DTrans.M90)
+    gates_probe = (db.DTrans.M90 * db.DBox(*gates_block[1]["T1"][0])).center().x - (db.DTrans.M90 * gates_block[0].dbbox()).left
+    gates_x = snap(string["T1"][0].center().x - gates_probe)
+    if gates_x < column:
+        raise ValueError("the gates would overlap the nulling resistor")
+    gates, gates_box = core.place(gates_block, gates_x, 0.0, db.DTrans.M90)
+
+    # MIM bank over the row, its tabs over the risers they meet
+    bank_y = snap(max(ota_box.top, rz_box.top, string_box.top) + BANK_GAP)
+    tabs = [(0, "TIN", C_HI_TABS["TIN"]), (0, "T10", C_HI_TABS["T10"]),
+            (1, "AMP", ota["OUT"][1].left), (1, "nz", rz["nz"][0].left),
+            (2, "TIN", string["TIN"][0].left), (2, "T1", string["T1"][0].left)]
+    bank, bank_box = core.place(draw_mim(layout, tabs), 0.0, bank_y)
+    width = bank_box.right
+    tab = {(net, round(box.left, 3)): box for net, boxes in bank.items() for box in boxes}
+
+    def bank_tab(net, x):
+        return tab[(net, round(x, 3))]
+
+    # ------------------------------------------------ Miller loop, straight up to XCC
+    amp_pad = ota["OUT"][1]
+    core.riser("AMP", amp_pad, bank_tab("AMP", amp_pad.left).top)
+    nz_pad = rz["nz"][0]
+    core.riser("nz", nz_pad, bank_tab("nz", nz_pad.left).top)
+    stage1_ota, stage1_rz = ota["stage1"][0], rz["stage1"][0]
+    for pad in (stage1_ota, stage1_rz):
+        cuts(core.cell, "via2", pad.left, pad.bottom, pad.right, pad.top)
+    core.wire3("stage1", stage1_ota.left, stage1_ota.bottom, stage1_rz.right, stage1_ota.top)
+
+    # ------------------------------------------------ string, gates and C_LO
+    t1_gate, t1_string = gates["T1"][0], string["T1"][0]
+    core.riser("T1", t1_gate, bank_tab("T1", t1_string.left).top)
+    core.pad("T1", t1_string)
+    cuts(core.cell, "via3", t1_string.left, t1_string.bottom, t1_string.right, t1_string.top)
+
+    tin_string = string["TIN"][0]
+    core.riser("TIN", tin_string, bank_tab("TIN", tin_string.left).top)
+    core.wire4("TIN", tin_string.left, levels["TIN"][0][0], tin_string.right, tin_string.bottom)
+    core.land("TIN", tin_string.left, tin_string.right, levels["TIN"][0])
+
+    for net, pads in (("T10", [gates["T10"][0], string["T10"][0]]), ("FORCE", gates["FORCE"]),
+                      ("SENSE", gates["SENSE"]), ("VSS", gates["VSS"] + string["VSS"] + rz["VSS"])):
+        for pad in pads:
+            ends = [y for level in levels[net] for y in level]
+            far = min(ends) if pad.bottom > max(ends) else max(ends)
+            core.riser(net, pad, far)
+            for level in levels[net]:
+                core.land(net, pad.left, pad.right, level)
+
+    # ------------------------------------------------ C_HI over the OTA
+    for net in ("TIN", "T10"):
+        x = C_HI_TABS[net]
+        level = levels[net][0]
+        core.wire4(net, x, level[0], snap(x + PIN), bank_tab(net, x).top)
+        core.land(net, x, snap(x + PIN), level)
+
+    # ------------------------------------------------ OTA pads and south ports
+    # the TIN track runs through the OTA's INN pad, so it needs no riser
+    inn = ota["INN"][0]
+    core.pad("TIN", inn)
+    low, high = core.spans[("TIN", levels["TIN"][0])]
+    core.spans[("TIN", levels["TIN"][0])] = (min(low, inn.left), max(high, inn.right))
+    vss_pad = ota["VSS"][0]
+    core.riser("VSS", vss_pad, max(y for level in levels["VSS"] for y in level))
+    for level in levels["VSS"]:
+        core.land("VSS", vss_pad.left, vss_pad.right, level)
+
+    sense_pin = db.DBox(0.0, 0.0, PIN, PIN)
+    core.riser("SENSE", sense_pin, levels["SENSE"][0][1], "met3")
+    core.land("SENSE", sense_pin.left, sense_pin.right, levels["SENSE"][0])
+    force_pin = db.DBox(snap(ota_box.right + 0.5), 0.0, snap(ota_box.right + 0.5 + PIN), PIN)
+    core.riser("FORCE", force_pin, levels["FORCE"][0][1], "met3")
+    core.land("FORCE", force_pin.left, force_pin.right, levels["FORCE"][0])
+
+    # supply and range straps along the south edge
+    vdd_pad, vdd_gate, range_gate = ota["VDD"][0], gates["VDD"][0], gates["RANGE"][0]
+    core.riser("VDD", vdd_pad, SOUTH_STRAP[0])
+    cuts(core.cell, "via3", vdd_pad.left, SOUTH_STRAP[0], vdd_pad.right, SOUTH_STRAP[1])
+    cuts(core.cell, "via2", vdd_gate.left, vdd_gate.bottom, vdd_gate.right, vdd_gate.top)
+    core.wire3("VDD", vdd_pad.left, SOUTH_STRAP[0], vdd_gate.right, SOUTH_STRAP[1])
+    core.wire3("VDD", vdd_gate.left, vdd_gate.bottom, vdd_gate.right, SOUTH_STRAP[1])
+    cuts(core.cell, "via2", range_gate.left, range_gate.bottom, range_gate.right, range_gate.top)
+    core.wire3("RANGE", range_gate.left, range_gate.bottom, range_gate.right, SOUTH_STRAP[1])
+    core.wire3("RANGE", range_gate.left, SOUTH_STRAP[0], width, SOUTH_STRAP[1])
+
+    # ------------------------------------------------ band tracks
+    for (net, level), (x1, x2) in core.spans.items():
+        if net == "TIN":
+            x1 = 0.0
+        core.wire3(net, x1, level[0], x2, level[1])
+
+    # ------------------------------------------------ port pins
+    def corners(box):
+        return (box.left, box.bottom, box.right, box.top)
+
+    tin = levels["TIN"][0]
+    pins = {
+        "TIN":   (0.0, tin[0], PIN, tin[1]),
+        "VREF":  corners(ota["INP"][0]),
+        "SENSE": corners(sense_pin),
+        "IREF":  corners(ota["IREF"][0]),
+        "VSS":   corners(vss_pad),
+        "AMP":   corners(ota["OUT"][0]),
+        "FORCE": corners(force_pin),
+        "VDD":   corners(vdd_gate),
+        "RANGE": (snap(width - PIN), SOUTH_STRAP[0], width, SOUTH_STRAP[1]),
+    }
+    for net in ("VREF", "IREF", "AMP"):
+        box = db.DBox(*pins[net])
+        core.pad(net, box)
+    for net, (x1, y1, x2, y2) in pins.items():
+        core.pin(net, x1, y1, x2, y2)
+    return core.cell, {"bank": bank_box, "pins": pins}
 
 
 def main():
@@ -904,12 +1002,14 @@ def main():
     args = parser.parse_args()
 
     layout = new_layout()
-    row = [("ota", draw_ota(layout), db.DTrans.R0), ("rz", draw_rz(layout), db.DTrans.R0),
-           ("string", draw_string(layout), db.DTrans.M0), ("gates", draw_gates(layout), db.DTrans.R0)]
-    cell = draw_core(layout, row)
+    cell, plan = draw_core(layout)
     layout.write(args.gds)
     box = cell.dbbox()
+    bank = plan["bank"]
     print(f"{args.gds}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
+    print(f"MIM bank: ({bank.left:.2f}, {bank.bottom:.2f}) to ({bank.right:.2f}, {bank.top:.2f})")
+    for net, (x1, y1, x2, y2) in plan["pins"].items():
+        print(f"{net:6s} ({x1:.3f}, {y1:.3f}) to ({x2:.3f}, {y2:.3f})")
     if args.png:
         picture(args.gds, args.png)
 

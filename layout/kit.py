@@ -269,6 +269,22 @@ def mim_unit(layout, name, side):
     return cell
 
 
+def mim_stack_unit(layout, name, side):
+    """cap_mim_m3_2 over cap_mim_m3_1 on one footprint: capm and capm2,
+    the via3 array of the lower top plate, the shared met4 plate and the
+    met5 top plate with its via4 array. The met3 bottom plate is left to
+    the caller, because it is shared by a group of units."""
+    cell = layout.create_cell(name)
+    rect(cell, "capm", 0, 0, side, side)
+    rect(cell, "capm2", 0, 0, side, side)
+    inset = 0.195
+    cuts(cell, "via3", inset, inset, side - inset, side - inset)
+    rect(cell, "met4", -0.2, -0.2, side + 0.2, side + 0.2)
+    rect(cell, "met5", 0.08, 0.08, side - 0.08, side - 0.08)
+    cuts(cell, "via4", 0.08, 0.08, side - 0.08, side - 0.08)
+    return cell
+
+
 
 # ============================================================================
 # Picture

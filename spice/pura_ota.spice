@@ -29,6 +29,10 @@ XM6     OUT     stage1  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=76.8  l=2  nf=
 * The nulling resistor is about 4/gm2, not 1.5/gm2. Its zero near 0.7 MHz
 * leads the second pole and the mirror pole of the long loads (about 2 MHz).
 XRZ     stage1  nz      VSS        sky130_fd_pr__res_high_po    w=1.41  l=64                                                      $ 15 kOhm, tracks gm2 through the reference
-XCC     nz      OUT                sky130_fd_pr__cap_mim_m3_1   w=28.72 l=28.72 m=12                                              $ 20 pF in 12 units, bottom plate on the driven output
+* XCC is stacked: the m3_1 half has its top plate (met4) on nz and its
+* bottom plate (met3) on OUT, the m3_2 half its top plate (met5) on OUT, so
+* nz lies between two plates of the driven output.
+XCC1    nz      OUT                sky130_fd_pr__cap_mim_m3_1   w=28.72 l=28.72 m=6                                               $ 10 pF, bottom plate on the driven output
+XCC2    OUT     nz                 sky130_fd_pr__cap_mim_m3_2   w=28.72 l=28.72 m=6                                               $ 10 pF over XCC1, same capacitance per area in the kit
 
 .ends pura_ota

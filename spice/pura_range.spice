@@ -32,11 +32,15 @@ XRD1   VSS  VSS  VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ dummy, left
 XRD2   VSS  VSS  VSS  sky130_fd_pr__res_high_po  w=2.85  l=27.2    $ dummy, right end of the row
 
 * ------------------------------------------------ shunt capacitors
-* The top plate (c0) faces TIN, so the bottom plate's substrate parasitic
-* loads the driven taps and not the pad at the virtual ground. Both are
-* arrays of 28.72 um units (1.67 pF), inside the 40 um limit of capm.6.
-XC_LO  TIN  T1   sky130_fd_pr__cap_mim_m3_1  w=28.72  l=28.72  m=18    $ 30 pF, pole near 0.8 MHz
-XC_HI  TIN  T10  sky130_fd_pr__cap_mim_m3_1  w=28.72  l=28.72  m=12    $ 20 pF, pole near 120 kHz
+* Each capacitor is a stack of 28.72 um units (1.67 pF a layer), inside the
+* 40 um limit of capm.6. TIN is the met4 plate between the tap's met3 and
+* met5 plates, so the m3_1 half has TIN on its top plate and the m3_2 half
+* on its bottom plate. The met3 bottom plate's substrate parasitic loads the
+* driven tap and not the pad at the virtual ground.
+XC_LO1  TIN  T1   sky130_fd_pr__cap_mim_m3_1  w=28.72  l=28.72  m=9     $ 15 pF, C_LO is 30 pF with XC_LO2, pole near 0.8 MHz
+XC_LO2  T1   TIN  sky130_fd_pr__cap_mim_m3_2  w=28.72  l=28.72  m=9     $ 15 pF stacked over XC_LO1
+XC_HI1  TIN  T10  sky130_fd_pr__cap_mim_m3_1  w=28.72  l=28.72  m=6     $ 10 pF, C_HI is 20 pF with XC_HI2, pole near 120 kHz
+XC_HI2  T10  TIN  sky130_fd_pr__cap_mim_m3_2  w=28.72  l=28.72  m=6     $ 10 pF stacked over XC_HI1
 
 * ------------------------------------------------ range drivers
 * sel_lo is high in the 6 kOhm range and sel_hi in the 60 kOhm range

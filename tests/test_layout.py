@@ -19,10 +19,9 @@ def shapes(cell, name):
 @pytest.fixture(scope="module")
 def drawn():
     layout = core.new_layout()
-    row = [("ota", core.draw_ota(layout), db.DTrans.R0), ("rz", core.draw_rz(layout), db.DTrans.R0),
-           ("string", core.draw_string(layout), db.DTrans.M0), ("gates", core.draw_gates(layout), db.DTrans.R0)]
+    cell, plan = core.draw_core(layout)
     # The layout owns the cells, so it is kept alive with them
-    return layout, core.draw_core(layout, row)
+    return layout, cell, plan
 
 
 def test_string_is_common_centroid():
@@ -40,13 +39,57 @@ def test_string_is_common_centroid():
 
 
 def test_every_port_labelled_on_metal(drawn):
-    layout, cell = drawn
+    layout, cell, _ = drawn
     texts = {shape.text.string for shape in cell.shapes(core.layer(layout, "met3_label")).each()}
     assert texts == set(core.PORTS)
 
 
+# Port edges that the top cell wires to
+EDGES = {"TIN": "west", "VREF": "west", "RANGE": "east", "VDD": "south", "VSS": "south",
+         "IREF": "south", "SENSE": "south", "AMP": "south", "FORCE": "south"}
+
+
+def test_ports_sit_on_their_edges(drawn):
+    layout, cell, _ = drawn
+    outline = cell.bbox()
+    labels = {shape.text.string: shape.text.trans.disp for shape in cell.shapes(core.layer(layout, "met3_label")).each()}
+    pins = [shape.box for shape in cell.shapes(core.layer(layout, "met3_pin")).each()]
+    metal3 = core.db.Region(cell.shapes(core.layer(layout, "met3")))
+    found = {}
+    for net, point in labels.items():
+        pin = next(box for box in pins if box.contains(core.db.Point(point.x, point.y)))
+        assert pin.width() >= 2000 and pin.height() >= 2000, net
+        assert not (core.db.Region(pin) - metal3).count(), net
+        edge = {"west": pin.left == outline.left, "east": pin.right == outline.right,
+                "south": pin.bottom == outline.bottom}
+        assert edge[EDGES[net]], net
+        found[net] = pin
+    south = sorted((box.left, net) for net, box in found.items() if EDGES[net] == "south")
+    assert south[0][1] == "SENSE"
+    order = [net for _, net in south]
+    assert abs(order.index("AMP") - order.index("FORCE")) == 1
+
+
+def test_subcells_carry_the_core_prefix(drawn):
+    layout, cell, _ = drawn
+    names = {layout.cell(index).name for index in cell.each_child_cell()}
+    names |= {layout.cell(index).name for child in list(names) for index in layout.cell(child).each_child_cell()}
+    assert names and all(name.startswith("pura_core_") for name in names)
+
+
 def test_core_inside_area_budget(drawn):
-    assert drawn[1].dbbox().area() < 80000
+    box = drawn[1].dbbox()
+    assert box.area() <= 50000
+    assert 200 <= box.width() <= 250
+
+
+def test_bank_is_stacked(drawn):
+    layout, cell, plan = drawn
+    region = {name: core.db.Region(cell.begin_shapes_rec(core.layer(layout, name))) for name in ("capm", "capm2")}
+    assert region["capm"].count() == region["capm2"].count() == 21
+    assert (region["capm"] ^ region["capm2"]).is_empty()
+    bank = plan["bank"]
+    assert (bank & region["capm"].bbox().to_dtype(layout.dbu)) == region["capm"].bbox().to_dtype(layout.dbu)
 
 
 def test_cuts_keep_enclosure():
@@ -66,8 +109,8 @@ def test_cuts_refuse_a_small_box():
 
 def test_met4_of_two_nets_must_keep_apart():
     core_cell = core.Core(core.new_layout())
-    core_cell.vertical("TIN", 0, 2, 0, 10)
-    core_cell.vertical("TIN", 2.0, 4.0, 0, 10)
-    core_cell.vertical("AMP", 4.3, 6.3, 0, 10)
+    core_cell.wire4("TIN", 0, 0, 2, 10)
+    core_cell.wire4("TIN", 2.0, 0, 4.0, 10)
+    core_cell.wire4("AMP", 4.3, 0, 6.3, 10)
     with pytest.raises(ValueError, match="collides"):
-        core_cell.vertical("T1", 6.5, 8.5, 5, 15)
+        core_cell.wire4("T1", 6.5, 5, 8.5, 15)
