@@ -22,14 +22,39 @@ ARCH_PITCH    = 0.9
 LEG_WIDTH     = 0.5
 RES_TAP_GAP      = 1.0
 RES_TAP_WIDTH    = 0.5
+SPUR_WIDTH    = 0.3
+SPUR_PITCH    = 0.8
+SPUR_RUN      = 30.0     # longest run of the spur, short of the T10 escape
+WIRE_RATIO    = 10.0     # wire squares of the 60 kOhm path over the 6 kOhm path
+
+
+def squares(piece):
+    """Squares of a current-carrying piece, which runs along its long side."""
+    _, (x1, y1, x2, y2), _ = piece
+    width, height = abs(x2 - x1), abs(y2 - y1)
+    return max(width, height) / min(width, height)
+
+
+def path_squares(pieces):
+    """Wire squares from TIN to the sense point of each range: (lo, hi)."""
+    lo = sum(squares(piece) for piece in pieces if piece[2] in ("both", "lo"))
+    hi = sum(squares(piece) for piece in pieces if piece[2] in ("both", "hi"))
+    return lo, hi
 
 
 def draw_string(layout, name="pura_core_string"):
+    """Returns the cell, its terminals and the pieces of metal that carry
+    the string's current, each as (layer, box, path) with path "lo" (6 kOhm
+    range only), "hi" (60 kOhm range only) or "both"."""
     cell = layout.create_cell(name)
     pitch = STRING_WIDTH + STRING_GAP
     total = STRING_LENGTH + 2 * HEAD
     top_y = total                   # top of the upper heads
     units = 10
+    pieces = []
+
+    def piece(path, x1, y1, x2, y2, metal="met1"):
+        pieces.append((metal, (snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))), path))
 
     # strips, dummies at 0 and 21
     x = [snap(i * pitch) for i in range(2 * units + 2)]
@@ -48,9 +73,17 @@ def draw_string(layout, name="pura_core_string"):
         level = snap(top_y + 0.6 + (k - 1) * ARCH_PITCH)
         left, right = center[position(k, "A")], center[position(k, "B")]
         rect(cell, "met1", left - LEG_WIDTH / 2, level, right + LEG_WIDTH / 2, level + ARCH_WIDTH)
+        path = "both" if k == 1 else "hi"
+        piece(path, left, level, right, level + ARCH_WIDTH)
         for c in (left, right):
             rect(cell, "met1", c - LEG_WIDTH / 2, top_y - 1.0, c + LEG_WIDTH / 2, level + ARCH_WIDTH)
+            piece(path, c - LEG_WIDTH / 2, top_y, c + LEG_WIDTH / 2, level + ARCH_WIDTH / 2)
     top_arch = snap(top_y + 0.6 + (units - 1) * ARCH_PITCH + ARCH_WIDTH)
+
+    # T1 is sensed where its spur leaves the T1 arch, between R1B and R1A
+    tin, t10 = center[position(1, "A")], center[position(units, "B")]
+    t1 = snap(tin + 1.2)
+    t1_level = snap(-0.6 - ARCH_WIDTH)
 
     # taps: T(k) joins R(k)B and R(k+1)A under the bottom heads, T1 innermost
     for k in range(1, units):
@@ -59,6 +92,14 @@ def draw_string(layout, name="pura_core_string"):
         rect(cell, "met1", left - LEG_WIDTH / 2, level, right + LEG_WIDTH / 2, level + ARCH_WIDTH)
         for c in (left, right):
             rect(cell, "met1", c - LEG_WIDTH / 2, level, c + LEG_WIDTH / 2, 1.0)
+        near = "both" if k == 1 else "hi"
+        piece(near, right - LEG_WIDTH / 2, level + ARCH_WIDTH / 2, right + LEG_WIDTH / 2, 0)
+        if k == 1:
+            piece("both", t1, level, right, level + ARCH_WIDTH)
+            piece("hi", left, level, t1, level + ARCH_WIDTH)
+        else:
+            piece("hi", left, level, right, level + ARCH_WIDTH)
+        piece("hi", left - LEG_WIDTH / 2, level + ARCH_WIDTH / 2, left + LEG_WIDTH / 2, 0)
     bottom_arch = snap(-0.6 - (units - 2) * ARCH_PITCH - ARCH_WIDTH)
 
     # substrate ring
@@ -76,17 +117,46 @@ def draw_string(layout, name="pura_core_string"):
         rect(cell, "met1", ring_x1, bottom, x[0], bottom + HEAD + 0.08)
         rect(cell, "met1", x[-1] + STRING_WIDTH, bottom, ring_x2, bottom + HEAD + 0.08)
 
-    # escapes on met2: TIN and T10 from their heads, T1 from its arch
+    # escapes on met2: TIN and T10 from their heads
     pad_y2 = snap(ring_y1 + 2.0)
     head_via = (0.3, 1.85)
-    tin, t10 = center[position(1, "A")], center[position(units, "B")]
-    t1 = snap(tin + 1.2)
-    t1_level = snap(-0.6 - ARCH_WIDTH)
     for c in (tin, t10):
         via_pad(cell, c - 1.0, head_via[0], c + 1.0, head_via[1])
         rect(cell, "met2", c - 0.25, ring_y1, c + 0.25, head_via[1])
+    piece("hi", t10 - 0.25, pad_y2, t10 + 0.25, 0, "met2")
+
+    # T1 spur
+    # The spur's met2 runs are as long as it takes for the 6 kOhm path to
+    # carry a tenth of the 60 kOhm path's wire squares, so the ratio holds
+    # over the metal's spread and temperature coefficient.
     via_pad(cell, t1 - 0.25, t1_level, t1 + 0.25, t1_level + ARCH_WIDTH)
-    rect(cell, "met2", t1 - 0.25, ring_y1, t1 + 0.25, t1_level + ARCH_WIDTH)
+    lo, hi = path_squares(pieces)
+    half = SPUR_WIDTH / 2
+    first = snap(t1_level - 1.0)
+    runs = 2
+    while True:
+        levels = [snap(first - i * SPUR_PITCH) for i in range(runs)]
+        fixed = ((t1_level + ARCH_WIDTH / 2 - levels[0]) + (levels[-1] - pad_y2)
+                 + (runs - 1) * SPUR_PITCH) / SPUR_WIDTH
+        run = snap((hi / WIRE_RATIO - lo - fixed) * SPUR_WIDTH / runs)
+        if run <= SPUR_RUN:
+            break
+        runs += 2
+    if levels[-1] - half < pad_y2 + 0.3 or run < 1.0:
+        raise ValueError(f"no room for a T1 spur of {runs} runs of {run} um")
+    spur = [(t1, t1_level + ARCH_WIDTH / 2, t1, levels[0])]
+    for i, y in enumerate(levels):
+        start, stop = (t1, t1 + run) if i % 2 == 0 else (t1 + run, t1)
+        spur.append((start, y, stop, y))
+        if i + 1 < runs:
+            spur.append((stop, y, stop, levels[i + 1]))
+    spur.append((t1, levels[-1], t1, pad_y2))
+    for x1, y1, x2, y2 in spur:
+        rect(cell, "met2", min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+        if x1 == x2:
+            piece("lo", x1 - half, y1, x1 + half, y2, "met2")
+        else:
+            piece("lo", x1, y1 - half, x2, y1 + half, "met2")
 
     # terminals
     terminals = {
@@ -98,7 +168,7 @@ def draw_string(layout, name="pura_core_string"):
     for net in ("TIN", "T1", "T10", "VSS"):
         rect(cell, "met2", *terminals[net][0])
     cuts(cell, "via", ring_x1, ring_y1, ring_x1 + 2.0, ring_y1 + RES_TAP_WIDTH)
-    return cell, terminals
+    return cell, terminals, pieces
 
 
 # ============================================================================
@@ -866,7 +936,8 @@ def band_levels(base):
 
 def draw_core(layout):
     core = Core(layout)
-    gates_block, string_block, rz_block = draw_gates(layout), draw_string(layout), draw_rz(layout)
+    string_cell, string_terminals, string_pieces = draw_string(layout)
+    gates_block, string_block, rz_block = draw_gates(layout), (string_cell, string_terminals), draw_rz(layout)
     levels, band_top = band_levels(gates_block[0].dbbox().height() + BAND_CLEAR)
 
     # device row on y = 0: OTA, nulling resistor, then the gates under the string
@@ -878,7 +949,6 @@ def draw_core(layout):
     # The string sits over the track band with its taps facing down, and the
     # gates under it are shifted so that its T1 lies over theirs.
     column = snap(rz_box.right + BLOCK_GAP)
-    string_cell, string_terminals = string_block
     string_y = band_top + METAL3_SPACE - (min(b[1] for b in string_terminals["T1"]) - string_cell.dbbox().bottom)
     string, string_box = core.place(string_block, column, snap(string_y + 0.005), db.DTrans.M90)
     gates_probe = (db.DTrans.M90 * db.DBox(*gates_block[1]["T1"][0])).center().x - (db.DTrans.M90 * gates_block[0].dbbox()).left
@@ -992,7 +1062,7 @@ def draw_core(layout):
         core.pad(net, box)
     for net, (x1, y1, x2, y2) in pins.items():
         core.pin(net, x1, y1, x2, y2)
-    return core.cell, {"bank": bank_box, "pins": pins}
+    return core.cell, {"bank": bank_box, "pins": pins, "string": string_pieces}
 
 
 def main():
@@ -1008,6 +1078,8 @@ def main():
     bank = plan["bank"]
     print(f"{args.gds}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
     print(f"MIM bank: ({bank.left:.2f}, {bank.bottom:.2f}) to ({bank.right:.2f}, {bank.top:.2f})")
+    lo, hi = path_squares(plan["string"])
+    print(f"string wire: {hi:.1f} squares to T10 against {lo:.1f} to T1, ratio {hi / lo:.2f}")
     for net, (x1, y1, x2, y2) in plan["pins"].items():
         print(f"{net:6s} ({x1:.3f}, {y1:.3f}) to ({x2:.3f}, {y2:.3f})")
     if args.png:

@@ -26,7 +26,7 @@ def drawn():
 
 def test_string_is_common_centroid():
     layout = core.new_layout()
-    cell, _ = core.draw_string(layout)
+    cell, _, _ = core.draw_string(layout)
     bodies = sorted(shapes(cell, "polyres"), key=lambda box: box.left)
     assert len(bodies) == 22
     assert {(box.width(), box.height()) for box in bodies} == {(2850, 27200)}
@@ -36,6 +36,29 @@ def test_string_is_common_centroid():
     assert unit_one == pytest.approx(string, abs=1)
     pitches = {right - left for left, right in zip(centres, centres[1:])}
     assert len(pitches) == 1
+
+
+def test_wire_squares_follow_the_unit_ratio():
+    layout = core.new_layout()
+    cell, _, pieces = core.draw_string(layout)
+    drawn = {name: core.db.Region(cell.shapes(core.layer(layout, name))) for name in ("met1", "met2")}
+    total = {"lo": 0.0, "hi": 0.0}
+    for metal, (x1, y1, x2, y2), path in pieces:
+        box = core.db.Region(core.box(layout, x1, y1, x2, y2))
+        assert (box - drawn[metal]).is_empty(), (metal, x1, y1, x2, y2)
+        along, across = max(x2 - x1, y2 - y1), min(x2 - x1, y2 - y1)
+        for name in ("lo", "hi"):
+            if path in (name, "both"):
+                total[name] += along / across
+    assert total["lo"] > 100
+    assert total["hi"] / total["lo"] == pytest.approx(10.0, rel=0.1)
+    assert core.path_squares(pieces) == pytest.approx((total["lo"], total["hi"]))
+
+
+def test_wire_squares_count_each_path():
+    pieces = [("met1", (0, 0, 10, 1), "both"), ("met1", (0, 0, 1, 40), "hi"), ("met2", (0, 0, 0.5, 2), "lo")]
+    assert core.path_squares(pieces) == pytest.approx((14.0, 50.0))
+    assert core.path_squares(list(reversed(pieces))) == pytest.approx((14.0, 50.0))
 
 
 def test_every_port_labelled_on_metal(drawn):
