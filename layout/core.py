@@ -42,10 +42,11 @@ def path_squares(pieces):
     return lo, hi
 
 
-def draw_string(layout, name="pura_core_string"):
+def draw_string(layout, t1_sense=None, t10_sense=None, name="pura_core_string"):
     """Returns the cell, its terminals and the pieces of metal that carry
     the string's current, each as (layer, box, path) with path "lo" (6 kOhm
-    range only), "hi" (60 kOhm range only) or "both"."""
+    range only), "hi" (60 kOhm range only) or "both". t1_sense and
+    t10_sense place the centres of the sense terminals T1S and T10S."""
     cell = layout.create_cell(name)
     pitch = STRING_WIDTH + STRING_GAP
     total = STRING_LENGTH + 2 * HEAD
@@ -118,31 +119,34 @@ def draw_string(layout, name="pura_core_string"):
         rect(cell, "met1", x[-1] + STRING_WIDTH, bottom, ring_x2, bottom + HEAD + 0.08)
 
     # escapes on met2: TIN and T10 from their heads
+    # Each tap is sensed at a point just above its force terminal, where a
+    # branch of its own leaves for the sense terminal.
     pad_y2 = snap(ring_y1 + 2.0)
+    sense_y = snap(pad_y2 + 0.45)
     head_via = (0.3, 1.85)
-    for c in (tin, t10):
+    for c, half_width in ((tin, 0.4), (t10, 0.25)):
         via_pad(cell, c - 1.0, head_via[0], c + 1.0, head_via[1])
-        rect(cell, "met2", c - 0.25, ring_y1, c + 0.25, head_via[1])
-    piece("hi", t10 - 0.25, pad_y2, t10 + 0.25, 0, "met2")
+        rect(cell, "met2", c - half_width, ring_y1, c + half_width, head_via[1])
+    piece("hi", t10 - 0.25, sense_y, t10 + 0.25, 0, "met2")
 
     # T1 spur
     # The spur's met2 runs are as long as it takes for the 6 kOhm path to
     # carry a tenth of the 60 kOhm path's wire squares, so the ratio holds
     # over the metal's spread and temperature coefficient.
-    via_pad(cell, t1 - 0.25, t1_level, t1 + 0.25, t1_level + ARCH_WIDTH)
+    via_pad(cell, t1 - 0.6, t1_level, t1 + 0.6, t1_level + ARCH_WIDTH)
     lo, hi = path_squares(pieces)
     half = SPUR_WIDTH / 2
     first = snap(t1_level - 1.0)
     runs = 2
     while True:
         levels = [snap(first - i * SPUR_PITCH) for i in range(runs)]
-        fixed = ((t1_level + ARCH_WIDTH / 2 - levels[0]) + (levels[-1] - pad_y2)
+        fixed = ((t1_level + ARCH_WIDTH / 2 - levels[0]) + (levels[-1] - sense_y)
                  + (runs - 1) * SPUR_PITCH) / SPUR_WIDTH
         run = snap((hi / WIRE_RATIO - lo - fixed) * SPUR_WIDTH / runs)
         if run <= SPUR_RUN:
             break
         runs += 2
-    if levels[-1] - half < pad_y2 + 0.3 or run < 1.0:
+    if levels[-1] - half < sense_y + SPUR_PITCH - half or run < 1.0:
         raise ValueError(f"no room for a T1 spur of {runs} runs of {run} um")
     spur = [(t1, t1_level + ARCH_WIDTH / 2, t1, levels[0])]
     for i, y in enumerate(levels):
@@ -150,13 +154,21 @@ def draw_string(layout, name="pura_core_string"):
         spur.append((start, y, stop, y))
         if i + 1 < runs:
             spur.append((stop, y, stop, levels[i + 1]))
-    spur.append((t1, levels[-1], t1, pad_y2))
+    spur.append((t1, levels[-1], t1, sense_y))
     for x1, y1, x2, y2 in spur:
         rect(cell, "met2", min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
         if x1 == x2:
             piece("lo", x1 - half, y1, x1 + half, y2, "met2")
         else:
             piece("lo", x1, y1 - half, x2, y1 + half, "met2")
+    rect(cell, "met2", t1 - half, pad_y2, t1 + half, sense_y)
+
+    # sense branches
+    t1_sense = snap(t1 + 9.0) if t1_sense is None else t1_sense
+    t10_sense = snap(t10 - 2.65) if t10_sense is None else t10_sense
+    for tap, sense in ((t1, t1_sense), (t10, t10_sense)):
+        rect(cell, "met2", min(tap, sense) - half, sense_y - half, max(tap, sense) + half, sense_y + half)
+        rect(cell, "met2", sense - half, pad_y2, sense + half, sense_y + half)
 
     # terminals
     terminals = {
@@ -164,8 +176,10 @@ def draw_string(layout, name="pura_core_string"):
         "T1":  [(t1 - 0.25, ring_y1, t1 + 1.75, pad_y2)],
         "T10": [(t10 - 1.0, ring_y1, t10 + 1.0, pad_y2)],
         "VSS": [(ring_x1, ring_y1, ring_x1 + 2.0, pad_y2)],
+        "T1S": [(snap(t1_sense - 1.0), ring_y1, snap(t1_sense + 1.0), pad_y2)],
+        "T10S": [(snap(t10_sense - 1.0), ring_y1, snap(t10_sense + 1.0), pad_y2)],
     }
-    for net in ("TIN", "T1", "T10", "VSS"):
+    for net in terminals:
         rect(cell, "met2", *terminals[net][0])
     cuts(cell, "via", ring_x1, ring_y1, ring_x1 + 2.0, ring_y1 + RES_TAP_WIDTH)
     return cell, terminals, pieces
@@ -676,7 +690,10 @@ SENSE_Y        = TOP - 0.9
 
 T1_X           = P_X0 - 1.6                           # left edge of the T1 trunk
 FORCE_X        = P_X0 + 2.3
-SENSE_X        = P_X0 + 8.3
+SENSE_X        = P_X0 + 8.265                         # over a sense drain, clear of the source stacks
+SENSE_TRUNK    = 0.4
+SENSE_TAP_Y    = 8.0                                  # sense source bus over the diff
+SENSE_BUS_X    = P_X0 + 6.2                           # met3 riser of the sense sources
 
 
 def gate_row(cell, x0, y0, kind, length, force, sense, gate_x):
@@ -687,9 +704,21 @@ def gate_row(cell, x0, y0, kind, length, force, sense, gate_x):
     tap_ring(cell, x0 - RING_GAP, y0 - RING_GAP, x0 + device["width"] + RING_GAP,
              y0 + ROW_HEIGHT, "n" if kind == "p" else "p", True)
 
-    # sources down to the ring bus
-    for centre in centres[0::2]:
+    # sources down to the ring bus, except the sense fingers' own
+    for centre in centres[0:force + 1:2]:
         rect(cell, "met1", centre - 0.13, y0 - RING_GAP, centre + 0.13, y0)
+
+    # The sense fingers' sources meet on a met3 bus of their own, so the
+    # force current never flows where the sense gate picks up its tap. The
+    # strip at the boundary is shared and stays with the force side.
+    tap_y = y0 + SENSE_TAP_Y
+    sense_sources = centres[force + 2:force + sense + 1:2]
+    for centre in sense_sources:
+        rect(cell, "met2", centre - 0.16, tap_y - 0.5, centre + 0.16, tap_y + 0.5)
+        rect(cell, "via", centre - 0.075, tap_y - 0.325, centre + 0.075, tap_y - 0.175)
+        rect(cell, "via2", centre - 0.1, tap_y + 0.1, centre + 0.1, tap_y + 0.3)
+    rect(cell, "met3", min(sense_sources[0] - 0.25, SENSE_BUS_X), tap_y - 0.05,
+         sense_sources[-1] + 0.25, tap_y + 0.45)
 
     # drain buses
     bus_y = y0 + FINGER - 0.65
@@ -723,12 +752,17 @@ def draw_half(layout):
     # force, sense and T1 trunks
     rect(cell, "met2", FORCE_X, n_bus - 0.25, FORCE_X + TRUNK, FORCE_Y + 0.2)
     via1(cell, FORCE_X + TRUNK / 2, FORCE_Y)
-    rect(cell, "met2", SENSE_X, n_bus - 0.25, SENSE_X + TRUNK, SENSE_Y + 0.2)
-    via1(cell, SENSE_X + TRUNK / 2, SENSE_Y)
+    rect(cell, "met2", SENSE_X, n_bus - 0.25, SENSE_X + SENSE_TRUNK, SENSE_Y + 0.2)
+    via1(cell, SENSE_X + SENSE_TRUNK / 2, SENSE_Y)
     t1_bottom = N_Y0 - RING_GAP - RING
     rect(cell, "met2", T1_X, t1_bottom, T1_X + TRUNK, TOP)
     rect(cell, "met2", T1_X + TRUNK - PAD, TOP - PAD, T1_X + TRUNK, TOP)
-    return cell, (T1_X + TRUNK - PAD, TOP - PAD, T1_X + TRUNK, TOP)
+
+    # sense sources of both rows up to their own pad on met3
+    rect(cell, "met3", SENSE_BUS_X, N_Y0 + SENSE_TAP_Y - 0.05, SENSE_BUS_X + 0.6, TOP)
+    sense_pad = (SENSE_BUS_X + 0.3 - PAD / 2, TOP - PAD, SENSE_BUS_X + 0.3 + PAD / 2, TOP)
+    rect(cell, "met3", *sense_pad)
+    return cell, (T1_X + TRUNK - PAD, TOP - PAD, T1_X + TRUNK, TOP), sense_pad
 
 
 # ================================================================ drivers
@@ -760,7 +794,7 @@ def draw_inverter(layout):
 
 def draw_gates(layout):
     cell = layout.create_cell("pura_core_gates")
-    half, t1_pad = draw_half(layout)
+    half, t1_pad, sense_pad = draw_half(layout)
     inverter = draw_inverter(layout)
     dbu = layout.dbu
     cell.insert(db.CellInstArray(half.cell_index(), db.Trans()))
@@ -816,7 +850,7 @@ def draw_gates(layout):
 
     # force and sense joins
     force_x = FORCE_X + TRUNK / 2
-    sense_x = SENSE_X + TRUNK / 2
+    sense_x = SENSE_X + SENSE_TRUNK / 2
     rect(cell, "met1", force_x, FORCE_Y - 0.16, -force_x, FORCE_Y + 0.16)
     rect(cell, "met1", sense_x, SENSE_Y - 0.16, -sense_x, SENSE_Y + 0.16)
     via1(cell, -3.5, FORCE_Y)
@@ -830,6 +864,8 @@ def draw_gates(layout):
         "VSS":   [(-1.0, TOP - PAD, 1.0, TOP)],
         "SENSE": [(2.5, TOP - PAD, 4.5, TOP)],
         "T10":   [(-x2, y1, -x1, y2)],
+        "T1S":   [sense_pad],
+        "T10S":  [(-sense_pad[2], sense_pad[1], -sense_pad[0], sense_pad[3])],
         "RANGE": [(-2.35, 0.0, -0.15, PAD)],
         "VDD":   [(0.15, 0.0, 2.35, PAD)],
     }
@@ -936,8 +972,24 @@ def band_levels(base):
 
 def draw_core(layout):
     core = Core(layout)
-    string_cell, string_terminals, string_pieces = draw_string(layout)
-    gates_block, string_block, rz_block = draw_gates(layout), (string_cell, string_terminals), draw_rz(layout)
+    gates_block, rz_block = draw_gates(layout), draw_rz(layout)
+
+    # Both the string and the gates are placed mirrored, with the string's T1
+    # over the gates' T1, so the sense terminals go where the gates' T1S and
+    # T10S pads will lie under them.
+    probe_layout = new_layout()
+    probe_cell, probe_terminals, _ = draw_string(probe_layout)
+    string_right = probe_cell.dbbox().right
+    gates_cell, gates_terminals = gates_block
+    gates_right = gates_cell.dbbox().right
+
+    def centre(box):
+        return (box[0] + box[2]) / 2
+
+    shift = string_right - centre(probe_terminals["T1"][0]) - (gates_right - centre(gates_terminals["T1"][0]))
+    sense = {net: snap(string_right - shift - gates_right + centre(gates_terminals[net][0])) for net in ("T1S", "T10S")}
+    string_cell, string_terminals, string_pieces = draw_string(layout, sense["T1S"], sense["T10S"])
+    string_block = (string_cell, string_terminals)
     levels, band_top = band_levels(gates_block[0].dbbox().height() + BAND_CLEAR)
 
     # device row on y = 0: OTA, nulling resistor, then the gates under the string
@@ -984,6 +1036,15 @@ def draw_core(layout):
     core.riser("T1", t1_gate, bank_tab("T1", t1_string.left).top)
     core.pad("T1", t1_string)
     cuts(core.cell, "via3", t1_string.left, t1_string.bottom, t1_string.right, t1_string.top)
+
+    for net in ("T1S", "T10S"):
+        gate_pad, string_pad = gates[net][0], string[net][0]
+        if abs(gate_pad.center().x - string_pad.center().x) > 0.001:
+            raise ValueError(f"{net} of the gates does not lie under the string's")
+        wire = net[:-1] + " sense"
+        core.riser(wire, gate_pad, string_pad.top, "met3")
+        core.pad(wire, string_pad)
+        cuts(core.cell, "via3", string_pad.left, string_pad.bottom, string_pad.right, string_pad.top)
 
     tin_string = string["TIN"][0]
     core.riser("TIN", tin_string, bank_tab("TIN", tin_string.left).top)
