@@ -129,6 +129,12 @@ def draw_string(layout, t1_sense=None, t10_sense=None, name="pura_core_string"):
         rect(cell, "met2", c - half_width, ring_y1, c + half_width, head_via[1])
     piece("hi", t10 - 0.25, sense_y, t10 + 0.25, 0, "met2")
 
+    # R1A's head is sensed for the OTA's input on a branch of its own
+    inn = snap(tin - 3.45)
+    rect(cell, "met2", tin - 1.0, sense_y - 0.15, tin - 0.7, head_via[0] + 0.3)
+    rect(cell, "met2", inn - 0.15, sense_y - 0.15, tin - 0.7, sense_y + 0.15)
+    rect(cell, "met2", inn - 0.15, pad_y2, inn + 0.15, sense_y + 0.15)
+
     # T1 spur
     # The spur's met2 runs are as long as it takes for the 6 kOhm path to
     # carry a tenth of the 60 kOhm path's wire squares, so the ratio holds
@@ -178,6 +184,7 @@ def draw_string(layout, t1_sense=None, t10_sense=None, name="pura_core_string"):
         "VSS": [(ring_x1, ring_y1, ring_x1 + 2.0, pad_y2)],
         "T1S": [(snap(t1_sense - 1.0), ring_y1, snap(t1_sense + 1.0), pad_y2)],
         "T10S": [(snap(t10_sense - 1.0), ring_y1, snap(t10_sense + 1.0), pad_y2)],
+        "TINS": [(snap(inn - 1.0), ring_y1, snap(inn + 1.0), pad_y2)],
     }
     for net in terminals:
         rect(cell, "met2", *terminals[net][0])
@@ -888,8 +895,9 @@ def draw_gates(layout):
 # ============================================================================
 PORTS = ("VDD", "VSS", "VREF", "TIN", "AMP", "FORCE", "SENSE", "RANGE", "IREF")
 
-# met3 tracks over the range gates, from the bottom up; TIN runs between VSS tracks
-BAND = (("FORCE", 1.0), ("SENSE", 1.0), ("VSS", 2.0), ("TIN", 2.0), ("VSS", 2.0), ("T10", 1.0))
+# met3 tracks over the range gates, from the bottom up. TIN and INN run
+# between VSS tracks, INN being the OTA's own wire to R1A's head.
+BAND = (("FORCE", 1.0), ("SENSE", 1.0), ("VSS", 2.0), ("TIN", 2.0), ("INN", 2.0), ("VSS", 2.0), ("T10", 1.0))
 BAND_SPACE     = 0.5
 BAND_CLEAR     = 0.55     # gate pads to the lowest track
 BLOCK_GAP      = 4.0
@@ -993,7 +1001,7 @@ def draw_core(layout):
     levels, band_top = band_levels(gates_block[0].dbbox().height() + BAND_CLEAR)
 
     # device row on y = 0: OTA, nulling resistor, then the gates under the string
-    ota, ota_box = core.place(draw_ota(layout, tin_y=levels["TIN"][0][0]), 0.0, 0.0)
+    ota, ota_box = core.place(draw_ota(layout, tin_y=levels["INN"][0][0]), 0.0, 0.0)
     rz_cell, rz_terminals = rz_block
     rz_y = ota["stage1"][0].bottom - (rz_terminals["stage1"][0][1] - rz_cell.dbbox().bottom)
     rz, rz_box = core.place(rz_block, snap(ota_box.right + BLOCK_GAP), snap(rz_y))
@@ -1068,11 +1076,14 @@ def draw_core(layout):
         core.land(net, x, snap(x + PIN), level)
 
     # ------------------------------------------------ OTA pads and south ports
-    # the TIN track runs through the OTA's INN pad, so it needs no riser
+    # The coil's current reaches R1A on the TIN track, while the OTA's input
+    # sees R1A's head through its own INN track, which carries no current.
     inn = ota["INN"][0]
-    core.pad("TIN", inn)
-    low, high = core.spans[("TIN", levels["TIN"][0])]
-    core.spans[("TIN", levels["TIN"][0])] = (min(low, inn.left), max(high, inn.right))
+    core.pad("INN", inn)
+    core.spans[("INN", levels["INN"][0])] = (inn.left, inn.right)
+    inn_string = string["TINS"][0]
+    core.riser("INN", inn_string, levels["INN"][0][0])
+    core.land("INN", inn_string.left, inn_string.right, levels["INN"][0])
     vss_pad = ota["VSS"][0]
     core.riser("VSS", vss_pad, max(y for level in levels["VSS"] for y in level))
     for level in levels["VSS"]:
