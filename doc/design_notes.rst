@@ -247,6 +247,14 @@ one mismatch draw each, where the extraction gives every finger its own.
 6. Layout
 ---------
 
+The core is drawn by ``layout/core.py`` (``make gds``), with the kit's
+primitives in ``layout/kit.py``, and its picture is
+``doc/img/pura_core.png``. Every figure of this section comes from commit
+b9baa3a: sizes from the script, capacitance from ``signoff extract
+signoff/pura_core.toml`` (capacitance only), and the front end's rows from
+``signoff sim signoff/pura.toml`` on that extraction, with pura_bias and
+pura_rout from their schematics.
+
 6.1 Floorplan
 ~~~~~~~~~~~~~
 
@@ -263,7 +271,8 @@ columns to the west and C_LO in the three to the east, over the string.
 Every block is wired below met3, so the tracks between blocks run on met3
 over the blocks and their stubs on met4, in one band of tracks between the
 range gates and the string. No channel is drawn beside the device row. The
-sum below is the plan, with the blocks at their sizes before this work.
+sum below is the plan, with the blocks at their sizes before the core was
+drawn again.
 
 .. list-table:: Floorplan sum of the hard block
    :header-rows: 1
@@ -304,6 +313,343 @@ sum below is the plan, with the blocks at their sizes before this work.
 
 The plan leaves about 10 600 um2 of the 60 000 um2 for the string's wider
 arches, the top's own wiring and any growth of the bias block.
+
+The drawn core is 211.4 um by 206.2 um (43 594 um2, from ``python3
+layout/core.py build/gds/pura_core.gds`` on commit b9baa3a), 2.8 um taller
+than the plan because the OTA's own input track (section 6.5) was added to
+the band. With the 30 um strip and the plan's 4 000 um2 for the rest, the
+hard block comes to about 53 900 um2.
+
+6.2 Placement
+~~~~~~~~~~~~~
+
+The device row stands on the core's south edge. The OTA is at the west, the
+nulling resistor beside its east edge with its stage1 head level with the
+OTA's stage1 pad, and the range gates under the string at the east. Both the
+string and the gates are drawn mirrored, so T10 lies to the west, and the
+gates are shifted so that the string's T1 terminal lies exactly over
+theirs. The bank lies over the whole row. The table gives each block's
+outline in core coordinates.
+
+.. list-table:: Block outlines (um)
+   :header-rows: 1
+
+   * - Block
+     - Lower left
+     - Upper right
+   * - OTA (pura_core_ota)
+     - 0, 0
+     - 97.24, 102.75
+   * - Nulling resistor (pura_core_rz)
+     - 101.24, 22.95
+     - 105.54, 91.51
+   * - Range gates (pura_core_gates)
+     - 109.59, 0
+     - 149.59, 44.78
+   * - String (pura_core_string)
+     - 109.54, 59.51
+     - 188.09, 110.82
+   * - MIM bank (pura_core_mim)
+     - 0, 111.12
+     - 211.44, 206.18
+
+Every block is wired below met3. The nets between blocks run on met3 tracks
+in one band between the gates and the string (y = 45.3 to 59.3 um) and reach
+the pads on met4 risers, which the script checks for spacing as it draws
+them. From the bottom up the band holds FORCE, SENSE, VSS, TIN, INN, VSS and
+T10, so the virtual ground runs between two VSS tracks. TIN, stage1 and AMP
+leave the OTA on its east edge, and AMP rises straight from there into the
+Miller capacitor, so outside the OTA no AMP wire runs beside TIN. C_HI's two tabs drop over
+the OTA's west half, where TIN reaches its western port.
+
+6.3 Ports
+~~~~~~~~~
+
+Every port is a met3 rectangle with a met3 pin shape (70/16) and a met3
+label (70/5), touching the outline on the edge that the top cell wires to.
+The table gives the pin boxes in core coordinates.
+
+.. list-table:: Port pins (um)
+   :header-rows: 1
+
+   * - Port
+     - Edge
+     - Lower left
+     - Upper right
+   * - TIN
+     - west
+     - 0, 50.825
+     - 2.000, 52.825
+   * - VREF
+     - west
+     - 0, 10.000
+     - 2.000, 12.000
+   * - SENSE
+     - south
+     - 0, 0
+     - 2.000, 2.000
+   * - IREF
+     - south
+     - 2.400, 0
+     - 4.400, 2.000
+   * - VSS
+     - south
+     - 5.400, 0
+     - 7.400, 2.000
+   * - AMP
+     - south
+     - 95.240, 0
+     - 97.240, 2.000
+   * - FORCE
+     - south
+     - 97.740, 0
+     - 99.740, 2.000
+   * - VDD
+     - south
+     - 127.240, 0
+     - 129.440, 2.000
+   * - RANGE
+     - east
+     - 209.440, 2.400
+     - 211.440, 4.400
+
+AMP and FORCE are 0.5 um apart, so the top joins them with one met3 strap.
+The MIM bank's outline, from (0, 111.115) to (211.440, 206.175), is where
+the abstract must put met5 under OBS.
+
+6.4 MIM bank
+~~~~~~~~~~~~
+
+Each of the 21 positions is a 28.72 um cap_mim_m3_1 with a cap_mim_m3_2 of
+the same size on the same footprint. One met3 plate and one met4 plate cover
+each group of units. A met5 strap runs up each column from the units' met5
+plates to a met4 island past the top row, 1.5 um from capm2, where via4 and
+via3 join it to the group's met3 plate. Units on one plate are 1.5 um apart,
+so their met5 plates keep the 1.6 um of m5.2, and groups are 2.0 um apart.
+Magic's own cap_mim_m3_1 brings its bottom plate up to a met4 strap, which
+under a stacked unit would short to the middle met4, so the bottom plates
+leave the bank on met3 and go to met4 through via3 1.5 um below capm2.
+
+The table gives the groups from west to east. The kit models both devices
+with the same capacitance per area and edge, so each capacitor keeps its
+value exactly.
+
+.. list-table:: Stacked groups
+   :header-rows: 1
+
+   * - Capacitor
+     - Columns
+     - met3 and met5
+     - met4
+     - Units
+   * - C_HI, 20 pF
+     - 2
+     - T10
+     - TIN
+     - XC_HI1 (m3_1) and XC_HI2 (m3_2), 6 each
+   * - XCC, 20 pF
+     - 2
+     - AMP
+     - nz
+     - XCC1 (m3_1) and XCC2 (m3_2), 6 each
+   * - C_LO, 30 pF
+     - 3
+     - T1
+     - TIN
+     - XC_LO1 (m3_1) and XC_LO2 (m3_2), 9 each
+
+TIN and nz are the middle plates, so each lies between two plates of a
+driven node and is shielded from whatever the integrator routes on met5.
+
+6.5 Matching and wire resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The layout gives the matching that the design needs:
+
+- The string is one row of 22 strips at a 3.45 um pitch. The order is a
+  dummy, R10A to R1A, R1B to R10B and a dummy, so every unit, and with it
+  R1 and the whole string, has its centroid at the row's centre. The mid
+  nodes are nested met1 arches over the upper heads and the taps nested
+  arches under the lower heads, so no wire crosses a resistor body.
+- The input quad is a 2 by 2 cross-coupled pair of rows, with dummy poly at
+  the row ends. The loads XM3 and XM4 are interdigitated by pairs. The bias,
+  tail and sink devices are unit fingers of one mirror in two rows.
+- The gates of the 60 kOhm range are a mirror copy of those of the 6 kOhm
+  range, each range's NMOS in an isolated p-well and its PMOS in an n-well,
+  both tied to its tap.
+
+Each range is sensed where no force current flows. The sense fingers'
+sources in each gate row meet on a met3 bus of their own and leave on their
+own pad (T1S, T10S). The strip between the last force finger and the first
+sense finger stays with the force side. In the string each tap has a sense
+point just above its force terminal, where a met2 branch leaves for the
+sense terminal, and the OTA's input reaches R1A's head on its own INN track,
+apart from the TIN track that carries the coil's current.
+
+The wire from TIN to each sense point is drawn in the ratio of the units.
+The 60 kOhm path crosses nineteen arches of 0.5 um met1, about 1 681
+squares. The 6 kOhm path crosses the first arch and part of the T1 arch,
+then a met2 spur of 0.3 um that leaves the T1 arch towards T1's force
+terminal and is only in the 6 kOhm path. The script sets the spur's length
+so that the 6 kOhm path holds a tenth of the 60 kOhm path's squares, and
+``tests/test_layout.py`` sums the squares of the drawn pieces again.
+
+.. list-table:: Wire from TIN to the sense point (string only)
+   :header-rows: 1
+
+   * - Path
+     - Squares
+     - At 0.125 Ohm per square
+   * - 6 kOhm, to T1's sense point
+     - 168.1
+     - 21.0 Ohm
+   * - 60 kOhm, to T10's sense point
+     - 1 681.1
+     - 210.1 Ohm
+
+The extraction with wire resistance was run once, outside CI, from a scratch
+copy of the configuration with parasitics "rc" and no faults::
+
+    mkdir -p build/rc
+    sed 's/^parasitics = "c"/parasitics = "rc"/' signoff/pura_core.toml \
+        | sed '/^\[\[fault\]\]/,$d' > build/rc/pura_core.toml
+    signoff sim build/rc/pura_core.toml ratio --corner tt --out build/rc/ratio_tt
+
+It took 36 s. The table compares it with the capacitance-only extraction at
+tt, for this core and for the core before it (commit 738d41f, run the same
+way). Both coils give the same figures.
+
+.. list-table:: Range ratio at tt with and without wire resistance
+   :header-rows: 1
+
+   * - Core
+     - Parasitics
+     - zt_lo (Ohm)
+     - zt_hi (Ohm)
+     - ratio_db
+   * - b9baa3a
+     - c
+     - 5 953.2
+     - 59 896
+     - 20.053
+   * - b9baa3a
+     - rc
+     - 5 985.6
+     - 60 164
+     - 20.044
+   * - 738d41f
+     - c
+     - 5 953.2
+     - 59 896
+     - 20.053
+   * - 738d41f
+     - rc
+     - 5 985.1
+     - 60 192
+     - 20.049
+
+The wire now moves the ratio by -0.009 dB. The old core's -0.004 dB was a
+cancellation: its 60 kOhm path carried about 220 Ohm of arches against
+3 Ohm, which was offset by the 8 to 10 Ohm of force path that each range's
+sense gate then shared. What remains here has not been traced further. It
+equals about 6 Ohm in series with both ranges.
+
+6.6 Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The capacitance-only extraction holds 5.24 pF of wiring capacitance
+(pura_core.wiring_fF of ``signoff run signoff/pura_core.toml``), against
+5.67 pF in the core before it. The table gives every coupling to the virtual
+ground above 1 fF, TIN and INN being one net, with the same figure for the
+core of commit 738d41f extracted the same way. The couplings to T1 and T10
+are the fringe of C_LO's and C_HI's plates, and those to the mirror and tail
+nodes belong to the input pair's own gate wiring inside the OTA.
+
+.. list-table:: Coupling to TIN (fF)
+   :header-rows: 1
+
+   * - Node
+     - b9baa3a
+     - 738d41f
+   * - T1
+     - 1 246.9
+     - 1 324.0
+   * - T10
+     - 823.7
+     - 881.0
+   * - VSS
+     - 89.4
+     - 79.0
+   * - Mirror node (OTA)
+     - 67.7
+     - 61.1
+   * - Tail (OTA)
+     - 64.0
+     - 62.7
+   * - nz
+     - 7.8
+     - 6.6
+   * - stage1
+     - 4.5
+     - 4.7
+   * - VREF
+     - 3.9
+     - 2.6
+   * - AMP
+     - 2.5
+     - 28.9
+   * - VDD
+     - 2.0
+     - 2.5
+   * - SENSE
+     - 1.6
+     - 0.0
+
+Apart from the shunt capacitors' plates and the input pair's own nodes, the
+largest coupling to TIN is 7.8 fF from nz, small against the 20 pF of XCC.
+The coupling from AMP has fallen from 28.9 fF to 2.5 fF.
+
+6.7 Front end on the new extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The key rows were run once each on the extraction of commit b9baa3a, at the
+corner where each is hardest. The table gives the commands and the worst
+figure over both coils.
+
+.. list-table:: Key rows, extracted core
+   :header-rows: 1
+
+   * - Command (``signoff sim signoff/pura.toml ...``)
+     - Row
+     - Figure
+     - Limit
+   * - ``stab --corner ff``
+     - phase_margin
+     - 70.2 deg (6 kOhm, 0.9 H)
+     - at least 55 deg
+   * - ``stab --corner ss``
+     - phase_margin
+     - 80.5 deg (6 kOhm, 0.9 H)
+     - at least 55 deg
+   * - ``ac --corner ss``
+     - flatness
+     - 0.043 dB (60 kOhm, 0.5 H)
+     - at most 0.5 dB
+   * - ``ratio --corner tt``
+     - range_ratio
+     - 20.053 dB
+     - 19.7 to 20.3 dB
+   * - ``ratio --corner tt``
+     - range_ratio_mismatch
+     - 19.991 to 20.114 dB at 3 sigma
+     - 19.7 to 20.3 dB
+   * - ``noise --corner ss --at temp=70 --at range_hi=1``
+     - noise_hi
+     - 22.2 uVrms (0.5 H)
+     - at most 35 uVrms
+
+The core before it gave 69.9 deg at ff and 22.2 uVrms at the same points,
+so the phase margin moved by 0.3 deg and the noise not at all.
 
 7. Range toggle
 ---------------

@@ -130,3 +130,24 @@ check stopped the build. The core now has a channel over and under the device
 row, each pad goes to the channel nearer its own edge, and a net with pads in
 both channels is joined by a met4 riser over the OTA, which is wired below
 met3.
+
+6. Stacked core
+---------------
+
+**Pins with via2 and no met2.** The first stacked core drew the SENSE and
+FORCE pins through the same riser helper as the blocks' met2 pads, so via2
+cuts sat on pin boxes that have only met3 under them, and the TIN track put
+via3 on the OTA's INN pad with no met4 above it. KLayout (via2.4_a, m4.3_a)
+and Magic both reported them. A riser from a met3 pin now draws no via2, and
+a track that runs through a pad draws no via3 there.
+
+**A balanced string did not balance the ranges.** With the arches drawn at
+ten to one in squares, the extraction with wire resistance still moved the
+ratio by -0.026 dB at tt (20.027 dB against 20.053 dB with capacitance only).
+Each range's force and sense gates shared their source strips, the tap's
+trunk and a single via1 per row, so 8 to 10 Ohm of force path lay inside the
+sense path, and the OTA's input sat on the coil's own TIN track 4 to 8 Ohm
+from R1A. The T1 spur also left its arch through one via1. The sense fingers
+now have their own met3 bus and pad, each tap a sense branch of its own, the
+OTA's input its own INN track to R1A's head, and the spur a row of three
+vias. The shift is now -0.009 dB.
