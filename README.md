@@ -55,13 +55,13 @@ The table gives the worst figure of each locked row over the corners and conditi
 | ratio_budget | model | at most 0.3 dB | 0.107 dB | ss |
 | toggle_settle | toggle | at most 200 us (stretch) | 75 us | ss, 0.5 H, into 60 kOhm |
 
-The drawn core passes `signoff run signoff/pura_core.toml` in the same run with SIGNOFF PASS: no violation in the kit's KLayout deck or Magic's full rules, an LVS match of 48 devices and 9 ports, and a range ratio of the extracted core of 20.05 to 20.06 dB at every corner. The core is 232.1 um by 322.3 um (74 796 um2). Its picture, drawn from the GDS by `make picture`, is below. The MIM bank of 42 units lies over the device row, which holds, from left to right, the OTA, the nulling resistor, the common-centroid string and the range gates in their wells.
+The drawn core was redrawn after that run, with its MIM bank stacked (cap_mim_m3_2 over cap_mim_m3_1). On commit c67587a it passes `signoff run signoff/pura_core.toml` with SIGNOFF PASS: no violation in the kit's KLayout deck or Magic's full rules, an LVS match with all 9 ports, a range ratio of the extracted core of 20.052 to 20.063 dB at every corner, and its layout fault caught. The core is 211.4 um by 206.2 um (43 594 um2). Its picture, drawn from the GDS by `make picture`, is below. The bank of 21 stacked positions lies over the device row, which holds, from left to right, the OTA, the nulling resistor, and the range gates under the common-centroid string. The front end's rows in the table above have not been run again as a whole on this core. Its key rows were run once each at their hardest corner (`doc/design_notes.rst`, section 6.7) and moved by at most 0.3 deg of phase margin.
 
 ![pura_core layout](doc/img/pura_core.png)
 
 The model rows compare the Python model of errors and noise with the transistors. Its parameters come from block simulations at each corner (the OTA and the range network from their schematics, the unit's spread from the kit's mismatch models), and its output noise is compared with the front end's own .noise on the extracted core. `doc/design_notes.rst`, section 8, gives the parameters and the comparison.
 
-The four planted faults were caught in the same run. Without the start-up kicker (`tests/faults/no_startup_leg.patch`) the reference stays dead at ss and the startup row prints no figure. With the Miller capacitor's top plate wired to stage1 in the layout script (`short_nulling_resistor.patch`) the phase margin falls to 0.5 deg at ff. With the OTA's mirror loads written at 0.35 um in its schematic (`short_mirror_loads.patch`) the model's gain in the 6 kOhm range falls several times over and the ratio budget reaches 0.50 dB at ff. With the 6 kOhm unit drawn at 1.41 um (`narrow_unit_one.patch`) the range ratio of the drawn core falls to 14.7 dB.
+The four planted faults were caught in the same run. Without the start-up kicker (`tests/faults/no_startup_leg.patch`) the reference stays dead at ss and the startup row prints no figure. With a met1 strip left over the nulling resistor in the layout script (`short_nulling_resistor.patch`) the phase margin falls to 0.5 deg at ff (0.56 deg on the stacked core, from `signoff sim signoff/pura.toml stab --corner ff` on a patched copy). With the OTA's mirror loads written at 0.35 um in its schematic (`short_mirror_loads.patch`) the model's gain in the 6 kOhm range falls several times over and the ratio budget reaches 0.50 dB at ff. With the 6 kOhm unit drawn at 1.41 um (`narrow_unit_one.patch`) the range ratio of the drawn core falls to 14.7 dB.
 
 The blocks' benches were also run outside CI at every crossing of supply, temperature, process and passives (`doc/crossings.rst`), and the mismatch spreads of the ratio and tia benches at ss and ff are kept in `doc/design_notes.rst`. No crossing misses a row.
 
