@@ -61,7 +61,7 @@ The drawn core was redrawn after that run, with its MIM bank stacked (cap_mim_m3
 
 The model rows compare the Python model of errors and noise with the transistors. Its parameters come from block simulations at each corner (the OTA and the range network from their schematics, the unit's spread from the kit's mismatch models), and its output noise is compared with the front end's own .noise on the extracted core. `doc/design_notes.rst`, section 8, gives the parameters and the comparison.
 
-The four planted faults were caught in the same run. Without the start-up kicker (`tests/faults/no_startup_leg.patch`) the reference stays dead at ss and the startup row prints no figure. With a met1 strip left over the nulling resistor in the layout script (`short_nulling_resistor.patch`) the phase margin falls to 0.5 deg at ff (0.56 deg on the stacked core, from `signoff sim signoff/pura.toml stab --corner ff` on a patched copy). With the OTA's mirror loads written at 0.35 um in its schematic (`short_mirror_loads.patch`) the model's gain in the 6 kOhm range falls several times over and the ratio budget reaches 0.50 dB at ff. With the 6 kOhm unit drawn at 1.41 um (`narrow_unit_one.patch`) the range ratio of the drawn core falls to 14.7 dB.
+The four planted faults were caught in the same run. Without the start-up kicker (`tests/faults/no_startup_leg.patch`) the reference stays dead at ss and the startup row prints no figure. With the Miller capacitor's top plate wired to stage1 in the layout script (`short_nulling_resistor.patch`) the phase margin fell to 0.5 deg at ff. For the stacked core the same fault is a met1 strip left over the nulling resistor, which gives 0.56 deg at ff (`signoff sim signoff/pura.toml stab --corner ff` on a patched copy). With the OTA's mirror loads written at 0.35 um in its schematic (`short_mirror_loads.patch`) the model's gain in the 6 kOhm range falls several times over and the ratio budget reaches 0.50 dB at ff. With the 6 kOhm unit drawn at 1.41 um (`narrow_unit_one.patch`) the range ratio of the drawn core falls to 14.7 dB.
 
 The blocks' benches were also run outside CI at every crossing of supply, temperature, process and passives (`doc/crossings.rst`), and the mismatch spreads of the ratio and tia benches at ss and ff are kept in `doc/design_notes.rst`. No crossing misses a row.
 
