@@ -7,7 +7,7 @@ import math
 
 import klayout.db as db
 
-from kit import (ENDCAP, HEAD, RING, RING_GAP, SOURCE_DRAIN, STRAP, STRAP_GAP, box, cut_line,
+from kit import (ENDCAP, GRID, HEAD, RING, RING_GAP, SOURCE_DRAIN, STRAP, STRAP_GAP, box, cut_line,
                  cuts, layer, mim_stack_unit, mos, new_layout, picture, ptap, rect, res_implants, res_strip,
                  snap, tap_ring, via1, via_pad)
 
@@ -81,7 +81,7 @@ def draw_string(layout, t1_sense=None, t10_sense=None, name="pura_core_string"):
             piece(path, c - LEG_WIDTH / 2, top_y, c + LEG_WIDTH / 2, level + ARCH_WIDTH / 2)
     top_arch = snap(top_y + 0.6 + (units - 1) * ARCH_PITCH + ARCH_WIDTH)
 
-    # T1 is sensed where its spur leaves the T1 arch, between R1B and R1A
+    # T1's spur leaves the T1 arch between R1B and R1A
     tin, t10 = center[position(1, "A")], center[position(units, "B")]
     t1 = snap(tin + 1.2)
     t1_level = snap(-0.6 - ARCH_WIDTH)
@@ -1010,9 +1010,8 @@ def draw_core(layout):
     # gates under it are shifted so that its T1 lies over theirs.
     column = snap(rz_box.right + BLOCK_GAP)
     string_y = band_top + METAL3_SPACE - (min(b[1] for b in string_terminals["T1"]) - string_cell.dbbox().bottom)
-    string, string_box = core.place(string_block, column, snap(string_y + 0.005), db.DTrans.M90)
-    gates_probe = (db.DTrans.M90 * db.DBox(*gates_block[1]["T1"][0])).center().x - (db.DTrans.M90 * gates_block[0].dbbox()).left
-    gates_x = snap(string["T1"][0].center().x - gates_probe)
+    string, string_box = core.place(string_block, column, snap(string_y + GRID), db.DTrans.M90)
+    gates_x = snap(string["T1"][0].center().x - (gates_right - centre(gates_terminals["T1"][0])))
     if gates_x < column:
         raise ValueError("the gates would overlap the nulling resistor")
     gates, gates_box = core.place(gates_block, gates_x, 0.0, db.DTrans.M90)
@@ -1075,7 +1074,7 @@ def draw_core(layout):
         core.wire4(net, x, level[0], snap(x + PIN), bank_tab(net, x).top)
         core.land(net, x, snap(x + PIN), level)
 
-    # ------------------------------------------------ OTA pads and south ports
+    # ------------------------------------------------ OTA input
     # The coil's current reaches R1A on the TIN track, while the OTA's input
     # sees R1A's head through its own INN track, which carries no current.
     inn = ota["INN"][0]
@@ -1084,6 +1083,8 @@ def draw_core(layout):
     inn_string = string["TINS"][0]
     core.riser("INN", inn_string, levels["INN"][0][0])
     core.land("INN", inn_string.left, inn_string.right, levels["INN"][0])
+
+    # ------------------------------------------------ OTA pads and south ports
     vss_pad = ota["VSS"][0]
     core.riser("VSS", vss_pad, max(y for level in levels["VSS"] for y in level))
     for level in levels["VSS"]:
