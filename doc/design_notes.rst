@@ -311,14 +311,16 @@ drawn again.
      - 211.4 x 233.4
      - 49 340
 
-The plan leaves about 10 600 um2 of the 60 000 um2 for the string's wider
-arches, the top's own wiring and any growth of the bias block.
+The bias block, the output resistor and their wiring (4 000 um2) fit in the
+strip, so the last row is the hard block's outline. The plan leaves about
+10 600 um2 of the 60 000 um2 for the string's wider arches, the top's own
+wiring and any growth of the bias block.
 
 The drawn core is 211.4 um by 206.2 um (43 594 um2, from ``python3
 layout/core.py build/gds/pura_core.gds`` on commit b9baa3a), 2.8 um taller
 than the plan because the OTA's own input track (section 6.5) was added to
-the band. With the 30 um strip and the plan's 4 000 um2 for the rest, the
-hard block comes to about 53 900 um2.
+the band. With the 30 um strip under it, the hard block's outline is
+211.4 um by 236.2 um, about 49 900 um2.
 
 6.2 Placement
 ~~~~~~~~~~~~~
