@@ -131,7 +131,28 @@ row, each pad goes to the channel nearer its own edge, and a net with pads in
 both channels is joined by a met4 riser over the OTA, which is wired below
 met3.
 
-6. Drawn reference and output resistor
+6. Stacked core
+---------------
+
+**Pins with via2 and no met2.** The first stacked core drew the SENSE and
+FORCE pins through the same riser helper as the blocks' met2 pads, so via2
+cuts sat on pin boxes that have only met3 under them, and the TIN track put
+via3 on the OTA's INN pad with no met4 above it. KLayout (via2.4_a, m4.3_a)
+and Magic both reported them. A riser from a met3 pin now draws no via2, and
+a track that runs through a pad draws no via3 there.
+
+**A balanced string did not balance the ranges.** With the arches drawn at
+ten to one in squares, the extraction with wire resistance still moved the
+ratio by -0.026 dB at tt (20.027 dB against 20.053 dB with capacitance only).
+Each range's force and sense gates shared their source strips, the tap's
+trunk and a single via1 per row, so 8 to 10 Ohm of force path lay inside the
+sense path, and the OTA's input sat on the coil's own TIN track 4 to 8 Ohm
+from R1A. The T1 spur also left its arch through one via1. The sense fingers
+now have their own met3 bus and pad, each tap a sense branch of its own, the
+OTA's input its own INN track to R1A's head, and the spur a row of three
+vias. The shift is now -0.009 dB.
+
+7. Drawn reference and output resistor
 --------------------------------------
 
 **Implants between a tap and the resistor strips.** The substrate taps sat
@@ -179,7 +200,7 @@ replaces offsets most of it, and each dummy's heads were joined along its
 own body instead of through a bar across the strip. The block is 398 um2
 again.
 
-7. Top cell
+8. Top cell
 -----------
 
 **A core riser crossed a leaf's.** The first top cell ran the supplies from
@@ -200,7 +221,7 @@ in the stub's outer half only, under the riser.
 has run, so the top's tests failed in the whole suite and passed alone. The
 tests load the script by its path under another module name.
 
-8. Model and its planted fault
+9. Model and its planted fault
 ------------------------------
 
 **Short loads could not be drawn in the load rows.** The mirror-load fault
