@@ -807,17 +807,20 @@ the common-centroid layout is there to cancel and which no simulation
 here covers.
 
 The model's planted fault (``tests/faults/short_mirror_loads.patch``)
-<<<<<<< HEAD
-=======
-writes the OTA's mirror loads at 0.35 um in the schematic. A0 in the 6 kOhm
-range falls to 15 to 30 and the budget reaches 0.34 dB at tt and 0.50 dB
-at ff, while the front end, simulated on the drawn core, does not move, so
-model_noise also misses by 9 to 10 dB. Two milder slips were tried first
-and did not move a model figure past its limit: the 60 kOhm sense gate at
-a tenth of its width gave a budget of 0.286 dB at ss and 0.05 to 0.07 dB
-elsewhere, and the sink at the minimum length of 0.15 um cut the gain in
-the 60 kOhm range to 255 to 333 while the 6 kOhm range kept 87 to 163, so
-the two ranges' errors came closer and the budget fell to 0.080 dB at tt.
+writes the OTA's mirror loads at 0.35 um in the schematic and draws them at
+0.35 um in layout/core.py, so LVS accepts the faulty core. Run on a copy
+with the patch applied (``signoff sim signoff/pura.toml model --corner
+ff,tt,ss`` on commit c7ed336), A0 in the 6 kOhm range falls to 23 at tt and
+the budget reaches 0.287 dB at tt and 0.495 dB at ff, so ratio_budget fails
+at ss and ff. model_noise misses by 14 to 17 dB as well, because the
+faulty OTA's flicker corner moves to about 12 kHz and its three-point fit
+no longer describes the 60 kOhm range's noise. Two milder slips were tried
+first, on the schematic, and did not move a model figure past its limit:
+the 60 kOhm sense gate at a tenth of its width gave a budget of 0.286 dB at
+ss and 0.05 to 0.07 dB elsewhere, and the sink at the minimum length of
+0.15 um cut the gain in the 60 kOhm range to 255 to 333 while the 6 kOhm
+range kept 87 to 163, so the two ranges' errors came closer and the budget
+fell to 0.080 dB at tt.
 
 9. Drawn reference and output resistor
 --------------------------------------
@@ -868,7 +871,6 @@ cell's bounding box. The table gives the pads in um from each cell's lower
 left corner, which is its origin.
 
 =========  ======================  =====  =====  =========================
->>>>>>> bias2
 Cell       Size                    Port   Edge   Pad
 =========  ======================  =====  =====  =========================
 pura_bias  153.685 x 29.01 um      VDD    south  (52.635, 0) (54.635, 2)
@@ -926,61 +928,3 @@ at ss with both ramps (IREF near 14 pA), at tt it starts by leakage alone
 after 85.5 us, and at ff after 6.60 us. With the output strip drawn at
 1.41 um (``tests/faults/narrow_output_resistor.patch``), zt_lo falls to
 5.537 kOhm.
-=======
-writes the OTA's mirror loads at 0.35 um in the schematic and draws them at
-0.35 um in layout/core.py, so LVS accepts the faulty core. Run on a copy
-with the patch applied (``signoff sim signoff/pura.toml model --corner
-ff,tt,ss`` on commit c7ed336), A0 in the 6 kOhm range falls to 23 at tt and
-the budget reaches 0.287 dB at tt and 0.495 dB at ff, so ratio_budget fails
-at ss and ff. model_noise misses by 14 to 17 dB as well, because the
-faulty OTA's flicker corner moves to about 12 kHz and its three-point fit
-no longer describes the 60 kOhm range's noise. Two milder slips were tried
-first, on the schematic, and did not move a model figure past its limit:
-the 60 kOhm sense gate at a tenth of its width gave a budget of 0.286 dB at
-ss and 0.05 to 0.07 dB elsewhere, and the sink at the minimum length of
-0.15 um cut the gain in the 60 kOhm range to 255 to 333 while the 6 kOhm
-range kept 87 to 163, so the two ranges' errors came closer and the budget
-fell to 0.080 dB at tt.
-
-9. Drawn reference and output resistor
---------------------------------------
-
-pura_bias is drawn by ``layout/bias.py`` and pura_rout by
-``layout/rout.py`` (``make gds``). Both blocks are wired on li, met1 and
-met2 only, and use met3 for their port pads alone, so the top cell can route
-met3 and met4 over them.
-
-The reference is drawn as follows:
-
-- The four strips of the 61 kOhm resistor (1.41 um by 65.32 um) stand side
-  by side in one rpm between two dummy strips of the same size, and are
-  joined head to head in series. The dummies' heads are tied to the
-  substrate taps on both sides of the column.
-- XMP1, XMP2, XMP3 and XMOUT are 18 fingers of 8/8, paired around their
-  drain stripes, in a 3 by 3 array of finger pairs whose rows read XMOUT,
-  XMP1, XMOUT, then XMP2, XMP3, XMP2, then XMOUT, XMP1, XMOUT. Every device
-  has its centroid at the centre pair.
-- XMN1 is 16 fingers of 25/2 in two islands of eight on either side of XMN2
-  (two fingers), so the 1:8 pair is common-centroid along its row. XMC1 (two
-  fingers of 25/1) and XMCB, drawn on its side, close the row.
-- The start-up stack is eight 0.42/20 devices in four rows of two, in the
-  mirror's n-well, with XMSD and XMSK beside it outside the well. XMSK sits
-  directly over the drain of XMC1, which it shares.
-- Every PMOS is pfet_01v8_lvt in one n-well tied to VDD by three tap strips,
-  and every NMOS row has a substrate tap on both sides.
-- A channel between the resistor column and the devices carries the met1
-  trunks of VDD, pgate, ngate, cgate and IREF, and every net leaves the
-  devices on met2.
-
-The schematic gives each device its drawn finger count and junction areas
-(a shared stripe split between its devices), holds the two dummy strips with
-both ends on VSS, and has lost its estimated wire loads, because LVS refuses
-ideal elements. The output resistor is one strip of 2.85 um by 33.74 um
-between two dummies of the same size, over a substrate tap strip. As in
-pura_range, the dummies are res_high_po with both ends on VSS.
-
-Each port is a 2 by 2 um met3 pad with its pin shape and label, on the
-cell's bounding box. The table gives the pads in um from each cell's lower
-left corner, which is its origin.
-
-=========  ======================  =====  =====  ==================
