@@ -33,7 +33,13 @@ from .wrdata import IREF_DEAD_UA, SUPPLY_DEAD_UA, MeasurementError, column, read
 ROOT = Path(__file__).resolve().parent.parent
 
 CONFIG     = "signoff/pura.toml"
-CONFIGS    = {"pura": "signoff/pura.toml", "pura_core": "signoff/pura_core.toml"}
+CONFIGS    = {"pura": "signoff/pura.toml", "pura_core": "signoff/pura_core.toml",
+              "pura_bias": "signoff/pura_bias.toml", "pura_rout": "signoff/pura_rout.toml",
+              "pura_top": "signoff/pura_top.toml"}
+DRAWN      = {"pura_core": "the core, pura_ota with pura_range, drawn by layout/core.py",
+              "pura_bias": "the current reference, drawn by layout/bias.py",
+              "pura_rout": "the output resistor, drawn by layout/rout.py",
+              "pura_top":  "the hard block pura, drawn whole by layout/pura.py from the three leaves"}
 SIGNOFF    = Path("build/signoff")
 OUT        = Path("build/datasheet")
 DOC        = Path("doc/datasheet.md")
@@ -1214,29 +1220,33 @@ def agreement(breakdown):
 
 def layout_section(facts):
     width, height = facts["core_size"]
-    report = facts["reports"]["pura_core"]
     rows = []
-    for check in ("drc", "lvs", "pex", "spec"):
-        for item in report["checks"].get(check, {}).get("items", []):
-            rows.append([check, item["name"], item["status"], item.get("text", "")])
-    if not rows:
-        raise DatasheetError("the sign-off run of pura_core holds no check items")
+    for name, about in DRAWN.items():
+        report = facts["reports"][name]
+        found = [[name, check, item["name"], item["status"], item.get("text", "")]
+                 for check in ("drc", "lvs", "pex", "lef", "spec", "goals")
+                 for item in report["checks"].get(check, {}).get("items", [])]
+        if not found:
+            raise DatasheetError(f"the sign-off run of {name} holds no check items")
+        rows += found
+    verdicts = ", ".join(f"{name} {facts['reports'][name]['verdict']}" for name in DRAWN)
     return [
         "## 8. Layout",
         "",
-        "The core (pura_ota with pura_range) is drawn by layout/core.py. The MIM bank lies over the device row, "
-        "which holds the OTA, the nulling resistor, the common-centroid string and the range gates in their "
-        f"wells. Its bounding box in {GDS} is {width:.1f} um by {height:.1f} um ({width * height:.0f} um2).",
+        "Every block is drawn by its own klayout.db script, and each drawn configuration judges its DRC, LVS and "
+        "extraction: " + "; ".join(f"{name}, {about}" for name, about in DRAWN.items()) + ". "
+        "The core's MIM bank is stacked (cap_mim_m3_2 over cap_mim_m3_1) north of its device row, which holds "
+        "the OTA, the nulling resistor and the range gates under the common-centroid string. Its bounding box in "
+        f"{GDS} is {width:.1f} um by {height:.1f} um ({width * height:.0f} um2).",
         "",
         "![pura_core layout](img/pura_core.png)",
         "",
         "*Figure 6. Layout of pura_core, drawn from build/gds/pura_core.gds by `make picture`, not by this "
         "build.*",
         "",
-        f"The drawn core's checks in the last sign-off run of signoff/pura_core.toml (verdict "
-        f"{report['verdict']}) are listed below.",
+        f"The checks of the last sign-off run of each drawn configuration (verdicts: {verdicts}) are listed below.",
         "",
-        *markdown_table(["Check", "Item", "Status", "Result"], rows),
+        *markdown_table(["Configuration", "Check", "Item", "Status", "Result"], rows),
     ]
 
 
@@ -1371,7 +1381,7 @@ def gather():
         "model_changes": model_code_changes(ROOT, run_commit_name, uncommitted),
         "hard_block": (width, height, check_pins(pins, PINS, TOP_GDS), children),
         "views": view_files(ROOT),
-        "open": open_items(reports["pura"]) + open_items(reports["pura_core"]),
+        "open": [item for report in reports.values() for item in open_items(report)],
         "model": modelled,
         "parameters": parameters,
         "corners": {corner["name"]: corner for corner in configs["pura"]["corner"]},
