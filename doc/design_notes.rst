@@ -928,3 +928,71 @@ at ss with both ramps (IREF near 14 pA), at tt it starts by leakage alone
 after 85.5 us, and at ff after 6.60 us. With the output strip drawn at
 1.41 um (``tests/faults/narrow_output_resistor.patch``), zt_lo falls to
 5.537 kOhm.
+
+10. Hard block
+--------------
+
+The top cell pura is drawn by ``layout/pura.py`` (``make gds``), which reads
+the three leaf GDS into one layout, places them, draws the wires between
+them and the pins, and writes the LEF abstract build/lef/pura.lef from its
+own pin boxes. Every leaf keeps its ports as met3 pads on its own edge, so
+the top needs no knowledge of the leaves beyond their pads.
+
+The core sits on top, with its west edge on the block's west edge. Under it
+a strip 29 um tall holds pura_rout at the west edge (OUT on the block's
+edge) and pura_bias beside it. Between the strip and the core runs a channel
+of four met3 tracks, from the strip upwards SENSE, IREF, VDD and VSS, each
+joined to its pads by met4 risers over a met3 stub. A core pad's riser spans
+every track above its own, so a core net whose pad lies over a leaf's pad of
+another net takes the higher track, and the script refuses any met3 or met4
+of two nets closer than 0.4 um. AMP and FORCE, which are 0.5 um apart on the
+core's south edge, are joined by one met3 strap under them. VSS and VDD run
+as met3 rails along the south edge, fed by the leaves' own pads and by two
+met4 drops from the channel east of the strip.
+
+The pins are listed below. TIN and VREF are the core's own pads and OUT the
+output resistor's, all on the west edge, and RANGE is the core's pad on the
+east edge, away from them.
+
+=====  =====  ======  ======================================
+Pin    Metal  Edge    Box (um)
+=====  =====  ======  ======================================
+TIN    met3   west    (0, 104.335) to (2, 106.335)
+VREF   met3   west    (0, 63.510) to (2, 65.510)
+OUT    met3   west    (0, 12.750) to (2, 14.750)
+RANGE  met3   east    (209.440, 55.910) to (211.440, 57.910)
+VSS    met3   south   (0, 0) to (211.440, 2.500)
+VDD    met4   south   (207.440, 0) to (209.940, 2.500)
+=====  =====  ======  ======================================
+
+The LEF is of CLASS BLOCK. It covers li1 and met1 to met4 with obstructions
+over the whole block less the pin shapes, and met5 over the MIM bank, whose
+stacked units put TIN on the middle met4 between plates of T1 or T10. The
+Verilog view verilog/pura.v is an empty module with the pins in the
+subcircuit's order, for the integrator's netlist.
+
+The block is 211.44 um by 259.69 um, 54,908 um2, against the 0.06 mm2 of the
+architecture, section 11. The floorplan sum of section 6.1 planned 49,340
+um2 with a 30 um strip; the channel and rails add 24.5 um of height. The
+figures below come from ``signoff run signoff/pura_top.toml`` in ``make
+check`` on commit bf0396b, with SIGNOFF PASS.
+
+==========================  ==============================================
+Check                       Result
+==========================  ==============================================
+DRC, KLayout and Magic      no violation
+LVS, flat                   78 devices and 6 ports match
+Wiring capacitance          5,854 fF (5,236 fF in the core alone)
+LEF                         6 pins on their nets' metal, no metal outside
+                            a PIN or OBS
+Area goal                   54,908 um2, at most 60,000 um2
+noise_hi, flat extraction   22.2 uVrms worst, at ss, 70 C, 0.5 H
+Planted fault               open_iref_wire, caught by LVS
+==========================  ==============================================
+
+The schematic pura.spice has lost its estimated wire loads, because the top
+is now drawn. The front end's configuration still simulates the three leaves
+from their own extractions, joined by that schematic, so the top's own
+wiring (about 65 fF, the flat extraction's 5,854 fF less the leaves' 5,789
+fF) enters only the flat extraction of pura_top.toml, whose worst noise_hi
+is the front end's own, 22.245 uVrms.

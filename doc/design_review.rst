@@ -263,7 +263,8 @@ findings 22 to 25 in the hard block.
        0.06 mm2.
      - drc, lvs, pex and lef of the top in ``signoff/pura_top.toml``. The
        front end's rows in ``signoff/pura.toml`` on drawn blocks only. The
-       area read from the top's GDS.
+       area goal of ``signoff/pura_top.toml`` (at most 60,000 um2), read
+       from the top's GDS.
    * - 23
      - Moderate
      - The string's met1 arches added about 220 Ohm to the 60 kOhm path
@@ -286,4 +287,5 @@ findings 22 to 25 in the hard block.
        80 um (29 fF).
      - TIN, the Miller node and AMP leave the OTA on the side nearest the
        string, with VSS beside TIN.
-     - The top's extraction (coupling from TIN to AMP and OUT).
+     - The core's extraction in ``signoff/pura_core.toml``: TIN to AMP
+       coupling of 2.5 fF, recorded in the design notes, section 6.6.

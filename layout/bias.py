@@ -7,7 +7,7 @@ import argparse
 import klayout.db as db
 
 from kit import (HEAD, box, cut_line, cuts, layer, mos, new_layout, picture, ptap, rect,
-                 res_implants, res_strip, snap, via1)
+                 res_implants, res_strip, snap, via1, write)
 
 PORTS = ("VDD", "VSS", "IREF")
 
@@ -246,7 +246,7 @@ def draw_startup(cell, x0, y0):
 
     # jogs between rows, right and left ends in turn
     for index in range(7):
-        (lower, ly), (upper, uy) = rows[index], rows[index + 1]
+        (lower, ly), uy = rows[index], rows[index + 1][1]
         end = 1 if index % 2 == 0 else 0
         stripe(cell, lower["centres"][end], ly + KICK_W, uy)
 
@@ -416,7 +416,7 @@ def main():
 
     layout = new_layout()
     cell, _ = draw_bias(layout)
-    layout.write(args.gds)
+    write(layout, args.gds)
     box = cell.dbbox()
     print(f"{args.gds}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
     if args.png:

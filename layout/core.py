@@ -9,7 +9,7 @@ import klayout.db as db
 
 from kit import (ENDCAP, GRID, HEAD, RING, RING_GAP, SOURCE_DRAIN, STRAP, STRAP_GAP, box, cut_line,
                  cuts, layer, mim_stack_unit, mos, new_layout, picture, ptap, rect, res_implants, res_strip,
-                 snap, tap_ring, via1, via_pad)
+                 snap, tap_ring, via1, via_pad, write)
 
 # ============================================================================
 # Feedback string
@@ -1146,7 +1146,7 @@ def main():
 
     layout = new_layout()
     cell, plan = draw_core(layout)
-    layout.write(args.gds)
+    write(layout, args.gds)
     box = cell.dbbox()
     bank = plan["bank"]
     print(f"{args.gds}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")

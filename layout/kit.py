@@ -47,6 +47,13 @@ def new_layout():
     return layout
 
 
+def write(layout, path):
+    """GDS without timestamps, so that a redrawn block is the same file."""
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(path, options)
+
+
 def layer(layout, name):
     number, datatype = LAYERS[name]
     return layout.layer(number, datatype)

@@ -6,7 +6,7 @@ import os
 
 import klayout.db as db
 
-from kit import cuts, layer, new_layout, picture, rect, snap
+from kit import cuts, layer, new_layout, picture, rect, snap, write
 
 LEAVES  = ("pura_core", "pura_bias", "pura_rout")
 PORTS   = ("VDD", "VSS", "VREF", "TIN", "OUT", "RANGE")
@@ -300,7 +300,7 @@ def main():
 
     layout = new_layout()
     cell, outline = draw_top(layout, load_leaves(layout, args.leaves))
-    layout.write(args.gds)
+    write(layout, args.gds)
     os.makedirs(os.path.dirname(args.lef) or ".", exist_ok=True)
     with open(args.lef, "w") as out:
         out.write(lef(cell, outline))

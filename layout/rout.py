@@ -6,7 +6,8 @@ import argparse
 
 import klayout.db as db
 
-from kit import HEAD, cuts, layer, new_layout, picture, ptap, rect, res_implants, res_strip_across, snap
+from kit import (HEAD, cuts, layer, new_layout, picture, ptap, rect, res_implants, res_strip_across, snap,
+                 write)
 
 # ============================================================================
 # Geometry
@@ -102,7 +103,7 @@ def main():
 
     layout = new_layout()
     cell = draw_rout(layout)
-    layout.write(args.gds)
+    write(layout, args.gds)
     box = cell.dbbox()
     print(f"{args.gds}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
     if args.png:

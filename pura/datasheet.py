@@ -107,7 +107,7 @@ VIEWS = (
     ("GDS",               "build/gds/pura.gds"),
     ("LEF",               "build/lef/pura.lef"),
     ("Verilog",           "verilog/pura.v"),
-    ("Extracted netlist", "build/extracted/pura.spice"),
+    ("Extracted netlist", "build/signoff/pura_top/netlists/pura.spice"),
     ("Model",             "pura/model.py"),
 )
 # metal: (label layer, pin layer)

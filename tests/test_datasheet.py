@@ -673,7 +673,7 @@ def test_missing_gds_fails(tmp_path):
 
 def views_tree(root, skip=None):
     for name in ("spice/pura.spice", "spice/pura_core.spice", "build/gds/pura.gds", "build/lef/pura.lef",
-                 "verilog/pura.v", "build/extracted/pura.spice", "pura/model.py"):
+                 "verilog/pura.v", "build/signoff/pura_top/netlists/pura.spice", "pura/model.py"):
         if name != skip:
             (root / name).parent.mkdir(parents=True, exist_ok=True)
             (root / name).write_text("view\n")

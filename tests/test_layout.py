@@ -5,7 +5,6 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 sys.path.append(str(Path(__file__).resolve().parents[1] / "layout"))
