@@ -2,12 +2,11 @@
 # bias.py  Drawn current reference of PURA
 # ----------------------------------------------------------------------------
 
-import argparse
 
 import klayout.db as db
 
-from kit import (HEAD, box, cut_line, cuts, layer, mos, new_layout, picture, ptap, rect,
-                 res_implants, res_strip, snap, via1, write)
+from kit import (HEAD, arguments, box, cut_line, cuts, layer, mos, new_layout, ptap, rect, res_implants,
+                 res_strip, save, snap, via1)
 
 PORTS = ("VDD", "VSS", "IREF")
 
@@ -64,16 +63,6 @@ def strap_contact(cell, strap, x1, x2):
     cut_line(cell, "mcon", x1, strap[1], x2, strap[3], 0.06)
     rect(cell, "met1", x1, y - 0.115, x2, y + 0.115)
     return snap(y)
-
-
-def ntap(cell, x1, y1, x2, y2):
-    """Well tap strip with li and met1; the nwell is drawn apart."""
-    rect(cell, "tap", x1, y1, x2, y2)
-    rect(cell, "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    rect(cell, "li", x1, y1, x2, y2)
-    rect(cell, "met1", x1, y1, x2, y2)
-    cuts(cell, "licon", x1, y1, x2, y2)
-    cuts(cell, "mcon", x1, y1, x2, y2)
 
 
 class Channel:
@@ -351,7 +340,7 @@ def draw_bias(layout):
     # under it, which keeps the top row's far edge 14.1 um from the tap.
     grid_tap = snap(row_top + WELL_GAP + 0.18)
     grid_right = snap(n0 + 12 * (MIRROR_L + 0.29) + 0.29)
-    ntap(cell, n0, grid_tap, grid_right, grid_tap + TAP)
+    ptap(cell, n0, grid_tap, grid_right, grid_tap + TAP, implant="nsdm")
     channel.stub("VDD", n0 + 0.3, snap(grid_tap + TAP / 2))
     stripe(cell, vdd_x, stack_top - 0.485, grid_tap)
     grid_right, grid_top, mirror = draw_mirror(cell, channel, n0, snap(grid_tap + TAP + TAP_GAP))
@@ -409,18 +398,10 @@ def draw_bias(layout):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw pura_bias into a GDS file.")
-    parser.add_argument("gds", nargs="?", default="build/gds/pura_bias.gds")
-    parser.add_argument("--png", help="also draw a picture of the layout")
-    args = parser.parse_args()
-
+    args = arguments("pura_bias")
     layout = new_layout()
     cell, _ = draw_bias(layout)
-    write(layout, args.gds)
-    box = cell.dbbox()
-    print(f"{args.gds}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
-    if args.png:
-        picture(args.gds, args.png)
+    save(layout, cell, args.gds, args.png)
 
 
 if __name__ == "__main__":

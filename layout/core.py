@@ -2,14 +2,13 @@
 # core.py  Drawn core of PURA, OTA with the range network
 # ----------------------------------------------------------------------------
 
-import argparse
 import math
 
 import klayout.db as db
 
-from kit import (ENDCAP, GRID, HEAD, RING, RING_GAP, SOURCE_DRAIN, STRAP, STRAP_GAP, box, cut_line,
-                 cuts, layer, mim_stack_unit, mos, new_layout, picture, ptap, rect, res_implants, res_strip,
-                 snap, tap_ring, via1, via_pad, write)
+from kit import (ENDCAP, GRID, HEAD, RING, RING_GAP, SOURCE_DRAIN, STRAP, STRAP_GAP, arguments, box,
+                 cut_line, cuts, layer, mim_stack_unit, mos, new_layout, ptap, rect, res_implants,
+                 res_strip, save, snap, tap_ring, via1, via_pad)
 
 # ============================================================================
 # Feedback string
@@ -1139,24 +1138,16 @@ def draw_core(layout):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw pura_core into a GDS file.")
-    parser.add_argument("gds", nargs="?", default="build/gds/pura_core.gds")
-    parser.add_argument("--png", help="also draw a picture of the layout")
-    args = parser.parse_args()
-
+    args = arguments("pura_core")
     layout = new_layout()
     cell, plan = draw_core(layout)
-    write(layout, args.gds)
-    box = cell.dbbox()
+    save(layout, cell, args.gds, args.png)
     bank = plan["bank"]
-    print(f"{args.gds}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
     print(f"MIM bank: ({bank.left:.2f}, {bank.bottom:.2f}) to ({bank.right:.2f}, {bank.top:.2f})")
     lo, hi = path_squares(plan["string"])
     print(f"string wire: {hi:.1f} squares to T10 against {lo:.1f} to T1, ratio {hi / lo:.2f}")
     for net, (x1, y1, x2, y2) in plan["pins"].items():
         print(f"{net:6s} ({x1:.3f}, {y1:.3f}) to ({x2:.3f}, {y2:.3f})")
-    if args.png:
-        picture(args.gds, args.png)
 
 
 if __name__ == "__main__":

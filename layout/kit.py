@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # kit.py  SKY130 layers and primitives shared by the layout scripts
 # ----------------------------------------------------------------------------
+import argparse
 import math
 import os
 
@@ -180,10 +181,11 @@ def res_strip_across(cell, x, y, width, length, implants=True):
     layout.delete_cell(scratch.cell_index())
 
 
-def ptap(cell, x1, y1, x2, y2):
-    """Substrate tap strip with li and met1 over the whole box."""
+def ptap(cell, x1, y1, x2, y2, implant="psdm"):
+    """Substrate tap strip with li and met1 over the whole box; with nsdm it
+    is a well tap, whose nwell is drawn apart."""
     rect(cell, "tap", x1, y1, x2, y2)
-    rect(cell, "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    rect(cell, implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
     rect(cell, "li", x1, y1, x2, y2)
     rect(cell, "met1", x1, y1, x2, y2)
     cuts(cell, "licon", x1, y1, x2, y2)
@@ -309,6 +311,23 @@ def mim_stack_unit(layout, name, side):
 # ============================================================================
 # Picture
 # ============================================================================
+def arguments(block):
+    """Command line of a block's script: the GDS to write and an optional picture."""
+    parser = argparse.ArgumentParser(description=f"Draw {block} into a GDS file.")
+    parser.add_argument("gds", nargs="?", default=f"build/gds/{block}.gds")
+    parser.add_argument("--png", help="also draw a picture of the layout")
+    return parser.parse_args()
+
+
+def save(layout, cell, gds, png=None):
+    """Write the block, print its size and draw its picture if asked."""
+    write(layout, gds)
+    box = cell.dbbox()
+    print(f"{gds}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
+    if png:
+        picture(gds, png)
+
+
 def picture(gds, png, height=720):
     """PNG of the drawn core in the kit's layer colours."""
     import klayout.lay as lay

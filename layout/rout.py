@@ -2,12 +2,11 @@
 # rout.py  Drawn output resistor of PURA
 # ----------------------------------------------------------------------------
 
-import argparse
 
 import klayout.db as db
 
-from kit import (HEAD, cuts, layer, new_layout, picture, ptap, rect, res_implants, res_strip_across, snap,
-                 write)
+from kit import (HEAD, arguments, cuts, layer, new_layout, ptap, rect, res_implants, res_strip_across,
+                 save, snap)
 
 # ============================================================================
 # Geometry
@@ -96,18 +95,9 @@ def draw_rout(layout):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw pura_rout into a GDS file.")
-    parser.add_argument("gds", nargs="?", default="build/gds/pura_rout.gds")
-    parser.add_argument("--png", help="also draw a picture of the layout")
-    args = parser.parse_args()
-
+    args = arguments("pura_rout")
     layout = new_layout()
-    cell = draw_rout(layout)
-    write(layout, args.gds)
-    box = cell.dbbox()
-    print(f"{args.gds}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
-    if args.png:
-        picture(args.gds, args.png)
+    save(layout, draw_rout(layout), args.gds, args.png)
 
 
 if __name__ == "__main__":
