@@ -66,40 +66,40 @@ The block is specified over the conditions below, which are the corners and benc
 
 ## 5. Electrical characteristics
 
-The first table comes from the last sign-off run of signoff/pura.toml (signoff 1.6c, verdict PASS). Its recorded inputs match the files of commit 45169f7. Its extracted netlists equal those of the builder's own runs. Every row of the front end simulates pura_core from its layout, extracted with capacitance, with pura_bias and pura_rout from their schematics. The sign-off marks these rows met on the schematic, because those two blocks are not drawn. The startup row simulates pura_bias alone, on its schematic, and the model rows come from the model and its bench. Minimum and maximum are taken over the tt, ss and ff corners and over the conditions that each row names (both ranges and both coils unless stated), and the typical column gives the tt values. Every row is met in that run.
+The first table comes from the last sign-off run of signoff/pura.toml (signoff 1.6c, verdict PASS), made on commit a0cbce5. The circuit files and decks that it recorded match the files of commit a0cbce5. The model and the post steps (pura/ and benches/model/), which the sign-off does not record, equal those of commit a0cbce5. Its extracted netlists equal those of the builder's own runs. The Netlist column names what each row's bench simulated in that run, read from the run's own netlists. Minimum and maximum are taken over the tt, ss and ff corners and over the conditions that each row names (both ranges and both coils unless stated), and the typical column gives the tt values. Every row is met in that run.
 
 The rows of the specification are given below with their limits.
 
-| Parameter                           | Condition                       | Minimum  | Typical             | Maximum | Unit  | Limit                          | Netlist               | Row                    |
-|-------------------------------------|---------------------------------|----------|---------------------|---------|-------|--------------------------------|-----------------------|------------------------|
-| Transimpedance, 6 kOhm range        | 1 kHz, into the load            | 5.953    | 5.953               | 5.953   | kOhm  | 5.82 to 6.18                   | extracted core        | `zt_lo`                |
-| Transimpedance, 60 kOhm range       | 1 kHz, into the load            | 59.90    | 59.90               | 59.90   | kOhm  | 58.2 to 61.8                   | extracted core        | `zt_hi`                |
-| Transimpedance error, 6 kOhm range  | transient, 24 mVrms at 1 kHz    | -12.20   | -0.7885             | 9.553   | %     | -20 to 20                      | extracted core        | `function`             |
-| Transimpedance error, 60 kOhm range | transient, 24 mVrms at 1 kHz    | -11.67   | -0.1736             | 10.37   | %     | -20 to 20                      | extracted core        | `function`             |
-| Flatness                            | 100 Hz to 10 kHz, against 1 kHz | 0.004362 | 0.007359 to 0.02747 | 0.04342 | dB    | at most 0.5                    | extracted core        | `flatness`             |
-| Range ratio                         | 1 kHz                           | 20.05    | 20.05               | 20.06   | dB    | 19.7 to 20.3                   | extracted core        | `range_ratio`          |
-| Range ratio under mismatch          | 30 samples, mean +/- 3 sigma    | 20.00    |                     | 20.10   | dB    | 19.7 to 20.3                   | extracted core        | `range_ratio_mismatch` |
-| Phase margin                        | both signal peaks and rest      | 69.85    | 76.03 to 95.91      | 99.48   | deg   | at least 55                    | extracted core        | `phase_margin`         |
-| Output noise, 6 kOhm range          | 100 Hz to 10 kHz, 0 and 70 C    | 2.416    | 2.416 to 3.118      | 3.447   | uVrms | at most 8                      | extracted core        | `noise_lo`             |
-| Output noise, 60 kOhm range         | 100 Hz to 10 kHz, 0 and 70 C    | 13.41    | 13.41 to 19.31      | 22.21   | uVrms | at most 35, stretch at most 25 | extracted core        | `noise_hi`             |
-| THD                                 | 24 mVrms at 1 kHz               | 0.004993 | 0.007461 to 0.05231 | 0.09057 | %     | at most 1                      | extracted core        | `thd`                  |
-| Supply current                      | 1.3 V, 24 mVrms at 1 kHz        | 47.92    | 47.92 to 47.96      | 47.96   | uA    | at most 60                     | extracted core        | `idd`                  |
-| Start-up time                       | 1 us supply ramp                | 2.735    | 3.565               | 5.356   | us    | at most 100                    | schematic (pura_bias) | `startup`              |
-| Start-up time                       | 1 ms supply ramp                | 0        | 0                   | 0       | us    | at most 100                    | schematic (pura_bias) | `startup`              |
-| Range-toggle settling               | to 1%, tone on                  | 3        | 4 to 5              | 75      | us    | at most 200 (stretch)          | extracted core        | `toggle_settle`        |
-| Model noise agreement               | model against .noise            | 0.03142  | 0.04340             | 0.05976 | dB    | at most 1                      | model                 | `model_noise`          |
-| Range-ratio error budget            | model, 0.5 to 0.9 H             | 0.09623  | 0.09713             | 0.1066  | dB    | at most 0.3                    | model                 | `ratio_budget`         |
+| Parameter                           | Condition                       | Minimum  | Typical             | Maximum | Unit  | Limit                          | Netlist                                                    | Row                    |
+|-------------------------------------|---------------------------------|----------|---------------------|---------|-------|--------------------------------|------------------------------------------------------------|------------------------|
+| Transimpedance, 6 kOhm range        | 1 kHz, into the load            | 5.953    | 5.953               | 5.953   | kOhm  | 5.82 to 6.18                   | pura_bias, pura_core and pura_rout extracted               | `zt_lo`                |
+| Transimpedance, 60 kOhm range       | 1 kHz, into the load            | 59.90    | 59.90               | 59.90   | kOhm  | 58.2 to 61.8                   | pura_bias, pura_core and pura_rout extracted               | `zt_hi`                |
+| Transimpedance error, 6 kOhm range  | transient, 24 mVrms at 1 kHz    | -12.20   | -0.7898             | 9.548   | %     | -20 to 20                      | pura_bias, pura_core and pura_rout extracted               | `function`             |
+| Transimpedance error, 60 kOhm range | transient, 24 mVrms at 1 kHz    | -11.67   | -0.1739             | 10.36   | %     | -20 to 20                      | pura_bias, pura_core and pura_rout extracted               | `function`             |
+| Flatness                            | 100 Hz to 10 kHz, against 1 kHz | 0.004332 | 0.007307 to 0.02726 | 0.04309 | dB    | at most 0.5                    | pura_bias, pura_core and pura_rout extracted               | `flatness`             |
+| Range ratio                         | 1 kHz                           | 20.05    | 20.05               | 20.06   | dB    | 19.7 to 20.3                   | pura_bias, pura_core and pura_rout extracted               | `range_ratio`          |
+| Range ratio under mismatch          | 30 samples, mean +/- 3 sigma    | 19.99    |                     | 20.10   | dB    | 19.7 to 20.3                   | pura_bias, pura_core and pura_rout extracted               | `range_ratio_mismatch` |
+| Phase margin                        | both signal peaks and rest      | 70.27    | 76.35 to 96.21      | 99.83   | deg   | at least 55                    | pura_bias, pura_core and pura_rout extracted               | `phase_margin`         |
+| Output noise, 6 kOhm range          | 100 Hz to 10 kHz, 0 and 70 C    | 2.418    | 2.418 to 3.120      | 3.452   | uVrms | at most 8                      | pura_bias, pura_core and pura_rout extracted               | `noise_lo`             |
+| Output noise, 60 kOhm range         | 100 Hz to 10 kHz, 0 and 70 C    | 13.42    | 13.42 to 19.31      | 22.25   | uVrms | at most 35, stretch at most 25 | pura_bias, pura_core and pura_rout extracted               | `noise_hi`             |
+| THD                                 | 24 mVrms at 1 kHz               | 0.004975 | 0.007495 to 0.05258 | 0.09175 | %     | at most 1                      | pura_bias, pura_core and pura_rout extracted               | `thd`                  |
+| Supply current                      | 1.3 V, 24 mVrms at 1 kHz        | 47.80    | 47.80 to 47.85      | 47.85   | uA    | at most 60                     | pura_bias, pura_core and pura_rout extracted               | `idd`                  |
+| Start-up time                       | 1 us supply ramp                | 2.833    | 3.341               | 5.153   | us    | at most 100                    | pura_bias extracted                                        | `startup`              |
+| Start-up time                       | 1 ms supply ramp                | 0        | 0                   | 0       | us    | at most 100                    | pura_bias extracted                                        | `startup`              |
+| Range-toggle settling               | to 1%, tone on                  | 3        | 4 to 5              | 76      | us    | at most 200 (stretch)          | pura_bias, pura_core and pura_rout extracted               | `toggle_settle`        |
+| Model noise agreement               | model against .noise            | 0.04485  | 0.04521             | 0.04521 | dB    | at most 1                      | model, blocks pura_bias, pura_core and pura_rout extracted | `model_noise`          |
+| Range-ratio error budget            | model, 0.5 to 0.9 H             | 0.09591  | 0.09720             | 0.1071  | dB    | at most 0.3                    | model, blocks pura_bias, pura_core and pura_rout extracted | `ratio_budget`         |
 
-Output impedance, supply rejection and overload recovery are printed by benches that no row judges. The table below gives them at tt with the 0.9 H coil, from the builder's own runs at commit 45169f7 on the extracted core, with pura_bias and pura_rout from their schematics (`signoff sim signoff/pura.toml outz --corner tt --at range_hi=0,1 --at lcoil=0.9`, `signoff sim signoff/pura.toml overload --corner tt --at range_hi=0,1 --at lcoil=0.9` and `signoff sim signoff/pura.toml psrr --corner tt --at range_hi=0,1 --at lcoil=0.9`). Supply rejection is the AC amplitude at VDD over that at OUT, and recovery is timed from the end of a burst at 20 times full scale until the output stays within 1% of full scale from one period to the next.
+Output impedance, supply rejection and overload recovery are printed by benches that no row judges. The table below gives them at tt with the 0.9 H coil, from the builder's own runs at commit a0cbce5 with pura_bias, pura_core and pura_rout extracted (`signoff sim signoff/pura.toml outz --corner tt --at range_hi=0,1 --at lcoil=0.9`, `signoff sim signoff/pura.toml overload --corner tt --at range_hi=0,1 --at lcoil=0.9` and `signoff sim signoff/pura.toml psrr --corner tt --at range_hi=0,1 --at lcoil=0.9`). Supply rejection is the AC amplitude at VDD over that at OUT, and recovery is timed from the end of a burst at 20 times full scale until the output stays within 1% of full scale from one period to the next.
 
 | Parameter                            | 6 kOhm range | 60 kOhm range | Unit |
 |--------------------------------------|--------------|---------------|------|
 | Output impedance at 1 kHz, magnitude | 4.09         | 4.27          | kOhm |
-| Output impedance at 1 kHz, phase     | -0.579       | -5.83         | deg  |
+| Output impedance at 1 kHz, phase     | -0.580       | -5.84         | deg  |
 | Supply rejection at 100 Hz           | 71.9         | 54.2          | dB   |
 | Supply rejection at 1 kHz            | 61.7         | 45.5          | dB   |
-| Supply rejection at 10 kHz           | 46.4         | 45.6          | dB   |
-| Recovery after 20 times full scale   | 2393         | 3032          | us   |
+| Supply rejection at 10 kHz           | 46.4         | 45.7          | dB   |
+| Recovery after 20 times full scale   | 2391         | 3032          | us   |
 | Output peak during the overload      | 558          | 611           | mV   |
 
 ## 6. Typical characteristics
@@ -108,47 +108,47 @@ The curves below are at tt (1.3 V, 27 C).
 
 ![Transimpedance against frequency](img/transimpedance.png)
 
-*Figure 1. Transimpedance magnitude from the coil current to OUT, both ranges and both coils. The dotted lines mark the 100 Hz to 10 kHz band. The two coils' curves differ by less than 0.001 dB, because the coil's current is sensed at a virtual ground. From the builder's own tt run at commit 45169f7, `signoff sim signoff/pura.toml ac --corner tt --at range_hi=0,1 --at lcoil=0.5,0.9`, extracted core with pura_bias and pura_rout from their schematics.*
+*Figure 1. Transimpedance magnitude from the coil current to OUT, both ranges and both coils. The dotted lines mark the 100 Hz to 10 kHz band. The two coils' curves differ by less than 0.001 dB, because the coil's current is sensed at a virtual ground. From the builder's own tt run at commit a0cbce5, `signoff sim signoff/pura.toml ac --corner tt --at range_hi=0,1 --at lcoil=0.5,0.9`, with pura_bias, pura_core and pura_rout extracted.*
 
 ![Output noise density](img/noise.png)
 
-*Figure 2. Output noise density at OUT with the 0.5 H coil, its resistance noiseless, from .noise (solid) and from the model with the sign-off run's tt parameters (dashed). The transistors integrate to 2.88 uVrms in the 6 kOhm range and 17.7 uVrms in the 60 kOhm range from 100 Hz to 10 kHz. From the builder's own tt run at commit 45169f7, `signoff sim signoff/pura.toml noise --corner tt --at range_hi=0,1 --at lcoil=0.5 --at temp=27`, extracted core with pura_bias and pura_rout from their schematics.*
+*Figure 2. Output noise density at OUT with the 0.5 H coil, its resistance noiseless, from .noise (solid) and from the model with the sign-off run's tt parameters (dashed). The transistors integrate to 2.88 uVrms in the 6 kOhm range and 17.7 uVrms in the 60 kOhm range from 100 Hz to 10 kHz. From the builder's own tt run at commit a0cbce5, `signoff sim signoff/pura.toml noise --corner tt --at range_hi=0,1 --at lcoil=0.5 --at temp=27`, with pura_bias, pura_core and pura_rout extracted.*
 
 ![Loop gain](img/loop_gain.png)
 
-*Figure 3. Loop gain T between AMP and FORCE at rest with the 0.5 H coil. The phase margin is 76.0 deg in the 6 kOhm range and 95.9 deg in the 60 kOhm range, worst of rest and both signal peaks. From the builder's own tt run at commit 45169f7, `signoff sim signoff/pura.toml stab --corner tt --at range_hi=0,1 --at lcoil=0.5`, extracted core with pura_bias and pura_rout from their schematics.*
+*Figure 3. Loop gain T between AMP and FORCE at rest with the 0.5 H coil. The phase margin is 76.4 deg in the 6 kOhm range and 96.2 deg in the 60 kOhm range, worst of rest and both signal peaks. From the builder's own tt run at commit a0cbce5, `signoff sim signoff/pura.toml stab --corner tt --at range_hi=0,1 --at lcoil=0.5`, with pura_bias, pura_core and pura_rout extracted.*
 
 ![THD against output level](img/thd.png)
 
-*Figure 4. THD at 1 kHz against output level in the 6 kOhm range with the 0.5 H coil, the EMF scaled from 0.25 to 4 times full scale (24 mVrms, dotted). THD stays under 1% up to 70.7 mVrms and reaches 9.95% at 87.7 mVrms. By hand calculation the class-A second stage sets this limit: at 4 times full scale the OTA must sink about 25 uA of string and load current at one peak, against its 24 uA sink. From the builder's own tt run at commit 45169f7, `signoff sim signoff/pura.toml tia --corner tt --at range_hi=0 --at lcoil=0.5 --at level=0.25,0.5,1,2,3,4`, extracted core with pura_bias and pura_rout from their schematics.*
+*Figure 4. THD at 1 kHz against output level in the 6 kOhm range with the 0.5 H coil, the EMF scaled from 0.25 to 4 times full scale (24 mVrms, dotted). THD stays under 1% up to 70.7 mVrms and reaches 7.04% at 90.6 mVrms. From the builder's own tt run at commit a0cbce5, `signoff sim signoff/pura.toml tia --corner tt --at range_hi=0 --at lcoil=0.5 --at level=0.25,0.5,1,2,3,4`, with pura_bias, pura_core and pura_rout extracted.*
 
 ![Reference start-up](img/startup.png)
 
-*Figure 5. IREF and VDD after a 1 us supply ramp, pura_bias into the OTA's bias diode. VDD reaches 95% at 5.98 us and IREF is within 5% of its final value 3.56 us later. From the builder's own tt run at commit 45169f7, `signoff sim signoff/pura.toml startup --corner tt --at ramp_us=1`, pura_bias on its schematic.*
+*Figure 5. IREF and VDD after a 1 us supply ramp, pura_bias into the OTA's bias diode. VDD reaches 95% at 5.98 us and IREF is within 5% of its final value 3.34 us later. From the builder's own tt run at commit a0cbce5, `signoff sim signoff/pura.toml startup --corner tt --at ramp_us=1`, with pura_bias extracted.*
 
 ## 7. Model
 
-The model (pura/model.py) solves the small-signal loop with the coil, pad, OTA, string and shunt capacitors, gates, output resistor and load, and adds the noise of each part. Its parameters come from block simulations at the same corner by the model bench of the sign-off run (build/signoff/pura/spec/model/tt/parameters.txt). The tt parameters below are the ones used in this section and in figure 2.
+The model (pura/model.py) solves the small-signal loop with the coil, pad, OTA, string and shunt capacitors, gates, output resistor and load, and adds the noise of each part. Its parameters come from block simulations at the same corner by the model bench of the sign-off run (build/signoff/pura/spec/model/tt/parameters.txt), which simulated pura_bias, pura_core and pura_rout extracted. The tt parameters below are the ones used in this section and in figure 2.
 
 | Parameter               | Meaning                                    | Value  | Unit    |
 |-------------------------|--------------------------------------------|--------|---------|
 | `temp_c`                | Temperature                                | 27     | C       |
-| `ota_a0_lo`             | OTA low-frequency gain, 6 kOhm range load  | 130.2  | V/V     |
-| `ota_a0_hi`             | OTA low-frequency gain, 60 kOhm range load | 604.7  | V/V     |
-| `ota_gbw_lo_hz`         | OTA gain-bandwidth, 6 kOhm range load      | 1.132  | MHz     |
-| `ota_gbw_hi_hz`         | OTA gain-bandwidth, 60 kOhm range load     | 1.722  | MHz     |
-| `ota_en_white`          | OTA input noise, white part                | 14.04  | nV/rtHz |
-| `ota_flicker_corner_hz` | OTA flicker corner                         | 449.8  | Hz      |
+| `ota_a0_lo`             | OTA low-frequency gain, 6 kOhm range load  | 130.0  | V/V     |
+| `ota_a0_hi`             | OTA low-frequency gain, 60 kOhm range load | 603.9  | V/V     |
+| `ota_gbw_lo_hz`         | OTA gain-bandwidth, 6 kOhm range load      | 1.080  | MHz     |
+| `ota_gbw_hi_hz`         | OTA gain-bandwidth, 60 kOhm range load     | 1.651  | MHz     |
+| `ota_en_white`          | OTA input noise, white part                | 14.06  | nV/rtHz |
+| `ota_flicker_corner_hz` | OTA flicker corner                         | 448.8  | Hz      |
 | `ota_flicker_slope`     | OTA flicker slope                          | 1.125  |         |
 | `r_unit`                | String unit                                | 6483   | Ohm     |
 | `unit_sigma`            | String unit mismatch, 1 sigma              | 0.1782 | %       |
-| `r_force_lo`            | Force gate, 6 kOhm range                   | 108.7  | Ohm     |
-| `r_force_hi`            | Force gate, 60 kOhm range                  | 108.7  | Ohm     |
-| `r_sense_lo`            | Sense gate, 6 kOhm range                   | 37.62  | Ohm     |
-| `r_sense_hi`            | Sense gate, 60 kOhm range                  | 37.62  | Ohm     |
+| `r_force_lo`            | Force gate, 6 kOhm range                   | 109.5  | Ohm     |
+| `r_force_hi`            | Force gate, 60 kOhm range                  | 109.5  | Ohm     |
+| `r_sense_lo`            | Sense gate, 6 kOhm range                   | 37.91  | Ohm     |
+| `r_sense_hi`            | Sense gate, 60 kOhm range                  | 37.91  | Ohm     |
 | `r_out`                 | Output resistor                            | 3986   | Ohm     |
-| `c_lo`                  | Shunt capacitor C_LO                       | 31.78  | pF      |
-| `c_hi`                  | Shunt capacitor C_HI                       | 22.05  | pF      |
+| `c_lo`                  | Shunt capacitor C_LO                       | 33.41  | pF      |
+| `c_hi`                  | Shunt capacitor C_HI                       | 23.29  | pF      |
 
 The range-ratio error budget is given below at both ends of the coil range, in dB. The loop-gain term is the error with the real OTA and ideal gates, the switch term is what the real gates add, and the budget is the magnitude of the systematic error plus 3 sigma of the unit spread.
 
@@ -158,42 +158,93 @@ The range-ratio error budget is given below at both ends of the coil range, in d
 | switches   | +0.0012    | +0.0012    |
 | systematic | +0.0531    | +0.0531    |
 | spread     | 0.0441     | 0.0441     |
-| budget     | 0.0971     | 0.0971     |
+| budget     | 0.0972     | 0.0972     |
 
-The worst budget over 9 coils from 0.5 to 0.9 H is 0.0971 dB, against the specification's 0.3 dB.
+The worst budget over 9 coils from 0.5 to 0.9 H is 0.0972 dB, against the specification's 0.3 dB.
 
 The model's output noise from 100 Hz to 10 kHz is broken down by source below for the 0.5 H coil at the parameters' temperature, with the transistors' .noise from the builder's own tt run (`signoff sim signoff/pura.toml noise --corner tt --at range_hi=0,1 --at lcoil=0.5 --at temp=27`) for comparison.
 
 | Source                         | 6 kOhm range (uVrms) | 60 kOhm range (uVrms) |
 |--------------------------------|----------------------|-----------------------|
 | ota                            | 2.59                 | 17.4                  |
-| string                         | 0.944                | 2.96                  |
-| force gate                     | 0.00162              | 0.00243               |
+| string                         | 0.943                | 2.96                  |
+| force gate                     | 0.00164              | 0.00248               |
 | sense gate and output resistor | 0.752                | 0.752                 |
 | load                           | 0.213                | 0.213                 |
 | total, model                   | 2.86                 | 17.7                  |
 | total, transistors (.noise)    | 2.88                 | 17.7                  |
 | model against transistors (dB) | -0.04                | +0.01                 |
 
+The agreement is close by construction. The OTA's input noise is fitted exactly through the same core's .noise at three frequencies, and at tt it carries 97% of the output noise power in the 60 kOhm range and 82% in the 6 kOhm range, so the comparison mostly tests the loop's noise gain with the coil, pad, string and shunt capacitors. The 1 dB row would still pass a model that left out the string's noise altogether (0.50 dB at tt), and it cannot see an error that both sides share, such as the kit's flicker model or the wire resistance that a capacitance-only extraction leaves out.
+
 ## 8. Layout
 
-The core (pura_ota with pura_range) is drawn by layout/core.py. The MIM bank lies over the device row, which holds the OTA, the nulling resistor, the common-centroid string and the range gates in their wells. Its bounding box in build/gds/pura_core.gds is 232.1 um by 322.3 um (74796 um2).
+Every block is drawn by its own klayout.db script, and each drawn configuration judges its DRC, LVS and extraction: pura_core, the core, pura_ota with pura_range, drawn by layout/core.py; pura_bias, the current reference, drawn by layout/bias.py; pura_rout, the output resistor, drawn by layout/rout.py; pura_top, the hard block pura, drawn whole by layout/pura.py from the three leaves. The core's MIM bank is stacked (cap_mim_m3_2 over cap_mim_m3_1) north of its device row, which holds the OTA, the nulling resistor and the range gates under the common-centroid string. Its bounding box in build/gds/pura_core.gds is 211.4 um by 206.2 um (43594 um2).
 
 ![pura_core layout](img/pura_core.png)
 
 *Figure 6. Layout of pura_core, drawn from build/gds/pura_core.gds by `make picture`, not by this build.*
 
-The drawn core's checks in the last sign-off run of signoff/pura_core.toml (verdict PASS) are listed below.
+The checks of the last sign-off run of each drawn configuration (verdicts: pura_core PASS, pura_bias PASS, pura_rout PASS, pura_top PASS) are listed below.
 
-| Check | Item        | Status | Result                                                                                   |
-|-------|-------------|--------|------------------------------------------------------------------------------------------|
-| drc   | pura_core   | pass   | no violation                                                                             |
-| lvs   | pura_core   | pass   | 48 devices and 9 ports match                                                             |
-| pex   | pura_core   | pass   | 5670 fF and 0 resistors of wiring in build/signoff/pura_core/netlists/pura_core.spice    |
-| spec  | range_ratio | pass   | 20.0629 dB (at least 19.7, at most 20.3) at ss lcoil=0.5; 6 values from 20.052 to 20.063 |
-| spec  | corners     | pass   | tt, ss, ff                                                                               |
+| Configuration | Check | Item          | Status | Result                                                                                                |
+|---------------|-------|---------------|--------|-------------------------------------------------------------------------------------------------------|
+| pura_core     | drc   | pura_core     | pass   | no violation                                                                                          |
+| pura_core     | lvs   | pura_core     | pass   | 51 devices and 9 ports match                                                                          |
+| pura_core     | pex   | pura_core     | pass   | 5236 fF and 0 resistors of wiring in build/signoff/pura_core/netlists/pura_core.spice                 |
+| pura_core     | spec  | range_ratio   | pass   | 20.0631 dB (at least 19.7, at most 20.3) at ss lcoil=0.5; 6 values from 20.052 to 20.063              |
+| pura_core     | spec  | corners       | pass   | tt, ss, ff                                                                                            |
+| pura_bias     | drc   | pura_bias     | pass   | no violation                                                                                          |
+| pura_bias     | lvs   | pura_bias     | pass   | 24 devices and 3 ports match                                                                          |
+| pura_bias     | pex   | pura_bias     | pass   | 547.8 fF and 0 resistors of wiring in build/signoff/pura_bias/netlists/pura_bias.spice                |
+| pura_bias     | spec  | startup       | pass   | 5.15251 us (at most 100) at ss ramp_us=1; 6 values from 0 to 5.1525                                   |
+| pura_bias     | spec  | corners       | pass   | tt, ss, ff                                                                                            |
+| pura_rout     | drc   | pura_rout     | pass   | no violation                                                                                          |
+| pura_rout     | lvs   | pura_rout     | pass   | 3 devices and 3 ports match                                                                           |
+| pura_rout     | pex   | pura_rout     | pass   | 5.267 fF and 0 resistors of wiring in build/signoff/pura_rout/netlists/pura_rout.spice                |
+| pura_rout     | spec  | zt_lo         | pass   | 5.95312 kOhm (at least 5.82, at most 6.18) at tt lcoil=0.5 range_hi=0; 2 values from 5.9531 to 5.9531 |
+| pura_rout     | spec  | corners       | pass   | tt, ss, ff                                                                                            |
+| pura_top      | drc   | pura          | pass   | no violation                                                                                          |
+| pura_top      | lvs   | pura          | pass   | 78 devices and 6 ports match                                                                          |
+| pura_top      | pex   | pura          | pass   | 5854 fF and 0 resistors of wiring in build/signoff/pura_top/netlists/pura.spice                       |
+| pura_top      | lef   | pura/cover    | pass   | 0 pieces of metal under no PIN or OBS                                                                 |
+| pura_top      | lef   | pura/pins     | pass   | 6 pins                                                                                                |
+| pura_top      | lef   | pura/size     | pass   | 211.44 by 259.685 um                                                                                  |
+| pura_top      | spec  | noise_hi      | pass   | 22.2454 uVrms (at most 35) at ss lcoil=0.5 range_hi=1 temp=70; 8 values from 13.421 to 22.245         |
+| pura_top      | spec  | corners       | pass   | tt, ss, ff                                                                                            |
+| pura_top      | goals | pura.area_um2 | pass   | 54908 (at most 60000)                                                                                 |
 
-## 9. Corners and mismatch
+## 9. Physical views
+
+The hard block is the top cell pura in build/gds/pura.gds, which places pura_bias, pura_core and pura_rout. Its bounding box is 211.44 um by 259.69 um (54908 um2).
+
+![pura layout](img/pura.png)
+
+*Figure 7. Layout of pura, drawn from build/gds/pura.gds by `make picture`, not by this build.*
+
+The pins below are read from the labels and pin shapes in the top cell. Coordinates are in um from the origin of the cell.
+
+| Pin     | Metal | Lower left    | Upper right   | Edge                      |
+|---------|-------|---------------|---------------|---------------------------|
+| `VDD`   | met4  | 207.44, 0.00  | 209.94, 2.50  | bottom                    |
+| `VSS`   | met3  | 0.00, 0.00    | 211.44, 2.50  | left and right and bottom |
+| `VREF`  | met3  | 0.00, 63.51   | 2.00, 65.51   | left                      |
+| `TIN`   | met3  | 0.00, 104.34  | 2.00, 106.34  | left                      |
+| `OUT`   | met3  | 0.00, 12.75   | 2.00, 14.75   | left                      |
+| `RANGE` | met3  | 209.44, 55.91 | 211.44, 57.91 | right                     |
+
+The block's views are listed below. Each was present when this datasheet was built.
+
+| View              | Files                                      |
+|-------------------|--------------------------------------------|
+| SPICE             | spice/pura.spice and 5 more                |
+| GDS               | build/gds/pura.gds                         |
+| LEF               | build/lef/pura.lef                         |
+| Verilog           | verilog/pura.v                             |
+| Extracted netlist | build/signoff/pura_top/netlists/pura.spice |
+| Model             | pura/model.py                              |
+
+## 10. Corners and mismatch
 
 Each block's shortest bench was run at every crossing of the supply, temperature, process and passives ranges (12 conditions) by `make crossings` on commit 4551cb8, outside the sign-off. The worst value of each figure over those crossings is given below, from sections 1 and 2 of the Crossings document.
 
@@ -229,13 +280,16 @@ The mismatch spreads below come from `make mismatch` on commit 4551cb8, with 30 
 | Output DC level, 6 kOhm range  | ss, 1.1 V, 0 C | 0.27 mV    | 1.07 mV    | -2.9 mV        | 3.5 mV         |
 | Output DC level, 60 kOhm range | ss, 1.1 V, 0 C | 1.5 mV     | 8.3 mV     | -23.4 mV       | 26.5 mV        |
 
-## 10. Planted faults
+## 11. Planted faults
 
 Each planted fault is a patch applied to a copy of the project, and the sign-off run must see the row that it names fail. The results of the last sign-off runs are listed below.
 
-| Fault                    | Configuration | Row it must fail | Status | Result                                                                                              |
-|--------------------------|---------------|------------------|--------|-----------------------------------------------------------------------------------------------------|
-| `no_startup_leg`         | pura          | startup          | pass   | 2 of 6 runs gave no value: at ss ramp_us=1, no line 't_on_us = number' was printed (only: iref_ua)  |
-| `short_nulling_resistor` | pura          | phase_margin     | pass   | 0.501974 deg (at least 55) at ff lcoil=0.5 range_hi=0; 12 values from 0.50197 to 34.956, 12 outside |
-| `short_mirror_loads`     | pura          | ratio_budget     | pass   | 0.496338 dB (at most 0.3) at ff; 3 values from 0.28575 to 0.49634, 2 outside                        |
-| `narrow_unit_one`        | pura_core     | range_ratio      | pass   | 14.7373 dB (at least 19.7, at most 20.3) at ff lcoil=0.5; 6 values from 14.737 to 14.798, 6 outside |
+| Fault                    | Configuration | Row it must fail | Status | Result                                                                                                                                                                                                                                                                                                                        |
+|--------------------------|---------------|------------------|--------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| `no_startup_leg`         | pura          | startup          | pass   | 2 of 6 runs gave no value: at ss ramp_us=1, no line 't_on_us = number' was printed (only: iref_ua)                                                                                                                                                                                                                            |
+| `short_nulling_resistor` | pura          | phase_margin     | pass   | 0.559896 deg (at least 55) at ff lcoil=0.5 range_hi=0; 12 values from 0.5599 to 35.012, 12 outside                                                                                                                                                                                                                            |
+| `short_mirror_loads`     | pura          | ratio_budget     | pass   | 0.493784 dB (at most 0.3) at ff; 3 values from 0.2885 to 0.49378, 2 outside                                                                                                                                                                                                                                                   |
+| `narrow_unit_one`        | pura_core     | range_ratio      | pass   | 14.7373 dB (at least 19.7, at most 20.3) at ff lcoil=0.5; 6 values from 14.737 to 14.798, 6 outside                                                                                                                                                                                                                           |
+| `open_kick_via`          | pura_bias     | startup          | pass   | 2 of 6 runs gave no value: at ss ramp_us=1, no line 't_on_us = number' was printed (only: iref_ua)                                                                                                                                                                                                                            |
+| `narrow_output_resistor` | pura_rout     | zt_lo            | pass   | 5.53711 kOhm (at least 5.82, at most 6.18) at tt lcoil=0.5 range_hi=0; 2 values from 5.5371 to 5.5371, 2 outside                                                                                                                                                                                                              |
+| `open_iref_wire`         | pura_top      | lvs              | pass   | 31 nets in the layout, 30 in the schematic; unmatched nets of the layout: net@(21.7,55.01) (3 nfet_01v8_lvt gate, 1 nfet_01v8_lvt source/drain), net@(104.25,23.735) (1 pfet_01v8_lvt source/drain); unmatched nets of the schematic: iref (3 nfet_01v8_lvt gate, 1 nfet_01v8_lvt source/drain, 1 pfet_01v8_lvt source/drain) |
