@@ -115,12 +115,6 @@ class Top:
         # met4 keeps to the stub's outer half, clear of the leaf's own metal
         self.via3(stub.left, outer[0], stub.right, outer[1])
         self.metal("met4", net, stub.left, stub.center().y, stub.right, y_to)
-        return stub
-
-    def landing(self, net, x1, x2, y1, y2):
-        """met3 under a riser's end with its via3 array."""
-        self.metal("met3", net, x1, y1, x2, y2)
-        self.via3(x1, y1, x2, y2)
 
     def pin(self, net, name, shape):
         rect(self.cell, name, shape.left, shape.bottom, shape.right, shape.top)
@@ -138,12 +132,10 @@ def draw_top(layout, leaves):
     strip_top = max(rout_box.top, bias_box.top)
 
     # ------------------------------------------------ channel and core
-    track_y = {}
-    y = snap(strip_top + STUB + CHANNEL_GAP)
-    for net in CHANNEL:
-        track_y[net] = (y, snap(y + TRACK))
-        y = snap(y + TRACK_PITCH)
-    core_y = snap(y - TRACK_PITCH + TRACK + CHANNEL_GAP + STUB)
+    first = snap(strip_top + STUB + CHANNEL_GAP)
+    track_y = {net: (snap(first + k * TRACK_PITCH), snap(first + k * TRACK_PITCH + TRACK))
+               for k, net in enumerate(CHANNEL)}
+    core_y = snap(track_y[CHANNEL[-1]][1] + CHANNEL_GAP + STUB)
     core, core_box = top.place(leaves["pura_core"], 0.0, core_y)
     width = snap(max(core_box.right, bias_box.right))
     height = core_box.top
@@ -168,11 +160,11 @@ def draw_top(layout, leaves):
         y1, y2 = track_y[net]
         pad = core[net]
         top.riser(net, pad, y1, up=False)
-        top.landing(net, pad.left, pad.right, y1, y2)
+        top.via3(pad.left, y1, pad.right, y2)
         if net in sources:
             leaf_pad = sources[net]
             top.riser(net, leaf_pad, y2, up=True)
-            top.landing(net, leaf_pad.left, leaf_pad.right, y1, y2)
+            top.via3(leaf_pad.left, y1, leaf_pad.right, y2)
             x1, x2 = min(leaf_pad.left, pad.left), max(leaf_pad.right, pad.right)
         else:
             x = drop_x[net]
