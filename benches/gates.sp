@@ -9,8 +9,8 @@ PURA range gates bench
 * ------------------------------------------------ supply and range pins
 Vcell      cell      0    {vdd}
 Rcell      cell      vdd  10
-Rrange_lo  range_lo  0    1k
-Rrange_hi  range_hi  vdd  1k
+Rsel_on    sel_on    vdd  1k
+Rsel_off   sel_off   0    1k
 
 * ------------------------------------------------ held taps
 * No DC current flows into FORCE or SENSE, so both taps sit at TIN.
@@ -23,12 +23,12 @@ Vtap_p50   tap_p50   0  0.65
 * carries no current and reads the tap, so the drop is the gate alone.
 
 * force gates
-Xforce_lo_m50   vdd  0  tap_m50  f_force_lo_m50   s_force_lo_m50   range_lo  pura_range
-Xforce_lo_0     vdd  0  tap_0    f_force_lo_0     s_force_lo_0     range_lo  pura_range
-Xforce_lo_p50   vdd  0  tap_p50  f_force_lo_p50   s_force_lo_p50   range_lo  pura_range
-Xforce_hi_m50   vdd  0  tap_m50  f_force_hi_m50   s_force_hi_m50   range_hi  pura_range
-Xforce_hi_0     vdd  0  tap_0    f_force_hi_0     s_force_hi_0     range_hi  pura_range
-Xforce_hi_p50   vdd  0  tap_p50  f_force_hi_p50   s_force_hi_p50   range_hi  pura_range
+Xforce_lo_m50   vdd  0  tap_m50  f_force_lo_m50   s_force_lo_m50   sel_on sel_off  pura_range
+Xforce_lo_0     vdd  0  tap_0    f_force_lo_0     s_force_lo_0     sel_on sel_off  pura_range
+Xforce_lo_p50   vdd  0  tap_p50  f_force_lo_p50   s_force_lo_p50   sel_on sel_off  pura_range
+Xforce_hi_m50   vdd  0  tap_m50  f_force_hi_m50   s_force_hi_m50   sel_off sel_on  pura_range
+Xforce_hi_0     vdd  0  tap_0    f_force_hi_0     s_force_hi_0     sel_off sel_on  pura_range
+Xforce_hi_p50   vdd  0  tap_p50  f_force_hi_p50   s_force_hi_p50   sel_off sel_on  pura_range
 Iforce_lo_m50   0    f_force_lo_m50   dc 0  ac 1
 Iforce_lo_0     0    f_force_lo_0     dc 0  ac 1
 Iforce_lo_p50   0    f_force_lo_p50   dc 0  ac 1
@@ -37,12 +37,12 @@ Iforce_hi_0     0    f_force_hi_0     dc 0  ac 1
 Iforce_hi_p50   0    f_force_hi_p50   dc 0  ac 1
 
 * sense gates
-Xsense_lo_m50   vdd  0  tap_m50  f_sense_lo_m50   s_sense_lo_m50   range_lo  pura_range
-Xsense_lo_0     vdd  0  tap_0    f_sense_lo_0     s_sense_lo_0     range_lo  pura_range
-Xsense_lo_p50   vdd  0  tap_p50  f_sense_lo_p50   s_sense_lo_p50   range_lo  pura_range
-Xsense_hi_m50   vdd  0  tap_m50  f_sense_hi_m50   s_sense_hi_m50   range_hi  pura_range
-Xsense_hi_0     vdd  0  tap_0    f_sense_hi_0     s_sense_hi_0     range_hi  pura_range
-Xsense_hi_p50   vdd  0  tap_p50  f_sense_hi_p50   s_sense_hi_p50   range_hi  pura_range
+Xsense_lo_m50   vdd  0  tap_m50  f_sense_lo_m50   s_sense_lo_m50   sel_on sel_off  pura_range
+Xsense_lo_0     vdd  0  tap_0    f_sense_lo_0     s_sense_lo_0     sel_on sel_off  pura_range
+Xsense_lo_p50   vdd  0  tap_p50  f_sense_lo_p50   s_sense_lo_p50   sel_on sel_off  pura_range
+Xsense_hi_m50   vdd  0  tap_m50  f_sense_hi_m50   s_sense_hi_m50   sel_off sel_on  pura_range
+Xsense_hi_0     vdd  0  tap_0    f_sense_hi_0     s_sense_hi_0     sel_off sel_on  pura_range
+Xsense_hi_p50   vdd  0  tap_p50  f_sense_hi_p50   s_sense_hi_p50   sel_off sel_on  pura_range
 Isense_lo_m50   0    s_sense_lo_m50   dc 0  ac 1
 Isense_lo_0     0    s_sense_lo_0     dc 0  ac 1
 Isense_lo_p50   0    s_sense_lo_p50   dc 0  ac 1

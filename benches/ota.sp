@@ -14,13 +14,15 @@ Rcoil   coil_l  coil_r  2k
 Vcoil   coil_r  tin     0
 
 * ------------------------------------------------ range pin
-Vrange  rsel    0       {range_hi*vdd}
-Rrange  rsel    range   1k
+Vsel_lo sel_lo_src  0       {(1-range_hi)*vdd}
+Rsel_lo sel_lo_src  sel_lo  1k
+Vsel_hi sel_hi_src  0       {range_hi*vdd}
+Rsel_hi sel_hi_src  sel_hi  1k
 
 * ------------------------------------------------ blocks
-Xbias   vdd      0 iref                               pura_bias
+Xbias   vdd      0 iref vdd vdd                       pura_bias
 Xota    vdd_ota  0 vref inn amp iref                  pura_ota
-Xrange  vdd      0 tin amp sense range                pura_range
+Xrange  vdd      0 tin amp sense sel_lo sel_hi        pura_range
 Xrout   sense out 0                                   pura_rout
 Vota    vdd      vdd_ota  0
 

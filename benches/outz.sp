@@ -4,8 +4,10 @@ PURA outz: output impedance at 1 kHz with the coil in place
 * ----------------------------------------------------------------------------
 
 .include fixture.inc
+.include manual.inc
 
 .param range_hi=0 lcoil=0.9
+.csparam range_sel={range_hi}
 
 * ------------------------------------------------ coil, EMF at zero
 Vemf    vref    emf     dc 0
@@ -17,7 +19,7 @@ Vcoil   coil_r  tin     0
 Vrange  rsel    0       {range_hi*vdd}
 Rrange  rsel    range   1k
 
-Xdut    vdd 0 vref tin out range pura
+Xdut    vdd 0 vref tin out range auto en clk range_act pura
 
 * ------------------------------------------------ test current into OUT
 Iout    vref    out     dc 0 ac 1
@@ -29,6 +31,19 @@ let icell_ua = -i(vcell)*1e6
 echo "icell_ua = $&icell_ua"
 if icell_ua < supply_dead_ua
   echo "the supply current shows the reference in its zero-current state: no figure is printed"
+  quit
+end
+
+* ------------------------------------------------ gate drives
+let sel_lo_v = v(xdut.sel_lo)
+let sel_hi_v = v(xdut.sel_hi)
+let range_act_v = v(range_act)
+let rail_v = v(vdd)
+echo "sel_lo_v = $&sel_lo_v"
+echo "sel_hi_v = $&sel_hi_v"
+echo "range_act_v = $&range_act_v"
+if abs(sel_hi_v - range_sel*rail_v) gt 0.1*rail_v | abs(range_act_v - range_sel*rail_v) gt 0.1*rail_v | abs(sel_lo_v - (1 - range_sel)*rail_v) gt 0.1*rail_v
+  echo "the gate drives or RANGE_ACT disagree with RANGE: no figure is printed"
   quit
 end
 

@@ -499,23 +499,24 @@ def draw_ota(layout, tin_y=50.0, amp_y=94.5):
 
     # ------------------------------------------------ bias mirror (XMBIAS, XMTAIL, XMSINK)
     m_w, m_l = 4.0, 4.0
-    m_x0 = snap((q_x0 + q_x1) / 2 - (12 * m_l + 13 * SD) / 2)
-    m_x1 = snap(m_x0 + 12 * m_l + 13 * SD)
+    m_x0 = snap((q_x0 + q_x1) / 2 - (14 * m_l + 15 * SD) / 2)
+    m_x1 = snap(m_x0 + 14 * m_l + 15 * SD)
     tap_m2 = tap_strip(cell, "p", m_x0, m_x1, 3.0, trunk_x["VSS"])
 
-    # XMBIAS sits alone at the open end of the lower row, its drain strip
-    # wired up into the shared IREF gate bar.
+    # Both rows end in a dummy finger on the IREF bar with its source and
+    # drain on one net, so no active finger sits at a diffusion edge. XMBIAS
+    # opens the lower row, its drain strip wired up into the shared IREF bar.
     m2_y0 = snap(tap_m2[1] + TAP_GAP)
     m2 = Row("n", m_x0, m2_y0, m_w, m_l,
-             ["IREF"] + pairs(["tail", "OUT", "tail", "OUT", "tail"], "VSS"),
-             [("IREF", "up")] * 11,
+             ["IREF", "IREF"] + pairs(["tail", "OUT", "tail", "OUT", "tail"], "VSS") + ["VSS"],
+             [("IREF", "up")] * 13,
              tracks=[("tail", m2_y0 + 0.5, m2_y0 + 1.5), ("OUT", m2_y0 + 2.1, m2_y0 + 3.1)],
-             tap_down=("VSS", tap_m2[0]), ties=(0,), dummies=True, shared_bar=True)
+             tap_down=("VSS", tap_m2[0]), ties=(0, 1), dummies=True, shared_bar=True)
     m1_y0 = snap(m2.y1 + 2 * GAP + BAR)
     m1_tap_y = snap(m1_y0 + m_w + TAP_GAP)
     m1 = Row("n", m_x0, m1_y0, m_w, m_l,
-             pairs(["OUT", "tail", "OUT", "OUT", "tail", "OUT"], "VSS"),
-             [("IREF", "down")] * 12,
+             ["VSS"] + pairs(["OUT", "tail", "OUT", "OUT", "tail", "OUT"], "VSS") + ["VSS"],
+             [("IREF", "down")] * 14,
              tracks=[("tail", m1_y0 + 0.9, m1_y0 + 1.9), ("OUT", m1_y0 + 2.5, m1_y0 + 3.5)],
              tap_up=("VSS", m1_tap_y), dummies=True)
     wires += m2.draw(cell) + m1.draw(cell)
@@ -660,7 +661,8 @@ N_SENSE        = 12
 
 CENTRE_GAP     = 2.4                                  # half gap between the two ranges' rings
 TRUNK          = 1.0
-SELECT_X       = 1.115                                # sel_lo trunk at -SELECT_X, sel_hi at +SELECT_X
+SELECT_X       = 1.115                                # SEL_LO trunk at -SELECT_X, SEL_HI at +SELECT_X
+SELECT_CROSS_Y = 10.0                                 # SEL_HI's met1 crossing under the VDD feed
 JOG_X          = 1.9
 DRIVER_X       = 2.55
 TONGUE_X       = 3.2
@@ -815,15 +817,21 @@ def draw_gates(layout):
     ring += db.Region(box(layout, -TONGUE_X, DNWELL_TOP, TONGUE_X, DRIVER_Y - 1.34))
     cell.shapes(layer(layout, "nwell")).insert(ring.merged())
 
-    # select drivers
+    # select inverters
     # The inverters are flipped so that their PMOS sit in a VDD tongue of the
-    # ring nwell, inside the 4.5 um gap that the gate nwells keep anyway.
+    # ring nwell, inside the 4.5 um gap that the gate nwells keep anyway. Each
+    # takes its range's NMOS select (SEL_LO left, SEL_HI right) and drives
+    # the same range's PMOS gates, so both ranges open when both selects are low.
     y = round(DRIVER_Y / dbu)
     cell.insert(db.CellInstArray(inverter.cell_index(), db.Trans(db.Trans.M0, db.Vector(round(-DRIVER_X / dbu), y))))
     cell.insert(db.CellInstArray(inverter.cell_index(), db.Trans(db.Trans.R180, db.Vector(round(DRIVER_X / dbu), y))))
     middle_y = DRIVER_Y - 1.35
-    rect(cell, "met1", -SELECT_X - 0.13, middle_y - 0.115, 0.35, middle_y + 0.115)
-    via1(cell, 0.35, middle_y)
+    jumper_y = DRIVER_Y - 2.5
+    for side in (-1, 1):
+        rect(cell, "met1", side * 0.985, middle_y - 0.115, side * (JOG_X + 0.16), middle_y + 0.115)
+        via1(cell, side * JOG_X, middle_y)
+        rect(cell, "met2", side * (JOG_X - 0.2), middle_y - 0.16, side * (JOG_X + 0.2), P_GATE_Y + 0.16)
+        rect(cell, "met2", side * (SELECT_X + 0.2), jumper_y - 0.2, side * 0.15, jumper_y + 0.2)
 
     # VDD tap in the ring, VSS tap above the drivers
     supplies = (("n", DRIVER_Y - 4.81, DRIVER_Y - 4.4, 2.9), ("p", DRIVER_Y + 0.65, DRIVER_Y + 1.06, 1.9))
@@ -839,20 +847,19 @@ def draw_gates(layout):
     via1(cell, 0.35, vdd_y)
     via1(cell, 0.0, vss_y)
 
-    # select trunks and the PMOS gate crossing
-    # Both PMOS gate buses arrive at the same height, so the right one drops
-    # 0.8 um on met2 before it crosses to sel_lo on met1.
+    # select trunks
+    # SEL_HI crosses under the VDD feed on met1, so both selects leave the
+    # block west of it.
     n_gate_y = N_Y0 + FINGER + STRAP_GAP + STRAP / 2
-    rect(cell, "met2", -SELECT_X - 0.2, n_gate_y - 0.16, -SELECT_X + 0.2, P_GATE_Y - 0.64)
-    via1(cell, -SELECT_X, middle_y)
-    rect(cell, "met2", SELECT_X - 0.2, n_gate_y - 0.16, SELECT_X + 0.2, P_GATE_Y + 0.16)
-    via1(cell, SELECT_X, middle_y)
-    rect(cell, "met1", -JOG_X, P_GATE_Y - 0.115, SELECT_X, P_GATE_Y + 0.115)
-    via1(cell, SELECT_X, P_GATE_Y)
-    rect(cell, "met2", JOG_X - 0.2, P_GATE_Y - 0.96, JOG_X + 0.2, P_GATE_Y)
-    via1(cell, JOG_X, P_GATE_Y - 0.8)
-    rect(cell, "met1", -SELECT_X, P_GATE_Y - 0.915, JOG_X, P_GATE_Y - 0.685)
-    via1(cell, -SELECT_X, P_GATE_Y - 0.8)
+    cross_y = SELECT_CROSS_Y
+    rect(cell, "met2", -SELECT_X - 0.2, 0.0, -SELECT_X + 0.2, P_GATE_Y - 0.64)
+    rect(cell, "met2", SELECT_X - 0.2, cross_y - 0.16, SELECT_X + 0.2, P_GATE_Y - 0.64)
+    via1(cell, SELECT_X, cross_y)
+    rect(cell, "met1", -0.51, cross_y - 0.115, SELECT_X, cross_y + 0.115)
+    via1(cell, -0.35, cross_y)
+    rect(cell, "met2", -0.55, 0.0, -0.15, cross_y)
+    if n_gate_y < cross_y + 1.0:
+        raise ValueError("the SEL_HI crossing would meet the NMOS gate buses")
 
     # force and sense joins
     force_x = FORCE_X + TRUNK / 2
@@ -872,12 +879,12 @@ def draw_gates(layout):
         "T10":   [(-x2, y1, -x1, y2)],
         "T1S":   [sense_pad],
         "T10S":  [(-sense_pad[2], sense_pad[1], -sense_pad[0], sense_pad[3])],
-        "RANGE": [(-2.35, 0.0, -0.15, PAD)],
+        "SEL_LO": [(-SELECT_X - 0.2, 0.0, -SELECT_X + 0.2, PAD)],
+        "SEL_HI": [(-0.55, 0.0, -0.15, PAD)],
         "VDD":   [(0.15, 0.0, 2.35, PAD)],
     }
-    for name in ("FORCE", "VSS", "SENSE", "RANGE", "VDD"):
+    for name in ("FORCE", "VSS", "SENSE", "VDD"):
         rect(cell, "met2", *terminals[name][0])
-    rect(cell, "met2", -0.55, PAD - 0.1, -0.15, DRIVER_Y - 4.0)
     rect(cell, "met2", 0.15, PAD - 0.1, 0.55, vdd_y)
     rect(cell, "met2", -0.2, vss_y, 0.2, TOP - PAD + 0.1)
 
@@ -892,7 +899,7 @@ def draw_gates(layout):
 # ============================================================================
 # Core assembly
 # ============================================================================
-PORTS = ("VDD", "VSS", "VREF", "TIN", "AMP", "FORCE", "SENSE", "RANGE", "IREF")
+PORTS = ("VDD", "VSS", "VREF", "TIN", "AMP", "FORCE", "SENSE", "SEL_LO", "SEL_HI", "IREF")
 
 # met3 tracks over the range gates, from the bottom up. TIN and INN run
 # between VSS tracks, INN being the OTA's own wire to R1A's head.
@@ -902,7 +909,8 @@ BAND_CLEAR     = 0.55     # gate pads to the lowest track
 BLOCK_GAP      = 4.0
 BANK_GAP       = 0.3
 PIN            = 2.0
-SOUTH_STRAP    = (2.4, 4.4)                   # VDD and RANGE along the south edge
+SOUTH_STRAP    = (2.4, 4.4)                   # VDD and SEL_LO along the south edge
+SEL_HI_STRAP   = (4.9, 6.9)                   # SEL_HI over SEL_LO, east of the gates
 C_HI_TABS      = {"TIN": 10.0, "T10": 20.0}   # C_HI's tabs, over the OTA's west half
 METAL3_SPACE   = 0.3
 METAL4_SPACE   = 0.3
@@ -1096,16 +1104,20 @@ def draw_core(layout):
     core.riser("FORCE", force_pin, levels["FORCE"][0][1], "met3")
     core.land("FORCE", force_pin.left, force_pin.right, levels["FORCE"][0])
 
-    # supply and range straps along the south edge
-    vdd_pad, vdd_gate, range_gate = ota["VDD"][0], gates["VDD"][0], gates["RANGE"][0]
+    # supply and select straps along the south edge
+    # SEL_HI rises past SEL_LO's strap before it turns east, so the selects
+    # never cross.
+    vdd_pad, vdd_gate = ota["VDD"][0], gates["VDD"][0]
     core.riser("VDD", vdd_pad, SOUTH_STRAP[0])
     cuts(core.cell, "via3", vdd_pad.left, SOUTH_STRAP[0], vdd_pad.right, SOUTH_STRAP[1])
     cuts(core.cell, "via2", vdd_gate.left, vdd_gate.bottom, vdd_gate.right, vdd_gate.top)
     core.wire3("VDD", vdd_pad.left, SOUTH_STRAP[0], vdd_gate.right, SOUTH_STRAP[1])
     core.wire3("VDD", vdd_gate.left, vdd_gate.bottom, vdd_gate.right, SOUTH_STRAP[1])
-    cuts(core.cell, "via2", range_gate.left, range_gate.bottom, range_gate.right, range_gate.top)
-    core.wire3("RANGE", range_gate.left, range_gate.bottom, range_gate.right, SOUTH_STRAP[1])
-    core.wire3("RANGE", range_gate.left, SOUTH_STRAP[0], width, SOUTH_STRAP[1])
+    for net, strap in (("SEL_LO", SOUTH_STRAP), ("SEL_HI", SEL_HI_STRAP)):
+        pad = gates[net][0]
+        cuts(core.cell, "via2", pad.left, pad.bottom, pad.right, pad.top)
+        core.wire3(net, pad.left, pad.bottom, pad.right, strap[1])
+        core.wire3(net, pad.left, strap[0], width, strap[1])
 
     # ------------------------------------------------ band tracks
     for (net, level), (x1, x2) in core.spans.items():
@@ -1127,7 +1139,8 @@ def draw_core(layout):
         "AMP":   corners(ota["OUT"][0]),
         "FORCE": corners(force_pin),
         "VDD":   corners(vdd_gate),
-        "RANGE": (snap(width - PIN), SOUTH_STRAP[0], width, SOUTH_STRAP[1]),
+        "SEL_LO": (snap(width - PIN), SOUTH_STRAP[0], width, SOUTH_STRAP[1]),
+        "SEL_HI": (snap(width - PIN), SEL_HI_STRAP[0], width, SEL_HI_STRAP[1]),
     }
     for net in ("VREF", "IREF", "AMP"):
         box = db.DBox(*pins[net])

@@ -9,7 +9,8 @@ import klayout.db as db
 from kit import cuts, layer, new_layout, picture, rect, snap, write
 
 LEAVES  = ("pura_core", "pura_bias", "pura_rout")
-PORTS   = ("VDD", "VSS", "VREF", "TIN", "OUT", "RANGE")
+PORTS   = ("VDD", "VSS", "VREF", "TIN", "OUT", "RANGE", "AUTO", "EN", "CLK", "RANGE_ACT")
+MODE_PINS = ("RANGE", "AUTO", "EN", "CLK", "RANGE_ACT")
 
 # pin directions and uses, in the subcircuit's order
 PINS = {
@@ -19,6 +20,10 @@ PINS = {
     "TIN":   ("input",  "ANALOG"),
     "OUT":   ("output", "ANALOG"),
     "RANGE": ("input",  "SIGNAL"),
+    "AUTO":  ("input",  "SIGNAL"),
+    "EN":    ("input",  "SIGNAL"),
+    "CLK":   ("input",  "SIGNAL"),
+    "RANGE_ACT": ("output", "SIGNAL"),
 }
 
 # ------------------------------------------------ floorplan (um)
@@ -179,10 +184,11 @@ def draw_top(layout, leaves):
     for net in ("TIN", "VREF"):
         top.pin(net, "met3", core[net])
     top.pin("OUT", "met3", rout["OUT"])
-    range_pad = core["RANGE"]
-    if range_pad.right < width:
-        top.metal("met3", "RANGE", range_pad.right, range_pad.bottom, width, range_pad.top)
-    top.pin("RANGE", "met3", db.DBox(snap(width - 2.0), range_pad.bottom, width, range_pad.top))
+    # The detector and the controller are not placed yet, so the mode pins
+    # stand alone on the east edge and the core's selects stay unwired.
+    for index, net in enumerate(MODE_PINS):
+        y = snap(core_y + 20.0 + 4.0 * index)
+        top.pin(net, "met3", db.DBox(snap(width - 2.0), y, width, snap(y + 2.0)))
     vss, vdd = SUPPLIES["VSS"], SUPPLIES["VDD"]
     top.pin("VSS", "met3", db.DBox(0.0, vss[0], width, vss[1]))
     vdd_x = snap(width - 4.0)

@@ -203,7 +203,11 @@ PINS = {
     "VREF":  ("input",  "Common-mode reference from the host, and the coil's return"),
     "TIN":   ("input",  "Coil input, held at VREF by the loop"),
     "OUT":   ("output", "Output to the preamplifier, referred to VREF"),
-    "RANGE": ("input",  "Static range select, low for 6 kOhm and high for 60 kOhm"),
+    "RANGE": ("input",  "Manual range select, low for 6 kOhm and high for 60 kOhm"),
+    "AUTO":  ("input",  "Low: RANGE selects the range. High: the detector and controller select it"),
+    "EN":    ("input",  "High: the front end runs. Low: power-down, OUT released (weak pull-down)"),
+    "CLK":   ("input",  "Controller clock from the host, 32.768 kHz"),
+    "RANGE_ACT": ("output", "Range in use, high for 60 kOhm"),
 }
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}

@@ -8,6 +8,11 @@
 XMBIAS  IREF    IREF    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=4     l=4  nf=1   ad=1.16   as=1.16   pd=8.58    ps=8.58     $ unit diode, 2 uA
 XMTAIL  tail    IREF    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=40    l=4  nf=10  ad=5.8    as=6.96   pd=42.9    ps=51.48    $ ten units, 20 uA, 0.16 V left at ss
 XMSINK  OUT     IREF    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=48    l=4  nf=12  ad=6.96   as=8.12   pd=51.48   ps=60.06    $ twelve units, 24 uA
+* Row-end dummies, off but on the IREF bar, so no mirror finger sits at a
+* diffusion edge. The one beside XMBIAS has both sides on IREF.
+XMBD1   VSS     IREF    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=4     l=4  nf=1   ad=0.58   as=1.16   pd=4.29    ps=8.58     $ lower row, east end
+XMBD2   VSS     IREF    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=4     l=4  nf=1   ad=0.58   as=1.16   pd=4.29    ps=8.58     $ upper row, west end
+XMBD3   VSS     IREF    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=4     l=4  nf=1   ad=0.58   as=1.16   pd=4.29    ps=8.58     $ upper row, east end
 
 * ------------------------------------------------ input pair
 XM1A    stage1  INP     tail  VSS  sky130_fd_pr__nfet_01v8_lvt  w=320   l=2  nf=16  ad=46.4   as=58     pd=322.32  ps=402.9    $ weak inversion, gm/Id near 27

@@ -2,7 +2,7 @@
 * pura_range.spice  Tapped feedback string with force-sense range gates
 * ----------------------------------------------------------------------------
 
-.subckt pura_range VDD VSS TIN FORCE SENSE RANGE
+.subckt pura_range VDD VSS TIN FORCE SENSE SEL_LO SEL_HI
 
 * ------------------------------------------------ unit string
 * Each unit is two half strips in series, drawn mirrored about the row's
@@ -42,12 +42,14 @@ XC_LO2  T1   TIN  sky130_fd_pr__cap_mim_m3_2  w=28.72  l=28.72  m=9     $ 15 pF 
 XC_HI1  TIN  T10  sky130_fd_pr__cap_mim_m3_1  w=28.72  l=28.72  m=6     $ 10 pF, C_HI is 20 pF with XC_HI2, pole near 120 kHz
 XC_HI2  T10  TIN  sky130_fd_pr__cap_mim_m3_2  w=28.72  l=28.72  m=6     $ 10 pF stacked over XC_HI1
 
-* ------------------------------------------------ range drivers
-* sel_lo is high in the 6 kOhm range and sel_hi in the 60 kOhm range
-Xsel_lo_p  sel_lo  RANGE   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1    nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ long L holds leakage to nA at ff, 70 C
-Xsel_lo_n  sel_lo  RANGE   VSS  VSS  sky130_fd_pr__nfet_01v8      w=1  l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ standard Vt, pull-down near the pull-up
-Xsel_hi_p  sel_hi  sel_lo  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1    nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ as the first driver
-Xsel_hi_n  sel_hi  sel_lo  VSS  VSS  sky130_fd_pr__nfet_01v8      w=1  l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ as the first driver
+* ------------------------------------------------ select inverters
+* SEL_LO closes the 6 kOhm gates and SEL_HI the 60 kOhm gates. Each select
+* drives its NMOS directly and its PMOS through an inverter, so with both
+* selects low (power-down) every gate is open and OUT is released.
+Xsel_lo_p  lo_p  SEL_LO  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1    nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ long L holds leakage to nA at ff, 70 C
+Xsel_lo_n  lo_p  SEL_LO  VSS  VSS  sky130_fd_pr__nfet_01v8      w=1  l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ standard Vt, pull-down near the pull-up
+Xsel_hi_p  hi_p  SEL_HI  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1    nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ as the 6 kOhm inverter
+Xsel_hi_n  hi_p  SEL_HI  VSS  VSS  sky130_fd_pr__nfet_01v8      w=1  l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ as the 6 kOhm inverter
 
 * ------------------------------------------------ force gates
 * Every gate's body is its tap. The PMOS sits in its own n-well and the NMOS
@@ -55,17 +57,17 @@ Xsel_hi_n  sel_hi  sel_lo  VSS  VSS  sky130_fd_pr__nfet_01v8      w=1  l=0.5  nf
 * bodies the lvt devices barely conduct at VREF at ss, 1.1 V and 0 C.
 * The off gates' body junctions clamp FORCE and SENSE to within a diode of
 * the unused tap, which matters only while the loop is overloaded.
-Xforce_lo_n  FORCE  sel_lo  T1   T1   sky130_fd_pr__nfet_01v8_lvt  w=64   l=0.5   nf=4   ad=9.28   as=13.92  pd=65.16   ps=97.74    $ 0.5 um, at 0.15 um the lvt NMOS conducts six times less at ss
-Xforce_lo_p  FORCE  sel_hi  T1   T1   sky130_fd_pr__pfet_01v8_lvt  w=96   l=0.35  nf=6   ad=13.92  as=18.56  pd=97.74   ps=130.32   $ with the NMOS, 680 Ohm worst at ss against 1 kOhm
-Xforce_hi_n  FORCE  sel_hi  T10  T10  sky130_fd_pr__nfet_01v8_lvt  w=64   l=0.5   nf=4   ad=9.28   as=13.92  pd=65.16   ps=97.74    $ same as the 6 kOhm force gate
-Xforce_hi_p  FORCE  sel_lo  T10  T10  sky130_fd_pr__pfet_01v8_lvt  w=96   l=0.35  nf=6   ad=13.92  as=18.56  pd=97.74   ps=130.32   $ same as the 6 kOhm force gate
+Xforce_lo_n  FORCE  SEL_LO  T1   T1   sky130_fd_pr__nfet_01v8_lvt  w=64   l=0.5   nf=4   ad=9.28   as=13.92  pd=65.16   ps=97.74    $ 0.5 um, at 0.15 um the lvt NMOS conducts six times less at ss
+Xforce_lo_p  FORCE  lo_p    T1   T1   sky130_fd_pr__pfet_01v8_lvt  w=96   l=0.35  nf=6   ad=13.92  as=18.56  pd=97.74   ps=130.32   $ with the NMOS, 680 Ohm worst at ss against 1 kOhm
+Xforce_hi_n  FORCE  SEL_HI  T10  T10  sky130_fd_pr__nfet_01v8_lvt  w=64   l=0.5   nf=4   ad=9.28   as=13.92  pd=65.16   ps=97.74    $ same as the 6 kOhm force gate
+Xforce_hi_p  FORCE  hi_p    T10  T10  sky130_fd_pr__pfet_01v8_lvt  w=96   l=0.35  nf=6   ad=13.92  as=18.56  pd=97.74   ps=130.32   $ same as the 6 kOhm force gate
 
 * ------------------------------------------------ sense gates
 * Both sense gates are drawn alike, so the ranges' output dividers differ
 * only by their mismatch.
-Xsense_lo_n  SENSE  sel_lo  T1   T1   sky130_fd_pr__nfet_01v8_lvt  w=192  l=0.5   nf=12  ad=27.84  as=32.48  pd=195.48  ps=228.06   $ 0.5 um as in the force gate
-Xsense_lo_p  SENSE  sel_hi  T1   T1   sky130_fd_pr__pfet_01v8_lvt  w=256  l=0.35  nf=16  ad=37.12  as=41.76  pd=260.64  ps=293.22   $ with the NMOS, 240 Ohm worst at ss against 300 Ohm
-Xsense_hi_n  SENSE  sel_hi  T10  T10  sky130_fd_pr__nfet_01v8_lvt  w=192  l=0.5   nf=12  ad=27.84  as=32.48  pd=195.48  ps=228.06   $ matches the 6 kOhm sense gate
-Xsense_hi_p  SENSE  sel_lo  T10  T10  sky130_fd_pr__pfet_01v8_lvt  w=256  l=0.35  nf=16  ad=37.12  as=41.76  pd=260.64  ps=293.22   $ matches the 6 kOhm sense gate
+Xsense_lo_n  SENSE  SEL_LO  T1   T1   sky130_fd_pr__nfet_01v8_lvt  w=192  l=0.5   nf=12  ad=27.84  as=32.48  pd=195.48  ps=228.06   $ 0.5 um as in the force gate
+Xsense_lo_p  SENSE  lo_p    T1   T1   sky130_fd_pr__pfet_01v8_lvt  w=256  l=0.35  nf=16  ad=37.12  as=41.76  pd=260.64  ps=293.22   $ with the NMOS, 240 Ohm worst at ss against 300 Ohm
+Xsense_hi_n  SENSE  SEL_HI  T10  T10  sky130_fd_pr__nfet_01v8_lvt  w=192  l=0.5   nf=12  ad=27.84  as=32.48  pd=195.48  ps=228.06   $ matches the 6 kOhm sense gate
+Xsense_hi_p  SENSE  hi_p    T10  T10  sky130_fd_pr__pfet_01v8_lvt  w=256  l=0.35  nf=16  ad=37.12  as=41.76  pd=260.64  ps=293.22   $ matches the 6 kOhm sense gate
 
 .ends pura_range

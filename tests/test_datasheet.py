@@ -626,7 +626,9 @@ def top_gds(path, pins, width=200.0, height=150.0):
 
 PIN_BOXES = [("VDD", "met4", (0, 140, 4, 150)), ("VSS", "met4", (196, 140, 200, 150)),
              ("VREF", "met3", (0, 20, 2, 24)), ("TIN", "met3", (0, 40, 2, 44)),
-             ("OUT", "met3", (0, 60, 2, 64)), ("RANGE", "met3", (198, 20, 200, 24))]
+             ("OUT", "met3", (0, 60, 2, 64)), ("RANGE", "met3", (198, 20, 200, 24)),
+             ("AUTO", "met3", (198, 30, 200, 34)), ("EN", "met3", (198, 40, 200, 44)),
+             ("CLK", "met3", (198, 50, 200, 54)), ("RANGE_ACT", "met3", (198, 60, 200, 64))]
 
 
 def test_hard_block_size_and_pins(tmp_path):

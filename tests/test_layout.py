@@ -67,7 +67,7 @@ def test_every_port_labelled_on_metal(drawn):
 
 
 # Port edges that the top cell wires to
-EDGES = {"TIN": "west", "VREF": "west", "RANGE": "east", "VDD": "south", "VSS": "south",
+EDGES = {"TIN": "west", "VREF": "west", "SEL_LO": "east", "SEL_HI": "east", "VDD": "south", "VSS": "south",
          "IREF": "south", "SENSE": "south", "AMP": "south", "FORCE": "south"}
 
 

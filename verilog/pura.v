@@ -11,6 +11,10 @@ module pura (
     input  wire VREF,
     input  wire TIN,
     output wire OUT,
-    input  wire RANGE
+    input  wire RANGE,
+    input  wire AUTO,
+    input  wire EN,
+    input  wire CLK,
+    output wire RANGE_ACT
 );
 endmodule

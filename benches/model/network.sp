@@ -10,8 +10,8 @@ Vcell     cell      0         {vdd}
 Rcell     cell      vdd       10
 Vref      vref_src  0         0.6
 Rref      vref_src  vref      10
-Rrange_lo range_lo  0         1k
-Rrange_hi range_hi  vdd       1k
+Rsel_on   sel_on    vdd       1k
+Rsel_off  sel_off   0         1k
 
 * ------------------------------------------------ four cores
 * Each copy is pura_core as the sign-off netlist gives it, with its own
@@ -20,20 +20,20 @@ Rrange_hi range_hi  vdd       1k
 * and taps sit at VREF. A unit test current into FORCE crosses the force
 * gate and the string, while SENSE carries nothing and reads the tap. Into
 * SENSE, it crosses the sense gate and FORCE reads the tap.
-Xbias_flo vdd 0 iref_flo                                                    pura_bias
-Xforce_lo vdd 0 vref vref amp_flo force_flo sense_flo range_lo iref_flo     pura_core
+Xbias_flo vdd 0 iref_flo vdd vdd                                                    pura_bias
+Xforce_lo vdd 0 vref vref amp_flo force_flo sense_flo sel_on sel_off iref_flo     pura_core
 Iforce_lo 0 force_flo dc 0 ac 1
 
-Xbias_slo vdd 0 iref_slo                                                    pura_bias
-Xsense_lo vdd 0 vref vref amp_slo force_slo sense_slo range_lo iref_slo     pura_core
+Xbias_slo vdd 0 iref_slo vdd vdd                                                    pura_bias
+Xsense_lo vdd 0 vref vref amp_slo force_slo sense_slo sel_on sel_off iref_slo     pura_core
 Isense_lo 0 sense_slo dc 0 ac 1
 
-Xbias_fhi vdd 0 iref_fhi                                                    pura_bias
-Xforce_hi vdd 0 vref vref amp_fhi force_fhi sense_fhi range_hi iref_fhi     pura_core
+Xbias_fhi vdd 0 iref_fhi vdd vdd                                                    pura_bias
+Xforce_hi vdd 0 vref vref amp_fhi force_fhi sense_fhi sel_off sel_on iref_fhi     pura_core
 Iforce_hi 0 force_fhi dc 0 ac 1
 
-Xbias_shi vdd 0 iref_shi                                                    pura_bias
-Xsense_hi vdd 0 vref vref amp_shi force_shi sense_shi range_hi iref_shi     pura_core
+Xbias_shi vdd 0 iref_shi vdd vdd                                                    pura_bias
+Xsense_hi vdd 0 vref vref amp_shi force_shi sense_shi sel_off sel_on iref_shi     pura_core
 Isense_hi 0 sense_shi dc 0 ac 1
 
 * ------------------------------------------------ output resistor

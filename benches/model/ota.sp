@@ -21,25 +21,27 @@ Rref      vref_src  vref      10
 * operating point. Above 1 Hz the 1 F capacitor holds TIN at the test
 * source, as the virtual ground does in the front end, so the OTA drives
 * its own range's string, sense path and load to AC ground.
-Xbias_lo  vdd_lo    0         iref_lo                                           pura_bias
-Xcore_lo  vdd_lo    0         vref tin_lo amp_lo amp_lo sense_lo range_lo iref_lo  pura_core
+Xbias_lo  vdd_lo    0         iref_lo vdd_lo vdd_lo                             pura_bias
+Xcore_lo  vdd_lo    0         vref tin_lo amp_lo amp_lo sense_lo lo_on_lo lo_off_lo iref_lo  pura_core
 Xrout_lo  sense_lo  out_lo    0                                                 pura_rout
 Cw_iref_lo  iref_lo   0       10f
 Cw_sense_lo sense_lo  0       20f
 Rload_lo  out_lo    vref      50k
 Cload_lo  out_lo    vref      5p
-Rrange_lo range_lo  0         1k
+Rlo_on_lo lo_on_lo  vdd_lo    1k
+Rlo_off_lo lo_off_lo 0        1k
 Cdrive_lo tin_lo    drive_lo  1
 Vtest_lo  drive_lo  vref      dc 0 ac 1
 
-Xbias_hi  vdd_hi    0         iref_hi                                           pura_bias
-Xcore_hi  vdd_hi    0         vref tin_hi amp_hi amp_hi sense_hi range_hi iref_hi  pura_core
+Xbias_hi  vdd_hi    0         iref_hi vdd_hi vdd_hi                             pura_bias
+Xcore_hi  vdd_hi    0         vref tin_hi amp_hi amp_hi sense_hi hi_off_hi hi_on_hi iref_hi  pura_core
 Xrout_hi  sense_hi  out_hi    0                                                 pura_rout
 Cw_iref_hi  iref_hi   0       10f
 Cw_sense_hi sense_hi  0       20f
 Rload_hi  out_hi    vref      50k
 Cload_hi  out_hi    vref      5p
-Rrange_hi range_hi  vdd_hi    1k
+Rhi_off_hi hi_off_hi 0        1k
+Rhi_on_hi hi_on_hi  vdd_hi    1k
 Cdrive_hi tin_hi    drive_hi  1
 Vtest_hi  drive_hi  vref      dc 0 ac 1
 
