@@ -2,13 +2,7 @@
 * fixture.inc  Supply, reference, pad and load of the front end
 * ----------------------------------------------------------------------------
 
-* Every block is included, and signoff drops the copy of each listed cell
-.include ../spice/pura.spice
-.include ../spice/pura_core.spice
-.include ../spice/pura_bias.spice
-.include ../spice/pura_ota.spice
-.include ../spice/pura_range.spice
-.include ../spice/pura_rout.spice
+.include blocks.inc
 
 * ------------------------------------------------ zinc-air cell
 Vcell   cell      0     {vdd}

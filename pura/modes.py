@@ -1,0 +1,141 @@
+# ----------------------------------------------------------------------------
+# modes.py  Switch times and counts of the automatic range benches
+# ----------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from . import spectrum
+from .wrdata import MeasurementError, cell_current_ua, column, parameter, post_step, read, require_alive
+
+CLOCK = 32768.0
+TONE = 1e3
+SELECT = "v(xdut.sel_hi)"
+ATTACK = "v(xdut.att)"
+RELEASE = "v(xdut.rel)"
+
+
+def crossings(time, signal, level, rising, start=0.0):
+    """Interpolated times after start at which signal crosses level upwards (rising) or downwards."""
+    above = signal > level
+    turns = np.nonzero(above[1:] != above[:-1])[0]
+    found = []
+    for index in turns:
+        if above[index + 1] != rising:
+            continue
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = signal[index], signal[index + 1]
+        moment = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if moment >= start:
+            found.append(float(moment))
+    return found
+
+
+def mean_over(time, signal, start, periods=1, frequency=TONE):
+    """Mean of signal over whole periods of the tone from start, its DC level."""
+    end = start + periods / frequency
+    if start < time[0] or end > time[-1]:
+        raise MeasurementError(f"the run ({time[0]:.4g} s to {time[-1]:.4g} s) does not hold {start:.4g} s to {end:.4g} s")
+    instants = np.linspace(start, end, 2001)
+    return float(np.trapezoid(np.interp(instants, time, signal), instants) / (end - start))
+
+
+class Run:
+    """Columns of one modes run, with the rail and the alive check."""
+
+    def __init__(self, path):
+        table = read(path)
+        self.path = path
+        self.time = column(table, "time", path.name)
+        self.rail = float(np.median(column(table, "v(vdd)", path.name)))
+        self.output = column(table, "v(out)", path.name) - column(table, "v(vref)", path.name)
+        self.select = column(table, SELECT, path.name)
+        self.attack = column(table, ATTACK, path.name)
+        self.release = column(table, RELEASE, path.name)
+        cell = column(table, "i(vcell)", path.name)
+        self.figures = {"icell_ua": cell_current_ua(np.mean(cell[self.time >= self.time[-1] / 2]))}
+        require_alive(self.figures, "icell_ua", path.name)
+
+    def edges(self, signal, rising, start=0.0):
+        return crossings(self.time, signal, self.rail / 2, rising, start)
+
+
+def attack(run, step):
+    """Cycles from the first attack peak after the tone's step to the switch into 6 kOhm, and
+    the step of the output's DC level across the switch."""
+    peaks = run.edges(run.attack, True, step)
+    if not peaks:
+        raise MeasurementError(f"{run.path.name}: no attack peak after the step at {step * 1e3:.4g} ms")
+    switches = run.edges(run.select, False, peaks[0])
+    if not switches:
+        raise MeasurementError(f"{run.path.name}: the range did not switch after the peak at {peaks[0] * 1e3:.4g} ms")
+    before = mean_over(run.time, run.output, peaks[0] - 1 / TONE)
+    after = mean_over(run.time, run.output, switches[0] + 1 / TONE)
+    return run.figures | {"t_peak_ms": peaks[0] * 1e3, "t_switch_ms": switches[0] * 1e3,
+                          "attack_cycles": (switches[0] - peaks[0]) * CLOCK,
+                          "out_step_mv": (after - before) * 1e3}
+
+
+def release(run, preload, remaining):
+    """Cycles from the preloaded count to the switch into 60 kOhm, less the count left."""
+    switches = run.edges(run.select, True, preload)
+    if not switches:
+        raise MeasurementError(f"{run.path.name}: the range did not return to 60 kOhm after {preload * 1e3:.4g} ms")
+    peaks = run.edges(run.release, True, preload)
+    early = [moment for moment in peaks if moment < switches[0]]
+    cycles = (switches[0] - preload) * CLOCK
+    return run.figures | {"t_switch_ms": switches[0] * 1e3, "release_cycles": cycles,
+                          "hold_error_cycles": cycles - remaining, "release_peaks": float(len(early))}
+
+
+def hold(run, start):
+    """Range switches after start, which a steady tone between VR and VA must not cause."""
+    moves = run.edges(run.select, True, start) + run.edges(run.select, False, start)
+    return run.figures | {"switches": float(len(moves))}
+
+
+def reattack(run, start):
+    """Attacks after the release into 60 kOhm that follows start."""
+    returns = run.edges(run.select, True, start)
+    if not returns:
+        raise MeasurementError(f"{run.path.name}: no release into 60 kOhm after {start * 1e3:.4g} ms")
+    attacks = run.edges(run.select, False, returns[0])
+    peaks = run.edges(run.attack, True, returns[0])
+    return run.figures | {"t_release_ms": returns[0] * 1e3, "attacks": float(len(attacks)),
+                          "attack_peaks": float(len(peaks))}
+
+
+def turn_on(run, enable, periods=5):
+    """The range must stay at 6 kOhm from EN, and the output's THD over the last periods."""
+    high = run.select[run.time >= enable] > run.rail / 2
+    start = run.time[-1] * (1 - 1e-9) - periods / TONE
+    output = spectrum.harmonics(spectrum.resample(run.time, run.output, start, periods, TONE), periods)
+    return run.figures | {"sel_hi_high": float(np.any(high)), "thd_pct": spectrum.thd(output) * 100,
+                          "vout_mvpk": abs(output[1]) * 1e3}
+
+
+def measure(folder, kind):
+    run = Run(folder / "modes.dat")
+    if kind == "attack":
+        return attack(run, parameter("step_ms") * 1e-3)
+    if kind == "release":
+        return release(run, parameter("preload_ms") * 1e-3, parameter("remaining"))
+    if kind == "hold":
+        return hold(run, parameter("settle_ms") * 1e-3)
+    if kind == "reattack":
+        return reattack(run, parameter("preload_ms") * 1e-3)
+    if kind == "turnon":
+        return turn_on(run, parameter("enable_ms") * 1e-3)
+    raise MeasurementError(f"no modes bench called {kind!r}")
+
+
+def main():
+    if len(sys.argv) != 2:
+        print("usage: python3 -m pura.modes attack|release|hold|reattack|turnon", file=sys.stderr)
+        return 2
+    return post_step(lambda folder: measure(folder, sys.argv[1]))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
