@@ -22,6 +22,7 @@ CELL = "pura_bias"
 DIFF = (65, 20)
 POLY = (66, 20)
 MATCH_NM = 1          # a recorded finger and its drawn gate agree to 1 nm
+AGREE_PCT = 0.5       # schematic copy against the extraction, no stress in either
 RUN_LIMIT = 600
 
 SPICEINIT = """set num_threads=1
@@ -226,10 +227,19 @@ def stressed_copy(text, groups, name, stress=True):
 
 DECK = """PURA stress: the reference with and without its drawn diffusion lengths
 .include {header}
+.include {netlist}
 .include plain.spice
 .include stressed.spice
 
 * ------------------------------------------------ one cell, reference and loads a copy
+Vcell_drawn   cell_drawn   0            pwl(0 0 5u 0 6u {{vdd}})
+Rcell_drawn   cell_drawn   vdd_drawn    10
+Ren_drawn     vdd_drawn    en_drawn     1k
+Xdrawn        vdd_drawn    0            iref_drawn  idet_drawn  en_drawn  pura_bias
+Viref_drawn   iref_drawn   diode_drawn  0
+Xdiode_drawn  diode_drawn  diode_drawn  0  0  sky130_fd_pr__nfet_01v8_lvt  w=4  l=4  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+Xdet_drawn    idet_drawn   idet_drawn   0  0  sky130_fd_pr__nfet_01v8_lvt  w=2  l=4  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
 Vcell_plain   cell_plain   0            pwl(0 0 5u 0 6u {{vdd}})
 Rcell_plain   cell_plain   vdd_plain    10
 Ren_plain     vdd_plain    en_plain     1k
@@ -250,11 +260,13 @@ Xdet_stress   idet_stress  idet_stress  0  0  sky130_fd_pr__nfet_01v8_lvt  w=2  
 * in the reference's zero-current state.
 .options method=gear
 .tran 50n 300u 0 1u
-.save i(viref_plain) i(viref_stress)
+.save i(viref_drawn) i(viref_plain) i(viref_stress)
 
 .control
 run
 let n = length(time)
+let iref_drawn_ua = i(viref_drawn)[n-1]*1e6
+echo "iref_drawn_ua = $&iref_drawn_ua"
 let iref_plain_ua = i(viref_plain)[n-1]*1e6
 let iref_stress_ua = i(viref_stress)[n-1]*1e6
 echo "iref_plain_ua = $&iref_plain_ua"
@@ -264,13 +276,13 @@ echo "iref_stress_ua = $&iref_stress_ua"
 """
 
 
-def simulate(folder, header, plain, stressed):
+def simulate(folder, header, netlist, plain, stressed):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "plain.spice").write_text(plain)
     (folder / "stressed.spice").write_text(stressed)
     deck = folder / "stress.sp"
-    deck.write_text(DECK.format(header=header))
+    deck.write_text(DECK.format(header=header, netlist=netlist))
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                                 timeout=RUN_LIMIT)
@@ -285,16 +297,20 @@ def simulate(folder, header, plain, stressed):
 
 
 def shift(figures):
-    """(plain, stressed, shift in %) of IREF; a missing or dead figure fails."""
+    """(plain, stressed, shift in %) of IREF; a missing or dead figure fails, and
+    so does a copy whose IREF is not the drawn reference's."""
     values = []
-    for name in ("iref_plain_ua", "iref_stress_ua"):
+    for name in ("iref_drawn_ua", "iref_plain_ua", "iref_stress_ua"):
         if name not in figures:
             raise MeasurementError(f"the stress bench printed no {name}")
         value = figures[name]
         if not value >= IREF_DEAD_UA:
             raise MeasurementError(f"{name} = {value:.4g} uA: the reference did not start")
         values.append(value)
-    plain, stressed = values
+    drawn, plain, stressed = values
+    if abs(plain - drawn) > AGREE_PCT / 100.0 * drawn:
+        raise MeasurementError(f"the schematic copy gives {plain:.4f} uA against {drawn:.4f} uA for the "
+                               f"drawn reference: the schematic is not the drawn circuit")
     return plain, stressed, 100.0 * (stressed - plain) / plain
 
 
@@ -310,7 +326,7 @@ def drawn_fingers():
     return groups["fingers"]
 
 
-def run(folder, header, gds=GDS, schematic=SCHEMATIC):
+def run(folder, header, netlist, gds=GDS, schematic=SCHEMATIC):
     gates, diffusion = read_layout(gds)
     groups = diffusion_groups(drawn_fingers(), gates, diffusion)
     text = Path(schematic).read_text()
@@ -320,7 +336,9 @@ def run(folder, header, gds=GDS, schematic=SCHEMATIC):
         for device in sorted(groups):
             for group in groups[device]:
                 table.write(f"{device:<8}{group.count:>4}{group.sa:>10.3f}{group.sb:>10.3f}{group.sd:>8.3f}\n")
-    plain_ua, stressed_ua, shift_pct = shift(simulate(folder, header, plain, stressed))
+    figures = simulate(folder, header, netlist, plain, stressed)
+    plain_ua, stressed_ua, shift_pct = shift(figures)
+    print(f"iref_drawn_ua = {figures['iref_drawn_ua']:.5f}")
     print(f"iref_plain_ua = {plain_ua:.5f}")
     print(f"iref_stress_ua = {stressed_ua:.5f}")
     print(f"iref_shift_pct = {shift_pct:.4f}")
@@ -328,10 +346,11 @@ def run(folder, header, gds=GDS, schematic=SCHEMATIC):
 
 def main():
     try:
-        header = os.environ.get("SIGNOFF_HEADER")
-        if not header:
-            raise MeasurementError("SIGNOFF_HEADER is not set: run this as the stress bench of signoff")
-        run(run_folder(), header)
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise MeasurementError(f"{' and '.join(missing)} not set: run this as the stress bench of signoff")
+        run(run_folder(), *(os.environ[name] for name in names))
     except (MeasurementError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
