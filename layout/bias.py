@@ -38,9 +38,12 @@ LINK        = 0.5      # met1 from the rail to the tap over the pair
 # pair row, unit fingers of 25/2, one diffusion with a dummy at each end and
 # one between each half of XMN1 and XMN2, whose sources differ
 PAIR_W, PAIR_L = 25.0, 2.0
-PAIR_Y      = 1.2
-PAIR_ROW    = ([None] + ["XMN1"] * 8 + [None] + ["XMN2"] * 2 + [None] + ["XMN1"] * 8 + [None])
+PAIR_Y       = 1.2
+ISLAND_GAP   = 0.4
+PAIR_ISLANDS = (([None] + ["XMN1"] * 8 + [None] + ["XMN2"] * 2 + [None] + ["XMN1"] * 8 + [None]),)
 PAIR_DUMMIES = ("XMDNE", "XMDNI", "XMDNI", "XMDNE")
+PAIR_SOURCE  = {"XMN1": "rtop", "XMN2": "VSS"}
+PAIR_DRAIN   = {"XMN1": "drain1", "XMN2": "ngate"}
 
 # Mirror grid, unit fingers of 4/8 in pairs around their drain, four rows
 # point-symmetric about the grid's centre, so every device's centroid lies
@@ -279,22 +282,37 @@ def draw_resistor(cell, x0):
 # Devices
 # ============================================================================
 
+def pair_nets(island):
+    """Net of each stripe of a pair island: sources and drains alternate in
+    each run of one device, and a dummy takes its neighbour's source."""
+    nets, inside = [], 0
+    for index in range(len(island) + 1):
+        left = island[index - 1] if index else None
+        right = island[index] if index < len(island) else None
+        if left is not None and left == right:
+            inside += 1
+            nets.append(PAIR_DRAIN[left] if inside % 2 else PAIR_SOURCE[left])
+        else:
+            inside = 0
+            nets.append(PAIR_SOURCE.get(right) or PAIR_SOURCE.get(left) or "rtop")
+    return nets
+
+
 def draw_pair(cell, channel, fingers, x0):
     """XMN1 in two halves around XMN2 in one diffusion with four dummies,
     XMC1 and XMCB beside them. Returns the span of the rtop track, the right
     edge and top of the row, and the x span of each run of the pair by net."""
     y0 = PAIR_Y
-    row = finger_row(cell, x0, y0, "n", PAIR_W, [(owner, PAIR_L) for owner in PAIR_ROW], gate_side=-1)
+    row = {"centres": [], "gates": [], "straps": [], "dummies": []}
     nets = []
-    for index in range(len(PAIR_ROW) + 1):
-        left = PAIR_ROW[index - 1] if index else None
-        right = PAIR_ROW[index] if index < len(PAIR_ROW) else None
-        if "XMN2" in (left, right):
-            nets.append("ngate" if left == right else "VSS")
-        elif left == right == "XMN1" and index % 2 == 0:
-            nets.append("drain1")
-        else:
-            nets.append("rtop")
+    x = x0
+    for island in PAIR_ISLANDS:
+        drawn = finger_row(cell, x, y0, "n", PAIR_W, [(owner, PAIR_L) for owner in island], gate_side=-1)
+        for key in row:
+            row[key] += drawn[key]
+        nets += pair_nets(island)
+        x = snap(drawn["right"] + ISLAND_GAP)
+    row["right"] = drawn["right"]
     dummies = iter(PAIR_DUMMIES)
     for owner, left, right in row["gates"]:
         fingers.add(owner or next(dummies), left, y0, right, y0 + PAIR_W)
