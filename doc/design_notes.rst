@@ -833,38 +833,41 @@ so that they share one strip under the core that is at most 36 um tall.
 
 The reference is drawn as follows:
 
-- The NMOS pair sits at the left. XMN1 is 16 fingers of 25/2 in two islands
-  of eight on either side of XMN2 (two fingers), so the 1:8 pair is
-  common-centroid along its row. XMC1 (two fingers of 25/1) and XMCB, drawn
-  on its side, close the row. A substrate rail runs under the row and a tap
-  strip over it, joined by a met1 link at the left edge.
-- A channel right of the pair carries the met1 trunks of IREF, ngate,
-  pgate, cgate and VDD, and every net leaves its devices on met2.
-- XMP1, XMP2, XMP3 and XMOUT are 36 fingers of 4/8 in three rows of twelve.
-  Each row holds three cells of two finger pairs, paired around their drain
-  stripes, and the rows read XMOUT, XMP1, XMOUT, then XMP2, XMP3, XMP2, then
-  XMOUT, XMP1, XMOUT. Every device has its centroid at the centre cell. The
-  grid spans the block right of the channel over one n-well tap strip,
-  which keeps the far edge of the top row 14.1 um from the tap.
-- Under the grid, XMSD and XMSK stand on the rail next to the channel, and
-  the start-up stack of eight 0.42/20 devices follows in eight rows of one,
-  in the grid's n-well. Its gates share a met1 riser, and its kick end is
-  the lower left stripe, beside XMSD's drain.
+- The NMOS pair sits at the left in one diffusion of 22 fingers of 25/2:
+  a dummy, eight fingers of XMN1, a dummy, the two fingers of XMN2, a
+  dummy, eight fingers of XMN1 and a dummy. The 1:8 pair is
+  common-centroid along its row. The inner dummies separate XMN1's
+  sources (rtop) from XMN2's (VSS). XMC1 (two fingers of 25/1) and XMCB,
+  drawn on its side, close the row. A substrate rail runs under the row and
+  a tap strip over it, joined by a met1 link at the left edge.
+- A channel right of the pair carries the met1 trunks of IREF, IDET, ngate,
+  pgate, cgate, VDD and enb, and every net leaves its devices on met2. The
+  script refuses two stubs of different nets closer than met2.2 allows.
+- XMP1, XMP2, XMP3, XMOUT and XMDET are 44 fingers of 4/8, paired around
+  their drains, in four rows of 12, 10, 10 and 12 fingers. The rows are
+  point-symmetric about the grid's centre, so every device's centroid lies
+  there, and the middle rows sit one finger in. Each row ends in a dummy of
+  4/2 at each side. One n-well tap strip lies under the grid and one over
+  it.
+- Under the grid, XMSD, XMSK and XMSKL stand on the rail next to the
+  channel, XMSEN beside the top of the start-up stack, and the stack of
+  eight 0.42/20 devices follows in eight rows of one, in the grid's n-well.
 - The four strips of the 61 kOhm resistor (1.41 um by 65.32 um) lie along x
   in one rpm between two dummy strips of the same size, right of the stack,
-  and are joined head to head in series. The dummies' heads are tied to the
-  substrate taps under and over the row. rtop runs on met2 along the rail
+  and are joined head to head in series. rtop runs on met2 along the rail
   from XMN1's sources to R1's head.
+- The EN inverter, the EN keeper and the ngate pull-down stand over the
+  pair's tap strip beside the channel. XMENP and XMPDP share one diffusion
+  and one EN gate in an n-well of their own.
 
 The schematic gives each device its drawn finger count and junction areas
-(a shared stripe split between its devices), holds the two dummy strips with
-both ends on VSS, and has no estimated wire loads, because LVS refuses ideal
-elements. Each start-up device now has both of its stripes to itself. The
-output resistor is one strip of 2.85 um by 33.74 um between two dummies of
-the same size, all three along x, with a substrate tap strip at their west
-end. Each dummy's west head is tied to the tap and its heads are joined by
-met1 along its body. As in pura_range, the dummies are res_high_po with
-both ends on VSS.
+(a shared stripe split between its devices), holds the dummies as devices
+with their gates on the source rail, and has no estimated wire loads,
+because LVS refuses ideal elements. The output resistor is one strip of
+2.85 um by 33.74 um between two dummies of the same size, all three along x,
+with a substrate tap strip at their west end. Each dummy's west head is tied
+to the tap and its heads are joined by met1 along its body. As in
+pura_range, the resistor dummies are res_high_po with both ends on VSS.
 
 Each port is a 2 by 2 um met3 pad with its pin shape and label, on the
 cell's bounding box. The table gives the pads in um from each cell's lower
@@ -873,61 +876,167 @@ left corner, which is its origin.
 =========  ======================  =====  =====  =========================
 Cell       Size                    Port   Edge   Pad
 =========  ======================  =====  =====  =========================
-pura_bias  153.685 x 29.01 um      VDD    south  (52.635, 0) (54.635, 2)
+pura_bias  167.445 x 34.955 um     VDD    south  (61.115, 0) (63.115, 2)
                                    VSS    south  (1.325, 0) (3.325, 2)
-                                   IREF   north  (49.135, 27.01) (51.135, 29.01)
+                                   IREF   north  (56.915, 32.955) (58.915, 34.955)
+                                   IDET   north  (54.515, 32.955) (56.515, 34.955)
+                                   EN     north  (47.815, 32.955) (49.815, 34.955)
 pura_rout  39.225 x 10.15 um       SENSE  north  (37.025, 8.15) (39.025, 10.15)
                                    OUT    west   (0, 3.75) (2, 5.75)
                                    VSS    south  (0, 0) (2, 2)
 =========  ======================  =====  =====  =========================
 
-pura_bias takes 4,458 um2 against an aim of 3,500 um2, and the test of that
-aim is kept as an expected failure. The schematic's sizes set most of it:
-the gates alone take 2,200 um2 (1,152 um2 of PMOS mirror at L = 8 um and
-900 um2 of NMOS pair), and the resistor row is 70.7 um long. The mirror
-grid sets the block's width, about 2 um more than the stack and the
-resistor row under it need, and also its height, 1.7 um more than the
-pair's. Both blocks fit the strip of the hard block (section 11 of the
-architecture) at 29.01 um tall, against 70.8 um before they were laid flat.
-pura_rout takes 398 um2, inside its aim of 400 um2.
+pura_bias takes 5,853 um2. The tests of its aim of 3,500 um2 and of its
+floorplan's 5,000 um2 are kept as expected failures. The gates alone take
+about 2,700 um2 (1,408 um2 of PMOS mirror at L = 8 um, 900 um2 of NMOS pair
+and 264 um2 of dummies), and the resistor row is 70.7 um long. The mirror
+grid sets the block's width and height. Beside pura_rout and the 3 um gap
+of the top cell's strip, the block is 209.67 um wide, inside the core's
+211.44 um. pura_rout takes 398 um2, inside its aim of 400 um2.
 
-The figures below come from ``signoff run signoff/pura_bias.toml`` and
-``signoff run signoff/pura_rout.toml`` on commit 145acb0, each with SIGNOFF
-PASS. Each row was simulated with its own block extracted with capacitance,
-and the ac bench kept the other blocks schematic.
+The figures below come from ``signoff run signoff/pura_bias.toml`` on
+commit d491bd2 and ``signoff run signoff/pura_rout.toml`` on commit
+145acb0, each with SIGNOFF PASS. Each row was simulated with its own block
+extracted with capacitance, and the ac bench kept the other blocks
+schematic.
 
 ==========================  ===============================  ===============================
 Check                       pura_bias                        pura_rout
 ==========================  ===============================  ===============================
 DRC, KLayout and Magic      no violation                     no violation
-LVS                         24 devices and 3 ports match     3 devices and 3 ports match
-Wiring capacitance          547.8 fF                         5.3 fF
-Row                         startup, 5.15 us worst (ss)      zt_lo, 5.953 kOhm (tt)
-Planted fault               open_kick_via, caught            narrow_output_resistor, caught
+LVS                         34 devices and 5 ports match     3 devices and 3 ports match
+Wiring capacitance          850.9 fF                         5.3 fF
+Row                         startup, 5.84 us worst (ss)      zt_lo, 5.953 kOhm (tt)
+Planted fault               open_kick_via, open_foot_link,   narrow_output_resistor, caught
+                            caught
 ==========================  ===============================  ===============================
 
 The start-up row of the extracted reference reads as below, with the 1 us
-supply ramp. With the 1000 us ramp t_on_us is 0 at every corner.
+supply ramp and EN tied to VDD through 1 kOhm. With the 1000 us ramp
+t_on_us is 0 at every corner.
 
 ======  ==========  ========
 Corner  IREF        t_on_us
 ======  ==========  ========
-tt      1.995 uA    3.34 us
-ss      1.602 uA    5.15 us
-ff      2.638 uA    2.83 us
+tt      1.995 uA    3.87 us
+ss      1.602 uA    5.84 us
+ff      2.636 uA    3.15 us
 ======  ==========  ========
-
-The schematic starts in 4.54 us at ss (``signoff sim
-signoff/pura_bias.toml startup --schematic --corner ss`` on the same
-commit), so the drawn wiring adds about 0.6 us there. zt_lo reads 5.953 kOhm with both coils on the extracted output
-resistor, the same as on the schematic.
 
 With the via between the kick end of the start-up stack and the kick node
 left out (``tests/faults/open_kick_via.patch``), the reference stays dead
 at ss with both ramps (IREF near 14 pA), at tt it starts by leakage alone
-after 85.5 us, and at ff after 6.60 us. With the output strip drawn at
-1.41 um (``tests/faults/narrow_output_resistor.patch``), zt_lo falls to
+after 72.3 us, and at ff after 6.71 us. With the output strip drawn at 1.41 um
+(``tests/faults/narrow_output_resistor.patch``), zt_lo falls to
 5.537 kOhm.
+
+9.1 Power-down
+~~~~~~~~~~~~~~
+
+EN high runs the reference. EN low turns every branch off, so IREF and IDET
+carry no current, and holds the start-up leg so that it neither restarts
+the reference nor fights the pull-ups. The table gives the power-down
+devices and the reason for each size.
+
+======  ==========  ===========================================================
+Device  W/L (um)    Reason
+======  ==========  ===========================================================
+XMENP   0.42/1      EN inverter, drives four small gates (enb)
+XMENN   0.42/1      EN inverter
+XMKEEP  0.42/8      weak pull-down of EN, on only while EN is low, so a floating
+                    EN falls into power-down and a driven EN draws nothing
+XMPDP   0.42/1      pulls pgate to VDD, against leakage only
+XMPDN   0.42/1      pulls ngate to VSS, against leakage only
+XMSEN   0.42/1      series switch at the top of the start-up stack, 20 times
+                    stronger than one 0.42/20 pull-up, so the start-up time is
+                    unchanged
+XMSKL   0.42/1      holds the kick node low, so XMSK stays off in power-down
+XMDET   32/8        1:1 copy of a branch, 1 uA into the detector, drawn in the
+                    mirror grid
+======  ==========  ===========================================================
+
+The startup_en bench (``benches/startup_en.sp``) brings the supply up
+with EN held low through 1 kOhm, leaves the reference in power-down for
+200 us and then raises EN with a 100 ns edge. t_on_us counts from EN at
+50% to the last time IREF is outside 5% of its final value, as the startup
+row does. The supply current with EN low is averaged over the last 20 us
+before the edge. The figures below come from ``signoff sim
+signoff/pura.toml startup_en --corner tt,ss,ff`` on commit d491bd2, on the
+extracted reference.
+
+======  ==========  ========  ==============
+Corner  IREF        t_on_us   Supply, EN low
+======  ==========  ========  ==============
+tt      1.995 uA    3.88 us   0.16 nA
+ss      1.602 uA    5.37 us   0.09 nA
+ff      2.636 uA    3.19 us   7.9 nA
+======  ==========  ========  ==============
+
+With XMSK's drain left off the mirror gates
+(``tests/faults/no_startup_leg.patch``) the reference stays dead after EN
+rises at tt and ss, as after the supply ramp at ss.
+
+9.2 Layout repair
+~~~~~~~~~~~~~~~~~
+
+Two faults of the first drawing were repaired. First, R4's foot and the
+dummy RD2 reached VSS only through the resistor row's north tap strip, which
+no metal joined to the rail. A met2 link over the far heads now joins that
+strip to the south strip, which lies on the rail. Second, the pair was three
+diffusion islands with no dummy, and the mirror rows ended in live fingers,
+so the devices' edge fingers saw the stress of a diffusion end that no
+extraction carries. The pair is now one diffusion with four dummies, and
+every mirror row ends in a dummy at each side.
+
+``tests/test_taps.py`` traces the metal of every drawn cell (pura_bias,
+pura_core, pura_rout and the top cell pura) with klayout.db, from each tap
+through licon, li, mcon and the metals and vias, and fails on a tap whose
+net carries no port label, unless the tap ties an isolated well to its own
+devices' sources (the body-tied gates of the core). A via3 or via4 over a
+MIM plate lands on the plate and joins nothing there. It found no fault in
+the core, the output resistor or the top cell, and it finds the north strip
+of the first drawing. With the link left out
+(``tests/faults/open_foot_link.patch``) it fails on that strip, and the
+fault is caught in the reference's sign-off.
+
+9.3 Stress of the diffusion ends
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stress bench (``pura/stress.py``, bench stress of
+``signoff/pura.toml``) reads every MOS finger of build/gds/pura_bias.gds
+as poly over diffusion, maps it to its device through the finger boxes
+that ``layout/bias.py`` records, and splits each device into runs of
+adjacent fingers. Each run gets sa and sb, the distances from its outer gate
+edges to the diffusion's ends, and sd, the spacing of its fingers. A finger
+that no device claims, or a device with no drawn finger, fails the bench. The
+bench then runs a copy of the schematic with and without these values, and
+the extraction beside them, which the plain copy must match within 0.5%.
+The stress_shift row holds the shift of IREF within plus or minus 2% at
+every corner. The kit's stress model takes sa, sb and sd in um.
+
+The table gives the shift at each corner's own supply and temperature. The
+figures after the repair come from ``signoff sim signoff/pura.toml stress
+--corner tt,ss,ff`` on commit d491bd2. The figures before it come from the
+same reader and bench run on the layout and schematic of commit cf034ed,
+with the finger records added to a scratch copy of its script, outside the
+sign-off.
+
+=============  ============  ===========
+Corner         Before        After
+=============  ============  ===========
+tt, 27 C       +8.81%        -1.17%
+ss, 0 C        +9.95%        -1.34%
+ff, 70 C       +7.47%        -1.00%
+=============  ============  ===========
+
+The pair alone accounts for -0.79% at tt and the mirror grid for -0.39%.
+The mirror's dummies are 2 um long, not 8 um. A scratch run of the first
+grid with row-end dummies read +0.41% at tt with 2 um dummies and -0.20%
+with 8 um ones, so the short dummies were kept for a quarter of the width.
+With the pair's four dummies left out in the layout and the schematic alike
+(``tests/faults/no_pair_dummies.patch``), which LVS accepts, the shift is
++6.53% at tt, +7.24% at ss and +5.64% at ff, and the stress_shift row
+fails.
 
 10. Hard block
 --------------

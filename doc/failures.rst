@@ -104,6 +104,17 @@ bench, which instantiates pura_range alone, stopped with an unknown
 subcircuit. The crossings run reported it as missing gate figures at every
 crossing. The bench now includes the range network's schematic itself.
 
+**The stress bench's figure was refused.** Its first form simulated only
+copies of the schematic, and signoff refused the figure, because the
+command never read the run's netlist. The bench now simulates the
+extracted reference beside the copies and fails unless the copy without
+stress matches it within 0.5%.
+
+**A measure window in braces would not parse.** ``meas tran ... from={...}``
+in the control block of the startup_en bench is not expanded, so the
+measure failed. The window is now taken from the time of the EN driver's
+edge, measured in the same run.
+
 5. Layout
 ---------
 
@@ -199,6 +210,30 @@ short side, and pura_rout grew from 398 um2 to 424 um2 against its aim of
 replaces offsets most of it, and each dummy's heads were joined along its
 own body instead of through a bar across the strip. The block is 398 um2
 again.
+
+**A met1 notch under the power-down PMOS's well tap.** The VDD via on the
+PMOS's source stripe stood 0.115 um under the n-well tap's met1, and the
+stripe between them, narrower than the via's pad, left a notch that failed
+met1.2. The tap was moved 0.16 um up, and the via's level is now chosen at
+least 0.3 um under it.
+
+**psdm between XMSEN and the start-up stack.** XMSEN's psdm stood 0.35 um
+from the stack's against the 0.38 um of psdm.1. XMSEN was moved 0.1 um
+further west.
+
+**The tap test read two MIM plates as one net.** Its first trace joined
+via3 to the met3 under it wherever they overlapped, so a via3 on a capm
+plate shorted the MIM's plates, and the core's body nets T1 and T10 read as
+TIN. A via3 over capm and a via4 over capm2 now join nothing, and the
+core's body rings are told by the sources of the devices in their own
+wells.
+
+**The stress row came out at -1.17% at tt, not near zero.** The pair and
+the mirror grid each add their own share (-0.79% and -0.39% at tt), because
+XMN1's outer fingers are a dummy away from the diffusion's ends while XMN2
+sits in the middle, and the grid's row ends hold some devices' pairs and not
+others'. The row's 2% holds at every corner, so no further dummies were
+added.
 
 8. Top cell
 -----------

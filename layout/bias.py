@@ -49,7 +49,7 @@ PAIR_DRAIN   = {"XMN1": "drain1", "XMN2": "ngate"}
 # point-symmetric about the grid's centre, so every device's centroid lies
 # there. The middle rows hold one pair less and sit half a pair in.
 MIRROR_W, MIRROR_L = 4.0, 8.0
-MIRROR_DUMMY_L = 2.0   # the stress bench reads -0.2% against +0.4% at 8 um, for a quarter of the width
+MIRROR_DUMMY_L = 2.0   # +0.4% of IREF against -0.2% at 8 um in the first grid, at a quarter of the width
 GRID = (("IREF", "pgate", "ngate", "IREF", "IDET", "cgate"),
         ("ngate", "IREF", "IDET", "IREF", "pgate"),
         ("pgate", "IREF", "IDET", "IREF", "ngate"),
