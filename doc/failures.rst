@@ -228,13 +228,6 @@ TIN. A via3 over capm and a via4 over capm2 now join nothing, and the
 core's body rings are told by the sources of the devices in their own
 wells.
 
-**The stress row came out at -1.17% at tt, not near zero.** The pair and
-the mirror grid each add their own share (-0.79% and -0.39% at tt), because
-XMN1's outer fingers are a dummy away from the diffusion's ends while XMN2
-sits in the middle, and the grid's row ends hold some devices' pairs and not
-others'. The row's 2% holds at every corner, so no further dummies were
-added.
-
 8. Top cell
 -----------
 
