@@ -895,7 +895,7 @@ of the top cell's strip, the block is 209.67 um wide, inside the core's
 211.44 um. pura_rout takes 398 um2, inside its aim of 400 um2.
 
 The figures below come from ``signoff run signoff/pura_bias.toml`` on
-commit d491bd2 and ``signoff run signoff/pura_rout.toml`` on commit
+commit 25b0d41 and ``signoff run signoff/pura_rout.toml`` on commit
 145acb0, each with SIGNOFF PASS. Each row was simulated with its own block
 extracted with capacitance, and the ac bench kept the other blocks
 schematic.
