@@ -18,7 +18,7 @@ Xbias   vdd    0      iref   idet   en     pura_bias
 Ren     vdd    en     1k
 Viref   iref   diode  0
 Xdiode  diode  diode  0  0   sky130_fd_pr__nfet_01v8_lvt  w=4  l=4  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-Xdet    idet   idet   0  0   sky130_fd_pr__nfet_01v8_lvt  w=2  l=4  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xdet    idet   idet   0  0   sky130_fd_pr__nfet_01v8_lvt  w=2  l=4  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58    $ half the OTA diode, as the detector takes 1 uA
 
 * Gear integration, because the trapezoidal rule leaves a point-to-point
 * ringing of up to 20% in the sense source's current after the kick.

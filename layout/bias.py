@@ -393,8 +393,8 @@ def draw_pair(cell, channel, fingers, x0):
 def draw_power_down(cell, channel, fingers, x0, tap_top):
     """EN inverter, EN keeper and the pull-down of ngate in the pair's
     substrate, the pull-up of pgate sharing its source and gate with the
-    inverter's PMOS in an n-well of its own. Returns the EN via and the
-    cluster's top."""
+    inverter's PMOS in an n-well of its own. Returns the point where EN
+    rises to its pad."""
     y_n = snap(tap_top + TAP_GAP)
     y_p = snap(y_n + 1.7)
     x_keep = x0
@@ -457,7 +457,7 @@ def draw_power_down(cell, channel, fingers, x0, tap_top):
     ngate_x = pull["centres"][1]
     ngate_y = channel.level("ngate", y_n + 0.21, y_n, y_n + SMALL_W)
     channel.stub("ngate", ngate_x, ngate_y)
-    return (riser, p_strap_y), snap(well_tap + TAP)
+    return riser, p_strap_y
 
 
 def draw_startup(cell, fingers, x0, y0):
@@ -633,7 +633,7 @@ def draw_bias(layout):
     stripe(cell, switch["centres"][0], en_y + KICK_W, grid_tap)
 
     # power-down devices over the pair, next to the channel
-    en_via, _ = draw_power_down(cell, channel, fingers, snap(right_edge - 17.5), snap(tap_y + TAP))
+    en_via = draw_power_down(cell, channel, fingers, snap(right_edge - 17.5), snap(tap_y + TAP))
 
     # one n-well for XMSEN, the stack and the grid
     well = db.Region()
