@@ -936,7 +936,7 @@ after 72.3 us, and at ff after 6.71 us. With the output strip drawn at 1.41 um
 EN high runs the reference. EN low turns every branch off, so IREF and IDET
 carry no current, and holds the start-up leg so that it neither restarts
 the reference nor fights the pull-ups. The table gives the power-down
-devices and the reason for each size.
+devices and the detector's output, with the reason for each size.
 
 ======  ==========  ===========================================================
 Device  W/L (um)    Reason
@@ -1018,8 +1018,8 @@ The table gives the shift at each corner's own supply and temperature. The
 figures after the repair come from ``signoff sim signoff/pura.toml stress
 --corner tt,ss,ff`` on commit d491bd2. The figures before it come from the
 same reader and bench run on the layout and schematic of commit cf034ed,
-with the finger records added to a scratch copy of its script, outside the
-sign-off.
+with the finger records added to a scratch copy of its script and the
+corner headers of signoff's own runs, outside the sign-off.
 
 =============  ============  ===========
 Corner         Before        After
