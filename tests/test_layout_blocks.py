@@ -194,7 +194,13 @@ def test_reference_inside_its_floorplan(reference):
 CORE_WIDTH, LEAF_GAP = 211.44, 3.0
 
 
-def test_reference_fits_the_strip(reference, resistor):
+@pytest.mark.xfail(strict=True, reason="listed miss: the reference is 167.4 um wide against the strip's 160 um")
+def test_reference_fits_its_strip_width(reference):
+    outline = reference[1].dbbox()
+    assert outline.height() <= 36 and outline.width() <= 160
+
+
+def test_strip_fits_under_the_core(reference, resistor):
     outline = reference[1].dbbox()
     assert outline.height() <= 36
     assert resistor[1].dbbox().width() + LEAF_GAP + outline.width() <= CORE_WIDTH
