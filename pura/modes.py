@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import spectrum
+from . import settle, spectrum
 from .wrdata import MeasurementError, cell_current_ua, column, parameter, post_step, read, require_alive
 
 CLOCK = 32768.0
@@ -46,15 +46,15 @@ class Run:
 
     def __init__(self, path):
         table = read(path)
-        self.path = path
+        self.table, self.path = table, path
         self.time = column(table, "time", path.name)
         self.rail = float(np.median(column(table, "v(vdd)", path.name)))
         self.output = column(table, "v(out)", path.name) - column(table, "v(vref)", path.name)
         self.select = column(table, SELECT, path.name)
         self.attack = column(table, ATTACK, path.name)
         self.release = column(table, RELEASE, path.name)
-        cell = column(table, "i(vcell)", path.name)
-        self.figures = {"icell_ua": cell_current_ua(np.mean(cell[self.time >= self.time[-1] / 2]))}
+        self.cell = column(table, "i(vcell)", path.name)
+        self.figures = {"icell_ua": cell_current_ua(np.mean(self.cell[self.time >= self.time[-1] / 2]))}
         require_alive(self.figures, "icell_ua", path.name)
 
     def edges(self, signal, rising, start=0.0):
@@ -115,6 +115,17 @@ def turn_on(run, enable, periods=5):
                           "vout_mvpk": abs(output[1]) * 1e3}
 
 
+def wake(run, enable, band=0.01 * settle.FULL_SCALE, supply_band=0.05):
+    """Time from EN to the last instant at which the supply current is outside supply_band of
+    its settled value, and to the output's settling within band of full scale."""
+    after = run.time >= enable
+    final = np.mean(run.cell[run.time >= run.time[-1] - 1 / TONE])
+    outside = np.nonzero(after & (np.abs(run.cell - final) > supply_band * abs(final)))[0]
+    supply = float(run.time[outside[-1]] - enable) if len(outside) else 0.0
+    output = settle.settling_time(run.time, run.output, enable, run.time[-1], band)
+    return run.figures | {"t_supply_us": supply * 1e6, "t_out_ms": output * 1e3}
+
+
 def measure(folder, kind):
     run = Run(folder / "modes.dat")
     if kind == "attack":
@@ -127,12 +138,17 @@ def measure(folder, kind):
         return reattack(run, parameter("preload_ms") * 1e-3)
     if kind == "turnon":
         return turn_on(run, parameter("enable_ms") * 1e-3)
+    if kind == "wake":
+        rises = run.edges(column(run.table, "v(en)", run.path.name), True)
+        if not rises:
+            raise MeasurementError(f"{run.path.name}: EN never rises")
+        return wake(run, rises[0])
     raise MeasurementError(f"no modes bench called {kind!r}")
 
 
 def main():
     if len(sys.argv) != 2:
-        print("usage: python3 -m pura.modes attack|release|hold|reattack|turnon", file=sys.stderr)
+        print("usage: python3 -m pura.modes attack|release|hold|reattack|turnon|wake", file=sys.stderr)
         return 2
     return post_step(lambda folder: measure(folder, sys.argv[1]))
 

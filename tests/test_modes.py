@@ -106,3 +106,17 @@ def test_unknown_bench_fails(run_dir):
     table(run_dir, level([]))
     with pytest.raises(MeasurementError, match="no modes bench"):
         modes.measure(run_dir, "sweep")
+
+
+def test_wake_supply_and_output_settling(tmp_path):
+    enable = 2e-3
+    tone = 0.03 * np.sin(2 * np.pi * 1e3 * TIME)
+    decay = np.where(TIME >= enable, np.exp(-(TIME - enable) / 0.4e-3), 1.0)
+    output = np.where(TIME >= enable, tone * (1 - decay), 0.0)
+    cell = np.where(TIME >= enable, -45e-6 * (1 - np.exp(-(TIME - enable) / 10e-6)), -1e-9)
+    run = table(tmp_path, level([]), output=output, cell=cell)
+    found = modes.wake(run, enable)
+    assert found["t_supply_us"] == pytest.approx(10 * np.log(20), abs=1.5)
+    # the envelope against itself one period later falls under the band at tau ln(A (1 - e^-T/tau) / band)
+    band = 0.01 * modes.settle.FULL_SCALE
+    assert found["t_out_ms"] == pytest.approx(0.4 * np.log(0.03 * (1 - np.exp(-1 / 0.4)) / band), abs=0.05)
