@@ -289,3 +289,133 @@ findings 22 to 25 in the hard block.
        string, with VSS beside TIN.
      - The core's extraction in ``signoff/pura_core.toml``: TIN to AMP
        coupling of 2.5 fF, recorded in the design notes, section 6.6.
+
+Review of the plan for the hard block and the modes
+===================================================
+
+The plan for the hard block and for the two modes, power-down and automatic
+range switching, was reviewed by reading it against the specification and
+the built circuit's figures before any design work on them. The table gives
+each finding with the bench, row, test or run that covers it in this
+project. The rows named here are the project's own, in ``signoff/pura.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 26
+     - Serious
+     - A steady tone just under a release level of VA/2: at the release the
+       detector's switched input capacitor holds up to 0.9 of the tone's
+       value and the change of SENSE's DC between the ranges, DET peaks
+       above VA, and the range flips every 250 ms. A plain pseudo-resistor
+       moves the high-pass corner by decades over the corners.
+     - A reset switch across the feedback capacitor while EN is low and for
+       at least 4 cycles from each switch, a DC path bounded over corners,
+       and VR at VA/3 or lower.
+     - Bench reattack (a tone at 0.9 VR released at 8 phases with the OTA's
+       offset at plus and minus 3 sigma) as the make target outside CI, and
+       its worst case as row reattack in CI. Bench det prints the
+       high-pass corner at every corner.
+   * - 27
+     - Serious
+     - EN rising with a full-scale tone and the 0.9 H coil: the coil's
+       current settles with L/R (0.45 ms), so 1% of full scale takes about
+       2.2 ms and a 1 ms wake-up fails at every corner.
+     - Electronics within 100 us and the output within 3 ms, with EN at the
+       tone's current peak, both ranges, 0.9 H and the offset at 3 sigma.
+     - Bench wake and its rows at every corner.
+   * - 28
+     - Serious
+     - With EN low the start-up leg turns on and fights the power-down
+       pulls, the comparators' outputs and a released CLK or AUTO float
+       into standard-cell inputs, and a running CLK charges the clock tree.
+     - A series PMOS in the start-up leg with its kick node held low,
+       comparator outputs pulled low by EN, CLK and AUTO gated with EN at
+       the controller's inputs, and a keeper on EN.
+     - Bench powerdown (controller on the kit's transistors, CLK running,
+       held and floating, AUTO floating) and its rows at tt and ff. The
+       planted fault with the start-up leg's series PMOS left out.
+   * - 29
+     - Serious
+     - HOLD is 8192 cycles, 250 ms of transient on transistors, and a faster
+       clock would shrink the blanking and the attack window below the
+       toggle's settling.
+     - CLK kept at 32.768 kHz in every bench, the hold counter started near
+       its end by a bench-only input of the event-driven model, and the
+       whole count proved by the RTL testbench.
+     - The RTL testbench on the RTL and on the final netlist. Benches
+       release and hold.
+   * - 30
+     - Serious
+     - 0.06 mm2 cannot hold the block with the modes.
+     - At most 0.075 mm2 once the modes are drawn.
+     - The area goal of ``signoff/pura_top.toml`` when the modes are drawn.
+   * - 31
+     - Minor
+     - Each automatic switch steps OUT by the change of the output's DC
+       between the ranges.
+     - The datasheet gives the step.
+     - Bench attack prints out_step_mv.
+   * - 32
+     - Minor
+     - A peak above VA for 5 us of a 1 kHz sine is only microvolts over VA.
+     - A pulse 5 mV over VA for 5 us.
+     - The RTL testbench moves a 5 us ATT pulse across every phase of CLK.
+   * - 33
+     - Minor
+     - An attack from a 60 kOhm range that already clips is followed by the
+       overload recovery, not the toggle's settling.
+     - Said in the datasheet.
+     - Bench overload (datasheet).
+   * - 34
+     - Serious
+     - The reference resistor's foot reached VSS only through the p-well
+       under a tap strip that no metal joined to the rail.
+     - A metal link from that strip to the VSS rail.
+     - ``tests/test_taps.py`` on every drawn cell, and the planted fault
+       ``open_foot_link`` of ``signoff/pura_bias.toml``.
+   * - 35
+     - Serious
+     - The beta-multiplier pair had no dummy fingers, so the kit's stress
+       model, which Magic's extraction leaves off, moved IREF by +8.8% at
+       tt once the drawn diffusion lengths were applied.
+     - One continuous diffusion with a dummy finger at each end for the
+       pair, the mirrors and the OTA's bias mirror.
+     - Bench stress and its row stress_shift (within 2% at every corner),
+       and the planted fault ``no_pair_dummies``.
+   * - 40
+     - Serious
+     - A flip-flop at a DC operating point with CLK held takes the solver's
+       state, so a range reached through one could be measured in the wrong
+       range.
+     - The manual path is combinational from the pins, and every bench that
+       starts from an operating point prints RANGE_ACT and both gate drives
+       and refuses its figures unless each is within 10% of its rail.
+     - The locked rows with the controller attached on transistors.
+   * - 41
+     - Serious
+     - The whole controller on transistors with the front end takes 25 to 35
+       minutes for a 20 ms run.
+     - The modes' rows run the controller's final netlist event-driven
+       through d_cosim, and three short benches keep it on transistors.
+     - The table of the benches' CPU time in the design notes.
+   * - 43
+     - Serious
+     - VA at ff, 1.6 V, 70 C leaves 0.3 dB for every 3-sigma term, and the
+       reference's stress shift is carried by no extraction.
+     - VA centred, its 3-sigma budget written before sizing, and VA's row
+       held to 1.5 dB less the stress row's limit.
+     - Bench det with 30 mismatch samples and its rows. Bench stress.
+   * - 46
+     - Minor
+     - A flow run in the build and again in a bench could report another
+       layout than the one placed.
+     - The flow runs once, in the build, and the bench reads its final
+       database.
+     - Bench flow.
