@@ -19,7 +19,7 @@ comma   := ,
 at       = --at range_hi=$(range_hi) --at lcoil=$(COIL) \
            $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: tia stab model datasheet gds core picture crossings mismatch check test signoff pending venv
+.PHONY: tia stab model datasheet gds core picture crossings mismatch check test signoff pending venv ctl
 
 # The rows' verdicts are for signoff run, so a missed row does not stop these
 # targets. They fail when a run crashed, lost a figure or found the reference dead.
@@ -42,12 +42,40 @@ datasheet: gds
 # ------------------------------------------------ drawn blocks
 DRAWN := pura_core pura_bias pura_rout pura_top
 
-gds: venv
+gds: venv ctl
 	@mkdir -p build/gds build/lef
 	$(PYTHON) layout/core.py build/gds/pura_core.gds
 	$(PYTHON) layout/bias.py build/gds/pura_bias.gds
 	$(PYTHON) layout/rout.py build/gds/pura_rout.gds
 	$(PYTHON) layout/pura.py build/gds/pura.gds --lef build/lef/pura.lef
+
+# ------------------------------------------------ controller
+# The flow runs once, from scratch, whenever the RTL or its settings change;
+# the command benches read that run's final database.
+CTL_RUN   := build/ctl/results/sky130hd/pura_ctl/base
+CTL_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+# The flow's make runs without this one's flags, so a bench condition such as
+# CORNER=ss on the command line cannot reach ORFS's variables.
+CTL_FLOW  := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile \
+             DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/ctl FLOW_VARIANT=base NUM_CORES=2
+
+ctl: build/ctl/ctl_cosim.vvp
+
+$(CTL_RUN)/6_final.odb: rtl/pura_ctl.sv flow/config.mk flow/constraint.sdc flow/pdn.tcl
+	rm -rf build/ctl
+	@mkdir -p build/ctl
+	@echo "== OpenROAD flow of pura_ctl, log in build/ctl/flow.log"
+	@/usr/bin/time -f "flow_s = %e" -o build/ctl/flow_time $(CTL_FLOW) > build/ctl/flow.log 2>&1 \
+	  || { tail -20 build/ctl/flow.log; exit 1; }
+	@cat build/ctl/flow_time
+
+build/ctl/pura_ctl.spice: $(CTL_RUN)/6_final.odb flow/write_netlist.tcl pura/ctl_netlist.py
+	CTL_RUN=$(CTL_RUN) CTL_OUT=build/ctl openroad -no_init -exit flow/write_netlist.tcl > build/ctl/write_netlist.log 2>&1
+	python3 -m pura.ctl_netlist build/ctl/pura_ctl_power.v $(CTL_RUN)/6_final.v $(CTL_RUN)/6_final.spef build/ctl
+
+build/ctl/ctl_cosim.vvp: build/ctl/pura_ctl.spice benches/ctl_cosim.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -I build/ctl -s ctl_cosim -o $@ \
+	  $(CTL_CELLS)/primitives.v $(CTL_CELLS)/sky130_fd_sc_hd.v $(CTL_RUN)/6_final.v benches/ctl_cosim.v
 
 core: gds
 	@status=0; for config in $(DRAWN); do \
