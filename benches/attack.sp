@@ -27,14 +27,14 @@ Vrange  range_src 0     {vdd}
 Rrange  range_src range 1k
 Vauto   auto_src  0     pwl(0 0 1m 0 {1m+20n} {vdd})
 Rauto   auto_src  auto  1k
-Vload   load      0     0
+Vload   ctl_load  0     0
 
-Xdut    vdd 0 vref tin out range auto en clk range_act load pura_event
+Xdut    vdd 0 vref tin out range auto en clk range_act pura
 
 .tran 1u {step_ms*1m+3m} 0 1u
-.save v(out) v(vref) v(vdd) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell)
+.save v(out) v(vref) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell) v(vdd) v(clk) v(ctl_load) v(auto) v(en)
 
 .control
 run
-wrdata modes.dat v(out) v(vref) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell) v(vdd)
+wrdata modes.dat v(out) v(vref) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell) v(vdd) v(clk) v(ctl_load) v(auto) v(en)
 .endc

@@ -9,7 +9,7 @@
 // generated ctl_preload.vh.
 module ctl_cosim (
     input  wire [6:0] pins,
-    output wire [2:0] outputs
+    output wire [3:0] outputs
 );
 
     wire load = pins[0];
@@ -21,7 +21,8 @@ module ctl_cosim (
         .RANGE     (pins[3]),
         .ATT       (pins[2]),
         .REL       (pins[1]),
-        .SEL       (outputs[2]),
+        .SEL_LO    (outputs[3]),
+        .SEL_HI    (outputs[2]),
         .RANGE_ACT (outputs[1]),
         .RST       (outputs[0])
     );

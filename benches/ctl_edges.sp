@@ -33,8 +33,9 @@ Ratt    att_s    att    {rsource}
 Rrel    rel_s    rel    {rsource}
 
 * ------------------------------------------------ controller and its loads
-Xdut    clk en auto range att rel sel range_act rst vpwr 0 pura_ctl
+Xdut    clk en auto range att rel sel_lo sel range_act rst vpwr 0 pura_ctl
 Csel    sel        0  20f    $ range drivers and detector switch inputs
+Csel_lo sel_lo     0  20f    $ range drivers
 Cact    range_act  0  20f    $ host pin
 Crst    rst        0  20f    $ detector reset switch
 

@@ -26,7 +26,7 @@
 * ------------------------------------------------ model with the bench-only load
 * LOAD reaches no pin of pura_ctl: while it is high, a clock edge loads the
 * hold counter 16 edges short of the release (build/ctl/ctl_preload.vh).
-.subckt pura_ctl_event_load CLK EN AUTO RANGE ATT REL LOAD SEL RANGE_ACT RST VPWR VGND
+.subckt pura_ctl_event_load CLK EN AUTO RANGE ATT REL LOAD SEL_LO SEL_HI RANGE_ACT RST VPWR VGND
 
 * pins
 Cclk    CLK     VGND  {ctl_c_clk}
@@ -41,23 +41,30 @@ Apins   [%vd(CLK half) %vd(EN half) %vd(AUTO half) %vd(RANGE half) %vd(ATT half)
 .model ctl_pin adc_bridge in_low=0 in_high=0 rise_delay=1e-10 fall_delay=1e-10
 
 * netlist
-Anet    [clk_d en_d auto_d range_d att_d rel_d load_d]  [sel_d act_d rst_d]  ctl_netlist
+Anet    [clk_d en_d auto_d range_d att_d rel_d load_d]  [lo_d sel_d act_d rst_d]  ctl_netlist
 .model ctl_netlist d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctl/ctl_cosim.vvp"]
 
 * outputs, a unit ramp scaled by the supply
+Alo     lo_d    lo_u    ctl_sel
 Asel    sel_d   sel_u   ctl_sel
 Aact    act_d   act_u   ctl_act
 Arst    rst_d   rst_u   ctl_rst
 .model ctl_sel dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise={ctl_sel_rise} t_fall={ctl_sel_fall}
 .model ctl_act dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise={ctl_act_rise} t_fall={ctl_act_fall}
 .model ctl_rst dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise={ctl_rst_rise} t_fall={ctl_rst_fall}
-Bsel    SEL        VGND  V = V(sel_u)*V(VPWR, VGND)
+Blo     SEL_LO     VGND  V = V(lo_u)*V(VPWR, VGND)
+Bsel    SEL_HI     VGND  V = V(sel_u)*V(VPWR, VGND)
 Bact    RANGE_ACT  VGND  V = V(act_u)*V(VPWR, VGND)
 Brst    RST        VGND  V = V(rst_u)*V(VPWR, VGND)
 
 .ends pura_ctl_event_load
 
 * ------------------------------------------------ model for the front end
-.subckt pura_ctl_event CLK EN AUTO RANGE ATT REL SEL RANGE_ACT RST VPWR VGND
-Xctl    CLK EN AUTO RANGE ATT REL VGND SEL RANGE_ACT RST VPWR VGND  pura_ctl_event_load
-.ends pura_ctl_event
+* The front end's decks take this model as pura_ctl. LOAD is the global
+* node ctl_load, which every deck that includes this file drives, low
+* except where a bench starts the hold counter near its end.
+.global ctl_load
+
+.subckt pura_ctl CLK EN AUTO RANGE ATT REL SEL_LO SEL_HI RANGE_ACT RST VPWR VGND
+Xctl    CLK EN AUTO RANGE ATT REL ctl_load SEL_LO SEL_HI RANGE_ACT RST VPWR VGND  pura_ctl_event_load
+.ends pura_ctl

@@ -41,8 +41,9 @@ Rload   load_s   load   {rsource}
 Cload   load     0      2f    $ a gate input, as the other pins
 
 * ------------------------------------------------ controller and its loads
-Xdut    clk en auto range att rel load sel range_act rst vpwr 0 pura_ctl_event_load
+Xdut    clk en auto range att rel load sel_lo sel range_act rst vpwr 0 pura_ctl_event_load
 Csel    sel        0  20f    $ range drivers and detector switch inputs
+Csel_lo sel_lo     0  20f    $ range drivers
 Cact    range_act  0  20f    $ host pin
 Crst    rst        0  20f    $ detector reset switch
 

@@ -6,10 +6,11 @@ PURA hold: a steady tone between VR and VA in either range
 .include fixture.inc
 .include modes.inc
 
-* In the 6 kOhm range LOAD brings the hold counter near its end at 2 ms, so
-* the range would return within 16 cycles if REL stopped restarting it. In
-* the 60 kOhm range the controller takes over at 1 ms by AUTO.
-.param range_hi=0 lcoil=0.9 settle_ms=1.5 va_mv=48 level=0.5
+* In the 6 kOhm range LOAD at clock edge 65 (2 ms) brings the hold counter
+* near its end, so the range would return 16 edges later if REL stopped
+* restarting it. In the 60 kOhm range the controller takes over at 1 ms by
+* AUTO.
+.param range_hi=0 lcoil=0.9 va_mv=48 level=0.5 preload_edge=65
 .param emf_per_mv={1m/64.8k*sqrt(4e6+pow(6.283185307*1k*lcoil, 2))}
 
 * ------------------------------------------------ coil
@@ -25,14 +26,14 @@ Vrange  range_src 0     {range_hi*vdd}
 Rrange  range_src range 1k
 Vauto   auto_src  0     pwl(0 {(1-range_hi)*vdd} 1m {(1-range_hi)*vdd} {1m+20n} {vdd})
 Rauto   auto_src  auto  1k
-Vload   load      0     pwl(0 0 2m 0 {2m+20n} {(1-range_hi)*vdd} {2m+10u} {(1-range_hi)*vdd} {2m+10u+20n} 0)
+Vload   ctl_load  0     pwl(0 0 {(preload_edge+0.25)*clock_period} 0 {(preload_edge+0.25)*clock_period+20n} {(1-range_hi)*vdd} {(preload_edge+0.75)*clock_period} {(1-range_hi)*vdd} {(preload_edge+0.75)*clock_period+20n} 0)
 
-Xdut    vdd 0 vref tin out range auto en clk range_act load pura_event
+Xdut    vdd 0 vref tin out range auto en clk range_act pura
 
 .tran 1u 6m 0 1u
-.save v(out) v(vref) v(vdd) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell)
+.save v(out) v(vref) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell) v(vdd) v(clk) v(ctl_load) v(auto) v(en)
 
 .control
 run
-wrdata modes.dat v(out) v(vref) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell) v(vdd)
+wrdata modes.dat v(out) v(vref) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell) v(vdd) v(clk) v(ctl_load) v(auto) v(en)
 .endc

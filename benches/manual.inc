@@ -12,3 +12,7 @@ Rclk    clk_src   clk   1k
 
 * host input on RANGE_ACT
 Cact    range_act 0     5f
+
+* controller, event-driven, with its hold counter left alone
+.include ctl_event.inc
+Vctl_load ctl_load 0    0

@@ -4,6 +4,7 @@ PURA powerdown: supply current with EN low, controller on transistors
 * ----------------------------------------------------------------------------
 
 .include blocks.inc
+.include ../build/ctl/pura_ctl.spice
 
 * One front end for each state of CLK, each from its own cell: CLK running
 * at 32.768 kHz, held low, and left floating. An undriven pin is taken as

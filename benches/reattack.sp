@@ -6,11 +6,11 @@ PURA reattack: release from a tone just under VR, no new attack
 .include fixture.inc
 .include modes.inc
 
-* The tone sits at 0.9 VR in the 6 kOhm range. LOAD ends the hold count 16
-* cycles after preload_ms, and the tone's phase moves the release across
-* its period in eighths. The OTA's offset enters as the DC part of the
+* The tone sits at 0.9 VR in the 6 kOhm range. LOAD at clock edge
+* preload_edge ends the hold count 16 edges later, and the tone's phase
+* moves the release across its period in eighths. The OTA's offset enters as the DC part of the
 * coil's EMF, which moves SENSE between the ranges as the offset does.
-.param lcoil=0.9 preload_ms=2 phase=0 vos_mv=0 vr_mv=14 level=0.9
+.param lcoil=0.9 preload_edge=65 phase=0 vos_mv=0 vr_mv=14 level=0.9
 .param emf_per_mv={1m/64.8k*sqrt(4e6+pow(6.283185307*1k*lcoil, 2))}
 
 * ------------------------------------------------ coil
@@ -26,14 +26,14 @@ Vrange  range_src 0     0
 Rrange  range_src range 1k
 Vauto   auto_src  0     {vdd}
 Rauto   auto_src  auto  1k
-Vload   load      0     pwl(0 0 {preload_ms*1m} 0 {preload_ms*1m+20n} {vdd} {preload_ms*1m+10u} {vdd} {preload_ms*1m+10u+20n} 0)
+Vload   ctl_load  0     pwl(0 0 {(preload_edge+0.25)*clock_period} 0 {(preload_edge+0.25)*clock_period+20n} {vdd} {(preload_edge+0.75)*clock_period} {vdd} {(preload_edge+0.75)*clock_period+20n} 0)
 
-Xdut    vdd 0 vref tin out range auto en clk range_act load pura_event
+Xdut    vdd 0 vref tin out range auto en clk range_act pura
 
-.tran 1u {preload_ms*1m+12m} 0 1u
-.save v(out) v(vref) v(vdd) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell)
+.tran 1u {(preload_edge+16)*clock_period+10m} 0 1u
+.save v(out) v(vref) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell) v(vdd) v(clk) v(ctl_load) v(auto) v(en)
 
 .control
 run
-wrdata modes.dat v(out) v(vref) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell) v(vdd)
+wrdata modes.dat v(out) v(vref) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell) v(vdd) v(clk) v(ctl_load) v(auto) v(en)
 .endc

@@ -7,10 +7,11 @@ PURA release: the tone dropped under VR in the 6 kOhm range
 .include modes.inc
 
 * The controller starts in the 6 kOhm range after EN. The tone sits between
-* VR and VA, then drops to a tenth of VA at drop_ms. LOAD starts the hold
-* counter 16 cycles before its end at preload_ms, so the count's last
-* cycles are simulated and the first 8176 are left to the RTL testbench.
-.param lcoil=0.9 drop_ms=2 preload_ms=3.5 remaining=16 va_mv=48 before=0.5 after=0.1
+* VR and VA, then drops to a tenth of VA at drop_ms. LOAD at clock edge
+* preload_edge leaves the hold counter 16 edges short of its end, so the
+* count's last cycles are simulated and the rest is left to the RTL
+* testbench.
+.param lcoil=0.9 drop_ms=2 preload_edge=115 va_mv=48 before=0.5 after=0.1
 .param emf_per_mv={1m/64.8k*sqrt(4e6+pow(6.283185307*1k*lcoil, 2))}
 
 * ------------------------------------------------ coil
@@ -26,14 +27,14 @@ Vrange  range_src 0     0
 Rrange  range_src range 1k
 Vauto   auto_src  0     {vdd}
 Rauto   auto_src  auto  1k
-Vload   load      0     pwl(0 0 {preload_ms*1m} 0 {preload_ms*1m+20n} {vdd} {preload_ms*1m+10u} {vdd} {preload_ms*1m+10u+20n} 0)
+Vload   ctl_load  0     pwl(0 0 {(preload_edge+0.25)*clock_period} 0 {(preload_edge+0.25)*clock_period+20n} {vdd} {(preload_edge+0.75)*clock_period} {vdd} {(preload_edge+0.75)*clock_period+20n} 0)
 
-Xdut    vdd 0 vref tin out range auto en clk range_act load pura_event
+Xdut    vdd 0 vref tin out range auto en clk range_act pura
 
-.tran 1u {preload_ms*1m+1.5m} 0 1u
-.save v(out) v(vref) v(vdd) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell)
+.tran 1u {(preload_edge+40)*clock_period} 0 1u
+.save v(out) v(vref) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell) v(vdd) v(clk) v(ctl_load) v(auto) v(en)
 
 .control
 run
-wrdata modes.dat v(out) v(vref) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell) v(vdd)
+wrdata modes.dat v(out) v(vref) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell) v(vdd) v(clk) v(ctl_load) v(auto) v(en)
 .endc

@@ -24,14 +24,14 @@ Vrange  range_src 0     0
 Rrange  range_src range 1k
 Vauto   auto_src  0     {vdd}
 Rauto   auto_src  auto  1k
-Vload   load      0     0
+Vload   ctl_load  0     0
 
-Xdut    vdd 0 vref tin out range auto en clk range_act load pura_event
+Xdut    vdd 0 vref tin out range auto en clk range_act pura
 
 .tran 1u {enable_ms*1m+7m} 0 1u
-.save v(out) v(vref) v(vdd) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell)
+.save v(out) v(vref) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell) v(vdd) v(clk) v(ctl_load) v(auto) v(en)
 
 .control
 run
-wrdata modes.dat v(out) v(vref) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell) v(vdd)
+wrdata modes.dat v(out) v(vref) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell) v(vdd) v(clk) v(ctl_load) v(auto) v(en)
 .endc

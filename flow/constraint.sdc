@@ -17,7 +17,7 @@ set_timing_derate -late  1.05
 # combinational range select; the outputs go to analog blocks and the host
 # with no clock.
 set_false_path -from [get_ports {EN AUTO RANGE ATT REL}]
-set_false_path -to   [get_ports {SEL RANGE_ACT RST}]
+set_false_path -to   [get_ports {SEL_LO SEL_HI RANGE_ACT RST}]
 
 set_input_transition 1.0  [all_inputs]
 set_load             0.02 [all_outputs]

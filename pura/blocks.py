@@ -68,6 +68,14 @@ def includes(header, netlist, *blocks):
     return "\n".join(lines)
 
 
+def controller():
+    """The controller's event model as the front end's decks take it, with its paths made
+    absolute for a deck that signoff does not expand, and its hold counter left alone."""
+    text = (ROOT / "benches" / "ctl_event.inc").read_text()
+    text = text.replace("$ROOT", str(ROOT)).replace(".include ../", f".include {ROOT}/")
+    return text + "\nVctl_load ctl_load 0 0\n"
+
+
 def simulate(deck, needed):
     """Run one deck in ngspice and return its printed figures; every needed one must be there."""
     log = deck.parent / "run.log"
@@ -196,7 +204,8 @@ def unit(folder, header, netlist):
 
 # ------------------------------------------------ front end noise
 def frontend_noise(folder, header, netlist, range_hi, lcoil):
-    fields = {"include": includes(header, netlist, "pura"), "range_hi": str(range_hi), "lcoil": str(lcoil)}
+    fields = {"include": includes(header, netlist, "pura") + "\n" + controller(), "range_hi": str(range_hi),
+              "lcoil": str(lcoil)}
     deck = write_deck("noise", folder / f"noise_{range_hi}_{lcoil}", fields)
     figures = simulate(deck, ["icell_ua"])
     reference_alive(figures, ["icell_ua"], deck)

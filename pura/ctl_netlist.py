@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .wrdata import MeasurementError
 
-PORTS = ["CLK", "EN", "AUTO", "RANGE", "ATT", "REL", "SEL", "RANGE_ACT", "RST", "VPWR", "VGND"]
+PORTS = ["CLK", "EN", "AUTO", "RANGE", "ATT", "REL", "SEL_LO", "SEL_HI", "RANGE_ACT", "RST", "VPWR", "VGND"]
 SUPPLIES = {"VPWR", "VGND"}
 
 HOLD = 8192

@@ -7,9 +7,10 @@ import sys
 import numpy as np
 
 from . import settle, spectrum
-from .wrdata import MeasurementError, cell_current_ua, column, parameter, post_step, read, require_alive
+from .wrdata import MeasurementError, cell_current_ua, column, post_step, read, require_alive
 
 CLOCK = 32768.0
+REMAINING = 16          # edges from the load to the release, set by the event model
 TONE = 1e3
 SELECT = "v(xdut.sel_hi)"
 ATTACK = "v(xdut.att)"
@@ -126,23 +127,33 @@ def wake(run, enable, band=0.01 * settle.FULL_SCALE, supply_band=0.05):
     return run.figures | {"t_supply_us": supply * 1e6, "t_out_ms": output * 1e3}
 
 
+def first_rise(run, name, start=0.0):
+    """First rising edge of a pin's column after start."""
+    rises = run.edges(column(run.table, name, run.path.name), True, start)
+    if not rises:
+        raise MeasurementError(f"{run.path.name}: {name} never rises after {start * 1e3:.4g} ms")
+    return rises[0]
+
+
+def load_edge(run):
+    """The clock edge at which LOAD starts the hold counter near its end."""
+    return first_rise(run, "v(clk)", first_rise(run, "v(ctl_load)"))
+
+
 def measure(folder, kind):
     run = Run(folder / "modes.dat")
     if kind == "attack":
-        return attack(run, parameter("step_ms") * 1e-3)
+        return attack(run, first_rise(run, "v(auto)"))
     if kind == "release":
-        return release(run, parameter("preload_ms") * 1e-3, parameter("remaining"))
+        return release(run, load_edge(run), REMAINING)
     if kind == "hold":
-        return hold(run, parameter("settle_ms") * 1e-3)
+        return hold(run, first_rise(run, "v(auto)") if run.select[0] > run.rail / 2 else load_edge(run))
     if kind == "reattack":
-        return reattack(run, parameter("preload_ms") * 1e-3)
+        return reattack(run, load_edge(run))
     if kind == "turnon":
-        return turn_on(run, parameter("enable_ms") * 1e-3)
+        return turn_on(run, first_rise(run, "v(en)"))
     if kind == "wake":
-        rises = run.edges(column(run.table, "v(en)", run.path.name), True)
-        if not rises:
-            raise MeasurementError(f"{run.path.name}: EN never rises")
-        return wake(run, rises[0])
+        return wake(run, first_rise(run, "v(en)"))
     raise MeasurementError(f"no modes bench called {kind!r}")
 
 

@@ -9,7 +9,8 @@ module pura_ctl (
     input  logic RANGE,
     input  logic ATT,
     input  logic REL,
-    output logic SEL,
+    output logic SEL_LO,
+    output logic SEL_HI,
     output logic RANGE_ACT,
     output logic RST
 );
@@ -121,10 +122,12 @@ module pura_ctl (
         end
 
     // ------------------------------------------------ outputs
-    // SEL and RANGE_ACT have gates of their own, so the host's pin does not
-    // load the range select.
-    pura_ctl_select select_range (.EN, .auto_pin, .range_state, .RANGE, .range_select(SEL));
-    pura_ctl_select select_host  (.EN, .auto_pin, .range_state, .RANGE, .range_select(RANGE_ACT));
+    // The selects and RANGE_ACT have gates of their own, so the host's pin
+    // does not load the range gates' drives.
+    logic host_low;
+
+    pura_ctl_select select_range (.EN, .auto_pin, .range_state, .RANGE, .range_high(SEL_HI), .range_low(SEL_LO));
+    pura_ctl_select select_host  (.EN, .auto_pin, .range_state, .RANGE, .range_high(RANGE_ACT), .range_low(host_low));
 
     assign RST = detector_reset;
 
@@ -148,16 +151,22 @@ module pura_ctl_pins (
 
 endmodule
 
-// No flop lies between the pins and the manual range select.
+// No flop lies between the pins and the manual range selects. Both are low
+// while EN is low, which opens every range gate and releases OUT.
 (* keep_hierarchy *)
 module pura_ctl_select (
     input  logic EN,
     input  logic auto_pin,
     input  logic range_state,
     input  logic RANGE,
-    output logic range_select
+    output logic range_high,
+    output logic range_low
 );
 
-    assign range_select = EN & (auto_pin ? range_state : RANGE);
+    logic range_select;
+
+    assign range_select = auto_pin ? range_state : RANGE;
+    assign range_high   = EN & range_select;
+    assign range_low    = EN & ~range_select;
 
 endmodule

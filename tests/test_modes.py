@@ -120,3 +120,16 @@ def test_wake_supply_and_output_settling(tmp_path):
     # the envelope against itself one period later falls under the band at tau ln(A (1 - e^-T/tau) / band)
     band = 0.01 * modes.settle.FULL_SCALE
     assert found["t_out_ms"] == pytest.approx(0.4 * np.log(0.03 * (1 - np.exp(-1 / 0.4)) / band), abs=0.05)
+
+
+def test_load_edge_is_the_clock_edge_under_load(tmp_path):
+    clock = level([0.5e-3, 0.6e-3, 1.0e-3, 1.1e-3, 1.5e-3])
+    load = level([0.9e-3, 1.2e-3])
+    columns = {"time": TIME, "v(out)": np.full_like(TIME, 0.6), "v(vref)": np.full_like(TIME, 0.6),
+               "v(xdut.sel_hi)": level([]), "v(xdut.att)": level([]), "v(xdut.rel)": level([]),
+               "i(vcell)": np.full_like(TIME, -45e-6), "v(vdd)": np.full_like(TIME, RAIL),
+               "v(clk)": clock, "v(ctl_load)": load}
+    run = modes.Run(write_table(tmp_path / "modes.dat", columns))
+    assert modes.load_edge(run) == pytest.approx(1.0e-3, abs=1e-7)
+    with pytest.raises(MeasurementError, match="never rises"):
+        modes.first_rise(run, "v(ctl_load)", 1.3e-3)

@@ -20,9 +20,10 @@ module pura_ctl_tb;
     // is an edge and the RTL's asynchronous reset acts as the cells' does.
     logic CLK = 1'b0;
     logic EN, AUTO, RANGE, ATT, REL;
-    wire  SEL, RANGE_ACT, RST;
+    wire  SEL, SEL_LO, RANGE_ACT, RST;
 
-    pura_ctl dut (.CLK, .EN, .AUTO, .RANGE, .ATT, .REL, .SEL, .RANGE_ACT, .RST);
+    // SEL is the 60 kOhm select; its complement SEL_LO is checked apart
+    pura_ctl dut (.CLK, .EN, .AUTO, .RANGE, .ATT, .REL, .SEL_LO, .SEL_HI(SEL), .RANGE_ACT, .RST);
 
     // ------------------------------------------------ clock
     // edges is counted in the step that raises CLK, so a process that wakes
@@ -72,9 +73,19 @@ module pura_ctl_tb;
         end
     end
 
-    always @(SEL or RANGE_ACT or RST)
-        if (armed && (^{SEL, RANGE_ACT, RST}) === 1'bx)
-            fail($sformatf("unknown output: SEL %b RANGE_ACT %b RST %b", SEL, RANGE_ACT, RST));
+    always @(SEL or SEL_LO or RANGE_ACT or RST)
+        if (armed && (^{SEL, SEL_LO, RANGE_ACT, RST}) === 1'bx)
+            fail($sformatf("unknown output: SEL %b SEL_LO %b RANGE_ACT %b RST %b", SEL, SEL_LO, RANGE_ACT, RST));
+
+    always @(SEL or SEL_LO or EN)
+        if (armed) fork
+            begin
+                #(GATE);
+                if (SEL_LO !== (EN & ~SEL))
+                    fail($sformatf("SEL_LO %b is not the complement of SEL %b with EN %b", SEL_LO, SEL, EN));
+                if (!EN && SEL !== 1'b0) fail($sformatf("SEL %b with EN low", SEL));
+            end
+        join_none
 
     always @(SEL or RANGE_ACT)
         if (armed) fork
