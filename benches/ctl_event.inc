@@ -13,15 +13,15 @@
 
 * 10 to 90% edges of the final netlist's output cells into 20 fF on the kit's
 * transistors, from signoff sim signoff/pura.toml ctl_edges --corner tt, ss
-* and ff on the flow run of commit EDGES_COMMIT. A supply under 1.2 V takes
+* and ff on the flow run of commit f158569. A supply under 1.2 V takes
 * the ss figures, one over 1.45 V the ff figures, and the rest the tt figures.
 .param ctl_corner   = {vdd < 1.2 ? 0 : vdd > 1.45 ? 2 : 1}
-.param ctl_sel_rise = {ctl_corner == 0 ? SEL_RISE_SS : ctl_corner == 1 ? SEL_RISE_TT : SEL_RISE_FF}
-.param ctl_sel_fall = {ctl_corner == 0 ? SEL_FALL_SS : ctl_corner == 1 ? SEL_FALL_TT : SEL_FALL_FF}
-.param ctl_act_rise = {ctl_corner == 0 ? ACT_RISE_SS : ctl_corner == 1 ? ACT_RISE_TT : ACT_RISE_FF}
-.param ctl_act_fall = {ctl_corner == 0 ? ACT_FALL_SS : ctl_corner == 1 ? ACT_FALL_TT : ACT_FALL_FF}
-.param ctl_rst_rise = {ctl_corner == 0 ? RST_RISE_SS : ctl_corner == 1 ? RST_RISE_TT : RST_RISE_FF}
-.param ctl_rst_fall = {ctl_corner == 0 ? RST_FALL_SS : ctl_corner == 1 ? RST_FALL_TT : RST_FALL_FF}
+.param ctl_sel_rise = {ctl_corner == 0 ? 5.896n : ctl_corner == 1 ? 0.880n : 0.360n}
+.param ctl_sel_fall = {ctl_corner == 0 ? 0.639n : ctl_corner == 1 ? 0.192n : 0.126n}
+.param ctl_act_rise = {ctl_corner == 0 ? 5.896n : ctl_corner == 1 ? 0.880n : 0.360n}
+.param ctl_act_fall = {ctl_corner == 0 ? 0.639n : ctl_corner == 1 ? 0.192n : 0.126n}
+.param ctl_rst_rise = {ctl_corner == 0 ? 5.708n : ctl_corner == 1 ? 0.918n : 0.443n}
+.param ctl_rst_fall = {ctl_corner == 0 ? 0.652n : ctl_corner == 1 ? 0.281n : 0.175n}
 
 * ------------------------------------------------ model with the bench-only load
 * LOAD reaches no pin of pura_ctl: while it is high, a clock edge loads the
@@ -45,9 +45,9 @@ Anet    [clk_d en_d auto_d range_d att_d rel_d load_d]  [sel_d act_d rst_d]  ctl
 .model ctl_netlist d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctl/ctl_cosim.vvp"]
 
 * outputs, a unit ramp scaled by the supply
-Asel    sel_d   sel_u   ctl_sel
-Aact    act_d   act_u   ctl_act
-Arst    rst_d   rst_u   ctl_rst
+Asel    [sel_d]  [sel_u]  ctl_sel
+Aact    [act_d]  [act_u]  ctl_act
+Arst    [rst_d]  [rst_u]  ctl_rst
 .model ctl_sel dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise={ctl_sel_rise} t_fall={ctl_sel_fall}
 .model ctl_act dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise={ctl_act_rise} t_fall={ctl_act_fall}
 .model ctl_rst dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise={ctl_rst_rise} t_fall={ctl_rst_fall}

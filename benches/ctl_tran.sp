@@ -8,10 +8,6 @@ PURA controller on transistors: synchronisers, attack and the count's end
 .include ../build/ctl/pura_ctl.spice
 .include ../build/ctl/ctl_preload.inc
 
-* A function check needs no tighter tolerance than ngspice's default, and
-* the 56 clock edges cost a third less time with it.
-.options reltol=1e-3
-
 * Rising edge k of CLK comes at (k + 0.5) periods.
 .param period=30.517578u
 .param edge=5n
@@ -54,7 +50,7 @@ Cact    range_act  0  20f    $ host pin
 Crst    rst        0  20f    $ detector reset switch
 
 .tran 10n {56*period} 0 2u
-.save v(sel) v(range_act) v(rst)
+.save v(sel) v(range_act) v(rst) i(vcell)
 
 .control
 run
@@ -131,6 +127,13 @@ if sel_low_auto < 0.9*supply
   echo "FAIL: SEL dipped to $&sel_low_auto V when AUTO rose"
 end
 print failures
+
+* supply current while the hold counter counts, edges 35 to 49
+let count_from = 35*cycle
+let count_to = 49*cycle
+meas tran icell avg i(vcell) from=$&count_from to=$&count_to
+let idd_na = -1e9*icell
+print idd_na
 .endc
 
 .end

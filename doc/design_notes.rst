@@ -996,3 +996,203 @@ from their own extractions, joined by that schematic, so the top's own
 wiring (about 65 fF, the flat extraction's 5,854 fF less the leaves' 5,789
 fF) enters only the flat extraction of pura_top.toml, whose worst noise_hi
 is the front end's own, 22.245 uVrms.
+
+11. Controller
+--------------
+
+pura_ctl selects the range in automatic mode. It is synthesisable
+SystemVerilog (``rtl/pura_ctl.sv``), hardened by the OpenROAD flow on
+sky130_fd_sc_hd by ``make ctl``, and its schematic is the flow's final
+netlist written as SPICE on the kit's cells. ``make gds`` builds it, so
+``make check`` does too.
+
+11.1 Logic
+~~~~~~~~~~
+
+CLK and AUTO each enter one NAND whose other input is EN, so a pin left
+floating in power-down draws no current and the clock tree stops. Both gates
+sit in a module of their own that keeps its hierarchy through synthesis,
+and the flow puts no buffer on any pin. EN low resets every register at once,
+and its release is synchronised by two flip-flops. SEL and RANGE_ACT each
+have their own gates, ``EN & (AUTO & EN ? range register : RANGE)``, so the
+manual path holds no flip-flop and works with CLK held.
+
+The registers are listed below. They are 26 flip-flops in all.
+
+=================  ====  ===============  ==============================================
+Register           Bits  In power-down    Function
+=================  ====  ===============  ==============================================
+enable_sync        2     0, from EN       releases the reset at the second edge after EN
+auto_sync          2     0                AUTO, synchronised: automatic mode
+range_sync         2     0                RANGE, synchronised: followed in manual mode
+attack_capture     1     set by ATT only  holds an ATT pulse until the next edge
+attack_sync        1     0                ATT's synchroniser, one stage
+release_capture    1     set by REL only  holds a REL pulse until the next edge
+release_sync       2     0                REL's synchroniser
+range_state        1     0 (6 kOhm)       range register
+detector_reset     1     1                RST
+hold_count         13    0                RST's 4 cycles after a switch, then the hold
+=================  ====  ===============  ==============================================
+
+A comparator pulse sets its capture at once, and the next clock edge clears
+it, so a pulse of any length is seen. The set is masked while RST is high,
+so a peak of the detector's own transient cannot be stored and act after the
+reset. The attack's synchroniser is one stage deep: the range then moves at
+the second edge after the peak, within the three cycles allowed at every
+phase, and the stage has a whole period (30.5 us) to settle before the range
+register samples it. With a second stage, as REL has, a peak just before an
+edge would act only after three full cycles (the planted fault of section
+11.3).
+
+The table gives the edge at which the controller acts, counting the first
+rising edge after the pin's change as edge 1. A change that coincides with
+an edge may be taken one edge earlier.
+
+=================================  ==========  ============================================
+Event                              Edge        Result
+=================================  ==========  ============================================
+EN rises                           6           RST falls; the 6 kOhm range throughout
+RANGE changes, AUTO low            at once, 3  SEL follows at once; range register and RST at 3
+AUTO rises                         3           automatic from edge 3; no step
+AUTO falls                         at once, 3  SEL follows RANGE at once; register at 3
+ATT, 60 kOhm range                 2           6 kOhm range and RST
+REL, 6 kOhm range                  3           the hold count restarts
+no REL for 8192 edges              8192        60 kOhm range and RST
+=================================  ==========  ============================================
+
+RST stays high for exactly 4 cycles (122 us) from each switch, and the
+count starts when it falls. EN rising while CLK is high gives the gated clock
+its own rising edge, so RST may then fall at edge 5. When EN rises with AUTO
+and RANGE high, SEL and RANGE_ACT can pulse high for a few gate delays before
+the gated AUTO takes the select. The front end is still waking then, and the
+testbench accepts a change within 50 ns of EN.
+
+11.2 Flow
+~~~~~~~~~
+
+The flow's settings (``flow/config.mk``, ``constraint.sdc``, ``pdn.tcl``)
+are listed below.
+
+=======================  ==================================================
+Setting                  Value
+=======================  ==================================================
+Synthesis Liberty        ss_n40C_1v28
+Repair corners           slow (ss_n40C_1v28) and fast (ff_n40C_1v95)
+Clock                    CLK, 30 517.578 ns, 5% derate early and late
+Pins                     all inputs and outputs asynchronous (false paths)
+Routing                  met1 to met3
+Power grid               met1 rails fed by a met2 and met3 ring in the margin
+Clock tree               clkbuf_2
+Hold margin              0.1 ns
+=======================  ==================================================
+
+The figures below come from ``make ctl`` and ``signoff sim
+signoff/pura.toml ctl_flow`` (``python3 -m pura.flow``, which reads the
+run's 6_final.odb and 6_final.spef through OpenROAD) on commit CTL_COMMIT.
+
+=========================  =============================================
+Figure                     Value
+=========================  =============================================
+Setup slack, slow / fast   30 491.6 / 30 515.5 ns
+Hold slack, slow / fast    1.86 / 0.20 ns
+Route violations           0 (the router's own check on 6_final.odb)
+Cell area                  1 356 um2
+Die                        68.09 um by 68.09 um (4 636 um2)
+Cells                      132 with devices, 46 taps, 322 fills
+Flip-flops                 26 (23 dfrtp_1, 3 dfstp_1)
+Run time                   142 s on 2 cores (108 s of steps)
+=========================  =============================================
+
+The CLK and AUTO pins each reach one nand2_1 with EN, and the flow bench
+counts any other load as a failure (row ctl_pin_gates).
+
+11.3 Testbench
+~~~~~~~~~~~~~~
+
+``tests/ctl/pura_ctl_tb.sv`` drives the pins alone, so the same testbench
+runs on the RTL and on the flow's 6_final.v with the kit's functional cell
+models (``tests/ctl/simulate.sh rtl`` or ``gates``, benches ctl_rtl and
+ctl_gates). It prints each failure and ``failures = N``, and any unknown
+output after the reset is a failure. Every phase sweep moves its pin over 64
+steps of one clock period, step 0 being the rising edge itself. The table
+lists what it checks.
+
+===============================  ==========================================================
+Test                             Checks
+===============================  ==========================================================
+Reset                            no X on any output, SEL low and RST high with EN low
+Power-up and whole count         6 kOhm range after EN, RST falls at edge 6, no release at
+                                 8191 cycles, release at 8192, REL during RST ignored
+Attack, 64 phases                5 us ATT: SEL falls at edge 2 (1 or 2 at step 0), within
+                                 3 cycles, RST exactly 4 cycles
+ATT and REL during RST           pulses in each cycle of RST, from the switching edge on,
+                                 change nothing; the count after them is exact
+REL at the last cycle, 64 phases a REL before edge E - 2 restarts the count that would
+                                 release at E, the next release exactly 8192 edges later;
+                                 one cycle later is too late
+AUTO, 64 phases                  no step on entering automatic mode, RANGE at once on
+                                 leaving it, range register and RST at edge 3
+RANGE, 64 phases                 SEL within 50 ns, range register and RST at edge 3
+EN release, 64 phases            RST at least 4 cycles, falling at edge 5 or 6, 6 kOhm
+CLK held low and high            SEL and RANGE_ACT follow RANGE, AUTO and EN within 50 ns
+Always                           RANGE_ACT equals SEL 50 ns after any change
+===============================  ==========================================================
+
+The runs on commit CTL_COMMIT gave the figures below.
+
+===========================  =========  ==========  ========
+Run                          Cycles     Failures    Time
+===========================  =========  ==========  ========
+RTL                          561 426    0           7.8 s
+Final netlist, unit delays   561 426    0           16.7 s
+RTL with ctl_attack_late     561 426    135         8 s
+===========================  =========  ==========  ========
+
+Six mutants of the RTL, each made by hand in a copy and run once on the
+same commit, failed as the table shows.
+
+====================================  ========
+Mutant                                Failures
+====================================  ========
+Release after 8191 edges              77
+ATT set not masked by RST             8
+REL set not masked by RST             6
+REL through one synchroniser stage    6
+RST of 3 cycles                       363
+ATT sampled without its capture       258
+====================================  ========
+ The planted fault ``tests/faults/ctl_attack_late.patch``
+gives the attack a second synchroniser stage, and the row ctl_function
+catches it.
+
+11.4 Netlist for simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ORFS's 6_final.v leaves out physical-only cells, so ``flow/write_netlist.tcl``
+writes the netlist again from 6_final.odb with supplies and every cell, and
+``python3 -m pura.ctl_netlist`` turns it into ``build/ctl/pura_ctl.spice``,
+one ``.subckt pura_ctl CLK EN AUTO RANGE ATT REL SEL RANGE_ACT RST VPWR
+VGND`` on the kit's cell subcircuits. The run placed no decap cell, and its
+46 tap and 322 fill cells hold no device in the kit's SPICE, so 132 cells
+remain. The netlist does not include the kit's cell subcircuits: signoff
+finds every sky130_fd_sc_hd cell that a deck reaches and supplies its
+subcircuit from ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice``, as
+its runs of ctl_edges and ctl_tran report. The same command writes, from the
+same run, each input's capacitance (the cells' input pins at tt from the
+kit's Liberty plus the routed wire) and the bench-only loads of the hold
+counter.
+
+The benches start the hold counter near its end without any switch in the
+product. Each of its 13 flip-flops has a D net that loads that flip-flop
+alone, and the generator refuses any other. In the event model the wrapper
+forces those nets while its bench-only LOAD input is high; on transistors a
+switch of 50 Ohm from each net to its rail overrides the driving gate. An
+edge under LOAD loads 8176, and the release follows 16 edges later.
+
+The pins' capacitance from that run is given below.
+
+=====  ======  ======  ======  ======  ======
+CLK    EN      AUTO    RANGE   ATT     REL
+=====  ======  ======  ======  ======  ======
+7.9 f  23.0 f  3.4 f   10.0 f  4.0 f   3.5 f
+=====  ======  ======  ======  ======  ======

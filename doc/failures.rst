@@ -232,3 +232,48 @@ neighbouring strips overlapped at the 0.64 um pitch, so LVS found VDD
 shorted to the substrate and to stage1. The fault now keeps the rows'
 footprint of 8 um gates and narrows each strap to the pitch less 0.14 um.
 Its extraction then matches the faulty schematic.
+
+10. Controller
+--------------
+
+**A floating AUTO reached a buffer and the select logic.** With AUTO and EN
+gated in the top module, synthesis folded the gate back into the range
+select, so the raw AUTO drove three cells, and the flow put an input buffer
+on every pin. A floating AUTO in power-down would then have drawn current in
+four cells. The pin gates moved into a module that keeps its hierarchy,
+the flow buffers no pin (DONT_BUFFER_PORTS), and the flow bench counts any
+load on CLK or AUTO other than its NAND with EN (row ctl_pin_gates).
+
+**SEL and RANGE_ACT became one net.** Synthesis merged the two equal
+outputs, and with no port buffer the netlist joined them by an assign, which
+SPICE cannot hold without an ideal element. Each output now has its own
+select gates in a module of its own.
+
+**The placer refused every flip-flop.** With met2 straps over the rows the
+detailed placer failed on all 26 flip-flops (DPL-0036). The rails are now fed
+by a met2 and met3 ring in the core's margin, which also keeps the grid
+under met4.
+
+**Hold buffers for a clock uncertainty.** A 1 ns clock uncertainty in the
+first constraints applied to hold too, and the flow inserted 91 delay cells.
+The uncertainty was removed; at 32.768 kHz setup needs none.
+
+**Hold missed at the slow corner under the derate.** The flow repaired hold
+without a derate and the flow bench, with 5%, read -0.09 ns at the slow
+corner, where the clock tree's latency is longest. The constraints now carry
+the same derate, so the flow repairs against it (0.20 ns at the fast
+corner, 1.86 ns at the slow).
+
+**The transistor bench lost clock edges.** With reltol 1e-3 the final
+netlist at ss missed a count after EN and flipped the state of two
+synchroniser flip-flops that no logic could flip, while the same netlist at
+the project's reltol of 1e-4 counted correctly. The bench keeps 1e-4.
+
+**Output edges read in steps of 0.1 ns.** The 10 to 90% times were taken as
+the difference of two crossings near 200 us, which ngspice's measures hold
+to seven digits. Each edge is now measured as one interval (trig and targ).
+
+**The RTL's reset did not act in simulation.** EN held low from time 0 gave
+no falling edge, so the RTL's asynchronous reset never ran and the reset
+test read X on RST. The testbench drives every input from X at time 0, as
+power-up does, and the cells' level-sensitive reset needs nothing.
