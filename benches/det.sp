@@ -28,8 +28,9 @@ Vrst     rst_src   0         pwl(0 0 2u 0 2.1u {vdd} 22u {vdd} 22.1u 0)
 Rrst     rst_src   rst       1k
 
 * ------------------------------------------------ reference
-Xbias    vdd  0  iref_load  idet_src  en  pura_bias
-Viref    iref_load  0  0.5
+* IREF feeds a diode as the OTA's bias input would.
+Xbias    vdd  0  iref  idet_src  en  pura_bias
+Xdiode   iref  iref  0  0  sky130_fd_pr__nfet_01v8_lvt  w=4  l=4  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 Videt    idet_src   idet  0
 
 * ------------------------------------------------ tone at the sense node
