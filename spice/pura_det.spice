@@ -119,16 +119,16 @@ XMSFf   pmos_track_5      ref_mid         VDD               VDD   sky130_fd_pr__
 * ------------------------------------------------ thresholds
 * The threshold sink draws 0.5 uA from det through eight units of the
 * reference's resistor width, two to release_ref and eight to attack_ref.
-XRT1   det          string1      VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.3  $ unit, 1.41 um as in the reference
-XRT2   string1      release_ref  VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.3  $ identical unit
-XRT3   release_ref  string3      VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.3  $ identical unit
-XRT4   string3      string4      VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.3  $ identical unit
-XRT5   string4      string5      VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.3  $ identical unit
-XRT6   string5      string6      VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.3  $ identical unit
-XRT7   string6      string7      VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.3  $ identical unit
-XRT8   string7      attack_ref   VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.3  $ identical unit
-XRTD1  VSS          VSS          VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.3  $ dummy, left end of the row
-XRTD2  VSS          VSS          VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.3  $ dummy, right end of the row
+XRT1   det          string1      VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.2  $ unit, 1.41 um as in the reference
+XRT2   string1      release_ref  VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.2  $ identical unit
+XRT3   release_ref  string3      VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.2  $ identical unit
+XRT4   string3      string4      VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.2  $ identical unit
+XRT5   string4      string5      VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.2  $ identical unit
+XRT6   string5      string6      VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.2  $ identical unit
+XRT7   string6      string7      VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.2  $ identical unit
+XRT8   string7      attack_ref   VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.2  $ identical unit
+XRTD1  VSS          VSS          VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.2  $ dummy, left end of the row
+XRTD2  VSS          VSS          VSS  sky130_fd_pr__res_high_po  w=1.41  l=50.2  $ dummy, right end of the row
 
 * ------------------------------------------------ attack comparator
 * VREF on the diode side keeps the off side from loading its input when
