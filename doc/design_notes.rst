@@ -996,3 +996,194 @@ from their own extractions, joined by that schematic, so the top's own
 wiring (about 65 fF, the flat extraction's 5,854 fF less the leaves' 5,789
 fF) enters only the flat extraction of pura_top.toml, whose worst noise_hi
 is the front end's own, 22.245 uVrms.
+
+11. Detector
+------------
+
+pura_det is the range detector of the automatic ranging (architecture,
+section 12.2). Its ports are VDD, VSS, VREF, SENSE, IDET, EN, SEL, RST, ATT
+and REL. A capacitive-feedback amplifier at SENSE drives det with a gain of
+one in the 60 kOhm range and ten in the 6 kOhm range, and two comparators
+raise ATT and REL while det - VREF exceeds the attack threshold VA and the
+release threshold VR. The amplifier inverts, so det rises on the negative
+half-waves at SENSE, and the thresholds are met by the tone's negative
+peaks. Every figure below is from the schematic, with pura_bias and
+pura_rout from their schematics.
+
+11.1 Budget of the attack threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+VA must stay within 48 mV plus or minus 1.328 dB (41.2 to 55.9 mV), that is
+1.5 dB less the 0.172 dB that the reference's stress shift may take. The
+PTAT spread of the reference over the corners takes most of it, and the
+rest is split between the 3-sigma offsets and the high-pass droop. The
+table gives that split beside the achieved figures. The achieved 3-sigma
+terms are the spreads of 30 mismatch samples at tt (one sigma in
+parentheses), and the corner terms are the static drop of the threshold
+string over the amplifier's gain at 1 kHz, relative to tt, and the
+measured corners lie at -1.28 dB (ss) and +1.21 dB (ff) from 48 mV.
+
+==============================================  ==============  ===================
+Term                                            Allocation      Achieved
+==============================================  ==============  ===================
+PTAT spread over corners and temperature        -1.05/+1.05 dB  -0.90/+1.30 dB
+IREF copy, IDET with the reference's mismatch   0.15 dB         0.51 dB (2.03%)
+IDET diode, threshold sink and string           0.05 dB         0.22 dB (0.86%)
+Amplifier, comparator and DC path offsets       0.15 dB         0.30 dB (1.15%)
+High-pass droop at 100 Hz                       0.04 dB         0.04 dB at ff
+Shifts with frequency (5 kHz delay, 100 Hz)     none            up to 0.17 dB
+Total against 1.328 dB                          1.31 dB         1.87 dB
+Reference's stress shift (its own row)          0.172 dB        not simulated
+==============================================  ==============  ===================
+
+The budget does not close. The reference's own mismatch (IDET spreads
+2.03% at one sigma in pura_bias as it stands) is larger than everything
+that the PTAT spread leaves, and the comparators' and amplifier's PMOS
+loads add 1.15%. The nominal corners alone use 2.49 of the 2.65 dB between
+the limits, so the rows at the three corners pass by 0.05 dB (ss) and
+0.12 dB (ff), and the mismatch rows pass because they run at tt. A part at
+ss or ff and three sigma would lie about 0.5 dB outside the limit. The
+total of the achieved column is the worst measured corner plus 3 sigma of
+the 30 samples. An earlier draw of 30 samples, before the bench loaded
+IREF with a diode and so with every later device drawing another number,
+spread 3.2% at one sigma, which would put such a part 0.8 dB outside.
+
+11.2 Circuit
+~~~~~~~~~~~~
+
+The amplifier is a two-stage Miller OTA with an nfet_01v8 input pair at
+VREF, pfet_01v8_lvt loads, a PMOS output stage and a 0.25 pF Miller
+capacitor. Its input capacitor is ten units of cap_mim_m3_1 at 20 um,
+0.81 pF each. One unit is fixed at SENSE and nine share a bottom plate that
+two NMOS switches in an isolated p-well at VREF connect to SENSE (SEL low)
+or to VREF (SEL high). Cf is one more unit, so the noise gain is about 11.5
+in both ranges and the loop's margin does not change with SEL.
+
+A reset switch (a short NMOS with a half-width dummy) shorts Cf while RST
+is high. The DC path across Cf is a balanced, replica-biased
+pseudo-resistor. XME has its gate set by the replica XMRE, whose source is
+at VREF, so XME saturates when det rises above the summing node. XMF sits
+in its own p-well tied to det, and its gate is set against det by XMRF in
+the same well, so XMF grows exponentially when det rises and saturates when
+it falls. The sum is odd in det - summing. A single fixed-gate device,
+tried first, moved det's mean by 18 mV under a 47 mV tone, because its
+current grows exponentially on one side only. Each replica is forty fingers
+of its pseudo-resistor at the same length, and both replicas carry the same
+current of about 6 pA, copied from pbias in steps of equal device length,
+so the high-pass corner follows IDET over UT and stays within 1 to 10 Hz
+over the corners. Every junction on the summing node sits in a p-well at
+VREF or det, because at ff and 70 C a minimum n+ junction leaks about 70 fA
+at 0.6 V, against the pseudo-resistor's 0.1 to 1 pA.
+
+The thresholds come from half of IDET, copied by two of six matched
+nfet_01v8 units (1/20, 0.22 V of overdrive), drawn from det through eight
+res_high_po units at the reference resistor's width of 1.41 um. Two units
+give VR and all eight give VA, so VR is VA/4 (12 dB). VA is IDET times the
+string, and IDET is the reference's PTAT voltage over its own resistor, so
+VA follows that voltage and not the resistor corner. The unit length,
+50.2 um, centres VA between the ss and ff corners.
+
+Each comparator has an nfet_01v8 pair with VREF on the diode side and its
+tap on the output side, pfet_01v8_lvt loads of 2/80 (four devices in
+series), a PMOS gain stage with an NMOS sink, an inverter and a NOR with
+EN's inverse, so ATT and REL swing rail to rail and are low in power-down.
+With EN low the bias gates are held at their rails, a series switch opens
+each comparator's gain stage, and the detector draws 0.25 nA at tt and
+44 nA at ff.
+
+11.3 Sizes
+~~~~~~~~~~
+
+The table gives the main devices. Every MOS carries its junction areas, and
+matched units are separate instances.
+
+==================  ===========================  ============  =============
+Device              Type                         Size (um)     Current at tt
+==================  ===========================  ============  =============
+XMB1 to XMB4        nfet_01v8, IDET diode        1/20 each     0.25 uA each
+XMT1, XMT2          nfet_01v8, threshold sink    1/20 each     0.25 uA each
+XRT1 to XRT8        res_high_po                  1.41 x 50.2   0.5 uA
+XMA1, XMA2          nfet_01v8, amplifier pair    20/10         34 nA each
+XMA3, XMA4          pfet_01v8_lvt, loads         2/40          34 nA each
+XMA6                pfet_01v8_lvt, output        5/5           0.62 uA
+XCC                 cap_mim_m3_1                 11 x 11       0.25 pF
+XCF, XC1 to XC10    cap_mim_m3_1                 20 x 20       0.81 pF each
+XME, XMF            nfet_01v8, pseudo-resistor   0.5/10        0.16 pA saturated
+XMRE, XMRF          nfet_01v8, replicas          20/10, nf=40  6.5 pA each
+XMSE, XMSF          pfet_01v8_lvt, replica feed  1/120         6.5 pA each
+XMCA1/2, XMCR1/2    nfet_01v8, comparator pairs  20/10         68 nA each
+XMCA3/4, XMCR3/4    pfet_01v8_lvt, loads         2/80          68 nA each
+==================  ===========================  ============  =============
+
+The netlist holds 106 MOS with 3,737 um2 of gate, 4,621 um2 of MIM and
+709 um2 of resistor body. Drawn, that is roughly 15,000 um2, against the
+2,000 to 3,500 um2 that the plan of the hard block assumed.
+
+11.4 Bench
+~~~~~~~~~~
+
+``benches/det.sp`` runs pura_det with pura_bias feeding IDET (EN high),
+SENSE driven from VREF through 300 Ohm and loaded by pura_rout into
+50 kOhm and 5 pF, and SEL, RST and EN driven through 1 kOhm. An AC run
+gives the gain in the 60 kOhm range, the high-pass corner (hp_hz) and the
+pin's transfer. A second one with SEL low gives gain_lo at 1 kHz. Four
+transients then ramp a tone across one threshold each, at 1% of the
+threshold a cycle or less (about 17% for VR), stop a quarter cycle after
+the comparator's first edge and print the tone's peak at SENSE in that
+cycle: VR at 1 kHz after a 20 us reset pulse with 100 ns edges, then VA at
+1 kHz, 5 kHz and 100 Hz. Each ramp's window is set from the static drop of
+the string, and a first edge outside it prints no figure. kick_uv is the
+largest deviation at OUT from the tone's share, which also holds a 5.5 uV
+residue of the load's phase. An operating point with EN low gives
+idd_off_na. The deck sets gmin to 1e-15 S, because the default 1e-12 S
+across each junction adds a leakage comparable to the replica current.
+
+The figures come from ``signoff sim signoff/pura.toml det --schematic -j
+2`` on commit c2dad94 (the three corners, then 30 mismatch samples at tt).
+That run took 226 s of CPU in all, about 9.5 s a corner run and 6.6 s a
+sample.
+
+==============  =======  =======  =======  =====================================
+Figure          tt       ss       ff       30 samples at tt
+==============  =======  =======  =======  =====================================
+va_mv_100       46.18    41.51    55.18    46.29, 43.02 to 49.56 at 3 sigma
+va_mv_1k        46.67    41.45    54.09    46.37, 43.32 to 49.42 at 3 sigma
+va_mv_5k        46.85    42.28    54.84    46.88, 43.52 to 50.23 at 3 sigma
+vr_mv_1k        12.22    11.02    14.20    11.59, 8.19 to 14.99 at 3 sigma
+hyst_db         11.64    11.51    11.62    12.08, 9.76 to 14.40 at 3 sigma
+gain_lo         10.03    10.01    10.04    9.90 to 10.03
+hp_hz           2.67     0.99     9.89     2.20 to 3.86
+kick_uv         5.48     5.33     5.70     5.13 to 5.77
+idd_ua          2.01     1.59     2.74     1.92 to 2.11
+idd_off_na      0.25     0.002    44.2     0.18 to 0.41
+==============  =======  =======  =======  =====================================
+
+The last column gives the mean and the range of mean plus or minus 3 sigma
+for the thresholds, and the least and greatest sample for the rest.
+
+Every row of the detector is met on the schematic. The 1 kHz and 5 kHz
+runs last at most 13 ms and 2 ms, shorter than the high-pass time constant, so
+they hold little of the slow shift of det's mean that a steady tone builds
+up. That shift, read once on the detector of commit 1c1a4fe at 47 mV of
+peak and 1 kHz with a scratch deck over 150 ms (tt), 400 ms (ss) and 80 ms
+(ff), was -0.03, -0.01 and -0.64 mV. The ff figure comes from XMF's
+junction at the summing node, forward biased by det - summing in its
+det-tied p-well, and falls to -0.10 mV without it. At ff it raises a steady tone's threshold by about 1.2%, which
+the 100 Hz run, 110 ms long, does see.
+
+11.5 Open points
+~~~~~~~~~~~~~~~~
+
+pura_det has no layout yet, so pura.toml needs no cell entry for it: the
+deck includes its schematic, and it will need a ``[[cell]]`` entry with its
+layout once section 13 of the architecture draws it. The stress shift of
+the reference is not simulated, the no-re-attack case of the controller is
+not run here, and the hysteresis under mismatch reaches 9.76 dB at mean
+less 3 sigma, close to the 9.54 dB of the row, which runs at the corners
+only. The rows at ss and ff pass by less than one step of the bench's
+ramp, so a change anywhere in the detector or the reference can fail them.
+The small-signal gain at 1 kHz moves by about 0.6% with the sign of det -
+summing at the operating point, because the pseudo-resistors' charge model
+switches at zero drain voltage. At ss, 1.1 V and 0 C the comparator
+pairs keep only 0.08 V across themselves, which slows them and raises VA at
+5 kHz by 2.0% there.

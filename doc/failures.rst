@@ -232,3 +232,55 @@ neighbouring strips overlapped at the 0.64 um pitch, so LVS found VDD
 shorted to the substrate and to stage1. The fault now keeps the rows'
 footprint of 8 um gates and narrows each strap to the pitch less 0.14 um.
 Its extraction then matches the faulty schematic.
+
+10. Detector
+------------
+
+**Comparators on the summing node set the gain.** The first comparators
+compared the threshold taps with the amplifier's summing node, to cancel the
+amplifier's offset. Their input pairs coupled det into the summing node
+through the gate capacitance of 200 um2 devices, and the gain at 1 kHz fell
+to 0.08, and still to 0.35 with the summing input moved to the diode side.
+The comparators now compare the taps with VREF, and VREF sits on the diode
+side of each pair.
+
+**A fixed-gate pseudo-resistor rectified the tone.** With one NMOS whose
+gate was set against VREF by a replica, the exponential branch on one side
+shifted det's mean by 18 mV under a 47 mV tone at 1 kHz, which would lower
+a steady tone's threshold by a third. A second device in a p-well tied to
+det, with its gate set against det by its own replica, makes the DC path
+odd, and the shift fell under 0.7 mV at every corner.
+
+**A tracking gate lagged and coupled.** The second device first sat in the
+VREF p-well with only its gate following det. Its replica, biased at a few
+picoamperes, followed det with 0.45 rad of lag at 5 kHz, which left a 4.4
+mV shift, and the moving gate added up to 8% to Cf through the channel's
+charge. Tying the device's p-well to det moves its whole body with det, so
+the replica's capacitance is bootstrapped and the tracking is exact.
+
+**Scratch runs without the compatibility mode.** signoff runs ngspice with
+``ngbehavior=hsa``, under which the kit's multi-finger devices scale as
+their finger count says. Scratch runs without it gave replica currents up to
+seven times off and high-pass corners from 0.7 to 30 Hz for the same
+netlist. Every figure was taken again under that mode.
+
+**The PMOS diode of the replica current was not saturated at ff.** At a
+few picoamperes a 1/60 pfet_01v8_lvt diode held only 10 mV at ff, 1.6 V,
+70 C, so its copies carried four times its current and the corner rose to
+30 Hz there. The diode and its copies are 1/120, which holds them near
+saturation.
+
+**Power-down drew 364 nA.** With EN low, each comparator's gain-stage gate
+floated low and its PMOS fought the output's pull-down. Pull-ups on those
+gates, tried next, leaked about 1 nA at ff from their lvt devices into the
+first stages and gave the amplifier a 6.4 mV offset. A series PMOS now opens
+each gain stage in power-down, with no pull-up on a signal node.
+
+**nfet_01v8 at 0.42 um by 20 um fails at ss.** The kit's ss model gives
+Pclm below zero for that size, and the run stops. The long narrow sinks are
+0.5 um wide.
+
+**The bench's first windows missed mismatch samples.** With windows of
+0.96 to 1.06 of the static attack level and 0.8 to 1.25 of the release
+level, five of 30 samples fired outside them and printed no figure. The
+windows are now 0.93 to 1.09 and 0.6 to 1.6, and every sample reports.
