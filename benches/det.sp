@@ -23,7 +23,7 @@ Ven      en_src    0         {vdd}
 Ren      en_src    en        1k
 Vsel     sel_src   0         {vdd}
 Rsel     sel_src   sel       1k
-* The 1 kHz run opens with a 20 us reset pulse with 100 ns edges.
+* The release run opens with a 20 us reset pulse with 100 ns edges.
 Vrst     rst_src   0         pwl(0 0 2u 0 2.1u {vdd} 22u {vdd} 22.1u 0)
 Rrst     rst_src   rst       1k
 
@@ -108,11 +108,12 @@ echo "gain_lo = $&gain_lo"
 alter vsel dc=$vdd_value
 
 * ------------------------------------------------ threshold runs
-* Each run ramps a tone across one threshold at 1% of it a cycle or less,
-* stops a quarter cycle after the comparator's first rising edge, and takes
-* the tone's peak at the sense node in that cycle (its negative peak, since
-* the amplifier inverts). A first edge before the ramp's second cycle, or
-* none, lies outside the window, and no figure is printed then.
+* Each run ramps a tone across one threshold, at 1.3% of it a cycle or less
+* for the attack and coarser for the release, stops a quarter cycle after
+* the comparator's first rising edge, and takes the tone's peak at the sense
+* node in that cycle (its negative peak, since the amplifier inverts). A
+* first edge before the ramp's second cycle, or none, lies outside the
+* window, and no figure is printed then.
 let release_est = $release_drop/$gain_1k
 let attack_est = $attack_drop/$gain_1k
 let static_va_mv = 1e3*attack_est
