@@ -23,13 +23,14 @@ Ven      en_src    0         {vdd}
 Ren      en_src    en        1k
 Vsel     sel_src   0         {vdd}
 Rsel     sel_src   sel       1k
-* The 1 kHz run opens with a 20 us reset pulse with 100 ns edges.
+* The release run opens with a 20 us reset pulse with 100 ns edges.
 Vrst     rst_src   0         pwl(0 0 2u 0 2.1u {vdd} 22u {vdd} 22.1u 0)
 Rrst     rst_src   rst       1k
 
 * ------------------------------------------------ reference
-Xbias    vdd  0  iref_load  idet_src  en  pura_bias
-Viref    iref_load  0  0.5
+* IREF feeds a diode as the OTA's bias input would.
+Xbias    vdd  0  iref  idet_src  en  pura_bias
+Xdiode   iref  iref  0  0  sky130_fd_pr__nfet_01v8_lvt  w=4  l=4  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 Videt    idet_src   idet  0
 
 * ------------------------------------------------ tone at the sense node
@@ -107,11 +108,12 @@ echo "gain_lo = $&gain_lo"
 alter vsel dc=$vdd_value
 
 * ------------------------------------------------ threshold runs
-* Each run ramps a tone across one threshold at 1% of it a cycle or less,
-* stops a quarter cycle after the comparator's first rising edge, and takes
-* the tone's peak at the sense node in that cycle (its negative peak, since
-* the amplifier inverts). A first edge before the ramp's second cycle, or
-* none, lies outside the window, and no figure is printed then.
+* Each run ramps a tone across one threshold, at 1.3% of it a cycle or less
+* for the attack and coarser for the release, stops a quarter cycle after
+* the comparator's first rising edge, and takes the tone's peak at the sense
+* node in that cycle (its negative peak, since the amplifier inverts). A
+* first edge before the ramp's second cycle, or none, lies outside the
+* window, and no figure is printed then.
 let release_est = $release_drop/$gain_1k
 let attack_est = $attack_drop/$gain_1k
 let static_va_mv = 1e3*attack_est

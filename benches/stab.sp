@@ -5,6 +5,7 @@ PURA stab: loop gain between AMP and FORCE by Tian's method
 
 .include fixture.inc
 .include manual.inc
+.include ctl_cells.inc
 
 .param range_hi=0 lcoil=0.9
 .csparam range_sel={range_hi}
