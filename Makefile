@@ -59,7 +59,7 @@ CTL_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CTL_FLOW  := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile \
              DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/ctl FLOW_VARIANT=base NUM_CORES=2
 
-ctl: build/ctl/ctl_cosim.vvp
+ctl: build/ctl/ctl_cosim.vvp build/ctl/ctl_xspice.inc
 
 $(CTL_RUN)/6_final.odb: rtl/pura_ctl.sv flow/config.mk flow/constraint.sdc flow/pdn.tcl
 	rm -rf build/ctl
@@ -76,6 +76,9 @@ build/ctl/pura_ctl.spice: $(CTL_RUN)/6_final.odb flow/write_netlist.tcl pura/ctl
 build/ctl/ctl_cosim.vvp: build/ctl/pura_ctl.spice benches/ctl_cosim.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -I build/ctl -s ctl_cosim -o $@ \
 	  $(CTL_CELLS)/primitives.v $(CTL_CELLS)/sky130_fd_sc_hd.v $(CTL_RUN)/6_final.v benches/ctl_cosim.v
+
+build/ctl/ctl_xspice.inc: build/ctl/pura_ctl.spice pura/ctl_xspice.py pura/ctl_netlist.py benches/ctl_event.inc
+	python3 -m pura.ctl_xspice build/ctl/pura_ctl_power.v $@
 
 core: gds
 	@status=0; for config in $(DRAWN); do \
