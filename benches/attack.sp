@@ -19,9 +19,11 @@ Rcoil   coil_l  coil_r  2k
 Vcoil   coil_r  tin     0
 
 * ------------------------------------------------ mode pins
+* EN rises at 50 us, because the event model holds no output at the
+* operating point, where the front end is therefore taken powered down.
 * 60 kOhm by hand, then AUTO at 1 ms, so the controller takes over in
 * the 60 kOhm range
-Ven     en_src    0     {vdd}
+Ven     en_src    0     pwl(0 0 50u 0 {50u+100n} {vdd})
 Ren     en_src    en    1k
 Vrange  range_src 0     {vdd}
 Rrange  range_src range 1k

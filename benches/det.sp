@@ -47,7 +47,7 @@ Rload    out       vref      50k
 Cload    out       vref      5p
 
 * ------------------------------------------------ detector
-Xdet     vdd_det  0  vref  sense  idet  en  sel  rst  att  rel  pura_det
+Xdet     vdd_det  0  vref  sense  idet  en  en  sel  rst  att  rel  pura_det
 Catt     att       0         2f
 Crel     rel       0         2f
 

@@ -5,7 +5,7 @@ PURA outz: output impedance at 1 kHz with the coil in place
 
 .include fixture.inc
 .include manual.inc
-.include ctl_cells.inc
+.include ctl_logic.inc
 
 .param range_hi=0 lcoil=0.9
 .csparam range_sel={range_hi}

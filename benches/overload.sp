@@ -5,8 +5,7 @@ PURA overload: recovery after a 2 ms burst at 20 times full scale
 
 .include fixture.inc
 .include manual.inc
-.include ctl_event.inc
-Vctl_load ctl_load 0 0
+.include ctl_logic.inc
 
 .param range_hi=0 lcoil=0.9
 .csparam range_sel={range_hi}

@@ -5,7 +5,7 @@ PURA psrr: supply rejection at 100 Hz, 1 kHz and 10 kHz
 
 .include fixture.inc
 .include manual.inc
-.include ctl_cells.inc
+.include ctl_logic.inc
 
 .param range_hi=0 lcoil=0.9
 .csparam range_sel={range_hi}

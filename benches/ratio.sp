@@ -5,7 +5,7 @@ PURA ratio: both ranges at 1 kHz in one run, one mismatch sample
 
 .include fixture.inc
 .include manual.inc
-.include ctl_cells.inc
+.include ctl_logic.inc
 
 .param lcoil=0.9
 

@@ -21,7 +21,9 @@ Rcoil   coil_l  coil_r  2k
 Vcoil   coil_r  tin     0
 
 * ------------------------------------------------ mode pins
-Ven     en_src    0     {vdd}
+* EN rises at 50 us, because the event model holds no output at the
+* operating point, where the front end is therefore taken powered down.
+Ven     en_src    0     pwl(0 0 50u 0 {50u+100n} {vdd})
 Ren     en_src    en    1k
 Vrange  range_src 0     0
 Rrange  range_src range 1k

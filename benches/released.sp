@@ -4,7 +4,7 @@ PURA released: OUT's impedance to VREF and to each rail in power-down
 * ----------------------------------------------------------------------------
 
 .include blocks.inc
-.include ctl_event.inc
+.include ctl_logic.inc
 
 .param lcoil=0.9
 
@@ -28,7 +28,6 @@ Rclk    clk_src   clk   1k
 Vrange  rsel      0     0
 Rrange  rsel      range 1k
 Cact    range_act 0     5f
-Vctl_load ctl_load 0   0
 
 * ------------------------------------------------ coil, EMF at zero
 Vemf    vref    emf     dc 0

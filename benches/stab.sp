@@ -5,7 +5,7 @@ PURA stab: loop gain between AMP and FORCE by Tian's method
 
 .include fixture.inc
 .include manual.inc
-.include ctl_cells.inc
+.include ctl_logic.inc
 
 .param range_hi=0 lcoil=0.9
 .csparam range_sel={range_hi}
@@ -26,7 +26,7 @@ Rrange  rsel    range   1k
 Xbias   vdd 0 iref idet en                                           pura_bias
 Xcore   vdd 0 vref tin amp force sense sel_lo sel_hi iref            pura_core
 Xrout   sense out 0                                                  pura_rout
-Xdet    vdd 0 vref sense idet en sel_hi rst att rel                  pura_det
+Xdet    vdd 0 vref sense idet en auto sel_hi rst att rel             pura_det
 Xctl    clk en auto range att rel sel_lo sel_hi range_act rst vdd 0  pura_ctl
 
 Cw_iref   iref   0  10f    $ wire load, bias block to core

@@ -5,8 +5,7 @@ PURA tia: whole front end with the coil, 24 mVrms at 1 kHz
 
 .include fixture.inc
 .include manual.inc
-.include ctl_event.inc
-Vctl_load ctl_load 0 0
+.include ctl_logic.inc
 
 * level scales the tone, for THD against output level
 .param range_hi=0 lcoil=0.9 level=1

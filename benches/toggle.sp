@@ -5,8 +5,7 @@ PURA toggle: output settling after range edges, with the tone on
 
 .include fixture.inc
 .include manual.inc
-.include ctl_event.inc
-Vctl_load ctl_load 0 0
+.include ctl_logic.inc
 
 .param lcoil=0.9
 .param icoil_peak={0.024*sqrt(2)/60k}

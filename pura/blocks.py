@@ -69,11 +69,10 @@ def includes(header, netlist, *blocks):
 
 
 def controller():
-    """The controller's event model as the front end's decks take it, with its paths made
-    absolute for a deck that signoff does not expand, and its hold counter left alone."""
-    text = (ROOT / "benches" / "ctl_event.inc").read_text()
-    text = text.replace("$ROOT", str(ROOT)).replace(".include ../", f".include {ROOT}/")
-    return text + "\nVctl_load ctl_load 0 0\n"
+    """The controller as the front end's decks take it, with its path made absolute for a
+    deck that signoff does not expand."""
+    text = (ROOT / "benches" / "ctl_logic.inc").read_text()
+    return text.replace(".include ../", f".include {ROOT}/")
 
 
 def simulate(deck, needed):

@@ -8,7 +8,7 @@
 Xbias  VDD VSS IREF IDET EN                                       pura_bias
 Xcore  VDD VSS VREF TIN AMP AMP SENSE SEL_LO SEL_HI IREF          pura_core
 Xrout  SENSE OUT VSS                                              pura_rout
-Xdet   VDD VSS VREF SENSE IDET EN SEL_HI RST ATT REL              pura_det
+Xdet   VDD VSS VREF SENSE IDET EN AUTO SEL_HI RST ATT REL         pura_det
 Xctl   CLK EN AUTO RANGE ATT REL SEL_LO SEL_HI RANGE_ACT RST VDD VSS  pura_ctl
 
 .ends pura

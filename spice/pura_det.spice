@@ -2,14 +2,20 @@
 * pura_det.spice  Range detector, amplifier and two comparators
 * ----------------------------------------------------------------------------
 
-.subckt pura_det VDD VSS VREF SENSE IDET EN SEL RST ATT REL
+.subckt pura_det VDD VSS VREF SENSE IDET EN AUTO SEL RST ATT REL
 
 * The amplifier inverts, so det rises on the negative half-waves at SENSE.
 * ATT and REL are high while det - VREF exceeds the drop to their taps.
 
 * ------------------------------------------------ logic inverters
-XMENP   enb               EN              VDD               VDD   sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   nf=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ EN inverter, 0.5 um holds leakage low
-XMENN   enb               EN              VSS               VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5   nf=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ EN inverter
+* The detector runs only in the automatic range, so enb is EN NAND AUTO.
+* A floating AUTO meets the series NMOS with EN low and draws nothing.
+XMENP   enb               EN              VDD               VDD   sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   nf=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ NAND, 0.5 um holds leakage low
+XMAUP   enb               AUTO            VDD               VDD   sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   nf=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ NAND
+XMENN   enb               EN              en_auto           VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5   nf=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ NAND
+XMAUN   en_auto           AUTO            VSS               VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5   nf=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ NAND
+XMONP   enable            enb             VDD               VDD   sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   nf=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ enable inverter
+XMONN   enable            enb             VSS               VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5   nf=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ enable inverter
 XMSELP  selb              SEL             VDD               VDD   sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   nf=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ SEL inverter
 XMSELN  selb              SEL             VSS               VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5   nf=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ SEL inverter
 XMRSTP  rstb              RST             VDD               VDD   sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   nf=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ RST inverter, drives the dummy
@@ -39,7 +45,7 @@ XMNB    nbias             nbias           VSS               VSS   sky130_fd_pr__
 * EN low holds every bias gate at its rail, since IDET alone would leave
 * them to float.
 XMPD1   IDET              enb             VSS               VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5   nf=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ bank off
-XMPD2   pbias             EN              VDD               VDD   sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   nf=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ PMOS copies off
+XMPD2   pbias             enable          VDD               VDD   sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5   nf=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ PMOS copies off
 XMPD3   nbias             enb             VSS               VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5   nf=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ tails off
 
 * ------------------------------------------------ amplifier

@@ -39,7 +39,7 @@ def test_escaped_names(netlist):
 
 def test_spice_port_order(netlist, kit, directions):
     text, kept = ctl_netlist.write_spice(ctl_netlist.read_verilog(netlist), kit, directions, "case")
-    assert ".subckt pura_ctl CLK EN AUTO RANGE ATT REL SEL RANGE_ACT RST VPWR VGND" in text
+    assert ".subckt pura_ctl CLK EN AUTO RANGE ATT REL SEL_LO SEL_HI RANGE_ACT RST VPWR VGND" in text
     assert "Xpins__2_ CLK EN VGND VGND VPWR VPWR pins__0_ sky130_fd_sc_hd__nand2_1" in text
     assert "Xhold_count_0___DFF_PN0_ pins__0_ _000_ EN VGND VGND VPWR VPWR hold_count_0_ sky130_fd_sc_hd__dfrtp_1" in text
     assert "clkload0_Y_open sky130_fd_sc_hd__inv_4" in text
@@ -56,7 +56,7 @@ def test_open_input_refused(netlist, kit, directions):
 
 def test_assign_refused(netlist):
     with pytest.raises(MeasurementError, match="unread netlist statement"):
-        ctl_netlist.read_verilog(netlist.replace("endmodule", " assign SEL = RANGE_ACT;\nendmodule"))
+        ctl_netlist.read_verilog(netlist.replace("endmodule", " assign SEL_HI = RANGE_ACT;\nendmodule"))
 
 
 def test_garbled_connection_refused(netlist):

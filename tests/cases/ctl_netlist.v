@@ -6,7 +6,8 @@ module pura_ctl (ATT,
     RANGE_ACT,
     REL,
     RST,
-    SEL,
+    SEL_HI,
+    SEL_LO,
     VGND,
     VPWR);
  input ATT;
@@ -17,7 +18,8 @@ module pura_ctl (ATT,
  output RANGE_ACT;
  input REL;
  output RST;
- output SEL;
+ output SEL_HI;
+ output SEL_LO;
  inout VGND;
  inout VPWR;
 
