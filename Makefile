@@ -19,7 +19,7 @@ comma   := ,
 at       = --at range_hi=$(range_hi) --at lcoil=$(COIL) \
            $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: tia stab model datasheet gds core picture crossings mismatch check test signoff pending venv ctl
+.PHONY: tia stab model datasheet gds core picture crossings mismatch check test signoff pending venv ctl ctl-transistors
 
 # The rows' verdicts are for signoff run, so a missed row does not stop these
 # targets. They fail when a run crashed, lost a figure or found the reference dead.
@@ -94,6 +94,11 @@ picture: gds
 # ------------------------------------------------ runs outside CI
 crossings: gds
 	$(PYTHON) -m pura.crossings
+
+# The controller's final netlist alone on the kit's transistors at ss, about
+# half an hour of CPU
+ctl-transistors: gds
+	$(SIGNOFF) sim $(CONFIG) ctl_tran --corner ss --out build/bench/ctl_tran
 
 mismatch: gds
 	$(PYTHON) -m pura.mismatch

@@ -1483,9 +1483,9 @@ the 100 Hz run, 110 ms long, does see.
 12.5 Open points
 ~~~~~~~~~~~~~~~~
 
-pura_det has no layout yet, so pura.toml needs no cell entry for it: the
-deck includes its schematic, and it will need a ``[[cell]]`` entry with its
-layout once section 13 of the architecture draws it. The stress shift of
+pura_det has no layout yet. It is a cell of pura.toml with no layout, so
+its schematic is simulated, and it will take its layout once section 13 of
+the architecture draws it. The stress shift of
 the reference is not simulated, the no-re-attack case of the controller is
 not run here, and the hysteresis under mismatch reaches 9.76 dB at mean
 less 3 sigma, close to the 9.54 dB of the row, which runs at the corners
@@ -1496,3 +1496,131 @@ summing at the operating point, because the pseudo-resistors' charge model
 switches at zero drain voltage. At ss, 1.1 V and 0 C the comparator
 pairs keep only 0.08 V across themselves, which slows them and raises VA at
 5 kHz by 2.0% there.
+
+13. Modes in the front end
+--------------------------
+
+The detector and the controller are attached to the front end in every
+bench of the locked rows, with EN high, AUTO low and CLK held low through
+1 kOhm. The detector runs only while EN and AUTO are both high, so in the
+manual range it draws nothing and its comparators stay low, while its input
+capacitors still load SENSE. The controller's final netlist enters each
+bench in one of three forms, all written by ``make ctl`` from the one flow
+run of the build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Include
+     - Benches
+   * - XSPICE primitives, one or two for each cell, evaluated at DC
+     - benches/ctl_logic.inc
+     - tia, ac, ratio, stab, noise, toggle, released, the model's noise
+       runs, and the datasheet's outz, psrr and overload
+   * - Icarus on the kit's cell models through d_cosim, with a bench-only
+       LOAD node that starts the hold counter 16 edges short of its end
+     - benches/ctl_event.inc
+     - attack, release, hold, reattack, turnon and wake
+   * - The kit's cells on transistors
+     - benches/ctl_cells.inc
+     - powerdown, and ctl_tran by ``make ctl-transistors``
+
+d_cosim gives no output at a DC solution, so a bench that starts from an
+operating point would see both ranges open with it, and the modes' benches
+therefore start powered down and raise EN at 50 us. The XSPICE form
+reproduces the d_cosim form's switching edges to five digits on the
+controller's own bench (ctl_xspice against ctl_event), and the RTL
+testbench runs on both the RTL and the final netlist.
+
+13.1 Power-down and release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With EN low the reference's mirror gates are pulled to VDD and its pair's
+gates to VSS, the start-up leg is opened by its series PMOS with the kick
+node held low, the controller's selects are both low, which opens every
+range gate, and the detector is off. The powerdown bench runs the front end
+with the controller on transistors, with CLK running at 32.768 kHz, held low
+and left floating (100 MOhm to mid-supply), and with AUTO floating. The
+released bench drives OUT from a 1 kHz source at VREF's level and reads the
+current into VREF, VDD and VSS through their own sources, with the
+preamplifier's load taken off. The figures come from ``signoff sim
+signoff/pura.toml powerdown`` and ``released`` on the schematic of the
+detector and the extractions of the other blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.3 V, 27 C
+     - ff, 1.6 V, 70 C
+     - Limit
+   * - Supply current, CLK running, held, floating
+     - 2.49, 2.49, 2.49 nA
+     - 118 nA (worst of the three)
+     - 100 nA at tt, 1 uA at ff
+   * - OUT to VREF, VDD, VSS at 1 kHz
+     - 312, 1957, 162 MOhm
+     - in the full run
+     - at least 1 MOhm each
+
+13.2 CPU time
+~~~~~~~~~~~~~
+
+The table gives the CPU time of one run of each bench that carries the
+controller, on this machine, from the runs named in the text.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Controller
+     - Simulated
+     - CPU
+   * - tia, before the modes (B-source stand-ins, scratch)
+     - none
+     - 9 ms
+     - 48 s
+   * - tia with the controller on transistors (scratch)
+     - transistors
+     - 9 ms
+     - 550 s
+   * - ratio, one sample (scratch)
+     - transistors
+     - two operating points
+     - 110 s, 96 s of it subcircuit expansion
+   * - tia, detector gated by AUTO
+     - XSPICE
+     - 9 ms
+     - about 90 s
+   * - tia, detector running (scratch, 1 ms of it)
+     - XSPICE
+     - 1 ms
+     - 245 s
+   * - attack, first attempt
+     - d_cosim
+     - 1.08 ms, then stopped
+     - 203 s
+   * - powerdown
+     - transistors
+     - 92 us and two operating points
+     - 130 s
+   * - ctl_tran, the controller alone at ss
+     - transistors
+     - 56 clock periods
+     - 1636 to 1835 s
+
+13.3 Open points
+~~~~~~~~~~~~~~~~
+
+The modes' benches (attack, release, hold, reattack, turnon and wake) and
+their post step (pura/modes.py) are written, but they are not rows yet:
+the first attack run stopped on a timestep too small at the detector's SEL
+inverter after 1.08 ms and 203 s of CPU, which puts a 7 ms run of the front
+end with the clock running at tens of minutes. The no-re-attack sweep, the
+wake-up's first cycles on transistors and the planted faults of the reset
+switch and the start-up leg's series PMOS wait for those rows, and
+``signoff/pending`` lists each. While RST holds the detector's reset switch
+closed in the front end, det still swung by 170 mV with the full-scale tone
+in the 6 kOhm range, which is not understood yet.
+

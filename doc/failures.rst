@@ -357,3 +357,36 @@ Pclm below zero for that size, and the run stops. The long narrow sinks are
 0.96 to 1.06 of the static attack level and 0.8 to 1.25 of the release
 level, five of 30 samples fired outside them and printed no figure. The
 windows are now 0.93 to 1.09 and 0.6 to 1.6, and every sample reports.
+
+12. Modes in the front end
+--------------------------
+
+**The event model held no output at a DC solution.** The locked rows' ac,
+ratio, stab and noise benches start from an operating point, where the
+controller's d_cosim model gave SEL_LO, SEL_HI and RANGE_ACT at 0 V, so both
+ranges were open and every bench refused its figures. d_cosim initialises
+its outputs low and changes them only after time zero, and a VVP runs once
+in an ngspice process, so a transient before the operating point does not
+help. The benches that start from an operating point now take the
+controller's final netlist as ngspice's own XSPICE primitives, which hold
+their outputs at DC (pura/ctl_xspice.py), and d_cosim serves the modes'
+transients only.
+
+**The controller on transistors cost 100 s a run before any analysis.**
+With the final netlist on the kit's cells in the ratio bench, ngspice spent
+96 s in subcircuit and parameter expansion, and one ratio run with its 30
+mismatch samples took 57 min of CPU. The locked rows would not have fitted
+a CI run, so only the power-down bench keeps the transistors.
+
+**XSPICE devices cut the transient's trtol.** ngspice lowers trtol from 7 to
+1 once an XSPICE device is present, which multiplied the tia bench's
+timepoints. The logic is static in those benches, so ``.options xtrtol=7``
+in benches/ctl_logic.inc restores the analog default.
+
+**The detector slowed the tia bench thirtyfold.** Attached in the manual
+range, the detector's comparators switched on every cycle of the full-scale
+tone, and 1 ms of the tia transient took 245 s of CPU and 10,779 timepoints
+against 8.7 s and 1,008 without the detector. Its output also swung by
+170 mV while RST held its reset switch closed, which is not understood yet.
+The detector now runs only while both EN and AUTO are high, so it draws
+nothing in the manual range and the locked rows run as before.

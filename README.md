@@ -1,6 +1,6 @@
 # PURA telecoil front end
 
-PURA is a telecoil transimpedance front end for a behind-the-ear hearing-instrument IC in SKY130. The pickup coil is connected between TIN and the reference VREF, and a two-stage OTA holds TIN at a virtual ground, so the coil's current flows into a tapped string of res_high_po unit resistors. The string gives 6 kOhm or 60 kOhm of transimpedance, chosen by the static RANGE pin, and a series output resistor gives the microphone preamplifier's 50 kOhm input a source of about 4 kOhm. It runs from one zinc-air cell (1.1 to 1.6 V, 0 to 70 C). The IP is hand-written SPICE on the kit's devices and has no logic. It is delivered as a hard block: every block is drawn by its own klayout.db script, and the top cell pura is drawn whole, with a LEF abstract and a Verilog view for the integrator.
+PURA is a telecoil transimpedance front end for a behind-the-ear hearing-instrument IC in SKY130. The pickup coil is connected between TIN and the reference VREF, and a two-stage OTA holds TIN at a virtual ground, so the coil's current flows into a tapped string of res_high_po unit resistors. The string gives 6 kOhm or 60 kOhm of transimpedance, and a series output resistor gives the microphone preamplifier's 50 kOhm input a source of about 4 kOhm. It runs from one zinc-air cell (1.1 to 1.6 V, 0 to 70 C). The range is chosen by the RANGE pin, or, with AUTO high, by a detector and a clocked controller that switch to the 6 kOhm range on a strong field and back after a hold time. EN powers the block down and releases OUT. The analog blocks are hand-written SPICE on the kit's devices, and the controller is SystemVerilog hardened by the OpenROAD flow. The reference, the core and the output resistor are drawn; the detector and the controller are not drawn yet, so the top cell's layout does not hold them (section 2.3).
 
 ## 1. Block diagram
 
@@ -12,37 +12,63 @@ The OTA output (AMP) and the force gates' common node (FORCE) are separate ports
  +-----------+   |  +----------+ AMP           FORCE +---------------+      |
  | pura_bias |---+->| pura_ota |---o (joined in pura) o->| pura_range    |  SENSE  +-----------+
  +-----------+   |  |      INN |<--------+-------------| R1..R10,      |--+----->| pura_rout |--o OUT
-   IREF 2 uA     |  | INP      |         |        TIN  | C_LO, C_HI,   |  |      +-----------+
- VREF o----------+->|          |         |             | force and     |  |
-                 |  +----------+         |             | sense gates   |  |
- RANGE o---------+-----------------------|------------>|               |  |
-                 +-----------------------|-------------+---------------+--+
- TIN o-----------------------------------+---- coil (L + 2 kOhm) to VREF, pad 20 pF
+  IREF 2 uA |    |  | INP      |         |        TIN  | C_LO, C_HI,   |  |      +-----------+
+  IDET 1 uA |    |  |          |         |             | force and     |  |
+ VREF o-----|----+->|          |         |             | sense gates   |  |
+            |    |  +----------+         |             |               |  |
+            |    +-----------------------|-------------+---------------+--+
+            |                            |               ^ SEL_LO, SEL_HI  |
+            |    +----------+            |               |                 |
+            +--->| pura_det |<---------------------------|-----------------+  SENSE
+                 |  ATT REL |--------> +----------+      |
+                 +----------+<--RST----| pura_ctl |------+----------------o RANGE_ACT
+                                       +----------+
+ TIN o----------------------------+    RANGE AUTO EN CLK o
+                                  +---- coil (L + 2 kOhm) to VREF, pad 20 pF
 ```
 
-The blocks are one subcircuit a file in `spice/`.
+The blocks are one subcircuit a file in `spice/`, and the controller is `rtl/pura_ctl.sv`.
 
 | Subcircuit | Ports | Function |
 |---|---|---|
-| pura_bias | VDD VSS IREF | Beta-multiplier reference in weak inversion with a start-up leg, 2 uA into IREF |
+| pura_bias | VDD VSS IREF IDET EN | Beta-multiplier reference in weak inversion with a start-up leg, 2 uA into IREF and 1 uA into IDET; EN low turns every branch off |
 | pura_ota | VDD VSS INP INN OUT IREF | Two-stage Miller OTA, nfet_01v8_lvt input pair, res_high_po nulling resistor |
-| pura_range | VDD VSS TIN FORCE SENSE RANGE | Ten-unit string of half strips with two dummies, shunt capacitor arrays, body-tied force and sense gates and their drivers |
+| pura_range | VDD VSS TIN FORCE SENSE SEL_LO SEL_HI | Ten-unit string of half strips with two dummies, shunt capacitor arrays, body-tied force and sense gates; SEL_LO closes the 6 kOhm gates and SEL_HI the 60 kOhm gates, and both low open every gate |
 | pura_rout | SENSE OUT VSS | Series output resistor |
-| pura_core | VDD VSS VREF TIN AMP FORCE SENSE RANGE IREF | pura_ota with pura_range, the drawn core |
-| pura | VDD VSS VREF TIN OUT RANGE | Top level, AMP joined to FORCE |
+| pura_core | VDD VSS VREF TIN AMP FORCE SENSE SEL_LO SEL_HI IREF | pura_ota with pura_range, the drawn core |
+| pura_det | VDD VSS VREF SENSE IDET EN AUTO SEL RST ATT REL | Capacitive-feedback amplifier at SENSE (gain 1 or 10 with the range) and the comparators ATT (VA) and REL (VR = VA/4); runs while EN and AUTO are high |
+| pura_ctl | CLK EN AUTO RANGE ATT REL SEL_LO SEL_HI RANGE_ACT RST | Range controller: manual select from the pins, attack, counted release, detector reset; written by the flow as SPICE on the kit's cells |
+| pura | VDD VSS VREF TIN OUT RANGE AUTO EN CLK RANGE_ACT | Top level, AMP joined to FORCE |
+
+The pins of the top level are given below. Each digital input is a CMOS level at VDD.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | Zinc-air cell, 1.1 to 1.6 V |
+| VREF | input | Common-mode reference from the host, 0.6 V, and the coil's return |
+| TIN | input | Coil input, held at VREF by the loop |
+| OUT | output | Output to the preamplifier, referred to VREF |
+| RANGE | input | Manual range, low for 6 kOhm and high for 60 kOhm |
+| AUTO | input | Low: RANGE selects the range. High: the detector and the controller select it |
+| EN | input | High: the front end runs. Low: power-down, OUT released (weak pull-down on EN) |
+| CLK | input | Controller clock from the host, 32.768 kHz |
+| RANGE_ACT | output | The range in use, high for 60 kOhm |
+
+The controller's manual path is combinational from the pins (SEL_HI is EN and, with AUTO low, RANGE), so no flip-flop lies between RANGE and the gates. With AUTO high, the first ATT peak in the 60 kOhm range switches to 6 kOhm within 3 cycles of CLK, and 8192 cycles with no REL switch back. Each switch holds the detector's feedback capacitor in reset for 4 cycles, during which ATT and REL are ignored. After EN rises the controller starts in the 6 kOhm range.
 
 The hard block's views are listed below. The GDS, the LEF and the extracted netlists are built by `make gds` and the sign-off runs, and are not committed.
 
 | View | File | Made by |
 |---|---|---|
 | SPICE | spice/*.spice | written by hand |
+| Controller | build/ctl/: the flow's 6_final.odb, 6_final.gds and 6_final.v, the SPICE netlist pura_ctl.spice on the kit's cells, the XSPICE model ctl_xspice.inc and the d_cosim model ctl_cosim.vvp | `make ctl`: the OpenROAD flow under $FLOW_HOME (flow/config.mk), then pura/ctl_netlist.py and pura/ctl_xspice.py |
 | GDS | build/gds/pura.gds, with its leaves pura_core.gds, pura_bias.gds and pura_rout.gds | layout/pura.py, core.py, bias.py and rout.py |
 | LEF | build/lef/pura.lef | layout/pura.py, from its own pin boxes |
 | Verilog | verilog/pura.v | written by hand, an empty module with the pins in the subcircuit's order |
 | Extracted netlist | build/signoff/pura_top/netlists/pura.spice | `signoff run signoff/pura_top.toml` (Magic, capacitance) |
 | Model | pura/model.py | written by hand |
 
-The block is 211.44 um by 259.69 um (54 908 um2, from the bounding box of build/gds/pura.gds), inside the 0.06 mm2 that the architecture's section 11 allows. Its pins are met3 shapes on the block's edge, with TIN, VREF and OUT on the west edge, RANGE on the east edge, and VSS (met3) and VDD (met4) on the south edge. The LEF covers met1 to met4 with obstructions over the whole block except the pins, and met5 over the MIM bank, so that no grid of the integrator's crosses the virtual ground.
+The drawn top cell places the reference, the core and the output resistor, not yet the detector and the controller. It is 211.44 um by 265.63 um (56 165 um2, from the bounding box of build/gds/pura.gds). Its pins are met3 shapes on the block's edge, with TIN, VREF and OUT on the west edge, RANGE, AUTO, EN, CLK and RANGE_ACT on the east edge, and VSS (met3) and VDD (met4) on the south edge. The five mode pins stand alone on the east edge, and the core's selects and the reference's EN are not wired in the top cell, so the top's LVS and its noise row stand in `signoff/pending`. The LEF covers met1 to met4 with obstructions over the whole block except the pins, and met5 over the MIM bank.
 
 ## 2. Results
 
@@ -98,11 +124,11 @@ make check
 
 `make model` runs the model's bench at the typical corner (`CORNER=ss` for another) and prints the parameters it took, its output noise against the transistors in both ranges with both coils, and the range-ratio budget. `make datasheet` builds `doc/datasheet.md` and its plots in `doc/img/` from the last `signoff run` of every configuration and from benches that it runs itself at the typical corner (output impedance, supply rejection, overload recovery and the typical curves). It takes about three minutes and fails when a run or a figure that it needs is missing.
 
-`make check` runs the measurement tests, draws the leaves and the top cell (`make gds`: build/gds/ and build/lef/pura.lef), runs `signoff run` on every configuration in `signoff/`, then prints the open items of `signoff/pending` (none at present). `make stab RANGE=lo COIL=0.9` prints the loop gain at 1 kHz and the phase margin. `make core` draws every block and the top and runs the four drawn configurations (DRC, LVS, extraction, LEF and their rows). `make crossings` and `make mismatch` are the longer runs kept out of CI, and `make picture` redraws the pictures of the core and of the whole block.
+`make check` runs the measurement tests, runs the controller's OpenROAD flow once and writes its views (`make ctl`: build/ctl/), draws the leaves and the top cell (`make gds`: build/gds/ and build/lef/pura.lef), runs `signoff run` on every configuration in `signoff/`, then prints the open items of `signoff/pending`. `make stab RANGE=lo COIL=0.9` prints the loop gain at 1 kHz and the phase margin. `make core` draws every block and the top and runs the four drawn configurations (DRC, LVS, extraction, LEF and their rows). `make crossings`, `make mismatch` and `make ctl-transistors` (the controller alone on the kit's transistors at ss, about half an hour of CPU) are the longer runs kept out of CI, and `make picture` redraws the pictures of the core and of the whole block.
 
 The project needs the sign-off tool `signoff`, which judges every row against the locked limits at the typical, slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-It also needs ngspice, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 with venv. `make` builds a Python environment in `build/venv` with NumPy, Matplotlib, the KLayout Python module and pytest. `.ci/run` installs what is missing and runs `make check`.
+It also needs ngspice (with its XSPICE code models and the Icarus shim of d_cosim), Icarus Verilog, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT` with sky130_fd_sc_hd, GNU make and Python 3 with venv. `make` builds a Python environment in `build/venv` with NumPy, Matplotlib, the KLayout Python module and pytest. `.ci/run` installs what is missing and runs `make check`.
 
 ## 4. Files
 
@@ -111,11 +137,13 @@ The project is laid out as follows.
 | Path | Contents |
 |---|---|
 | spice/ | One subcircuit a file |
-| benches/ | ngspice decks, and fixture.inc with the supply, reference, pad and load; model/ holds the decks of the model's block simulations |
+| rtl/ | pura_ctl.sv, the range controller |
+| flow/ | The OpenROAD flow's design configuration, constraints and power grid of pura_ctl, and the script that writes its netlist with power pins |
+| benches/ | ngspice decks; fixture.inc with the supply, reference, pad and load, manual.inc with the mode pins of the manual range, the controller's three includes (ctl_logic.inc, ctl_event.inc, ctl_cells.inc) and the d_cosim wrapper ctl_cosim.v; model/ holds the decks of the model's block simulations |
 | layout/ | The klayout.db scripts core.py, bias.py and rout.py (one a drawn block), pura.py (the top cell and its LEF), and kit.py with the kit's layers and primitives that they share |
 | verilog/ | pura.v, the Verilog view of the hard block |
 | pura/ | Measurement code run as the benches' post steps (THD, noise integration, phase margin, settling, overload recovery), the model (model.py) and its bench (blocks.py), the datasheet builder, the figure reader of the make targets, and the crossings and mismatch runs |
 | signoff/ | pura.toml (the front end), pura_core.toml, pura_bias.toml, pura_rout.toml and pura_top.toml (the drawn blocks and the hard block), the locked limits, and pending |
 | crossings/ | The configuration of the crossed corners, kept out of CI |
-| tests/ | pytest tests of the measurement code, the model, the layout scripts and the datasheet builder, cases/ with their inputs, and faults/ with the planted faults |
+| tests/ | pytest tests of the measurement code, the model, the layout scripts, the controller's netlist writers and the datasheet builder, ctl/ with the controller's self-checking testbench, cases/ with their inputs, and faults/ with the planted faults |
 | doc/ | The datasheet (generated) with its plots, design review table, design notes, crossings, design failures and the layout pictures |
