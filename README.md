@@ -72,7 +72,11 @@ The drawn top cell places the reference, the core and the output resistor, not y
 
 ## 2. Results
 
-The table gives the worst figure of each locked row over the corners and conditions that the row names, from `CI=true bash .ci/run` (which runs `make check`) on a fresh clone of commit a0cbce5 with an empty HOME, 6 min 38 s on 8 cores. The datasheet (`doc/datasheet.md`) takes its minimum, typical and maximum figures from the same run. An earlier `make check` on commit bf0396b gave the same figures. Every row of the front end is simulated on extracted layouts: pura_bias, pura_core and pura_rout each from its own GDS, extracted by Magic with capacitance, joined by the top level's netlist. The run's values.csv names the configured netlists for every row and no schematic block. The startup row simulates the extracted pura_bias alone, and the model rows come from the model and its block simulations on the extracted core. Rows that are not met or not measured would stand in `signoff/pending`, which is empty.
+The tables below come from `signoff run` of each configuration on the working tree of commit COMMIT_RUN (pura.toml in 14 min of wall time on 8 cores, shared with other runs), and the closing `CI=true bash .ci/run` on a fresh clone is named in section 2.3. The front end's rows simulate pura_bias, pura_core and pura_rout from their extractions (Magic, capacitance) and pura_det from its schematic, because the detector is not drawn yet; the run's values.csv therefore says "schematic" for every row that holds the detector. The controller enters every bench as its final netlist, in one of three forms (section 2.2).
+
+### 2.1 Locked rows
+
+The table gives the worst figure of each locked row over the corners and conditions that the row names, with the detector and the controller attached, EN high, AUTO low and CLK held.
 
 | Row | Bench | Limit | Worst | Where |
 |---|---|---|---|---|
@@ -82,36 +86,65 @@ The table gives the worst figure of each locked row over the corners and conditi
 | zt_hi | ac | 58.2 to 61.8 kOhm | 59.90 kOhm | tt |
 | flatness | ac | at most 0.5 dB | 0.043 dB | ss, 60 kOhm, 0.5 H |
 | range_ratio | ratio | 19.7 to 20.3 dB | 20.063 dB | ss, 0.5 H |
-| range_ratio_mismatch | ratio, 30 samples | 19.7 to 20.3 dB at 3 sigma | 19.993 to 20.098 dB | tt, 0.5 H |
-| phase_margin | stab | at least 55 deg | 70.3 deg | ff, 6 kOhm, 0.9 H |
+| range_ratio_mismatch | ratio, 30 samples | 19.7 to 20.3 dB at 3 sigma | 20.011 to 20.097 dB | tt, 0.5 H |
+| phase_margin | stab | at least 55 deg | 69.3 deg | ff, 6 kOhm, 0.9 H |
 | noise_lo | noise | at most 8 uVrms | 3.45 uVrms | ss, 70 C, 0.5 H |
 | noise_hi | noise | at most 35 uVrms | 22.2 uVrms | ss, 70 C, 0.5 H |
 | noise_hi_stretch | noise | at most 25 uVrms (stretch) | 22.2 uVrms | ss, 70 C, 0.5 H |
 | thd | tia | at most 1% | 0.092% | ss, 6 kOhm, 0.5 H |
-| idd | tia | at most 60 uA | 47.8 uA | tt, 60 kOhm |
-| startup | startup | at most 100 us | 5.15 us | ss, 1 us ramp |
+| idd | tia | at most 60 uA | 48.9 uA | tt, 60 kOhm |
+| startup | startup | at most 100 us | 5.84 us | ss, 1 us ramp |
 | model_noise | model | at most 1 dB | 0.045 dB | tt |
 | ratio_budget | model | at most 0.3 dB | 0.107 dB | ss |
-| toggle_settle | toggle | at most 200 us (stretch) | 76 us | ss, 0.5 H, into 60 kOhm |
+| toggle_settle | toggle | at most 200 us (stretch) | 75 us at tt and ss; not measured at ff | ss, 0.5 H |
 
-Each drawn block has its own configuration of kind analog, which judges its DRC (the kit's KLayout deck and Magic's full rules), its LVS and its extraction, and runs one locked row on its own extraction. All four ended SIGNOFF PASS in the same run, with no DRC violation. The table gives their figures.
+The stretch row toggle_settle printed no figure at ff. There the controller's XSPICE outputs switch the range gates' 1 pF in about 0.13 ns, because their edges were taken into 20 fF, and the supply current's spike reverses the cell's current for an instant, which the bench's dead-reference check refuses.
 
-| Configuration | Cell | Size (um) | LVS | Wiring | Row | Planted fault |
-|---|---|---|---|---|---|---|
-| pura_core.toml | pura_core | 211.44 x 206.18 | 51 devices, 9 ports | 5 236 fF | range_ratio 20.052 to 20.063 dB | narrow_unit_one: ratio 14.7 dB |
-| pura_bias.toml | pura_bias | 153.69 x 29.01 | 24 devices, 3 ports | 548 fF | startup 5.15 us at ss | open_kick_via: no start at ss |
-| pura_rout.toml | pura_rout | 39.23 x 10.15 | 3 devices, 3 ports | 5.3 fF | zt_lo 5.953 kOhm | narrow_output_resistor: 5.537 kOhm |
-| pura_top.toml | pura | 211.44 x 259.69 | 78 devices, 6 ports | 5 854 fF | noise_hi 22.2 uVrms at ss, 70 C | open_iref_wire: LVS mismatch |
+### 2.2 The modes' rows
 
-The top's configuration also checks the LEF (six pins, each on its own net's metal, and no metal outside a PIN or OBS) and holds the block's area to 60 000 um2 as a goal. Its row runs the noise bench on the whole block extracted flat, with the wiring between the blocks. The core's MIM bank is stacked (cap_mim_m3_2 over cap_mim_m3_1) north of the device row, with TIN on the middle met4 between plates of T1 or T10. The string's arches give the 60 kOhm path ten times the wire squares of the 6 kOhm path (1681.1 against 168.1), and one extraction of the core with wire resistance, run once outside CI, reads a range ratio of 20.044 dB at tt against 20.053 dB with capacitance only (the design notes, section 6.5, give the command). The picture of the whole block, drawn from the GDS by `make picture`, is below. The core lies over a strip that holds the output resistor and the reference, with the channel and the supply rails of the top cell between and under them.
+The modes' rows are the project's own, in `signoff/pura.toml`. The detector's rows run its block bench on its schematic with the reference's schematic, the controller's rows run its testbench and read its flow's final database, and the power-down rows run the front end with the controller on the kit's transistors.
+
+| Row | Bench | Limit | Worst | Where |
+|---|---|---|---|---|
+| stress_shift | stress | within 2% | -1.34% | ss |
+| startup_en | startup_en | at most 100 us | 5.37 us | ss |
+| det_attack_100, _1k, _5k | det | 41.2 to 55.9 mV | 41.43 mV, 55.05 mV | ss 1 kHz, ff 5 kHz |
+| det_attack mismatch | det, 30 samples | 41.2 to 55.9 mV at 3 sigma | 41.67 to 51.22 mV | tt |
+| det_hysteresis | det | at least 9.54 dB | 11.51 dB | ss |
+| det_gain_lo | det | 9.7 to 10.3 | 10.04 | ff |
+| det_corner | det | at most 20 Hz | 9.89 Hz | ff |
+| det_kick | det | at most 100 uV | 5.74 uV | ff |
+| det_idd | det | at most 3 uA | 2.01 uA | tt |
+| ctl_function, ctl_function_gates | ctl_rtl, ctl_gates | no failure | 0 of 561 426 cycles | RTL and final netlist |
+| ctl_setup, ctl_hold | ctl_flow | at least 0 | 30 492 ns, 0.19 ns | ss_n40C_1v28 and ff, 5% derate |
+| ctl_route, ctl_pin_gates | ctl_flow | none | 0, 0 | final route |
+| ctl_event_model, ctl_xspice_model | ctl_event, ctl_xspice | no failure | 0, 0 | tt |
+| idd_off | powerdown | at most 100 nA | 2.55 nA | tt, CLK running, held or floating |
+| idd_off_hot | powerdown | at most 1 uA | 132 nA | ff, 1.6 V, 70 C |
+| released_vref, _vdd, _vss | released | at least 1 MOhm | 312, 185, 150 MOhm | tt, ff, ss |
+
+The automatic range benches (attack, release, hold, reattack, turnon, wake) are written with their post step, but they are not rows yet, and `signoff/pending` lists them with the planted faults that wait for them. The design notes, section 13, give the reasons and the CPU time of each kind of run.
+
+### 2.3 Drawn blocks
+
+Each drawn block has its own configuration of kind analog, which judges its DRC (the kit's KLayout deck and Magic's full rules), its LVS and its extraction, and runs one locked row on its own extraction. pura_core, pura_bias and pura_rout ended SIGNOFF PASS; pura_top ends SIGNOFF OPEN, with its LVS, its noise row and its LVS fault in `signoff/pending`, because the top cell does not place the detector and the controller yet.
+
+| Configuration | Cell | Size (um) | Wiring | Row | Planted fault |
+|---|---|---|---|---|---|
+| pura_core.toml | pura_core | 211.44 x 206.18 | 5 258 fF | range_ratio 20.052 to 20.063 dB | narrow_unit_one, caught |
+| pura_bias.toml | pura_bias | 167.45 x 34.96 | 851 fF | startup 5.84 us at ss | open_kick_via and open_foot_link, caught |
+| pura_rout.toml | pura_rout | 39.23 x 10.15 | 5.3 fF | zt_lo 5.953 kOhm | narrow_output_resistor, caught |
+| pura_top.toml | pura | 211.44 x 265.63 | | noise_hi pending | open_iref_wire pending |
+
+The top's configuration also checks the LEF (ten pins, each on its own net's metal, and no metal outside a PIN or OBS) and holds the block's area to 60 000 um2 as a goal. Its row runs the noise bench on the whole block extracted flat, once the top places every block. The core's MIM bank is stacked (cap_mim_m3_2 over cap_mim_m3_1) north of the device row, with TIN on the middle met4 between plates of T1 or T10. The string's arches give the 60 kOhm path ten times the wire squares of the 6 kOhm path (1681.1 against 168.1), and one extraction of the core with wire resistance, run once outside CI, reads a range ratio of 20.044 dB at tt against 20.053 dB with capacitance only (the design notes, section 6.5, give the command). The picture of the whole block, drawn from the GDS by `make picture`, is below. The core lies over a strip that holds the output resistor and the reference, with the channel and the supply rails of the top cell between and under them.
 
 ![pura layout](doc/img/pura.png)
 
 The model rows compare the Python model of errors and noise with the transistors. Its parameters come from block simulations at each corner on the extracted core, reached only through its ports: the OTA's gain, bandwidth and noise with AMP joined to FORCE and the loop opened at TIN (held at the test source through 1 F), and the gates' resistances with AMP left open and FORCE driven. The unit's spread comes from the kit's mismatch models. Its output noise is compared with the front end's own .noise at each corner's temperature and, at tt and ss, also at 0 and 70 C. The design notes, section 8, give the parameters and the comparison.
 
-The three planted faults of the front end were caught in the same run. With the start-up kicker's drain left off the mirror gates in the reference's layout and schematic alike (`tests/faults/no_startup_leg.patch`), the reference stays dead at ss and the startup row prints no figure. With a met1 strip left over the nulling resistor in the core's layout (`short_nulling_resistor.patch`), the phase margin falls to 0.56 deg at ff. With the OTA's mirror loads at 0.35 um in the layout and the schematic alike (`short_mirror_loads.patch`), which LVS accepts, the ratio budget reaches 0.49 dB at ff.
+The planted faults of the front end were caught in the same run. With the start-up kicker's drain left off the mirror gates in the reference's layout and schematic alike (`tests/faults/no_startup_leg.patch`), the reference stays dead at ss and the startup row prints no figure. With a met1 strip left over the nulling resistor in the core's layout (`short_nulling_resistor.patch`), the phase margin falls to 0.56 deg at ff. With the OTA's mirror loads at 0.35 um in the layout and the schematic alike (`short_mirror_loads.patch`), which LVS accepts, the ratio budget reaches 0.49 dB at ff. With the beta-multiplier pair's dummy fingers left out in the layout and the schematic alike (`no_pair_dummies.patch`), the stress row reads about +6.5% at tt. With the attack given a second synchroniser stage in the RTL (`ctl_attack_late.patch`), the controller's testbench fails.
 
-The blocks' benches were run outside CI at every crossing of supply, temperature, process and passives (the Crossings document), and the mismatch spreads of the ratio and tia benches at ss and ff are kept in the design notes, section 5. Both runs were made on the earlier core (commit 4551cb8), with pura_bias and pura_rout from their schematics, and were not repeated on the drawn hard block. No crossing missed a row there.
+The crossings and mismatch runs below predate the modes. The blocks' benches were run outside CI at every crossing of supply, temperature, process and passives (the Crossings document), and the mismatch spreads of the ratio and tia benches at ss and ff are kept in the design notes, section 5. Both runs were made on the earlier core (commit 4551cb8), with pura_bias and pura_rout from their schematics, and were not repeated on the drawn hard block. No crossing missed a row there.
 
 ## 3. Use
 
