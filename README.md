@@ -72,7 +72,7 @@ The drawn top cell places the reference, the core and the output resistor, not y
 
 ## 2. Results
 
-The tables below come from `signoff run` of each configuration on the working tree of commit COMMIT_RUN (pura.toml in 14 min of wall time on 8 cores, shared with other runs), and the closing `CI=true bash .ci/run` on a fresh clone is named in section 2.3. The front end's rows simulate pura_bias, pura_core and pura_rout from their extractions (Magic, capacitance) and pura_det from its schematic, because the detector is not drawn yet; the run's values.csv therefore says "schematic" for every row that holds the detector. The controller enters every bench as its final netlist, in one of three forms (section 2.2).
+The tables below come from `signoff run` of each configuration, pura.toml on commit 0ff8864 (14 min of wall time on 8 cores, shared with other runs) and the drawn blocks on commit 90deb2b, which holds the same circuits and benches. The front end's rows simulate pura_bias, pura_core and pura_rout from their extractions (Magic, capacitance) and pura_det from its schematic, because the detector is not drawn yet; the run's values.csv therefore says "schematic" for every row that holds the detector. The controller enters every bench as its final netlist, in one of three forms (section 2.2).
 
 ### 2.1 Locked rows
 
@@ -142,7 +142,7 @@ The top's configuration also checks the LEF (ten pins, each on its own net's met
 
 The model rows compare the Python model of errors and noise with the transistors. Its parameters come from block simulations at each corner on the extracted core, reached only through its ports: the OTA's gain, bandwidth and noise with AMP joined to FORCE and the loop opened at TIN (held at the test source through 1 F), and the gates' resistances with AMP left open and FORCE driven. The unit's spread comes from the kit's mismatch models. Its output noise is compared with the front end's own .noise at each corner's temperature and, at tt and ss, also at 0 and 70 C. The design notes, section 8, give the parameters and the comparison.
 
-The planted faults of the front end were caught in the same run. With the start-up kicker's drain left off the mirror gates in the reference's layout and schematic alike (`tests/faults/no_startup_leg.patch`), the reference stays dead at ss and the startup row prints no figure. With a met1 strip left over the nulling resistor in the core's layout (`short_nulling_resistor.patch`), the phase margin falls to 0.56 deg at ff. With the OTA's mirror loads at 0.35 um in the layout and the schematic alike (`short_mirror_loads.patch`), which LVS accepts, the ratio budget reaches 0.49 dB at ff. With the beta-multiplier pair's dummy fingers left out in the layout and the schematic alike (`no_pair_dummies.patch`), the stress row reads about +6.5% at tt. With the attack given a second synchroniser stage in the RTL (`ctl_attack_late.patch`), the controller's testbench fails.
+The planted faults of the front end were caught in the same run. With the start-up kicker's drain left off the mirror gates in the reference's layout and schematic alike (`tests/faults/no_startup_leg.patch`), the reference stays dead at ss and the startup row prints no figure. With a met1 strip left over the nulling resistor in the core's layout (`short_nulling_resistor.patch`), the phase margin falls to 0.56 deg at ff. With the OTA's mirror loads at 0.35 um in the layout and the schematic alike (`short_mirror_loads.patch`), which LVS accepts, the ratio budget reaches 0.49 dB at ff. With the beta-multiplier pair's dummy fingers left out in the layout and the schematic alike (`no_pair_dummies.patch`), the stress row fails (a hand run of the patched copy read +6.5% at tt). With the attack given a second synchroniser stage in the RTL (`ctl_attack_late.patch`), the controller's testbench fails.
 
 The crossings and mismatch runs below predate the modes. The blocks' benches were run outside CI at every crossing of supply, temperature, process and passives (the Crossings document), and the mismatch spreads of the ratio and tia benches at ss and ff are kept in the design notes, section 5. Both runs were made on the earlier core (commit 4551cb8), with pura_bias and pura_rout from their schematics, and were not repeated on the drawn hard block. No crossing missed a row there.
 
