@@ -318,10 +318,9 @@ project. The rows named here are the project's own, in ``signoff/pura.toml``.
      - A reset switch across the feedback capacitor while EN is low and for
        at least 4 cycles from each switch, a DC path bounded over corners,
        and VR at VA/3 or lower.
-     - Bench reattack (a tone at 0.9 VR released at 8 phases with the OTA's
-       offset at plus and minus 3 sigma) as the make target outside CI, and
-       its worst case as row reattack in CI. Bench det prints the
-       high-pass corner at every corner.
+     - Bench det prints the high-pass corner at every corner (row
+       det_corner). The no-re-attack case is not covered yet: bench
+       reattack is written but not run, and ``signoff/pending`` lists it.
    * - 27
      - Serious
      - EN rising with a full-scale tone and the 0.9 H coil: the coil's
@@ -329,7 +328,9 @@ project. The rows named here are the project's own, in ``signoff/pura.toml``.
        2.2 ms and a 1 ms wake-up fails at every corner.
      - Electronics within 100 us and the output within 3 ms, with EN at the
        tone's current peak, both ranges, 0.9 H and the offset at 3 sigma.
-     - Bench wake and its rows at every corner.
+     - Not covered yet: bench wake is written but not run, and
+       ``signoff/pending`` lists it. Row startup_en holds the reference's
+       start from an EN edge.
    * - 28
      - Serious
      - With EN low the start-up leg turns on and fights the power-down
@@ -339,8 +340,9 @@ project. The rows named here are the project's own, in ``signoff/pura.toml``.
        comparator outputs pulled low by EN, CLK and AUTO gated with EN at
        the controller's inputs, and a keeper on EN.
      - Bench powerdown (controller on the kit's transistors, CLK running,
-       held and floating, AUTO floating) and its rows at tt and ff. The
-       planted fault with the start-up leg's series PMOS left out.
+       held and floating, AUTO floating) and its rows idd_off (tt) and
+       idd_off_hot (ff). The planted fault with the start-up leg's series
+       PMOS left out is not built, and ``signoff/pending`` says why.
    * - 29
      - Serious
      - HOLD is 8192 cycles, 250 ms of transient on transistors, and a faster
@@ -349,8 +351,9 @@ project. The rows named here are the project's own, in ``signoff/pura.toml``.
      - CLK kept at 32.768 kHz in every bench, the hold counter started near
        its end by a bench-only input of the event-driven model, and the
        whole count proved by the RTL testbench.
-     - The RTL testbench on the RTL and on the final netlist. Benches
-       release and hold.
+     - The RTL testbench on the RTL and on the final netlist (rows
+       ctl_function and ctl_function_gates). Benches release and hold are
+       written but not run, and ``signoff/pending`` lists them.
    * - 30
      - Serious
      - 0.06 mm2 cannot hold the block with the modes.
@@ -361,7 +364,7 @@ project. The rows named here are the project's own, in ``signoff/pura.toml``.
      - Each automatic switch steps OUT by the change of the output's DC
        between the ranges.
      - The datasheet gives the step.
-     - Bench attack prints out_step_mv.
+     - Bench attack prints out_step_mv; it is not a row yet.
    * - 32
      - Minor
      - A peak above VA for 5 us of a 1 kHz sine is only microvolts over VA.
@@ -397,25 +400,30 @@ project. The rows named here are the project's own, in ``signoff/pura.toml``.
      - The manual path is combinational from the pins, and every bench that
        starts from an operating point prints RANGE_ACT and both gate drives
        and refuses its figures unless each is within 10% of its rail.
-     - The locked rows with the controller attached on transistors.
+     - The locked rows with the controller attached as XSPICE primitives of
+       its final netlist, and the gate-drive check in each of their decks.
    * - 41
      - Serious
      - The whole controller on transistors with the front end takes 25 to 35
        minutes for a 20 ms run.
      - The modes' rows run the controller's final netlist event-driven
        through d_cosim, and three short benches keep it on transistors.
-     - The table of the benches' CPU time in the design notes.
+     - The table of the benches' CPU time in the design notes, section
+       13.2. The locked rows take the final netlist as XSPICE primitives,
+       because d_cosim holds no output at a DC solution.
    * - 43
      - Serious
      - VA at ff, 1.6 V, 70 C leaves 0.3 dB for every 3-sigma term, and the
        reference's stress shift is carried by no extraction.
      - VA centred, its 3-sigma budget written before sizing, and VA's row
        held to 1.5 dB less the stress row's limit.
-     - Bench det with 30 mismatch samples and its rows. Bench stress.
+     - Bench det with 30 mismatch samples and its rows. Bench stress and
+       row stress_shift. The budget, written after sizing, does not close
+       at 3 sigma at ss and ff (design notes, section 12.1).
    * - 46
      - Minor
      - A flow run in the build and again in a bench could report another
        layout than the one placed.
      - The flow runs once, in the build, and the bench reads its final
        database.
-     - Bench flow.
+     - Bench ctl_flow and its rows.
