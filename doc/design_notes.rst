@@ -1544,25 +1544,43 @@ with the controller on transistors, with CLK running at 32.768 kHz, held low
 and left floating (100 MOhm to mid-supply), and with AUTO floating. The
 released bench drives OUT from a 1 kHz source at VREF's level and reads the
 current into VREF, VDD and VSS through their own sources, with the
-preamplifier's load taken off. The figures come from ``signoff sim
-signoff/pura.toml powerdown`` and ``released`` on the schematic of the
-detector and the extractions of the other blocks.
+preamplifier's load taken off. The figures come from ``signoff run
+signoff/pura.toml`` on commit 0ff8864, on the schematic of the detector and
+the extractions of the other blocks.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt, 1.3 V, 27 C
+     - ss, 1.1 V, 0 C
      - ff, 1.6 V, 70 C
      - Limit
-   * - Supply current, CLK running, held, floating
-     - 2.49, 2.49, 2.49 nA
-     - 118 nA (worst of the three)
+   * - Supply current, worst of CLK running, held, floating
+     - 2.55 nA
+     - not run
+     - 132 nA
      - 100 nA at tt, 1 uA at ff
-   * - OUT to VREF, VDD, VSS at 1 kHz
-     - 312, 1957, 162 MOhm
-     - in the full run
-     - at least 1 MOhm each
+   * - OUT to VREF at 1 kHz
+     - 312 MOhm
+     - 314 MOhm
+     - 361 MOhm
+     - at least 1 MOhm
+   * - OUT to VDD at 1 kHz
+     - 1957 MOhm
+     - 1633 MOhm
+     - 185 MOhm
+     - at least 1 MOhm
+   * - OUT to VSS at 1 kHz
+     - 162 MOhm
+     - 150 MOhm
+     - 396 MOhm
+     - at least 1 MOhm
+
+With the start-up leg's series PMOS left out of a copy of the reference's
+schematic, the same bench drew 48.6 nA at tt, because XMSKL still holds the
+kick node low and the leg's eight long PMOS carry the rest. The row of
+100 nA does not catch that slip.
 
 13.2 CPU time
 ~~~~~~~~~~~~~
