@@ -1607,10 +1607,10 @@ controller, on this machine, from the runs named in the text.
      - transistors
      - two operating points
      - 110 s, 96 s of it subcircuit expansion
-   * - tia, detector gated by AUTO
+   * - tia, detector gated by AUTO (wall time of one run beside another)
      - XSPICE
      - 9 ms
-     - about 90 s
+     - 124 s
    * - tia, detector running (scratch, 1 ms of it)
      - XSPICE
      - 1 ms
@@ -1619,10 +1619,10 @@ controller, on this machine, from the runs named in the text.
      - d_cosim
      - 1.08 ms, then stopped
      - 203 s
-   * - powerdown
+   * - powerdown (wall time in the sign-off run)
      - transistors
      - 92 us and two operating points
-     - 130 s
+     - 100 to 130 s
    * - ctl_tran, the controller alone at ss
      - transistors
      - 56 clock periods
