@@ -72,7 +72,7 @@ The drawn top cell places the reference, the core and the output resistor, not y
 
 ## 2. Results
 
-The tables below come from `signoff run` of each configuration, pura.toml on commit 0ff8864 (14 min of wall time on 8 cores, shared with other runs) and the drawn blocks on commit 90deb2b, which holds the same circuits and benches. The front end's rows simulate pura_bias, pura_core and pura_rout from their extractions (Magic, capacitance) and pura_det from its schematic, because the detector is not drawn yet; the run's values.csv therefore says "schematic" for every row that holds the detector. The controller enters every bench as its final netlist, in one of three forms (section 2.2).
+The tables below come from `signoff run` of each configuration, pura.toml on commit 0ff8864 (14 min of wall time on 8 cores, shared with other runs) and the drawn blocks on commit 90deb2b, which holds the same circuits and benches. The front end's rows simulate pura_bias, pura_core and pura_rout from their extractions (Magic, capacitance) and pura_det from its schematic, because the detector is not drawn yet; the run's values.csv therefore says "schematic" for every row that holds the detector. The controller enters every bench as its final netlist, in one of three forms (section 2.2). The datasheet (`doc/datasheet.md`) still comes from the run of commit a0cbce5, before the modes, and has not been rebuilt.
 
 ### 2.1 Locked rows
 
