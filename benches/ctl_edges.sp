@@ -1,4 +1,4 @@
-PURA controller edges: output transitions of pura_ctl into 20 fF
+PURA controller edges: output transitions of pura_ctl into their loads
 * ----------------------------------------------------------------------------
 * ctl_edges.sp  Output edges of the final netlist into their load
 * ----------------------------------------------------------------------------
@@ -34,8 +34,8 @@ Rrel    rel_s    rel    {rsource}
 
 * ------------------------------------------------ controller and its loads
 Xdut    clk en auto range att rel sel_lo sel range_act rst vpwr 0 pura_ctl
-Csel    sel        0  20f    $ range drivers and detector switch inputs
-Csel_lo sel_lo     0  20f    $ range drivers
+Csel    sel        0  1.2p   $ 60 kOhm gates' 128 um2 of NMOS gate, their inverter and the detector's SEL
+Csel_lo sel_lo     0  1.2p   $ 6 kOhm gates' 128 um2 of NMOS gate and their inverter
 Cact    range_act  0  20f    $ host pin
 Crst    rst        0  20f    $ detector reset switch
 
@@ -48,7 +48,7 @@ rusage all
 let low = 0.1*supply
 let high = 0.9*supply
 
-* 10 to 90% transitions into 20 fF, each measured as one interval
+* 10 to 90% transitions into each output's load, each measured as one interval
 meas tran sel_rise trig v(sel) val=$&low rise=1 targ v(sel) val=$&high rise=1
 meas tran sel_fall trig v(sel) val=$&high fall=1 targ v(sel) val=$&low fall=1
 meas tran act_rise trig v(range_act) val=$&low rise=1 targ v(range_act) val=$&high rise=1
