@@ -11,17 +11,18 @@
 * of the same run (make ctl).
 .include ../build/ctl/ctl_pins.inc
 
-* 10 to 90% edges of the final netlist's output cells into 20 fF on the kit's
-* transistors, from signoff sim signoff/pura.toml ctl_edges --corner tt, ss
-* and ff on the flow run of commit f158569. A supply under 1.2 V takes
+* 10 to 90% edges of the final netlist's output cells on the kit's
+* transistors, each into its load (about 1.2 pF of range gates on each
+* select, 20 fF on RANGE_ACT and RST), from signoff sim signoff/pura.toml
+* ctl_edges --corner tt, ss and ff on commit fa82335. A supply under 1.2 V takes
 * the ss figures, one over 1.45 V the ff figures, and the rest the tt figures.
 .param ctl_corner   = {vdd < 1.2 ? 0 : vdd > 1.45 ? 2 : 1}
-.param ctl_sel_rise = {ctl_corner == 0 ? 5.896n : ctl_corner == 1 ? 0.880n : 0.360n}
-.param ctl_sel_fall = {ctl_corner == 0 ? 0.639n : ctl_corner == 1 ? 0.192n : 0.126n}
-.param ctl_act_rise = {ctl_corner == 0 ? 5.896n : ctl_corner == 1 ? 0.880n : 0.360n}
-.param ctl_act_fall = {ctl_corner == 0 ? 0.639n : ctl_corner == 1 ? 0.192n : 0.126n}
-.param ctl_rst_rise = {ctl_corner == 0 ? 5.708n : ctl_corner == 1 ? 0.918n : 0.443n}
-.param ctl_rst_fall = {ctl_corner == 0 ? 0.652n : ctl_corner == 1 ? 0.281n : 0.175n}
+.param ctl_sel_rise = {ctl_corner == 0 ? 323.0n : ctl_corner == 1 ? 46.78n : 18.83n}
+.param ctl_sel_fall = {ctl_corner == 0 ? 13.06n : ctl_corner == 1 ? 6.184n : 3.844n}
+.param ctl_act_rise = {ctl_corner == 0 ? 5.949n : ctl_corner == 1 ? 0.870n : 0.364n}
+.param ctl_act_fall = {ctl_corner == 0 ? 0.428n : ctl_corner == 1 ? 0.141n : 0.084n}
+.param ctl_rst_rise = {ctl_corner == 0 ? 5.708n : ctl_corner == 1 ? 0.915n : 0.443n}
+.param ctl_rst_fall = {ctl_corner == 0 ? 0.644n : ctl_corner == 1 ? 0.280n : 0.175n}
 
 * ------------------------------------------------ model with the bench-only load
 * LOAD reaches no pin of pura_ctl: while it is high, a clock edge loads the

@@ -390,3 +390,11 @@ against 8.7 s and 1,008 without the detector. Its output also swung by
 170 mV while RST held its reset switch closed, which is not understood yet.
 The detector now runs only while both EN and AUTO are high, so it draws
 nothing in the manual range and the locked rows run as before.
+
+**The controller's model switched the range gates in 0.13 ns.** Its output
+edges had been measured into 20 fF, but each select drives about 1.2 pF of
+range gates, so at ff the toggle bench saw a spike that reversed the cell's
+current for an instant and refused its figure as a dead reference. The
+edges are now measured into each output's load (select rise 47 ns at tt,
+323 ns at ss), and the toggle settles in 4 us at ff.
+

@@ -96,9 +96,9 @@ The table gives the worst figure of each locked row over the corners and conditi
 | startup | startup | at most 100 us | 5.84 us | ss, 1 us ramp |
 | model_noise | model | at most 1 dB | 0.045 dB | tt |
 | ratio_budget | model | at most 0.3 dB | 0.107 dB | ss |
-| toggle_settle | toggle | at most 200 us (stretch) | 75 us at tt and ss; not measured at ff | ss, 0.5 H |
+| toggle_settle | toggle | at most 200 us (stretch) | 75 us | ss, 0.5 H |
 
-The stretch row toggle_settle printed no figure at ff. There the controller's XSPICE outputs switch the range gates' 1 pF in about 0.13 ns, because their edges were taken into 20 fF, and the supply current's spike reverses the cell's current for an instant, which the bench's dead-reference check refuses.
+In that run the stretch row toggle_settle printed no figure at ff, because the controller's model then switched each select's 1.2 pF of range gates in 0.13 ns, its edge having been taken into 20 fF, and the cell current's spike tripped the bench's dead-reference check. The model's edges are now taken into each output's load, and `signoff sim signoff/pura.toml toggle --corner ff` on commit COMMIT_TOGGLE gives 4 us at ff.
 
 ### 2.2 The modes' rows
 
