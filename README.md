@@ -98,7 +98,7 @@ The table gives the worst figure of each locked row over the corners and conditi
 | ratio_budget | model | at most 0.3 dB | 0.107 dB | ss |
 | toggle_settle | toggle | at most 200 us (stretch) | 75 us | ss, 0.5 H |
 
-In that run the stretch row toggle_settle printed no figure at ff, because the controller's model then switched each select's 1.2 pF of range gates in 0.13 ns, its edge having been taken into 20 fF, and the cell current's spike tripped the bench's dead-reference check. The model's edges are now taken into each output's load, and `signoff sim signoff/pura.toml toggle --corner ff` on commit COMMIT_TOGGLE gives 4 us at ff.
+In that run the stretch row toggle_settle printed no figure at ff, because the controller's model then switched each select's 1.2 pF of range gates in 0.13 ns, its edge having been taken into 20 fF, and the cell current's spike tripped the bench's dead-reference check. The model's edges are now taken into each output's load, and `signoff sim signoff/pura.toml toggle --corner ff` on commit 170d824 gives 4 us at ff.
 
 ### 2.2 The modes' rows
 
