@@ -32,6 +32,8 @@ Xdut    vdd 0 vref tin out range auto en clk range_act pura
 .save v(out) v(vref) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell) v(vdd) v(clk) v(ctl_load) v(auto) v(en)
 
 .control
+set wr_singlescale
+set wr_vecnames
 run
 wrdata modes.dat v(out) v(vref) v(xdut.sel_hi) v(xdut.att) v(xdut.rel) i(vcell) v(vdd) v(clk) v(ctl_load) v(auto) v(en)
 .endc

@@ -1615,10 +1615,14 @@ controller, on this machine, from the runs named in the text.
      - XSPICE
      - 1 ms
      - 245 s
-   * - attack, first attempt
+   * - attack, first run (detector running from the start)
      - d_cosim
      - 1.08 ms, then stopped
      - 203 s
+   * - attack, detector gated by AUTO, edges into the gates' load
+     - d_cosim
+     - 7 ms
+     - 234 s
    * - powerdown (wall time in the sign-off run)
      - transistors
      - 92 us and two operating points
@@ -1632,10 +1636,15 @@ controller, on this machine, from the runs named in the text.
 ~~~~~~~~~~~~~~~~
 
 The modes' benches (attack, release, hold, reattack, turnon and wake) and
-their post step (pura/modes.py) are written, but they are not rows yet:
-the first attack run stopped on a timestep too small at the detector's SEL
-inverter after 1.08 ms and 203 s of CPU, which puts a 7 ms run of the front
-end with the clock running at tens of minutes. The no-re-attack sweep, the
+their post step (pura/modes.py) are written, but they are not rows yet.
+The first attack run stopped on a timestep too small at the detector's SEL
+inverter after 1.08 ms and 203 s of CPU. With the detector gated by AUTO and
+the controller's edges taken into the gates' load, the whole 7 ms ran in
+234 s at tt (``signoff sim signoff/pura.toml attack --corner tt`` on commit
+65ab9d0 with the decks' wrdata headers added), but it attacked at 1.00 ms,
+when AUTO's rise woke the detector, and not on the tone's step at 4 ms
+(design failures, section 12). Rows at every corner for the six benches
+would also lengthen CI past its 20 minutes. The no-re-attack sweep, the
 wake-up's first cycles on transistors and the planted faults of the reset
 switch and the start-up leg's series PMOS wait for those rows, and
 ``signoff/pending`` lists each. While RST holds the detector's reset switch

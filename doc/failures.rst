@@ -398,3 +398,13 @@ current for an instant and refused its figure as a dead reference. The
 edges are now measured into each output's load (select rise 47 ns at tt,
 323 ns at ss), and the toggle settles in 4 us at ff.
 
+**AUTO's rise woke the detector into a false attack.** The detector now
+runs only while EN and AUTO are high, and the attack bench, which hands the
+60 kOhm range to the controller by raising AUTO at 1 ms with a tone at 0.7
+VA, saw ATT at 1.00 ms and a switch to 6 kOhm 2.7 cycles later, three
+milliseconds before the tone's step over VA. The controller asserts the
+detector's reset after EN rises and after each switch, not after AUTO
+rises, so the detector's start-up transient reached the attack capture.
+The fix, not made yet, is to treat AUTO's synchronised rise as a switch:
+reset the detector for 4 cycles and ignore ATT and REL meanwhile.
+
