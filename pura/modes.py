@@ -62,12 +62,12 @@ class Run:
         return crossings(self.time, signal, self.rail / 2, rising, start)
 
 
-def attack(run, step):
-    """Cycles from the first attack peak after the tone's step to the switch into 6 kOhm, and
-    the step of the output's DC level across the switch."""
-    peaks = run.edges(run.attack, True, step)
+def attack(run, start):
+    """Cycles from the first attack peak after start (the controller's hand-over by AUTO) to the
+    switch into 6 kOhm, and the step of the output's DC level across the switch."""
+    peaks = run.edges(run.attack, True, start)
     if not peaks:
-        raise MeasurementError(f"{run.path.name}: no attack peak after the step at {step * 1e3:.4g} ms")
+        raise MeasurementError(f"{run.path.name}: no attack peak after {start * 1e3:.4g} ms")
     switches = run.edges(run.select, False, peaks[0])
     if not switches:
         raise MeasurementError(f"{run.path.name}: the range did not switch after the peak at {peaks[0] * 1e3:.4g} ms")
