@@ -8,7 +8,7 @@
 * point take the controller this way.
 .include ../build/ctl/ctl_xspice.inc
 
-* ngspice cuts trtol from 7 to 1 once XSPICE devices are present, which made
-* the tia transient several times slower. The logic is static in these
-* benches, so the analog steps are held to the default.
+* ngspice cuts trtol from 7 to 1 once XSPICE devices are present. The logic
+* is static in these benches, so the analog steps keep the default with
+* which the locked rows were judged before the controller was attached.
 .options xtrtol=7

@@ -379,9 +379,10 @@ mismatch samples took 57 min of CPU. The locked rows would not have fitted
 a CI run, so only the power-down bench keeps the transistors.
 
 **XSPICE devices cut the transient's trtol.** ngspice lowers trtol from 7 to
-1 once an XSPICE device is present, which multiplied the tia bench's
-timepoints. The logic is static in those benches, so ``.options xtrtol=7``
-in benches/ctl_logic.inc restores the analog default.
+1 once an XSPICE device is present, so attaching the controller changed the
+analog time steps of every transient row. The logic is static in those
+benches, so ``.options xtrtol=7`` in benches/ctl_logic.inc keeps the analog
+default with which the rows were judged before.
 
 **The detector slowed the tia bench thirtyfold.** Attached in the manual
 range, the detector's comparators switched on every cycle of the full-scale
