@@ -1088,7 +1088,7 @@ Hold margin              0.1 ns
 
 The figures below come from ``make ctl`` and ``signoff sim
 signoff/pura.toml ctl_flow`` (``python3 -m pura.flow``, which reads the
-run's 6_final.odb and 6_final.spef through OpenROAD) on commit CTL_COMMIT.
+run's 6_final.odb and 6_final.spef through OpenROAD) on commit 17cbb1d.
 
 =========================  =============================================
 Figure                     Value
@@ -1100,7 +1100,7 @@ Cell area                  1 356 um2
 Die                        68.09 um by 68.09 um (4 636 um2)
 Cells                      132 with devices, 46 taps, 322 fills
 Flip-flops                 26 (23 dfrtp_1, 3 dfstp_1)
-Run time                   142 s on 2 cores (108 s of steps)
+Run time                   164 s on 2 cores (124 s of steps)
 =========================  =============================================
 
 The CLK and AUTO pins each reach one nand2_1 with EN, and the flow bench
@@ -1138,7 +1138,7 @@ CLK held low and high            SEL and RANGE_ACT follow RANGE, AUTO and EN wit
 Always                           RANGE_ACT equals SEL 50 ns after any change
 ===============================  ==========================================================
 
-The runs on commit CTL_COMMIT gave the figures below.
+The runs on commit 17cbb1d gave the figures below.
 
 ===========================  =========  ==========  ========
 Run                          Cycles     Failures    Time
@@ -1196,3 +1196,74 @@ CLK    EN      AUTO    RANGE   ATT     REL
 =====  ======  ======  ======  ======  ======
 7.9 f  23.0 f  3.4 f   10.0 f  4.0 f   3.5 f
 =====  ======  ======  ======  ======  ======
+
+11.5 Event model
+~~~~~~~~~~~~~~~~
+
+``benches/ctl_event.inc`` defines ``pura_ctl_event`` with the pins of
+pura_ctl, for the front end's benches, and ``pura_ctl_event_load`` with the
+bench-only LOAD pin. The final netlist runs in Icarus through d_cosim
+(``simulation = "ivlng"``), compiled by ``make ctl`` with the kit's
+functional cell models and a unit delay of 1 ns a cell, behind
+``benches/ctl_cosim.v``, which has one input and one output vector. Each
+input is an adc_bridge at half of VPWR with the pin's capacitance, and each
+output a dac_bridge ramp scaled to VPWR. The ramps are the 10 to 90% edges of
+the output cells into 20 fF on the kit's transistors, from ``signoff sim
+signoff/pura.toml ctl_edges`` at each corner on the flow run of commit
+f158569 (the netlist of every later run is the same), with each input
+switched in 1 ns through 1 kOhm. The table gives them in ns.
+
+======  ========  ========  ========  ========  ========  ========
+Corner  SEL rise  SEL fall  ACT rise  ACT fall  RST rise  RST fall
+======  ========  ========  ========  ========  ========  ========
+tt      0.880     0.192     0.880     0.192     0.918     0.281
+ss      5.896     0.639     5.896     0.639     5.708     0.652
+ff      0.360     0.126     0.360     0.126     0.443     0.175
+======  ========  ========  ========  ========  ========  ========
+
+``benches/ctl_event.sp`` drives the model through 1 kOhm from the host's
+sources, with CLK at 32.768 kHz, over 70 cycles: EN rising, a load of the
+counter and its release, a 5 us ATT and its attack, a REL that restarts a
+loaded count, AUTO falling and RANGE rising. It compares the ten switches
+with the edges at which the RTL makes them and prints ``failures``. On
+commit 17cbb1d at tt (``signoff sim signoff/pura.toml ctl_event --corner
+tt``) every switch came within 100 ns after its edge, failures = 0, and
+ngspice took 1.6 s for 2.14 ms (2.4 s of CPU for the whole command).
+
+11.6 Netlist on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/ctl_tran.sp`` runs the final netlist alone on the kit's
+transistors with CLK at 32.768 kHz for 56 cycles. EN's release, RANGE
+in manual mode, AUTO rising, a 5 us ATT and its attack, a REL that restarts a
+loaded count, and a second load with the count's last 16 cycles and its
+release each exercise their synchroniser or path. The bench compares 13
+switches with the edges at which the RTL makes them, checks that AUTO
+rising leaves SEL high, and prints ``failures`` and the supply current
+while the counter counts (edges 35 to 49). Its row, ctl_transistors, is
+held at ss, 1.1 V, 0 C. The figures below come from ``signoff sim
+signoff/pura.toml ctl_tran --corner CORNER`` on commit TRAN_COMMIT, with the
+project's reltol of 1e-4 and a chgtol of 1e-16 C (section 10 of the design
+failures gives the reason); the CPU time is that of the whole command.
+
+======================  ========  ==================  ========
+Corner                  Failures  Current, counting   CPU
+======================  ========  ==================  ========
+ss, 1.1 V, 0 C          0         11.9 nA             847 s
+tt, 1.3 V, 27 C         TT_FAIL   TT_IDD              TT_CPU
+ff, 1.6 V, 70 C         FF_FAIL   FF_IDD              FF_CPU
+======================  ========  ==================  ========
+
+The current holds the 26 flip-flops' clock, the counting logic and the
+leakage of 132 cells, against the 0.5 uA that the architecture allows the
+controller. One attack and release on transistors with the front end would
+cost far more, which is why the modes' rows use the event model.
+
+11.7 Not run
+~~~~~~~~~~~~
+
+A whole ``signoff run`` was not run on this branch, because the front end's
+benches wait for the top level to take the modes. The flow's GDS has had no
+KLayout or Magic DRC and no LVS yet; those come with the drawn top. The
+power-down current and the wake-up's first cycles with the controller on
+transistors are benches of the modes, not run here.
