@@ -13,8 +13,8 @@
 
 * 10 to 90% edges of the final netlist's output cells into 20 fF on the kit's
 * transistors, from signoff sim signoff/pura.toml ctl_edges --corner tt, ss
-* and ff on the flow run of commit f158569. A supply under 1.2 V takes
-* the ss figures, one over 1.45 V the ff figures, and the rest the tt figures.
+* and ff with the deck and netlist of commit 17cbb1d. A supply under 1.2 V
+* takes the ss figures, one over 1.45 V the ff figures, and the rest tt's.
 .param ctl_corner   = {vdd < 1.2 ? 0 : vdd > 1.45 ? 2 : 1}
 .param ctl_sel_rise = {ctl_corner == 0 ? 5.896n : ctl_corner == 1 ? 0.880n : 0.360n}
 .param ctl_sel_fall = {ctl_corner == 0 ? 0.639n : ctl_corner == 1 ? 0.192n : 0.126n}

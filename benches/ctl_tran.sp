@@ -8,11 +8,6 @@ PURA controller on transistors: synchronisers, attack and the count's end
 .include ../build/ctl/pura_ctl.spice
 .include ../build/ctl/ctl_preload.inc
 
-* ngspice leaves a charge under chgtol (10 fC by default) without a
-* truncation check, which is more than a latch node of these cells holds; at
-* that default a clock edge at tt and ff flipped latches that no logic can.
-.options chgtol=1e-16
-
 * Rising edge k of CLK comes at (k + 0.5) periods.
 .param period=30.517578u
 .param edge=5n

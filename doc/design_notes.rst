@@ -1138,18 +1138,20 @@ CLK held low and high            SEL and RANGE_ACT follow RANGE, AUTO and EN wit
 Always                           RANGE_ACT equals SEL 50 ns after any change
 ===============================  ==========================================================
 
-The runs on commit 17cbb1d gave the figures below.
+The runs of ``signoff sim signoff/pura.toml ctl_rtl`` and ``ctl_gates`` on
+commit 054020c gave the figures below, the last in a copy of that commit
+with the planted fault applied; each time is that of the whole command.
 
 ===========================  =========  ==========  ========
-Run                          Cycles     Failures    Time
+Run                          Cycles     Failures    CPU
 ===========================  =========  ==========  ========
-RTL                          561 426    0           7.8 s
-Final netlist, unit delays   561 426    0           16.7 s
-RTL with ctl_attack_late     561 426    135         8 s
+RTL                          561 426    0           9.8 s
+Final netlist, unit delays   561 426    0           19.3 s
+RTL with ctl_attack_late     561 490    135         8.0 s
 ===========================  =========  ==========  ========
 
-Six mutants of the RTL, each made by hand in a copy and run once on the
-same commit, failed as the table shows.
+Six mutants of the RTL, each made by hand in a copy of commit 17cbb1d and
+run once, failed as the table shows.
 
 ====================================  ========
 Mutant                                Failures
@@ -1161,9 +1163,9 @@ REL through one synchroniser stage    6
 RST of 3 cycles                       363
 ATT sampled without its capture       258
 ====================================  ========
- The planted fault ``tests/faults/ctl_attack_late.patch``
-gives the attack a second synchroniser stage, and the row ctl_function
-catches it.
+
+The planted fault ``tests/faults/ctl_attack_late.patch`` gives the attack a
+second synchroniser stage, and the row ctl_function catches it.
 
 11.4 Netlist for simulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1209,9 +1211,9 @@ functional cell models and a unit delay of 1 ns a cell, behind
 input is an adc_bridge at half of VPWR with the pin's capacitance, and each
 output a dac_bridge ramp scaled to VPWR. The ramps are the 10 to 90% edges of
 the output cells into 20 fF on the kit's transistors, from ``signoff sim
-signoff/pura.toml ctl_edges`` at each corner on the flow run of commit
-f158569 (the netlist of every later run is the same), with each input
-switched in 1 ns through 1 kOhm. The table gives them in ns.
+signoff/pura.toml ctl_edges`` at each corner with the deck and netlist of
+commit 17cbb1d, each input switched in 1 ns through 1 kOhm. The table gives
+them in ns.
 
 ======  ========  ========  ========  ========  ========  ========
 Corner  SEL rise  SEL fall  ACT rise  ACT fall  RST rise  RST fall
@@ -1241,29 +1243,47 @@ release each exercise their synchroniser or path. The bench compares 13
 switches with the edges at which the RTL makes them, checks that AUTO
 rising leaves SEL high, and prints ``failures`` and the supply current
 while the counter counts (edges 35 to 49). Its row, ctl_transistors, is
-held at ss, 1.1 V, 0 C. The figures below come from ``signoff sim
-signoff/pura.toml ctl_tran --corner CORNER`` on commit TRAN_COMMIT, with the
-project's reltol of 1e-4 and a chgtol of 1e-16 C (section 10 of the design
-failures gives the reason); the CPU time is that of the whole command.
+held at ss, 1.1 V, 0 C. The runs below are ``signoff sim signoff/pura.toml
+ctl_tran --corner CORNER`` with the deck of commit 17cbb1d (the project's
+reltol of 1e-4) unless the table names another setting; the CPU time is that
+of the whole command.
 
-======================  ========  ==================  ========
-Corner                  Failures  Current, counting   CPU
-======================  ========  ==================  ========
-ss, 1.1 V, 0 C          0         11.9 nA             847 s
-tt, 1.3 V, 27 C         TT_FAIL   TT_IDD              TT_CPU
-ff, 1.6 V, 70 C         FF_FAIL   FF_IDD              FF_CPU
-======================  ========  ==================  ========
+=======================  =======================  ========  ========  ========
+Corner                   Setting                  Failures  Current   CPU
+=======================  =======================  ========  ========  ========
+ss, 1.1 V, 0 C           reltol 1e-4              0         11.9 nA   847 s
+ss, 1.1 V, 0 C           reltol 1e-5              0         12.0 nA   1 835 s
+ss, 1.1 V, 0 C           chgtol 1e-16 C           0         12.0 nA   2 565 s
+ss, 1.1 V, 0 C           reltol 1e-3              5         not read  473 s
+tt, 1.3 V, 27 C          reltol 1e-4              6         14.6 nA   806 s
+ff, 1.6 V, 70 C          reltol 1e-4              11        19.9 nA   660 s
+ff, 1.6 V, 70 C          reltol 1e-5              7         23.4 nA   1 636 s
+ff, 1.6 V, 70 C          chgtol 1e-16 C           7         24.1 nA   2 159 s
+=======================  =======================  ========  ========  ========
 
-The current holds the 26 flip-flops' clock, the counting logic and the
-leakage of 132 cells, against the 0.5 uA that the architecture allows the
-controller. One attack and release on transistors with the front end would
-cost far more, which is why the modes' rows use the event model.
+At ss the final netlist makes every switch at the RTL's edge, within
+100 ns. At tt and ff it does not, and the failures move with the
+integration setting: after EN, RST fell one edge early in one ff run and
+one edge late in another, and three runs lost RST at the attack while SEL
+fell at the right edge. A saved run at ff showed a synchroniser's output
+rising while CLK fell and the flip-flop's own clock pin still stood high,
+which no latch does. The supply dips by at most 22 mV at an edge, the flow's
+hold slack is 0.20 ns at the faster ff_n40C_1v95 Liberty, and the final
+netlist passes the whole testbench on the kit's cell models. The
+disagreement is therefore taken to lie in the integration of the cells'
+latch nodes, but it is not resolved, and no row rests on tt or ff.
+
+The current holds the clock of the 26 flip-flops, the counting logic and
+the leakage of 132 cells, against the 0.5 uA that the architecture allows
+the controller. A clocked run on transistors costs about 15 minutes of CPU
+for 56 cycles at ss, so the modes' rows use the event model.
 
 11.7 Not run
 ~~~~~~~~~~~~
 
 A whole ``signoff run`` was not run on this branch, because the front end's
-benches wait for the top level to take the modes. The flow's GDS has had no
+benches wait for the top level to take the modes. In such a run the row
+ctl_transistors alone costs about 15 minutes of CPU. The flow's GDS has had no
 KLayout or Magic DRC and no LVS yet; those come with the drawn top. The
 power-down current and the wake-up's first cycles with the controller on
 transistors are benches of the modes, not run here.

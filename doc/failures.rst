@@ -264,15 +264,12 @@ corner, where the clock tree's latency is longest. The constraints now carry
 the same derate, so the flow repairs against it (0.20 ns at the fast
 corner, 1.86 ns at the slow).
 
-**The transistor bench flipped latches.** On the kit's transistors the
-final netlist at times changed a flip-flop's output while its clock pin
-was steady: at ff a synchroniser's output rose as CLK fell, so the count
-after EN ran two steps in one edge, and later runs at tt and ff missed RST at
-an attack. A tighter reltol only moved the failures (1e-3 failed at ss,
-1e-4 at tt and ff, 1e-5 once at ff). ngspice checks the truncation error of
-a charge only above chgtol, 10 fC by default, which is more than a latch
-node of these cells holds. With chgtol at 1e-16 C and the project's reltol
-of 1e-4 the same runs counted exactly.
+**The transistor bench flipped latches.** With a reltol of 1e-3 the final
+netlist at ss missed a count after EN and flipped two synchroniser
+flip-flops that no logic could flip. At the project's reltol of 1e-4 the
+same netlist at ss counts exactly, so the bench keeps 1e-4. At tt and ff the
+disagreement remains at every tolerance tried; the design notes, section
+11.6, give the runs.
 
 **Output edges read in steps of 0.1 ns.** The 10 to 90% times were taken as
 the difference of two crossings near 200 us, which ngspice's measures hold
