@@ -84,7 +84,7 @@ module pura_ctl_tb;
             end
         join_none
 
-    // ------------------------------------------------ helpers
+    // ------------------------------------------------ stimulus and checks
     task automatic wait_edge(input int number);
         while (edges < number) @(posedge CLK);
     endtask
