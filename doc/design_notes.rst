@@ -1197,7 +1197,7 @@ Hold margin              0.1 ns
 
 The figures below come from ``make ctl`` and ``signoff sim
 signoff/pura.toml ctl_flow`` (``python3 -m pura.flow``, which reads the
-run's 6_final.odb and 6_final.spef through OpenROAD) on commit CTL_COMMIT.
+run's 6_final.odb and 6_final.spef through OpenROAD) on commit 17cbb1d.
 
 =========================  =============================================
 Figure                     Value
@@ -1209,7 +1209,7 @@ Cell area                  1 356 um2
 Die                        68.09 um by 68.09 um (4 636 um2)
 Cells                      132 with devices, 46 taps, 322 fills
 Flip-flops                 26 (23 dfrtp_1, 3 dfstp_1)
-Run time                   142 s on 2 cores (108 s of steps)
+Run time                   164 s on 2 cores (124 s of steps)
 =========================  =============================================
 
 The CLK and AUTO pins each reach one nand2_1 with EN, and the flow bench
@@ -1247,18 +1247,20 @@ CLK held low and high            SEL and RANGE_ACT follow RANGE, AUTO and EN wit
 Always                           RANGE_ACT equals SEL 50 ns after any change
 ===============================  ==========================================================
 
-The runs on commit CTL_COMMIT gave the figures below.
+The runs of ``signoff sim signoff/pura.toml ctl_rtl`` and ``ctl_gates`` on
+commit 054020c gave the figures below, the last in a copy of that commit
+with the planted fault applied; each time is that of the whole command.
 
 ===========================  =========  ==========  ========
-Run                          Cycles     Failures    Time
+Run                          Cycles     Failures    CPU
 ===========================  =========  ==========  ========
-RTL                          561 426    0           7.8 s
-Final netlist, unit delays   561 426    0           16.7 s
-RTL with ctl_attack_late     561 426    135         8 s
+RTL                          561 426    0           9.8 s
+Final netlist, unit delays   561 426    0           19.3 s
+RTL with ctl_attack_late     561 490    135         8.0 s
 ===========================  =========  ==========  ========
 
-Six mutants of the RTL, each made by hand in a copy and run once on the
-same commit, failed as the table shows.
+Six mutants of the RTL, each made by hand in a copy of commit 17cbb1d and
+run once, failed as the table shows.
 
 ====================================  ========
 Mutant                                Failures
@@ -1270,9 +1272,9 @@ REL through one synchroniser stage    6
 RST of 3 cycles                       363
 ATT sampled without its capture       258
 ====================================  ========
- The planted fault ``tests/faults/ctl_attack_late.patch``
-gives the attack a second synchroniser stage, and the row ctl_function
-catches it.
+
+The planted fault ``tests/faults/ctl_attack_late.patch`` gives the attack a
+second synchroniser stage, and the row ctl_function catches it.
 
 11.4 Netlist for simulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1305,6 +1307,96 @@ CLK    EN      AUTO    RANGE   ATT     REL
 =====  ======  ======  ======  ======  ======
 7.9 f  23.0 f  3.4 f   10.0 f  4.0 f   3.5 f
 =====  ======  ======  ======  ======  ======
+
+11.5 Event model
+~~~~~~~~~~~~~~~~
+
+``benches/ctl_event.inc`` defines ``pura_ctl`` for the modes' benches,
+whose LOAD is the global node ctl_load, and ``pura_ctl_event_load`` with the
+bench-only LOAD pin. The final netlist runs in Icarus through d_cosim
+(``simulation = "ivlng"``), compiled by ``make ctl`` with the kit's
+functional cell models and a unit delay of 1 ns a cell, behind
+``benches/ctl_cosim.v``, which has one input and one output vector. Each
+input is an adc_bridge at half of VPWR with the pin's capacitance, and each
+output a dac_bridge ramp scaled to VPWR. The ramps first were the 10 to
+90% edges of the output cells into 20 fF on the kit's transistors, from
+``signoff sim signoff/pura.toml ctl_edges`` at each corner with the deck and
+netlist of commit 17cbb1d, each input switched in 1 ns through 1 kOhm. The
+table gives them in ns. The selects' edges were then taken again into the
+range gates' load of about 1.2 pF (commit fa82335): SEL rises in 46.8, 323
+and 18.8 ns and falls in 6.2, 13.1 and 3.8 ns at tt, ss and ff, and
+benches/ctl_event.inc holds those figures.
+
+======  ========  ========  ========  ========  ========  ========
+Corner  SEL rise  SEL fall  ACT rise  ACT fall  RST rise  RST fall
+======  ========  ========  ========  ========  ========  ========
+tt      0.880     0.192     0.880     0.192     0.918     0.281
+ss      5.896     0.639     5.896     0.639     5.708     0.652
+ff      0.360     0.126     0.360     0.126     0.443     0.175
+======  ========  ========  ========  ========  ========  ========
+
+``benches/ctl_event.sp`` drives the model through 1 kOhm from the host's
+sources, with CLK at 32.768 kHz, over 70 cycles: EN rising, a load of the
+counter and its release, a 5 us ATT and its attack, a REL that restarts a
+loaded count, AUTO falling and RANGE rising. It compares the ten switches
+with the edges at which the RTL makes them and prints ``failures``. On
+commit 17cbb1d at tt (``signoff sim signoff/pura.toml ctl_event --corner
+tt``) every switch came within 100 ns after its edge, failures = 0, and
+ngspice took 1.6 s for 2.14 ms (2.4 s of CPU for the whole command).
+
+11.6 Netlist on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/ctl_tran.sp`` runs the final netlist alone on the kit's
+transistors with CLK at 32.768 kHz for 56 cycles. EN's release, RANGE
+in manual mode, AUTO rising, a 5 us ATT and its attack, a REL that restarts a
+loaded count, and a second load with the count's last 16 cycles and its
+release each exercise their synchroniser or path. The bench compares 13
+switches with the edges at which the RTL makes them, checks that AUTO
+rising leaves SEL high, and prints ``failures`` and the supply current
+while the counter counts (edges 35 to 49). Its row, ctl_transistors, is
+held at ss, 1.1 V, 0 C, and runs by ``make ctl-transistors`` outside CI.
+The runs below are ``signoff sim signoff/pura.toml
+ctl_tran --corner CORNER`` with the deck of commit 17cbb1d (the project's
+reltol of 1e-4) unless the table names another setting; the CPU time is that
+of the whole command.
+
+=======================  =======================  ========  ========  ========
+Corner                   Setting                  Failures  Current   CPU
+=======================  =======================  ========  ========  ========
+ss, 1.1 V, 0 C           reltol 1e-4              0         11.9 nA   847 s
+ss, 1.1 V, 0 C           reltol 1e-5              0         12.0 nA   1 835 s
+ss, 1.1 V, 0 C           chgtol 1e-16 C           0         12.0 nA   2 565 s
+ss, 1.1 V, 0 C           reltol 1e-3              5         not read  473 s
+tt, 1.3 V, 27 C          reltol 1e-4              6         14.6 nA   806 s
+ff, 1.6 V, 70 C          reltol 1e-4              11        19.9 nA   660 s
+ff, 1.6 V, 70 C          reltol 1e-5              7         23.4 nA   1 636 s
+ff, 1.6 V, 70 C          chgtol 1e-16 C           7         24.1 nA   2 159 s
+=======================  =======================  ========  ========  ========
+
+At ss the final netlist makes every switch at the RTL's edge, within
+100 ns. At tt and ff it does not, and the failures move with the
+integration setting: after EN, RST fell one edge early in one ff run and
+one edge late in another, and three runs lost RST at the attack while SEL
+fell at the right edge. A saved run at ff showed a synchroniser's output
+rising while CLK fell and the flip-flop's own clock pin still stood high,
+which no latch does. The supply dips by at most 22 mV at an edge, the flow's
+hold slack is 0.20 ns at the faster ff_n40C_1v95 Liberty, and the final
+netlist passes the whole testbench on the kit's cell models. The
+disagreement is therefore taken to lie in the integration of the cells'
+latch nodes, but it is not resolved, and no row rests on tt or ff.
+
+The current holds the clock of the 26 flip-flops, the counting logic and
+the leakage of 132 cells, against the 0.5 uA that the architecture allows
+the controller. A clocked run on transistors costs about 15 minutes of CPU
+for 56 cycles at ss, so the modes' rows use the event model.
+
+11.7 Not run
+~~~~~~~~~~~~
+
+The flow's GDS has had no KLayout or Magic DRC and no LVS yet; those come
+with the drawn top. The wake-up's first cycles with the controller on
+transistors are not run, and section 13 gives the power-down current.
 
 12. Detector
 ------------

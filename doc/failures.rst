@@ -292,10 +292,12 @@ corner, where the clock tree's latency is longest. The constraints now carry
 the same derate, so the flow repairs against it (0.20 ns at the fast
 corner, 1.86 ns at the slow).
 
-**The transistor bench lost clock edges.** With reltol 1e-3 the final
-netlist at ss missed a count after EN and flipped the state of two
-synchroniser flip-flops that no logic could flip, while the same netlist at
-the project's reltol of 1e-4 counted correctly. The bench keeps 1e-4.
+**The transistor bench flipped latches.** With a reltol of 1e-3 the final
+netlist at ss missed a count after EN and flipped two synchroniser
+flip-flops that no logic could flip. At the project's reltol of 1e-4 the
+same netlist at ss counts exactly, so the bench keeps 1e-4. At tt and ff the
+disagreement remains at every tolerance tried; the design notes, section
+11.6, give the runs.
 
 **Output edges read in steps of 0.1 ns.** The 10 to 90% times were taken as
 the difference of two crossings near 200 us, which ngspice's measures hold
