@@ -147,7 +147,9 @@ def measure(folder, kind):
     if kind == "release":
         return release(run, load_edge(run), REMAINING)
     if kind == "hold":
-        return hold(run, first_rise(run, "v(auto)") if run.select[0] > run.rail / 2 else load_edge(run))
+        # The 6 kOhm case loads the counter; the 60 kOhm case hands over by AUTO
+        loads = run.edges(column(run.table, "v(ctl_load)", run.path.name), True)
+        return hold(run, load_edge(run) if loads else first_rise(run, "v(auto)"))
     if kind == "reattack":
         return reattack(run, load_edge(run))
     if kind == "turnon":

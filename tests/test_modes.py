@@ -133,3 +133,17 @@ def test_load_edge_is_the_clock_edge_under_load(tmp_path):
     assert modes.load_edge(run) == pytest.approx(1.0e-3, abs=1e-7)
     with pytest.raises(MeasurementError, match="never rises"):
         modes.first_rise(run, "v(ctl_load)", 1.3e-3)
+
+
+def test_hold_starts_at_the_load_or_at_the_hand_over(run_dir):
+    base = {"time": TIME, "v(out)": np.full_like(TIME, 0.6), "v(vref)": np.full_like(TIME, 0.6),
+            "v(xdut.att)": level([]), "v(xdut.rel)": level([]), "i(vcell)": np.full_like(TIME, -45e-6),
+            "v(vdd)": np.full_like(TIME, RAIL), "v(clk)": level([0.5e-3, 0.6e-3, 1.0e-3, 1.1e-3])}
+    # 6 kOhm: a switch before the load is not counted, one after it is
+    write_table(run_dir / "modes.dat", base | {"v(xdut.sel_hi)": level([0.2e-3, 3e-3]), "v(ctl_load)": level([0.9e-3, 1.2e-3]),
+                                               "v(auto)": np.full_like(TIME, RAIL)})
+    assert modes.measure(run_dir, "hold")["switches"] == 1.0
+    # 60 kOhm, selected from power-down, no load: counted from AUTO's rise
+    write_table(run_dir / "modes.dat", base | {"v(xdut.sel_hi)": level([0.2e-3, 4e-3]), "v(ctl_load)": level([]),
+                                               "v(auto)": level([1e-3])})
+    assert modes.measure(run_dir, "hold")["switches"] == 1.0
