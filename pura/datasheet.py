@@ -205,10 +205,24 @@ PINS = {
     "OUT":   ("output", "Output to the preamplifier, referred to VREF"),
     "RANGE": ("input",  "Manual range select, low for 6 kOhm and high for 60 kOhm"),
     "AUTO":  ("input",  "Low: RANGE selects the range. High: the detector and controller select it"),
-    "EN":    ("input",  "High: the front end runs. Low: power-down, OUT released (weak pull-down)"),
+    "EN":    ("input",  "High: the front end runs. Low: power-down (weak pull-down). OUT is released while it "
+                        "stays near VREF (the released rows hold it at VREF's level); near either rail, "
+                        "junctions in the sense path conduct and OUT is not released"),
     "CLK":   ("input",  "Controller clock from the host, 32.768 kHz"),
     "RANGE_ACT": ("output", "Range in use, high for 60 kOhm"),
 }
+
+# ------------------------------------------------ the block of the run
+# The committed datasheet comes from the sign-off run of commit a0cbce5, the
+# block before power-down and automatic ranging, and its head says so. The
+# note is written for a run of that commit alone: a datasheet built from a
+# run of the current block describes that block and needs none.
+OLD_BLOCK = (
+    "a0cbce5",
+    "This datasheet describes the six-pin block of commit a0cbce5, which had no EN, AUTO, CLK or RANGE_ACT pin, "
+    "and gives that block's figures; the README's pin table (section 1) gives the pins of the current block, whose "
+    "EN must be driven high for it to run, and the current top cell's LVS is open (signoff/pending).",
+)
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -951,6 +965,12 @@ def range_name(range_hi):
     return "60 kOhm range" if range_hi else "6 kOhm range"
 
 
+def block_note(facts):
+    """The head note of a datasheet built from the run of the block before the modes."""
+    commit, text = OLD_BLOCK
+    return [text, ""] if facts["run_commit"] == commit else []
+
+
 def description(facts):
     return [
         "## 1. Description",
@@ -1317,8 +1337,8 @@ def faults_section(facts):
 
 
 def sections(facts):
-    return (description(facts) + pins(facts) + conditions(facts) + characteristics(facts) + curves(facts)
-            + model_section(facts) + layout_section(facts) + views_section(facts) + corners_section(facts)
+    return (block_note(facts) + description(facts) + pins(facts) + conditions(facts) + characteristics(facts)
+            + curves(facts) + model_section(facts) + layout_section(facts) + views_section(facts) + corners_section(facts)
             + faults_section(facts))
 
 

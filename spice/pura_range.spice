@@ -45,7 +45,7 @@ XC_HI2  T10  TIN  sky130_fd_pr__cap_mim_m3_2  w=28.72  l=28.72  m=6     $ 10 pF 
 * ------------------------------------------------ select inverters
 * SEL_LO closes the 6 kOhm gates and SEL_HI the 60 kOhm gates. Each select
 * drives its NMOS directly and its PMOS through an inverter, so with both
-* selects low (power-down) every gate is open and OUT is released.
+* selects low (power-down) every gate is open.
 Xsel_lo_p  lo_p  SEL_LO  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1    nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ long L holds leakage to nA at ff, 70 C
 Xsel_lo_n  lo_p  SEL_LO  VSS  VSS  sky130_fd_pr__nfet_01v8      w=1  l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ standard Vt, pull-down near the pull-up
 Xsel_hi_p  hi_p  SEL_HI  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1    nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ as the 6 kOhm inverter

@@ -4,6 +4,7 @@
 
 import hashlib
 import json
+import re
 import subprocess
 from pathlib import Path
 
@@ -215,6 +216,25 @@ def test_header_names_the_command():
     assert "datasheet.md" in lines[1]
     assert lines[5:7] == ["# PURA telecoil front end", ""]
     assert text.endswith("PURA senses a coil.\n")
+
+
+def test_note_only_for_the_run_of_the_block_before_the_modes():
+    commit, text = datasheet.OLD_BLOCK
+    assert datasheet.block_note({"run_commit": commit}) == [text, ""]
+    assert datasheet.block_note({"run_commit": "1234567"}) == []
+
+
+def test_committed_datasheet_carries_the_note_of_its_run():
+    text = (datasheet.ROOT / datasheet.DOC).read_text()
+    runs = re.findall(r"made on commit ([0-9a-f]{7,40})\.", text)
+    assert len(runs) == 1
+    commit, note = datasheet.OLD_BLOCK
+    lines = text.splitlines()
+    title = lines.index("# PURA telecoil front end")
+    if runs[0] == commit:
+        assert lines[title + 1:title + 4] == ["", note, ""]
+    else:
+        assert note not in text
 
 
 def test_table_columns_line_up():

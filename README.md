@@ -1,6 +1,6 @@
 # PURA telecoil front end
 
-PURA is a telecoil transimpedance front end for a behind-the-ear hearing-instrument IC in SKY130. The pickup coil is connected between TIN and the reference VREF, and a two-stage OTA holds TIN at a virtual ground, so the coil's current flows into a tapped string of res_high_po unit resistors. The string gives 6 kOhm or 60 kOhm of transimpedance, and a series output resistor gives the microphone preamplifier's 50 kOhm input a source of about 4 kOhm. It runs from one zinc-air cell (1.1 to 1.6 V, 0 to 70 C). The range is chosen by the RANGE pin, or, with AUTO high, by a detector and a clocked controller that switch to the 6 kOhm range on a strong field and back after a hold time. EN powers the block down and releases OUT. The analog blocks are hand-written SPICE on the kit's devices, and the controller is SystemVerilog hardened by the OpenROAD flow. The reference, the core and the output resistor are drawn; the detector and the controller are not drawn yet, so the top cell's layout does not hold them (section 2.3).
+PURA is a telecoil transimpedance front end for a behind-the-ear hearing-instrument IC in SKY130. The pickup coil is connected between TIN and the reference VREF, and a two-stage OTA holds TIN at a virtual ground, so the coil's current flows into a tapped string of res_high_po unit resistors. The string gives 6 kOhm or 60 kOhm of transimpedance, and a series output resistor gives the microphone preamplifier's 50 kOhm input a source of about 4 kOhm. It runs from one zinc-air cell (1.1 to 1.6 V, 0 to 70 C). The range is chosen by the RANGE pin, or, with AUTO high, by a detector and a clocked controller that switch to the 6 kOhm range on a strong field and back after a hold time. EN powers the block down and releases OUT near VREF. The analog blocks are hand-written SPICE on the kit's devices, and the controller is SystemVerilog hardened by the OpenROAD flow. The reference, the core and the output resistor are drawn; the detector and the controller are not drawn yet, so the top cell's layout does not hold them (section 2.3).
 
 ## 1. Block diagram
 
@@ -50,7 +50,7 @@ The pins of the top level are given below. Each digital input is a CMOS level at
 | OUT | output | Output to the preamplifier, referred to VREF |
 | RANGE | input | Manual range, low for 6 kOhm and high for 60 kOhm |
 | AUTO | input | Low: RANGE selects the range. High: the detector and the controller select it |
-| EN | input | High: the front end runs. Low: power-down, OUT released (weak pull-down on EN) |
+| EN | input | High: the front end runs. Low: power-down (weak pull-down on EN). OUT is released while it stays near VREF (the released rows hold it at VREF's level); near either rail, junctions in the sense path conduct and OUT is not released. |
 | CLK | input | Controller clock from the host, 32.768 kHz |
 | RANGE_ACT | output | The range in use, high for 60 kOhm |
 
@@ -122,6 +122,8 @@ The modes' rows are the project's own, in `signoff/pura.toml`. The detector's ro
 | idd_off | powerdown | at most 100 nA | 2.55 nA | tt, CLK running, held or floating |
 | idd_off_hot | powerdown | at most 1 uA | 132 nA | ff, 1.6 V, 70 C |
 | released_vref, _vdd, _vss | released | at least 1 MOhm | 312, 185, 150 MOhm | tt, ff, ss |
+
+The released rows hold OUT at VREF's level. OUT is released only while it stays near VREF, as the pin table's EN row in section 1 says.
 
 The automatic range benches (attack, release, hold, reattack, turnon, wake) are written with their post step, but they are not rows yet, and `signoff/pending` lists them with the planted faults that wait for them. The design notes, section 13, give the reasons and the CPU time of each kind of run.
 

@@ -5,6 +5,8 @@
 
 # PURA telecoil front end
 
+This datasheet describes the six-pin block of commit a0cbce5, which had no EN, AUTO, CLK or RANGE_ACT pin, and gives that block's figures; the README's pin table (section 1) gives the pins of the current block, whose EN must be driven high for it to run, and the current top cell's LVS is open (signoff/pending).
+
 ## 1. Description
 
 PURA turns the current of a telecoil pickup into a voltage for the microphone preamplifier of a behind-the-ear hearing-instrument IC in SKY130. A two-stage OTA holds the coil's input at VREF, so the coil's current flows into a tapped string of res_high_po units, and the static RANGE pin selects 6 kOhm or 60 kOhm of transimpedance. A series resistor gives the preamplifier's 50 kOhm input a source of about 4 kOhm. The block runs from one zinc-air cell, is built from the kit's devices as hand-written SPICE, and contains no logic.
