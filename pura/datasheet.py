@@ -214,9 +214,10 @@ PINS = {
 
 # ------------------------------------------------ the block of the run
 # The committed datasheet comes from the sign-off run of commit a0cbce5, the
-# block before power-down and automatic ranging, and its head says so. The
-# note is written for a run of that commit alone: a datasheet built from a
-# run of the current block describes that block and needs none.
+# block before power-down and automatic ranging, and its head says so. This
+# builder now refuses that run (its circuit files and pins are not the
+# tree's), so the note is kept here only so that the committed file and its
+# builder agree; a datasheet built from a run of the current block gets none.
 OLD_BLOCK = (
     "a0cbce5",
     "This datasheet describes the six-pin block of commit a0cbce5, which had no EN, AUTO, CLK or RANGE_ACT pin, "
@@ -1338,8 +1339,8 @@ def faults_section(facts):
 
 def sections(facts):
     return (block_note(facts) + description(facts) + pins(facts) + conditions(facts) + characteristics(facts)
-            + curves(facts) + model_section(facts) + layout_section(facts) + views_section(facts) + corners_section(facts)
-            + faults_section(facts))
+            + curves(facts) + model_section(facts) + layout_section(facts) + views_section(facts)
+            + corners_section(facts) + faults_section(facts))
 
 
 # ------------------------------------------------ build
