@@ -40,13 +40,15 @@ datasheet: gds
 	$(PYTHON) -m pura.datasheet
 
 # ------------------------------------------------ drawn blocks
-DRAWN := pura_core pura_bias pura_rout pura_top
+DRAWN := pura_core pura_bias pura_rout pura_det pura_top
 
 gds: venv ctl
 	@mkdir -p build/gds build/lef
 	$(PYTHON) layout/core.py build/gds/pura_core.gds
 	$(PYTHON) layout/bias.py build/gds/pura_bias.gds
 	$(PYTHON) layout/rout.py build/gds/pura_rout.gds
+	$(PYTHON) layout/det.py build/gds/pura_det.gds
+	cp $(CTL_RUN)/6_final.gds build/gds/pura_ctl.gds
 	$(PYTHON) layout/pura.py build/gds/pura.gds --lef build/lef/pura.lef
 
 # ------------------------------------------------ controller
@@ -61,7 +63,7 @@ CTL_FLOW  := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefi
 
 ctl: build/ctl/ctl_cosim.vvp build/ctl/ctl_xspice.inc
 
-$(CTL_RUN)/6_final.odb: rtl/pura_ctl.sv flow/config.mk flow/constraint.sdc flow/pdn.tcl
+$(CTL_RUN)/6_final.odb: rtl/pura_ctl.sv flow/config.mk flow/constraint.sdc flow/pdn.tcl flow/io.tcl
 	rm -rf build/ctl
 	@mkdir -p build/ctl
 	@echo "== OpenROAD flow of pura_ctl, log in build/ctl/flow.log"
@@ -89,6 +91,7 @@ core: gds
 picture: gds
 	@mkdir -p doc/img
 	$(PYTHON) layout/core.py build/gds/pura_core.gds --png doc/img/pura_core.png
+	cp $(CTL_RUN)/6_final.gds build/gds/pura_ctl.gds
 	$(PYTHON) layout/pura.py build/gds/pura.gds --lef build/lef/pura.lef --png doc/img/pura.png
 
 # ------------------------------------------------ runs outside CI

@@ -427,3 +427,10 @@ project. The rows named here are the project's own, in ``signoff/pura.toml``.
      - The flow runs once, in the build, and the bench reads its final
        database.
      - Bench ctl_flow and its rows.
+   * - 47
+     - Serious
+     - The drawn top cell held no detector or controller, so its mode pins
+       reached nothing and the block never started.
+     - Both placed and every net wired.
+     - LVS of pura_top, and bench top_zt's rows range_ratio and flatness on
+       the flat extraction.

@@ -244,6 +244,33 @@ their whole length while the riser's met4 began at the stub's middle, so 135
 cuts stood outside met4 (m4.3_a, and Magic's met4.3). The cuts are now drawn
 in the stub's outer half only, under the riser.
 
+**The drawn block did not run.** The top cell placed the reference, the
+core and the output resistor only, while the top schematic also held the
+detector and the controller. In the flat extraction EN, RANGE, AUTO, CLK and
+RANGE_ACT touched nothing but wiring capacitance, so nothing drove the
+reference's EN or the core's selects, the reference never started and RANGE
+changed nothing. The front end's rows ran the schematic top over the
+extracted leaves and passed, and the top's configuration read only the noise
+row, which stood in ``signoff/pending`` with the top's LVS. Bench top_zt now
+reads the range ratio and the flatness of the whole block on its flat
+extraction. On the old top cell it refused every run at tt, ss and ff,
+because the supply current (3.89 uA at tt, 0.033 uA at ss and 4.95 uA at
+ff, 0.5 H) showed the reference in its zero-current state. The top now
+places the detector and the controller's final GDS and wires every net of
+the schematic, and LVS matches.
+
+**The detector's first drawing was 405 um tall.** Its nets left each row
+pair in a channel of met2 tracks and ran on met1 trunks in a 13 um column
+on the west edge, the 80 replica fingers took 18 rows and XMN0 15, so the
+cell was 70.00 um by 405.35 um. Redrawn with the long devices as stacked
+diffusions under shared gates and the nets on met2 and met3 over the rows,
+it is 92.23 um by 174.60 um.
+
+**A tie into a pin.** The via stack that ties the controller's tap ring to
+the VSS lane first lay over the SEL_HI pin's met2 stub, so LVS found SEL_HI
+shorted to VSS. The lane now sits between two of the flow's pins, and the
+script refuses a pin under the tie.
+
 **A module named like the package.** The tests imported layout/pura.py as
 ``pura``, which the measurement package already holds once any other test
 has run, so the top's tests failed in the whole suite and passed alone. The
@@ -411,3 +438,14 @@ rises, so the detector's start-up transient reached the attack capture.
 The fix, not made yet, is to treat AUTO's synchronised rise as a switch:
 reset the detector for 4 cycles and ignore ATT and REL meanwhile.
 
+
+**End dummies on the detector's stacks moved an attack row under its
+limit.** A drawing of the detector with a dummy at each end of the replica
+stacks, the reference chains and the IDET sink stacks (19 dummy devices,
+95.01 um wide) passed its own configuration, but the same dummies in the
+schematic moved the front end's det_attack_100 at ss from 41.52 mV to
+41.19 mV, under its 41.2 mV. Leaving out the replica and XMA7 dummies alone
+brought it back to 41.51 mV, and the static threshold moved between 41.62
+and 42.00 mV with the same changes, so these rows sit within one step of
+the bench's resolution of their limit. The drawing without those dummies
+is kept, and ``signoff/pending`` lists them.

@@ -10,6 +10,7 @@ export PLATFORM      = sky130hd
 export VERILOG_FILES = $(CTL_ROOT)/rtl/pura_ctl.sv
 export SDC_FILE      = $(CTL_ROOT)/flow/constraint.sdc
 export PDN_TCL       = $(CTL_ROOT)/flow/pdn.tcl
+export IO_CONSTRAINTS = $(CTL_ROOT)/flow/io.tcl
 
 # ------------------------------------------------ corners
 # Synthesis maps onto the slowest Liberty; the placed design is repaired at
@@ -26,6 +27,7 @@ export CORE_MARGIN           = 5
 export PLACE_DENSITY         = 0.55
 export MAX_ROUTING_LAYER     = met3
 export MIN_CLK_ROUTING_LAYER = met2
+export PLACE_PINS_ARGS       = -min_distance 3
 
 # ------------------------------------------------ clock tree
 # Twenty-six flip-flops at 32.768 kHz need one small buffer, not a tree of

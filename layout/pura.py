@@ -2,15 +2,15 @@
 # pura.py  Top cell of the PURA hard block and its abstract
 # ----------------------------------------------------------------------------
 import argparse
+import math
 import os
 
 import klayout.db as db
 
 from kit import cuts, layer, new_layout, picture, rect, snap, write
 
-LEAVES  = ("pura_core", "pura_bias", "pura_rout")
+LEAVES  = ("pura_core", "pura_bias", "pura_rout", "pura_det", "pura_ctl")
 PORTS   = ("VDD", "VSS", "VREF", "TIN", "OUT", "RANGE", "AUTO", "EN", "CLK", "RANGE_ACT")
-MODE_PINS = ("RANGE", "AUTO", "EN", "CLK", "RANGE_ACT")
 
 # pin directions and uses, in the subcircuit's order
 PINS = {
@@ -35,12 +35,43 @@ STUB        = 2.0             # met3 past a pad's edge, holding the via3 array
 CHANNEL_GAP = 1.5             # strip top to the first track, last track to the core's stubs
 SPACE       = 0.4             # met3 and met4 of two nets, the core's own pad gap
 DROP        = 2.0             # supply riser from its track to its rail, east of the strip
+SITE        = (0.46, 2.72)    # standard-cell placement grid of the block's outline
 
 # Tracks of the channel between the strip and the core, from the strip upwards.
 # A core pad's riser covers every track above its own, so a core net whose pad
 # lies over a leaf's pad of another net must take the higher track.
-CHANNEL = ("SENSE", "IREF", "VDD", "VSS")
+CHANNEL = ("EN", "IDET", "SENSE", "IREF", "VDD", "VSS")
 SUPPLIES = {"VSS": (0.0, 2.5), "VDD": (3.5, 6.0)}     # met3 rails along the south edge
+
+# met4 lanes between the core and the detector, from the core eastwards,
+# clear of the capm.11 spacing to the core's MIM bank
+LANE_OFFSET = 2.0
+LANE        = 0.6
+LANE_PITCH  = 1.2
+LANES       = ("SEL_LO", "SEL_HI", "EN", "VREF", "IDET", "SENSE")
+
+# The supply lanes run from the rails straight up to the south side of the
+# controller's ring, so the controller overhangs them.
+SUPPLY_LANES = ("VSS", "VDD")
+SUPPLY_WIDTH = 1.6
+SUPPLY_PITCH = 2.4
+RING_REACH   = 5.5        # controller's west edge to the VSS lane, between two pins
+
+# VREF crosses the core just above its south edge, under the core's own met3
+VREF_WIRE   = (8.9, 9.9)      # above the core's south edge
+
+# Digital channel under the controller, met3, from the controller downwards.
+# The detector's port SEL is the net SEL_HI.
+DIGITAL       = ("SEL_LO", "SEL_HI", "RST", "ATT", "REL", "EN", "AUTO", "RANGE", "CLK", "RANGE_ACT")
+DIGITAL_TRACK = 0.8
+DIGITAL_PITCH = 1.8
+DETECTOR_NET  = {"SEL": "SEL_HI"}
+EAST_PINS     = ("RANGE", "AUTO", "EN", "CLK", "RANGE_ACT")
+CTL_SUPPLY    = {"VPWR": "VDD", "VGND": "VSS"}
+
+# substrate taps around the controller, tied to VSS where its lane crosses them
+RING_GAP     = 0.5
+RING_WIDTH   = 0.5
 
 
 # ============================================================================
@@ -63,17 +94,18 @@ def load_leaves(layout, folder):
     return {leaf: layout.cell(leaf) for leaf in LEAVES}
 
 
-def ports(cell):
-    """{port: DBox} of a leaf's met3 pin shapes, named by the met3 labels on them."""
+def ports(cell, metals=("met3",)):
+    """{port: DBox} of a leaf's pin shapes, named by the labels on them."""
     layout = cell.layout()
-    pins = [shape.dbox for shape in cell.shapes(layer(layout, "met3_pin")).each()]
     found = {}
-    for shape in cell.shapes(layer(layout, "met3_label")).each():
-        text = shape.dtext
-        where = [pin for pin in pins if pin.contains(db.DPoint(text.x, text.y))]
-        if len(where) != 1:
-            raise ValueError(f"{cell.name}: label {text.string} sits on {len(where)} met3 pins")
-        found[text.string] = where[0]
+    for metal in metals:
+        pins = [shape.dbox for shape in cell.shapes(layer(layout, metal + "_pin")).each()]
+        for shape in cell.shapes(layer(layout, metal + "_label")).each():
+            text = shape.dtext
+            where = [pin for pin in pins if pin.contains(db.DPoint(text.x, text.y))]
+            if len(where) != 1:
+                raise ValueError(f"{cell.name}: label {text.string} sits on {len(where)} {metal} pins")
+            found[text.string] = where[0]
     return found
 
 
@@ -88,12 +120,12 @@ class Top:
         self.cell = layout.create_cell("pura")
         self.drawn = {"met3": [], "met4": []}
 
-    def place(self, leaf, x, y):
+    def place(self, leaf, x, y, metals=("met3",)):
         """Leaf with its bounding box's lower left corner at (x, y); returns its ports."""
         outline = leaf.dbbox()
         move = db.DTrans(db.DVector(x - outline.left, y - outline.bottom))
         self.cell.insert(db.DCellInstArray(leaf.cell_index(), move))
-        return {net: move * pad for net, pad in ports(leaf).items()}, move * outline
+        return {net: move * pad for net, pad in ports(leaf, metals).items()}, move * outline
 
     def metal(self, name, net, x1, y1, x2, y2):
         shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
@@ -142,8 +174,31 @@ def draw_top(layout, leaves):
                for k, net in enumerate(CHANNEL)}
     core_y = snap(track_y[CHANNEL[-1]][1] + CHANNEL_GAP + STUB)
     core, core_box = top.place(leaves["pura_core"], 0.0, core_y)
-    width = snap(max(core_box.right, bias_box.right))
-    height = core_box.top
+    core_right = core_box.right
+
+    # ------------------------------------------------ detector east of the core's lanes
+    lane_x = {net: snap(core_right + LANE_OFFSET + k * LANE_PITCH) for k, net in enumerate(LANES)}
+    first_supply = lane_x[LANES[-1]] + LANE + SUPPLY_PITCH - SUPPLY_WIDTH
+    supply_x = {net: snap(first_supply + k * SUPPLY_PITCH) for k, net in enumerate(SUPPLY_LANES)}
+    det_x = snap(supply_x[SUPPLY_LANES[-1]] + SUPPLY_WIDTH + CHANNEL_GAP)
+    det, det_box = top.place(leaves["pura_det"], det_x, STRIP_Y)
+    det = {DETECTOR_NET.get(net, net): pad for net, pad in det.items()}
+
+    # ------------------------------------------------ controller in the north-east corner
+    ctl_cell = leaves["pura_ctl"]
+    ctl_size = ctl_cell.dbbox()
+    digital_height = len(DIGITAL) * DIGITAL_PITCH + 2 * CHANNEL_GAP
+    ctl_x = snap(supply_x["VSS"] - RING_REACH)
+    ctl_y = snap(max(core_box.top - ctl_size.height(), det_box.top + STUB + digital_height))
+    ctl, ctl_box = top.place(ctl_cell, ctl_x, ctl_y, metals=("met2", "met3"))
+    for pin, net in CTL_SUPPLY.items():
+        ctl[net] = ctl.pop(pin)
+
+    # outline on the standard-cell grid
+    ring = ctl_box.enlarged(RING_GAP + RING_WIDTH, RING_GAP + RING_WIDTH)
+    width = math.ceil((max(ctl_box.right, det_box.right) + 2 * CHANNEL_GAP) / SITE[0] - 1e-6) * SITE[0]
+    height = math.ceil(ring.top / SITE[1] - 1e-6) * SITE[1]
+    width, height = snap(width), snap(height)
 
     # ------------------------------------------------ AMP joined to FORCE under the core
     amp, force = core["AMP"], core["FORCE"]
@@ -152,49 +207,123 @@ def draw_top(layout, leaves):
     # ------------------------------------------------ supply rails and drops from the leaves
     for net, (y1, y2) in SUPPLIES.items():
         top.metal("met3", net, 0.0, y1, width, y2)
-    for pads in (bias, rout):
+    for pads in (bias, rout, det):
         for net in SUPPLIES:
             if net in pads:
                 top.riser(net, pads[net], SUPPLIES[net][0], up=False)
                 top.via3(pads[net].left, SUPPLIES[net][0], pads[net].right, SUPPLIES[net][1])
 
     # ------------------------------------------------ channel
-    sources = {"IREF": bias["IREF"], "SENSE": rout["SENSE"]}
-    drop_x = {"VSS": snap(width - 12.0), "VDD": snap(width - 9.0)}
+    # EN, IDET and SENSE run on to their lanes east of the core.
+    sources = {"IREF": bias["IREF"], "SENSE": rout["SENSE"], "IDET": bias["IDET"], "EN": bias["EN"]}
+    drop_x = {"VSS": snap(core_right - 12.0), "VDD": snap(core_right - 9.0)}
     for net in CHANNEL:
         y1, y2 = track_y[net]
-        pad = core[net]
-        top.riser(net, pad, y1, up=False)
-        top.via3(pad.left, y1, pad.right, y2)
-        if net in sources:
-            leaf_pad = sources[net]
-            top.riser(net, leaf_pad, y2, up=True)
-            top.via3(leaf_pad.left, y1, leaf_pad.right, y2)
-            x1, x2 = min(leaf_pad.left, pad.left), max(leaf_pad.right, pad.right)
-        else:
+        x1, x2 = [], []
+        # core pads drop onto their track, the strip's pads rise to it
+        for pads, reach, up in ((core, y1, False), (sources, y2, True)):
+            if net in pads:
+                pad = pads[net]
+                top.riser(net, pad, reach, up=up)
+                top.via3(pad.left, y1, pad.right, y2)
+                x1.append(pad.left)
+                x2.append(pad.right)
+        if net in drop_x:
             x = drop_x[net]
             rail = SUPPLIES[net]
             top.metal("met4", net, x, rail[0], x + DROP, y2)
             top.via3(x, rail[0], x + DROP, rail[1])
             top.via3(x, y1, x + DROP, y2)
-            x1, x2 = min(x, pad.left), max(x + DROP, pad.right)
-        top.metal("met3", net, x1, y1, x2, y2)
+            x1.append(x)
+            x2.append(x + DROP)
+        if net in lane_x:
+            x2.append(lane_x[net] + LANE)
+        top.metal("met3", net, min(x1), y1, max(x2), y2)
+
+    # ------------------------------------------------ VREF under the core's south edge
+    vref = core["VREF"]
+    wire = (snap(core_y + VREF_WIRE[0]), snap(core_y + VREF_WIRE[1]))
+    top.metal("met3", "VREF", vref.left, wire[0], vref.right, vref.bottom + 0.5)
+    top.metal("met3", "VREF", vref.left, wire[0], lane_x["VREF"] + LANE, wire[1])
+
+    # ------------------------------------------------ lanes between the core and the detector
+    # Each lane meets its wire's end and, for the detector's inputs, a met3
+    # stub over to the detector's pad.
+    ends = {net: [] for net in LANES}
+    for net in ("EN", "IDET", "SENSE"):
+        ends[net].append(track_y[net])
+    ends["VREF"].append(wire)
+    for net in ("SEL_LO", "SEL_HI"):
+        pad = core[net]
+        top.metal("met3", net, pad.left, pad.bottom, lane_x[net] + LANE, pad.top)
+        ends[net].append((pad.bottom, pad.top))
+    for net in ("VREF", "IDET", "SENSE"):
+        pad = det[net]
+        top.metal("met3", net, lane_x[net], pad.bottom, pad.right, pad.top)
+        ends[net].append((pad.bottom, pad.top))
+
+    # ------------------------------------------------ digital channel under the controller
+    digital_top = snap(ctl_y - CHANNEL_GAP)
+    digital_y = {net: (snap(digital_top - k * DIGITAL_PITCH - DIGITAL_TRACK), snap(digital_top - k * DIGITAL_PITCH))
+                 for k, net in enumerate(DIGITAL)}
+    for net in ("SEL_LO", "SEL_HI", "EN"):
+        ends[net].append(digital_y[net])
+    for net, spans in ends.items():
+        x = lane_x[net]
+        low, high = min(y1 for y1, y2 in spans), max(y2 for y1, y2 in spans)
+        top.metal("met4", net, x, low, x + LANE, high)
+        for y1, y2 in merged(spans):
+            top.via3(x, y1, x + LANE, y2)
+
+    for net in DIGITAL:
+        y1, y2 = digital_y[net]
+        xs = []
+        if net in ctl:
+            pin = ctl[net]
+            centre = pin.center().x
+            rect(top.cell, "met2", centre - 0.07, y1 + 0.2, centre + 0.07, pin.top)
+            rect(top.cell, "met2", centre - 0.2, (y1 + y2) / 2 - 0.2, centre + 0.2, (y1 + y2) / 2 + 0.2)
+            cuts(top.cell, "via2", centre - 0.2, (y1 + y2) / 2 - 0.2, centre + 0.2, (y1 + y2) / 2 + 0.2)
+            xs += [centre - 0.2, centre + 0.2]
+        if net in det:
+            pad = det[net]
+            top.riser(net, pad, y2, up=True)
+            top.via3(pad.left, y1, pad.right, y2)
+            xs += [pad.left, pad.right]
+        if net in lane_x:
+            xs += [lane_x[net]]
+        if net in EAST_PINS:
+            xs += [width]
+            top.pin(net, "met3", db.DBox(snap(width - 2.0), y1, width, y2))
+        top.metal("met3", net, min(xs), y1, max(xs), y2)
+
+    # ------------------------------------------------ controller supplies
+    for net, x in supply_x.items():
+        stripe = ctl[net]
+        top.metal("met4", net, x, 0.0, x + SUPPLY_WIDTH, stripe.top)
+        top.via3(x, SUPPLIES[net][0], x + SUPPLY_WIDTH, SUPPLIES[net][1])
+        top.via3(x, stripe.bottom, x + SUPPLY_WIDTH, stripe.top)
+
+    # ------------------------------------------------ substrate ring around the controller
+    tap_ring(top.cell, ring, RING_WIDTH)
+    x = supply_x["VSS"]
+    foot = (x, ring.bottom, x + SUPPLY_WIDTH, ring.bottom + RING_WIDTH)
+    for net in DIGITAL:
+        if x - SPACE < ctl[net].center().x < x + SUPPLY_WIDTH + SPACE:
+            raise ValueError(f"the ring's tie to VSS runs into the controller's pin {net}")
+    for metal, cut in (("met2", "via"), ("met3", "via2"), (None, "via3")):
+        if metal:
+            rect(top.cell, metal, *foot)
+        cuts(top.cell, cut, *foot)
 
     # ------------------------------------------------ pins on the block's edge
     for net in ("TIN", "VREF"):
         top.pin(net, "met3", core[net])
     top.pin("OUT", "met3", rout["OUT"])
-    # The detector and the controller are not placed yet, so the mode pins
-    # stand alone on the east edge and the core's selects stay unwired.
-    for index, net in enumerate(MODE_PINS):
-        y = snap(core_y + 20.0 + 4.0 * index)
-        top.pin(net, "met3", db.DBox(snap(width - 2.0), y, width, snap(y + 2.0)))
     vss, vdd = SUPPLIES["VSS"], SUPPLIES["VDD"]
     top.pin("VSS", "met3", db.DBox(0.0, vss[0], width, vss[1]))
-    vdd_x = snap(width - 4.0)
-    top.metal("met4", "VDD", vdd_x, 0.0, vdd_x + 2.5, vdd[1])
-    top.via3(vdd_x, vdd[0], vdd_x + 2.5, vdd[1])
-    top.pin("VDD", "met4", db.DBox(vdd_x, 0.0, snap(vdd_x + 2.5), vss[1]))
+    vdd_x = supply_x["VDD"]
+    top.pin("VDD", "met4", db.DBox(vdd_x, 0.0, snap(vdd_x + SUPPLY_WIDTH), vss[1]))
 
     outline = db.DBox(0.0, 0.0, width, height)
     for net, shapes in pin_boxes(top.cell).items():
@@ -202,6 +331,33 @@ def draw_top(layout, leaves):
             if not on_edge(shape, outline):
                 raise ValueError(f"pin {net} on {name} is off the block's edge at {shape}")
     return top.cell, outline
+
+
+def tap_ring(cell, outer, width):
+    """Substrate tap ring inside the box, with li and met1 all round; its
+    cuts keep clear of the corners, where two sides' arrays would meet."""
+    inner = outer.enlarged(-width, -width)
+    sides = ((outer.left, outer.bottom, outer.right, inner.bottom), (outer.left, inner.top, outer.right, outer.top),
+             (outer.left, inner.bottom, inner.left, inner.top), (inner.right, inner.bottom, outer.right, inner.top))
+    for x1, y1, x2, y2 in sides:
+        for name in ("tap", "li", "met1"):
+            rect(cell, name, x1, y1, x2, y2)
+        rect(cell, "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+        along = 0.4 if x2 - x1 > y2 - y1 else 0.0
+        across = 0.4 - along
+        for cut in ("licon", "mcon"):
+            cuts(cell, cut, x1 + along, y1 + across, x2 - along, y2 - across)
+
+
+def merged(spans):
+    """Overlapping (low, high) spans joined, so that no two cut arrays overlap."""
+    joined = []
+    for low, high in sorted(spans):
+        if joined and low <= joined[-1][1]:
+            joined[-1] = (joined[-1][0], max(joined[-1][1], high))
+        else:
+            joined.append((low, high))
+    return joined
 
 
 def pin_boxes(cell):

@@ -222,7 +222,7 @@ OLD_BLOCK = (
     "a0cbce5",
     "This datasheet describes the six-pin block of commit a0cbce5, which had no EN, AUTO, CLK or RANGE_ACT pin, "
     "and gives that block's figures; the README's pin table (section 1) gives the pins of the current block, whose "
-    "EN must be driven high for it to run, and the current top cell's LVS is open (signoff/pending).",
+    "EN must be driven high for it to run.",
 )
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}

@@ -187,4 +187,25 @@ XMCR9   REL               enb             nor_release       VDD   sky130_fd_pr__
 XMCR10  REL               drive_release   VSS               VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5   nf=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ NOR
 XMCR11  REL               enb             VSS               VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5   nf=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ NOR, low in power-down
 
+* ------------------------------------------------ dummies
+* Row-end fingers of 0.7 um, held off by their gate on the rail and
+* shorted to the stripe beside them.
+XMDA    mirror_amp        VSS             mirror_amp        VSS   sky130_fd_pr__nfet_01v8      w=10    l=0.7   nf=2    ad=2.9     as=2.9     pd=21.16  ps=21.16  $ ends of the amplifier pair's diffusion
+XMDCA   mirror_attack     VSS             mirror_attack     VSS   sky130_fd_pr__nfet_01v8      w=10    l=0.7   nf=2    ad=2.9     as=2.9     pd=21.16  ps=21.16  $ ends of the attack pair's diffusion
+XMDCR   mirror_release    VSS             mirror_release    VSS   sky130_fd_pr__nfet_01v8      w=10    l=0.7   nf=2    ad=2.9     as=2.9     pd=21.16  ps=21.16  $ ends of the release pair's diffusion
+XMDB    IDET              VSS             IDET              VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.7   nf=4    ad=1.16    as=1.16    pd=10.32  ps=10.32  $ ends of the IDET units' diffusions
+XMDT    attack_ref        VSS             attack_ref        VSS   sky130_fd_pr__nfet_01v8      w=2     l=0.7   nf=2    ad=0.58    as=0.58    pd=5.16   ps=5.16   $ ends of the threshold sink's diffusion
+XMDN0   VSS               VSS             VSS               VSS   sky130_fd_pr__nfet_01v8      w=5.5   l=0.7   nf=11   ad=1.595   as=1.595   pd=17.38  ps=17.38  $ west ends of the XMN0 diffusions and of XMN1's
+XMDN0D  ref_low           VSS             ref_low           VSS   sky130_fd_pr__nfet_01v8      w=5     l=0.7   nf=10   ad=1.45    as=1.45    pd=15.8   ps=15.8   $ east ends of the XMN0 diffusions
+XMDN1   ref_mid           VSS             ref_mid           VSS   sky130_fd_pr__nfet_01v8      w=0.5   l=0.7   nf=1    ad=0.145   as=0.145   pd=1.58   ps=1.58   $ east end of XMN1's diffusion
+XMDPB   VDD               VDD             VDD               VDD   sky130_fd_pr__pfet_01v8_lvt  w=9     l=0.7   nf=9    ad=2.61    as=2.61    pd=23.22  ps=23.22  $ ends of the XMPB and XMPN diffusions, west end of XMS0's
+XMDS0   ref_low           VDD             ref_low           VDD   sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.7   nf=1    ad=0.29    as=0.29    pd=2.58   ps=2.58   $ east end of XMS0's diffusion
+XMDL    VDD               VDD             VDD               VDD   sky130_fd_pr__pfet_01v8_lvt  w=12    l=0.7   nf=6    ad=3.48    as=3.48    pd=27.48  ps=27.48  $ VDD ends of the load chains
+XMDLA3  mirror_amp        VDD             mirror_amp        VDD   sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.7   nf=1    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ end of the XMA3 chain
+XMDLA4  stage_amp         VDD             stage_amp         VDD   sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.7   nf=1    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ end of the XMA4 chain
+XMDLC3  mirror_attack     VDD             mirror_attack     VDD   sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.7   nf=1    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ end of the XMCA3 chain
+XMDLC4  stage_attack      VDD             stage_attack      VDD   sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.7   nf=1    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ end of the XMCA4 chain
+XMDLR3  mirror_release    VDD             mirror_release    VDD   sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.7   nf=1    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ end of the XMCR3 chain
+XMDLR4  stage_release     VDD             stage_release     VDD   sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.7   nf=1    ad=0.58    as=0.58    pd=4.58   ps=4.58   $ end of the XMCR4 chain
+
 .ends pura_det

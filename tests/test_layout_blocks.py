@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_layout_blocks.py  Geometry of the drawn reference and output resistor
+# test_layout_blocks.py  Geometry of the drawn reference, resistor and detector
 # ----------------------------------------------------------------------------
 
 import sys
@@ -9,6 +9,7 @@ import pytest
 
 sys.path.append(str(Path(__file__).resolve().parents[1] / "layout"))
 import bias  # noqa: E402
+import det  # noqa: E402
 import kit  # noqa: E402
 import rout  # noqa: E402
 
@@ -21,6 +22,12 @@ def reference():
     cell, groups = bias.draw_bias(layout)
     # The layout owns the cell, so it is kept alive with it
     return layout, cell, groups
+
+
+@pytest.fixture(scope="module")
+def detector():
+    layout = kit.new_layout()
+    return layout, det.draw_det(layout)
 
 
 @pytest.fixture(scope="module")
@@ -76,6 +83,21 @@ def test_output_resistor_port_on_its_edge(resistor, net, edge):
     pin, edges = found[net]
     assert edge in edges
     assert pin.width() >= 2000 and pin.height() >= 2000
+
+
+DETECTOR_EDGES = {"west": ("SENSE", "VREF", "IDET"), "south": ("VDD", "VSS"),
+                  "north": ("EN", "AUTO", "SEL", "RST", "ATT", "REL")}
+
+
+def test_detector_ports_on_their_edges(detector):
+    _, cell = detector
+    found = ports(cell)
+    assert set(found) == set(det.PORTS)
+    for edge, nets in DETECTOR_EDGES.items():
+        for net in nets:
+            pin, edges = found[net]
+            assert edge in edges, net
+            assert pin.width() >= 2000 and pin.height() >= 2000, net
 
 
 def test_port_check_sees_a_pad_off_the_edge():

@@ -20,12 +20,24 @@ _spec.loader.exec_module(top_script)
 
 # stand-in leaves: size and port pads (edge, position along it)
 LEAVES = {
-    "pura_core": ((200.0, 150.0), {"TIN": ("west", 100.0), "VREF": ("west", 60.0), "RANGE": ("east", 40.0),
-                                   "SENSE": ("south", 10.0), "VSS": ("south", 30.0), "VDD": ("south", 50.0),
-                                   "AMP": ("south", 80.0), "FORCE": ("south", 84.0), "IREF": ("south", 120.0)}),
-    "pura_bias": ((90.0, 25.0), {"VDD": ("south", 10.0), "VSS": ("south", 40.0), "IREF": ("north", 70.0)}),
+    "pura_core": ((200.0, 150.0), {"TIN": ("west", 100.0), "VREF": ("west", 10.0), "SEL_LO": ("east", 2.4),
+                                   "SEL_HI": ("east", 4.9), "SENSE": ("south", 10.0), "VSS": ("south", 30.0),
+                                   "VDD": ("south", 50.0), "AMP": ("south", 80.0), "FORCE": ("south", 84.0),
+                                   "IREF": ("south", 120.0)}),
+    "pura_bias": ((90.0, 25.0), {"VDD": ("south", 10.0), "VSS": ("south", 40.0), "IREF": ("north", 70.0),
+                                 "IDET": ("north", 60.0), "EN": ("north", 50.0)}),
     "pura_rout": ((40.0, 10.0), {"OUT": ("west", 4.0), "SENSE": ("north", 20.0), "VSS": ("south", 30.0)}),
+    "pura_det":  ((50.0, 100.0), {"SENSE": ("west", 5.0), "VREF": ("west", 10.0), "IDET": ("west", 15.0),
+                                  "EN": ("north", 5.0), "AUTO": ("north", 10.0), "SEL": ("north", 15.0),
+                                  "RST": ("north", 20.0), "ATT": ("north", 25.0), "REL": ("north", 30.0),
+                                  "VDD": ("south", 10.0), "VSS": ("south", 20.0)}),
 }
+
+# stand-in controller: the flow's pins on met2 along its south edge and the
+# south side of its supply ring on met3
+CONTROLLER = 69.005
+CONTROLLER_PINS = ("SEL_LO", "SEL_HI", "RST", "ATT", "REL", "EN", "AUTO", "RANGE", "CLK", "RANGE_ACT")
+CONTROLLER_RING = {"VPWR": (1.86, 2.24, 67.14, 3.24), "VGND": (3.46, 3.84, 65.54, 4.84)}
 
 
 def pad_box(size, edge, along):
@@ -57,10 +69,26 @@ def write_leaf(folder, name, size, pads, extra=None):
     layout.write(str(folder / f"{name}.gds"))
 
 
+def write_controller(folder):
+    layout = kit.new_layout()
+    cell = layout.create_cell("pura_ctl")
+    kit.rect(cell, "met1", 0, 0, CONTROLLER, CONTROLLER)
+    shapes = [("met2", net, (1.54 + 3.22 * index, 0, 1.68 + 3.22 * index, 0.485))
+              for index, net in enumerate(CONTROLLER_PINS)]
+    shapes += [("met3", net, ring) for net, ring in CONTROLLER_RING.items()]
+    for metal, net, shape in shapes:
+        kit.rect(cell, metal, *shape)
+        kit.rect(cell, metal + "_pin", *shape)
+        cell.shapes(kit.layer(layout, metal + "_label")).insert(
+            db.DText(net, db.DTrans(db.DVector((shape[0] + shape[2]) / 2, (shape[1] + shape[3]) / 2))))
+    layout.write(str(folder / "pura_ctl.gds"))
+
+
 @pytest.fixture
 def leaves(tmp_path):
     for name, (size, pads) in LEAVES.items():
         write_leaf(tmp_path, name, size, pads)
+    write_controller(tmp_path)
     return tmp_path
 
 
@@ -119,6 +147,7 @@ def test_obstruction_leaves_the_pins_open(leaves):
 def test_two_leaves_sharing_a_cell_name_are_refused(tmp_path):
     for name, (size, pads) in LEAVES.items():
         write_leaf(tmp_path, name, size, pads, extra="unit")
+    write_controller(tmp_path)
     with pytest.raises(ValueError, match="cell unit is in both"):
         draw(tmp_path)
 
@@ -127,5 +156,6 @@ def test_a_missing_port_fails(tmp_path):
     for name, (size, pads) in LEAVES.items():
         pads = {net: place for net, place in pads.items() if not (name == "pura_bias" and net == "IREF")}
         write_leaf(tmp_path, name, size, pads)
+    write_controller(tmp_path)
     with pytest.raises(KeyError):
         draw(tmp_path)

@@ -5,7 +5,7 @@
 
 # PURA telecoil front end
 
-This datasheet describes the six-pin block of commit a0cbce5, which had no EN, AUTO, CLK or RANGE_ACT pin, and gives that block's figures; the README's pin table (section 1) gives the pins of the current block, whose EN must be driven high for it to run, and the current top cell's LVS is open (signoff/pending).
+This datasheet describes the six-pin block of commit a0cbce5, which had no EN, AUTO, CLK or RANGE_ACT pin, and gives that block's figures; the README's pin table (section 1) gives the pins of the current block, whose EN must be driven high for it to run.
 
 ## 1. Description
 
