@@ -1042,69 +1042,102 @@ fails.
 --------------
 
 The top cell pura is drawn by ``layout/pura.py`` (``make gds``), which reads
-the three leaf GDS into one layout, places them, draws the wires between
-them and the pins, and writes the LEF abstract build/lef/pura.lef from its
-own pin boxes. Every leaf keeps its ports as met3 pads on its own edge, so
+the four leaf GDS and the controller's final GDS into one layout, places
+them, draws the wires between them and the pins, and writes the LEF
+abstract build/lef/pura.lef from its own pin boxes. Every analog leaf keeps
+its ports as met3 pads on its own edge, and the controller's pins are the
+flow's met2 pins on its south edge with its ring's south side on met3, so
 the top needs no knowledge of the leaves beyond their pads.
 
-The core sits on top, with its west edge on the block's west edge. Under it
-a strip 29 um tall holds pura_rout at the west edge (OUT on the block's
-edge) and pura_bias beside it. Between the strip and the core runs a channel
-of four met3 tracks, from the strip upwards SENSE, IREF, VDD and VSS, each
-joined to its pads by met4 risers over a met3 stub. A core pad's riser spans
-every track above its own, so a core net whose pad lies over a leaf's pad of
-another net takes the higher track, and the script refuses any met3 or met4
-of two nets closer than 0.4 um. AMP and FORCE, which are 0.5 um apart on the
-core's south edge, are joined by one met3 strap under them. VSS and VDD run
-as met3 rails along the south edge, fed by the leaves' own pads and by two
-met4 drops from the channel east of the strip.
+The core sits at the north-west, with its west edge on the block's west
+edge. Under it a strip 35 um tall holds pura_rout at the west edge (OUT on
+the block's edge) and pura_bias beside it. Between the strip and the core
+runs a channel of six met3 tracks, from the strip upwards EN, IDET, SENSE,
+IREF, VDD and VSS, each joined to its pads by met4 risers over a met3 stub.
+A core pad's riser spans every track above its own, so a core net whose pad
+lies over a leaf's pad of another net takes the higher track, and the script
+refuses any met3 or met4 of two nets closer than 0.4 um. AMP and FORCE are
+joined by one met3 strap under the core's south edge. VSS and VDD run as
+met3 rails along the south edge, fed by the leaves' own pads and by two met4
+drops from the channel east of the strip.
+
+East of the core, met4 lanes 0.6 um wide carry SEL_LO, SEL_HI, EN, VREF,
+IDET and SENSE, the first 2 um from the core to keep capm.11's distance
+from its MIM bank. VREF leaves its pin on a met3 wire 8.9 um above the
+core's south edge, under the core's own met3, and crosses the core to its
+lane. Two supply lanes, VSS and VDD, run from the rails up to the south side
+of the controller's ring. The detector stands east of the lanes on the
+strip's baseline, with SENSE, VREF and IDET on its west edge and its supply
+pads on the rails. The controller sits in the north-east corner, the corner
+farthest from TIN, overhanging the supply lanes, inside a ring of substrate
+taps that is tied to VSS where the VSS lane crosses it. Its ten signal pins
+face a channel of met3 tracks between it and the detector, and the flow
+places them there in the channel's order (``flow/io.tcl``). From that
+channel SEL_LO, SEL_HI and EN drop down their lanes, the detector's north
+pads rise to their tracks, and RANGE, AUTO, EN, CLK and RANGE_ACT run on to
+the east edge, where their track ends are the pins. The outline is rounded
+up to whole standard-cell sites (0.46 um by 2.72 um).
 
 The pins are listed below. TIN and VREF are the core's own pads and OUT the
-output resistor's, all on the west edge, and RANGE is the core's pad on the
-east edge, away from them.
+output resistor's, all on the west edge, and the mode pins are on the east
+edge, away from them.
 
-=====  =====  ======  ======================================
-Pin    Metal  Edge    Box (um)
-=====  =====  ======  ======================================
-TIN    met3   west    (0, 104.335) to (2, 106.335)
-VREF   met3   west    (0, 63.510) to (2, 65.510)
-OUT    met3   west    (0, 12.750) to (2, 14.750)
-RANGE  met3   east    (209.440, 55.910) to (211.440, 57.910)
-VSS    met3   south   (0, 0) to (211.440, 2.500)
-VDD    met4   south   (207.440, 0) to (209.940, 2.500)
-=====  =====  ======  ======================================
+=========  =====  ======  ======================================
+Pin        Metal  Edge    Box (um)
+=========  =====  ======  ======================================
+TIN        met3   west    (0, 115.280) to (2, 117.280)
+VREF       met3   west    (0, 74.455) to (2, 76.455)
+OUT        met3   west    (0, 12.750) to (2, 14.750)
+EN         met3   east    (320.000, 195.305) to (322.000, 196.105)
+AUTO       met3   east    (320.000, 193.505) to (322.000, 194.305)
+RANGE      met3   east    (320.000, 191.705) to (322.000, 192.505)
+CLK        met3   east    (320.000, 189.905) to (322.000, 190.705)
+RANGE_ACT  met3   east    (320.000, 188.105) to (322.000, 188.905)
+VSS        met3   south   (0, 0) to (322.000, 2.500)
+VDD        met4   south   (223.240, 0) to (224.840, 2.500)
+=========  =====  ======  ======================================
 
 The LEF is of CLASS BLOCK. It covers li1 and met1 to met4 with obstructions
-over the whole block less the pin shapes, and met5 over the MIM bank, whose
-stacked units put TIN on the middle met4 between plates of T1 or T10. The
-Verilog view verilog/pura.v is an empty module with the pins in the
-subcircuit's order, for the integrator's netlist.
+over the whole block less the pin shapes, which takes in every metal that
+the controller uses, and met5 over the MIM bank, whose stacked units put TIN
+on the middle met4 between plates of T1 or T10. The Verilog view
+verilog/pura.v is an empty module with the pins in the subcircuit's order,
+for the integrator's netlist.
 
-The block is 211.44 um by 259.69 um, 54,908 um2, against the 0.06 mm2 of the
-architecture, section 11. The floorplan sum of section 6.1 planned 49,340
-um2 with a 30 um strip; the channel and rails add 24.5 um of height. The
-figures below come from ``signoff run signoff/pura_top.toml`` in ``make
-check`` on commit bf0396b, with SIGNOFF PASS.
+The outline is 322.00 um by 277.44 um and the bounding box 322.00 um by
+276.74 um, 89,109 um2, against the 0.075 mm2 of the architecture, section
+11. The front end's part (core, strip and channel) alone takes 211.44 um by
+270.63 um, so the detector, the controller and their lanes would have had
+to fit in a column about 59 um wide. The detector's first drawing was 70.00 um by
+405.35 um, and its second, with stacked fingers and its nets over the rows,
+is 92.23 um by 174.60 um (16,103 um2), which sets the column's width. The
+area goal stands in ``signoff/pending``. The figures below come from
+``signoff run signoff/pura_top.toml`` and ``signoff/pura_det.toml`` on
+commit 251fda9.
 
 ==========================  ==============================================
 Check                       Result
 ==========================  ==============================================
 DRC, KLayout and Magic      no violation
-LVS, flat                   78 devices and 6 ports match
-Wiring capacitance          5,854 fF (5,236 fF in the core alone)
-LEF                         6 pins on their nets' metal, no metal outside
+LVS, flat                   1,658 devices and 10 ports match
+Wiring capacitance          9,704 fF
+LEF                         10 pins on their nets' metal, no metal outside
                             a PIN or OBS
-Area goal                   54,908 um2, at most 60,000 um2
-noise_hi, flat extraction   22.2 uVrms worst, at ss, 70 C, 0.5 H
+Area goal                   89,109 um2, at most 75,000 um2, missed
+noise_hi, flat extraction   22.24 uVrms worst, at ss, 70 C, 0.5 H
+range_ratio, flat           20.052 to 20.063 dB, tt, ss and ff, both coils
+flatness, flat              0.043 dB worst, at ss, 0.5 H
 Planted fault               open_iref_wire, caught by LVS
 ==========================  ==============================================
 
-The schematic pura.spice has lost its estimated wire loads, because the top
-is now drawn. The front end's configuration still simulates the three leaves
-from their own extractions, joined by that schematic, so the top's own
-wiring (about 65 fF, the flat extraction's 5,854 fF less the leaves' 5,789
-fF) enters only the flat extraction of pura_top.toml, whose worst noise_hi
-is the front end's own, 22.245 uVrms.
+The rows of the flat extraction run the whole block, with the detector and
+the controller on the kit's transistors, EN high, AUTO low and CLK held
+low. Bench top_zt reads both ranges in one run, from 100 Hz to 10 kHz, and
+refuses its figures when the supply current shows the reference dead or
+when the gate drives and RANGE_ACT disagree with RANGE. The front end's
+configuration still simulates the leaves from their own extractions, joined
+by the schematic pura.spice, with the detector's schematic, so the top's
+own wiring enters only the flat extraction of pura_top.toml.
 
 11. Controller
 --------------
@@ -1179,8 +1212,8 @@ testbench accepts a change within 50 ns of EN.
 11.2 Flow
 ~~~~~~~~~
 
-The flow's settings (``flow/config.mk``, ``constraint.sdc``, ``pdn.tcl``)
-are listed below.
+The flow's settings (``flow/config.mk``, ``constraint.sdc``, ``pdn.tcl``,
+``io.tcl``) are listed below.
 
 =======================  ==================================================
 Setting                  Value
@@ -1189,6 +1222,8 @@ Synthesis Liberty        ss_n40C_1v28
 Repair corners           slow (ss_n40C_1v28) and fast (ff_n40C_1v95)
 Clock                    CLK, 30 517.578 ns, 5% derate early and late
 Pins                     all inputs and outputs asynchronous (false paths)
+Pin placement            every signal pin on the south edge, 3 um apart, in
+                         the order of the top cell's channel
 Routing                  met1 to met3
 Power grid               met1 rails fed by a met2 and met3 ring in the margin
 Clock tree               clkbuf_2
@@ -1197,19 +1232,19 @@ Hold margin              0.1 ns
 
 The figures below come from ``make ctl`` and ``signoff sim
 signoff/pura.toml ctl_flow`` (``python3 -m pura.flow``, which reads the
-run's 6_final.odb and 6_final.spef through OpenROAD) on commit 17cbb1d.
+run's 6_final.odb and 6_final.spef through OpenROAD) on commit 251fda9.
 
 =========================  =============================================
 Figure                     Value
 =========================  =============================================
-Setup slack, slow / fast   30 491.6 / 30 515.5 ns
-Hold slack, slow / fast    1.86 / 0.20 ns
+Setup slack, slow / fast   30 492 / 30 516 ns
+Hold slack, slow / fast    1.88 / 0.20 ns
 Route violations           0 (the router's own check on 6_final.odb)
-Cell area                  1 356 um2
-Die                        68.09 um by 68.09 um (4 636 um2)
-Cells                      132 with devices, 46 taps, 322 fills
+Cell area                  1 394 um2
+Die                        69.01 um by 69.01 um (4 762 um2)
+Cells                      142 with devices, 46 taps, 351 fills
 Flip-flops                 26 (23 dfrtp_1, 3 dfstp_1)
-Run time                   164 s on 2 cores (124 s of steps)
+Run time                   61 s on 2 cores
 =========================  =============================================
 
 The CLK and AUTO pins each reach one nand2_1 with EN, and the flow bench
@@ -1575,9 +1610,8 @@ the 100 Hz run, 110 ms long, does see.
 12.5 Open points
 ~~~~~~~~~~~~~~~~
 
-pura_det has no layout yet. It is a cell of pura.toml with no layout, so
-its schematic is simulated, and it will take its layout once section 13 of
-the architecture draws it. The stress shift of
+pura_det is drawn (section 12.6), but it is still a cell of pura.toml with
+no layout, so the front end's rows simulate its schematic. The stress shift of
 the reference is not simulated, the no-re-attack case of the controller is
 not run here, and the hysteresis under mismatch reaches 9.76 dB at mean
 less 3 sigma, close to the 9.54 dB of the row, which runs at the corners
@@ -1588,6 +1622,40 @@ summing at the operating point, because the pseudo-resistors' charge model
 switches at zero drain voltage. At ss, 1.1 V and 0 C the comparator
 pairs keep only 0.08 V across themselves, which slows them and raises VA at
 5 kHz by 2.0% there.
+
+12.6 Layout
+~~~~~~~~~~~
+
+``layout/det.py`` draws pura_det, 92.23 um by 174.60 um (16,103 um2). The
+eleven 20 um MIM units stand in one array at the foot of the cell, with XCF
+and XC1 at its centre, and the threshold string (ten upright strips, with
+XRTD1 and XRTD2 at its ends) and XCB stand in a column east of it. Above
+them the two isolated p-wells, at VREF and at det, sit side by side in one
+band, then come the substrate NMOS rows and the PMOS rows, with the digital
+devices under the north pads. Long devices are drawn as several diffusions
+stacked under shared gates, so each finger keeps the schematic's width, and
+each row's nets run on met2 tracks over the row and reach other rows on met3
+over the devices. The input pairs are interdigitated (ABBAABBA, 5 um
+fingers) with a dummy at each end of their diffusion, and the schematic
+holds every dummy that the drawing adds. The replica stacks, the reference
+chains and the IDET sink stacks have no end dummies yet (design failures,
+section 11). The ports are listed below.
+
+=====================================  =====  ======================================
+Port                                   Edge   Lower left corner of the 2 um pad (um)
+=====================================  =====  ======================================
+SENSE, VREF, IDET                      west   (0, 8.0), (0, 12.5), (0, 17.0)
+VDD, VSS                               south  (0, 0), (71.70, 0)
+EN, AUTO, SEL, RST, ATT, REL           north  x = 2.63 + 4.5 k, y = 172.605
+=====================================  =====  ======================================
+
+``signoff/pura_det.toml`` judges its DRC, LVS and extraction and runs the
+front end's attack row at 1 kHz (det_attack_1k, 41.2 to 55.9 mV) on the
+extraction at tt, ss and ff, with pura_bias and pura_rout from their
+schematics. On commit 251fda9 it read 46.79, 41.63 and 54.87 mV. The ss
+figure is 0.43 mV inside its limit, less than one step of the bench's ramp.
+The first drawing, 70.00 um by 405.35 um with its nets in channels beside
+the rows, read 47.20, 41.82 and 55.66 mV.
 
 13. Modes in the front end
 --------------------------

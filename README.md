@@ -1,6 +1,6 @@
 # PURA telecoil front end
 
-PURA is a telecoil transimpedance front end for a behind-the-ear hearing-instrument IC in SKY130. The pickup coil is connected between TIN and the reference VREF, and a two-stage OTA holds TIN at a virtual ground, so the coil's current flows into a tapped string of res_high_po unit resistors. The string gives 6 kOhm or 60 kOhm of transimpedance, and a series output resistor gives the microphone preamplifier's 50 kOhm input a source of about 4 kOhm. It runs from one zinc-air cell (1.1 to 1.6 V, 0 to 70 C). The range is chosen by the RANGE pin, or, with AUTO high, by a detector and a clocked controller that switch to the 6 kOhm range on a strong field and back after a hold time. EN powers the block down and releases OUT near VREF. The analog blocks are hand-written SPICE on the kit's devices, and the controller is SystemVerilog hardened by the OpenROAD flow. The reference, the core and the output resistor are drawn; the detector and the controller are not drawn yet, so the top cell's layout does not hold them (section 2.3).
+PURA is a telecoil transimpedance front end for a behind-the-ear hearing-instrument IC in SKY130. The pickup coil is connected between TIN and the reference VREF, and a two-stage OTA holds TIN at a virtual ground, so the coil's current flows into a tapped string of res_high_po unit resistors. The string gives 6 kOhm or 60 kOhm of transimpedance, and a series output resistor gives the microphone preamplifier's 50 kOhm input a source of about 4 kOhm. It runs from one zinc-air cell (1.1 to 1.6 V, 0 to 70 C). The range is chosen by the RANGE pin, or, with AUTO high, by a detector and a clocked controller that switch to the 6 kOhm range on a strong field and back after a hold time. EN powers the block down and releases OUT near VREF. The analog blocks are hand-written SPICE on the kit's devices, and the controller is SystemVerilog hardened by the OpenROAD flow. Every block is drawn, and the top cell places the reference, the core, the output resistor, the detector and the controller's hardened layout (section 2.3).
 
 ## 1. Block diagram
 
@@ -62,17 +62,17 @@ The hard block's views are listed below. The GDS, the LEF and the extracted netl
 |---|---|---|
 | SPICE | spice/*.spice | written by hand |
 | Controller | build/ctl/: the flow's 6_final.odb, 6_final.gds and 6_final.v, the SPICE netlist pura_ctl.spice on the kit's cells, the XSPICE model ctl_xspice.inc and the d_cosim model ctl_cosim.vvp | `make ctl`: the OpenROAD flow under $FLOW_HOME (flow/config.mk), then pura/ctl_netlist.py and pura/ctl_xspice.py |
-| GDS | build/gds/pura.gds, with its leaves pura_core.gds, pura_bias.gds and pura_rout.gds | layout/pura.py, core.py, bias.py and rout.py |
+| GDS | build/gds/pura.gds, with its leaves pura_core.gds, pura_bias.gds, pura_rout.gds, pura_det.gds and pura_ctl.gds (a copy of the flow's 6_final.gds) | layout/pura.py, core.py, bias.py, rout.py and det.py, and the flow |
 | LEF | build/lef/pura.lef | layout/pura.py, from its own pin boxes |
 | Verilog | verilog/pura.v | written by hand, an empty module with the pins in the subcircuit's order |
 | Extracted netlist | build/signoff/pura_top/netlists/pura.spice | `signoff run signoff/pura_top.toml` (Magic, capacitance) |
 | Model | pura/model.py | written by hand |
 
-The drawn top cell places the reference, the core and the output resistor, not yet the detector and the controller. It is 211.44 um by 265.63 um (56 165 um2, from the bounding box of build/gds/pura.gds). Its pins are met3 shapes on the block's edge, with TIN, VREF and OUT on the west edge, RANGE, AUTO, EN, CLK and RANGE_ACT on the east edge, and VSS (met3) and VDD (met4) on the south edge. The five mode pins stand alone on the east edge, and the core's selects and the reference's EN are not wired in the top cell, so the top's LVS and its noise row stand in `signoff/pending`. The LEF covers met1 to met4 with obstructions over the whole block except the pins, and met5 over the MIM bank.
+The drawn top cell places the five leaves: the core over a strip of the output resistor and the reference, and east of them the detector with the controller above it, inside a ring of substrate taps. Its outline is 322.00 um by 277.44 um (89 336 um2), a whole number of standard-cell sites. Its pins are on the block's edge, with TIN, VREF and OUT on the west edge, RANGE, AUTO, EN, CLK and RANGE_ACT (met3) on the east edge, and VSS (met3) and VDD (met4) on the south edge. The LEF covers met1 to met4 with obstructions over the whole block except the pins, and met5 over the MIM bank.
 
 ## 2. Results
 
-The tables below come from `signoff run` of each configuration, pura.toml on commit 0ff8864 (14 min of wall time on 8 cores, shared with other runs) and the drawn blocks on commit 90deb2b, which holds the same circuits and benches. The front end's rows simulate pura_bias, pura_core and pura_rout from their extractions (Magic, capacitance) and pura_det from its schematic, because the detector is not drawn yet; the run's values.csv therefore says "schematic" for every row that holds the detector. The controller enters every bench as its final netlist, in one of three forms (section 2.2). The datasheet (`doc/datasheet.md`) still comes from the run of commit a0cbce5, before the modes, and has not been rebuilt.
+The tables below come from `signoff run` of each configuration, pura.toml on commit 0ff8864 (14 min of wall time on 8 cores, shared with other runs) and the drawn blocks on commit 90deb2b, which holds the same circuits and benches. The front end's rows simulate pura_bias, pura_core and pura_rout from their extractions (Magic, capacitance) and pura_det from its schematic, because this configuration does not take the detector's layout yet (`signoff/pending`); the run's values.csv therefore says "schematic" for every row that holds the detector. The controller enters every bench as its final netlist, in one of three forms (section 2.2). The datasheet (`doc/datasheet.md`) still comes from the run of commit a0cbce5, before the modes, and has not been rebuilt.
 
 ### 2.1 Locked rows
 
@@ -129,16 +129,17 @@ The automatic range benches (attack, release, hold, reattack, turnon, wake) are 
 
 ### 2.3 Drawn blocks
 
-Each drawn block has its own configuration of kind analog, which judges its DRC (the kit's KLayout deck and Magic's full rules), its LVS and its extraction, and runs one locked row on its own extraction. pura_core, pura_bias and pura_rout ended SIGNOFF PASS; pura_top ends SIGNOFF OPEN, with its LVS, its noise row and its LVS fault in `signoff/pending`, because the top cell does not place the detector and the controller yet.
+Each drawn block has its own configuration of kind analog, which judges its DRC (the kit's KLayout deck and Magic's full rules), its LVS and its extraction, and runs its rows on its own extraction. The rows are locked except the detector's, which is the front end's attack row at 1 kHz with the same limit. pura_core, pura_bias, pura_rout and pura_det ended SIGNOFF PASS. pura_top ends SIGNOFF OPEN: every check and row passes, and only its area goal, which stands in `signoff/pending`, is missed. The rows of pura_det and pura_top below come from `signoff run` of their configurations on commit 251fda9, the others from the run named in section 2.
 
 | Configuration | Cell | Size (um) | Wiring | Row | Planted fault |
 |---|---|---|---|---|---|
 | pura_core.toml | pura_core | 211.44 x 206.18 | 5 258 fF | range_ratio 20.052 to 20.063 dB | narrow_unit_one, caught |
 | pura_bias.toml | pura_bias | 167.45 x 34.96 | 851 fF | startup 5.84 us at ss | open_kick_via and open_foot_link, caught |
 | pura_rout.toml | pura_rout | 39.23 x 10.15 | 5.3 fF | zt_lo 5.953 kOhm | narrow_output_resistor, caught |
-| pura_top.toml | pura | 211.44 x 265.63 | | noise_hi pending | open_iref_wire pending |
+| pura_det.toml | pura_det | 92.23 x 174.60 | 2 287 fF | det_attack_1k 41.63 mV at ss | none |
+| pura_top.toml | pura | 322.00 x 276.74 | 9 704 fF | noise_hi 22.24 uVrms at ss, 70 C; range_ratio 20.052 to 20.063 dB; flatness 0.043 dB at most | open_iref_wire, caught |
 
-The top's configuration also checks the LEF (ten pins, each on its own net's metal, and no metal outside a PIN or OBS) and holds the block's area to 60 000 um2 as a goal. Its row runs the noise bench on the whole block extracted flat, once the top places every block. The core's MIM bank is stacked (cap_mim_m3_2 over cap_mim_m3_1) north of the device row, with TIN on the middle met4 between plates of T1 or T10. The string's arches give the 60 kOhm path ten times the wire squares of the 6 kOhm path (1681.1 against 168.1), and one extraction of the core with wire resistance, run once outside CI, reads a range ratio of 20.044 dB at tt against 20.053 dB with capacitance only (the design notes, section 6.5, give the command). The picture of the whole block, drawn from the GDS by `make picture`, is below. The core lies over a strip that holds the output resistor and the reference, with the channel and the supply rails of the top cell between and under them.
+The top's configuration also checks the LEF (ten pins, each on its own net's metal, and no metal outside a PIN or OBS) and holds the block's area to 75 000 um2 as a goal, which the block misses at 89 109 um2 (its bounding box). Its rows run on the whole block extracted flat, with the detector and the controller on the kit's transistors, EN high, AUTO low and CLK held: the locked noise row, and the range ratio at 1 kHz and the flatness from 100 Hz to 10 kHz of bench top_zt, which reads both ranges in one run at every corner with both coils. LVS matches 1 658 devices and the ten ports. The core's MIM bank is stacked (cap_mim_m3_2 over cap_mim_m3_1) north of the device row, with TIN on the middle met4 between plates of T1 or T10. The string's arches give the 60 kOhm path ten times the wire squares of the 6 kOhm path (1681.1 against 168.1), and one extraction of the core with wire resistance, run once outside CI, reads a range ratio of 20.044 dB at tt against 20.053 dB with capacitance only (the design notes, section 6.5, give the command). The picture of the whole block, drawn from the GDS by `make picture`, is below. The core lies over a strip that holds the output resistor and the reference, with the channel and the supply rails of the top cell between and under them, and the detector and the controller stand east of them.
 
 ![pura layout](doc/img/pura.png)
 
@@ -159,7 +160,7 @@ make check
 
 `make model` runs the model's bench at the typical corner (`CORNER=ss` for another) and prints the parameters it took, its output noise against the transistors in both ranges with both coils, and the range-ratio budget. `make datasheet` builds `doc/datasheet.md` and its plots in `doc/img/` from the last `signoff run` of every configuration and from benches that it runs itself at the typical corner (output impedance, supply rejection, overload recovery and the typical curves). It takes about three minutes and fails when a run or a figure that it needs is missing.
 
-`make check` runs the measurement tests, runs the controller's OpenROAD flow once and writes its views (`make ctl`: build/ctl/), draws the leaves and the top cell (`make gds`: build/gds/ and build/lef/pura.lef), runs `signoff run` on every configuration in `signoff/`, then prints the open items of `signoff/pending`. `make stab RANGE=lo COIL=0.9` prints the loop gain at 1 kHz and the phase margin. `make core` draws every block and the top and runs the four drawn configurations (DRC, LVS, extraction, LEF and their rows). `make crossings`, `make mismatch` and `make ctl-transistors` (the controller alone on the kit's transistors at ss, about half an hour of CPU) are the longer runs kept out of CI, and `make picture` redraws the pictures of the core and of the whole block.
+`make check` runs the measurement tests, runs the controller's OpenROAD flow once and writes its views (`make ctl`: build/ctl/), draws the leaves and the top cell (`make gds`: build/gds/ and build/lef/pura.lef), runs `signoff run` on every configuration in `signoff/`, then prints the open items of `signoff/pending`. `make stab RANGE=lo COIL=0.9` prints the loop gain at 1 kHz and the phase margin. `make core` draws every block and the top and runs the five drawn configurations (DRC, LVS, extraction, LEF and their rows). `make crossings`, `make mismatch` and `make ctl-transistors` (the controller alone on the kit's transistors at ss, about half an hour of CPU) are the longer runs kept out of CI, and `make picture` redraws the pictures of the core and of the whole block.
 
 The project needs the sign-off tool `signoff`, which judges every row against the locked limits at the typical, slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
@@ -173,12 +174,12 @@ The project is laid out as follows.
 |---|---|
 | spice/ | One subcircuit a file |
 | rtl/ | pura_ctl.sv, the range controller |
-| flow/ | The OpenROAD flow's design configuration, constraints and power grid of pura_ctl, and the script that writes its netlist with power pins |
+| flow/ | The OpenROAD flow's design configuration, constraints, pin placement and power grid of pura_ctl, and the script that writes its netlist with power pins |
 | benches/ | ngspice decks; fixture.inc with the supply, reference, pad and load, manual.inc with the mode pins of the manual range, the controller's three includes (ctl_logic.inc, ctl_event.inc, ctl_cells.inc) and the d_cosim wrapper ctl_cosim.v; model/ holds the decks of the model's block simulations |
-| layout/ | The klayout.db scripts core.py, bias.py and rout.py (one a drawn block), pura.py (the top cell and its LEF), and kit.py with the kit's layers and primitives that they share |
+| layout/ | The klayout.db scripts core.py, bias.py, rout.py and det.py (one a drawn block), pura.py (the top cell and its LEF), and kit.py with the kit's layers and primitives that they share |
 | verilog/ | pura.v, the Verilog view of the hard block |
 | pura/ | Measurement code run as the benches' post steps (THD, noise integration, phase margin, settling, overload recovery), the model (model.py) and its bench (blocks.py), the datasheet builder, the figure reader of the make targets, and the crossings and mismatch runs |
-| signoff/ | pura.toml (the front end), pura_core.toml, pura_bias.toml, pura_rout.toml and pura_top.toml (the drawn blocks and the hard block), the locked limits, and pending |
+| signoff/ | pura.toml (the front end), pura_core.toml, pura_bias.toml, pura_rout.toml, pura_det.toml and pura_top.toml (the drawn blocks and the hard block), the locked limits, and pending |
 | crossings/ | The configuration of the crossed corners, kept out of CI |
 | tests/ | pytest tests of the measurement code, the model, the layout scripts, the controller's netlist writers and the datasheet builder, ctl/ with the controller's self-checking testbench, cases/ with their inputs, and faults/ with the planted faults |
 | doc/ | The datasheet (generated) with its plots, design review table, design notes, crossings, design failures and the layout pictures |
