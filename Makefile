@@ -91,7 +91,6 @@ core: gds
 picture: gds
 	@mkdir -p doc/img
 	$(PYTHON) layout/core.py build/gds/pura_core.gds --png doc/img/pura_core.png
-	cp $(CTL_RUN)/6_final.gds build/gds/pura_ctl.gds
 	$(PYTHON) layout/pura.py build/gds/pura.gds --lef build/lef/pura.lef --png doc/img/pura.png
 
 # ------------------------------------------------ runs outside CI

@@ -7,7 +7,7 @@ import os
 
 import klayout.db as db
 
-from kit import cuts, layer, new_layout, picture, rect, snap, write
+from kit import RING, cuts, layer, new_layout, picture, rect, snap, tap_ring, write
 
 LEAVES  = ("pura_core", "pura_bias", "pura_rout", "pura_det", "pura_ctl")
 PORTS   = ("VDD", "VSS", "VREF", "TIN", "OUT", "RANGE", "AUTO", "EN", "CLK", "RANGE_ACT")
@@ -70,8 +70,8 @@ EAST_PINS     = ("RANGE", "AUTO", "EN", "CLK", "RANGE_ACT")
 CTL_SUPPLY    = {"VPWR": "VDD", "VGND": "VSS"}
 
 # substrate taps around the controller, tied to VSS where its lane crosses them
-RING_GAP     = 0.5
-RING_WIDTH   = 0.5
+RING_GAP     = 0.71       # controller's edge to the ring
+RING_FOOT    = 0.5        # the tie's via stack, over the ring's south side
 
 
 # ============================================================================
@@ -195,7 +195,7 @@ def draw_top(layout, leaves):
         ctl[net] = ctl.pop(pin)
 
     # outline on the standard-cell grid
-    ring = ctl_box.enlarged(RING_GAP + RING_WIDTH, RING_GAP + RING_WIDTH)
+    ring = ctl_box.enlarged(RING_GAP + RING, RING_GAP + RING)
     width = math.ceil((max(ctl_box.right, det_box.right) + 2 * CHANNEL_GAP) / SITE[0] - 1e-6) * SITE[0]
     height = math.ceil(ring.top / SITE[1] - 1e-6) * SITE[1]
     width, height = snap(width), snap(height)
@@ -305,12 +305,14 @@ def draw_top(layout, leaves):
         top.via3(x, stripe.bottom, x + SUPPLY_WIDTH, stripe.top)
 
     # ------------------------------------------------ substrate ring around the controller
-    tap_ring(top.cell, ring, RING_WIDTH)
+    inner = ctl_box.enlarged(RING_GAP, RING_GAP)
+    tap_ring(top.cell, inner.left, inner.bottom, inner.right, inner.top, "p", bus=True)
     x = supply_x["VSS"]
-    foot = (x, ring.bottom, x + SUPPLY_WIDTH, ring.bottom + RING_WIDTH)
+    foot = (x, ring.bottom, x + SUPPLY_WIDTH, ring.bottom + RING_FOOT)
     for net in DIGITAL:
         if x - SPACE < ctl[net].center().x < x + SUPPLY_WIDTH + SPACE:
             raise ValueError(f"the ring's tie to VSS runs into the controller's pin {net}")
+    rect(top.cell, "met1", *foot)
     for metal, cut in (("met2", "via"), ("met3", "via2"), (None, "via3")):
         if metal:
             rect(top.cell, metal, *foot)
@@ -331,22 +333,6 @@ def draw_top(layout, leaves):
             if not on_edge(shape, outline):
                 raise ValueError(f"pin {net} on {name} is off the block's edge at {shape}")
     return top.cell, outline
-
-
-def tap_ring(cell, outer, width):
-    """Substrate tap ring inside the box, with li and met1 all round; its
-    cuts keep clear of the corners, where two sides' arrays would meet."""
-    inner = outer.enlarged(-width, -width)
-    sides = ((outer.left, outer.bottom, outer.right, inner.bottom), (outer.left, inner.top, outer.right, outer.top),
-             (outer.left, inner.bottom, inner.left, inner.top), (inner.right, inner.bottom, outer.right, inner.top))
-    for x1, y1, x2, y2 in sides:
-        for name in ("tap", "li", "met1"):
-            rect(cell, name, x1, y1, x2, y2)
-        rect(cell, "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-        along = 0.4 if x2 - x1 > y2 - y1 else 0.0
-        across = 0.4 - along
-        for cut in ("licon", "mcon"):
-            cuts(cell, cut, x1 + along, y1 + across, x2 - along, y2 - across)
 
 
 def merged(spans):

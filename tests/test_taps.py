@@ -15,6 +15,7 @@ import bias  # noqa: E402
 import core  # noqa: E402
 import det  # noqa: E402
 import kit  # noqa: E402
+from conftest import write_controller  # noqa: E402
 import rout  # noqa: E402
 
 # layout/pura.py shares its name with the measurement package, so it is loaded by path
@@ -145,24 +146,6 @@ def test_detector_taps_tied_by_metal():
     cell = det.draw_det(layout)
     loose = loose_taps(layout, cell)
     assert not loose, "taps of pura_det tied to no port by metal: " + "; ".join(loose)
-
-
-def write_controller(folder):
-    """Stand-in for the flow's GDS, which the build makes after the tests:
-    its pins alone, on met2 along the south edge and the ring's south side on
-    met3. The flow's own tap cells are the kit's."""
-    layout = kit.new_layout()
-    cell = layout.create_cell("pura_ctl")
-    pins = [("met2", net, (1.54 + 3.22 * index, 0, 1.68 + 3.22 * index, 0.485))
-            for index, net in enumerate(top_script.DIGITAL)]
-    pins += [("met3", "VPWR", (1.86, 2.24, 67.14, 3.24)), ("met3", "VGND", (3.46, 3.84, 65.54, 4.84))]
-    for metal, net, shape in pins:
-        kit.rect(cell, metal, *shape)
-        kit.rect(cell, metal + "_pin", *shape)
-        cell.shapes(kit.layer(layout, metal + "_label")).insert(
-            db.DText(net, db.DTrans(db.DVector((shape[0] + shape[2]) / 2, (shape[1] + shape[3]) / 2))))
-    kit.rect(cell, "met1", 0, 68.9, 69.005, 69.005)     # the die's extent
-    layout.write(str(folder / "pura_ctl.gds"))
 
 
 def test_top_taps_tied_by_metal(tmp_path):

@@ -12,6 +12,7 @@ import pytest
 LAYOUT = Path(__file__).resolve().parents[1] / "layout"
 sys.path.append(str(LAYOUT))
 import kit  # noqa: E402
+from conftest import write_controller  # noqa: E402
 
 # layout/pura.py shares its name with the measurement package, so it is loaded by path
 _spec = importlib.util.spec_from_file_location("pura_top_script", LAYOUT / "pura.py")
@@ -32,12 +33,6 @@ LEAVES = {
                                   "RST": ("north", 20.0), "ATT": ("north", 25.0), "REL": ("north", 30.0),
                                   "VDD": ("south", 10.0), "VSS": ("south", 20.0)}),
 }
-
-# stand-in controller: the flow's pins on met2 along its south edge and the
-# south side of its supply ring on met3
-CONTROLLER = 69.005
-CONTROLLER_PINS = ("SEL_LO", "SEL_HI", "RST", "ATT", "REL", "EN", "AUTO", "RANGE", "CLK", "RANGE_ACT")
-CONTROLLER_RING = {"VPWR": (1.86, 2.24, 67.14, 3.24), "VGND": (3.46, 3.84, 65.54, 4.84)}
 
 
 def pad_box(size, edge, along):
@@ -67,21 +62,6 @@ def write_leaf(folder, name, size, pads, extra=None):
         layout.create_cell(extra)
         cell.insert(db.CellInstArray(layout.cell(extra).cell_index(), db.Trans()))
     layout.write(str(folder / f"{name}.gds"))
-
-
-def write_controller(folder):
-    layout = kit.new_layout()
-    cell = layout.create_cell("pura_ctl")
-    kit.rect(cell, "met1", 0, 0, CONTROLLER, CONTROLLER)
-    shapes = [("met2", net, (1.54 + 3.22 * index, 0, 1.68 + 3.22 * index, 0.485))
-              for index, net in enumerate(CONTROLLER_PINS)]
-    shapes += [("met3", net, ring) for net, ring in CONTROLLER_RING.items()]
-    for metal, net, shape in shapes:
-        kit.rect(cell, metal, *shape)
-        kit.rect(cell, metal + "_pin", *shape)
-        cell.shapes(kit.layer(layout, metal + "_label")).insert(
-            db.DText(net, db.DTrans(db.DVector((shape[0] + shape[2]) / 2, (shape[1] + shape[3]) / 2))))
-    layout.write(str(folder / "pura_ctl.gds"))
 
 
 @pytest.fixture
