@@ -1112,15 +1112,15 @@ to fit in a column about 59 um wide. The detector's first drawing was 70.00 um b
 405.35 um, and its second, with stacked fingers and its nets over the rows,
 is 92.23 um by 174.60 um (16,103 um2), which sets the column's width. The
 area goal stands in ``signoff/pending``. The figures below come from
-``signoff run signoff/pura_top.toml`` and ``signoff/pura_det.toml`` on
-commit 251fda9.
+``signoff run signoff/pura_top.toml`` on commit 35620b2, from the flat
+extraction.
 
 ==========================  ==============================================
 Check                       Result
 ==========================  ==============================================
 DRC, KLayout and Magic      no violation
 LVS, flat                   1,658 devices and 10 ports match
-Wiring capacitance          9,704 fF
+Wiring capacitance          9,703 fF
 LEF                         10 pins on their nets' metal, no metal outside
                             a PIN or OBS
 Area goal                   89,109 um2, at most 75,000 um2, missed

@@ -129,7 +129,7 @@ The automatic range benches (attack, release, hold, reattack, turnon, wake) are 
 
 ### 2.3 Drawn blocks
 
-Each drawn block has its own configuration of kind analog, which judges its DRC (the kit's KLayout deck and Magic's full rules), its LVS and its extraction, and runs its rows on its own extraction. The rows are locked except the detector's, which is the front end's attack row at 1 kHz with the same limit. pura_core, pura_bias, pura_rout and pura_det ended SIGNOFF PASS. pura_top ends SIGNOFF OPEN: every check and row passes, and only its area goal, which stands in `signoff/pending`, is missed. The rows of pura_det and pura_top below come from `signoff run` of their configurations on commit 251fda9, the others from the run named in section 2.
+Each drawn block has its own configuration of kind analog, which judges its DRC (the kit's KLayout deck and Magic's full rules), its LVS and its extraction, and runs its rows on its own extraction. The rows are locked except the detector's, which is the front end's attack row at 1 kHz with the same limit. pura_core, pura_bias, pura_rout and pura_det ended SIGNOFF PASS. pura_top ends SIGNOFF OPEN: every check and row passes, and only its area goal, which stands in `signoff/pending`, is missed. The rows of pura_det below come from `signoff run` of its configuration on commit 251fda9, those of pura_top on commit 35620b2, and the others from the run named in section 2.
 
 | Configuration | Cell | Size (um) | Wiring | Row | Planted fault |
 |---|---|---|---|---|---|
@@ -137,7 +137,7 @@ Each drawn block has its own configuration of kind analog, which judges its DRC 
 | pura_bias.toml | pura_bias | 167.45 x 34.96 | 851 fF | startup 5.84 us at ss | open_kick_via and open_foot_link, caught |
 | pura_rout.toml | pura_rout | 39.23 x 10.15 | 5.3 fF | zt_lo 5.953 kOhm | narrow_output_resistor, caught |
 | pura_det.toml | pura_det | 92.23 x 174.60 | 2 287 fF | det_attack_1k 41.63 mV at ss | none |
-| pura_top.toml | pura | 322.00 x 276.74 | 9 704 fF | noise_hi 22.24 uVrms at ss, 70 C; range_ratio 20.052 to 20.063 dB; flatness 0.043 dB at most | open_iref_wire, caught |
+| pura_top.toml | pura | 322.00 x 276.74 | 9 703 fF | noise_hi 22.24 uVrms at ss, 70 C; range_ratio 20.052 to 20.063 dB; flatness 0.043 dB at most | open_iref_wire, caught |
 
 The top's configuration also checks the LEF (ten pins, each on its own net's metal, and no metal outside a PIN or OBS) and holds the block's area to 75 000 um2 as a goal, which the block misses at 89 109 um2 (its bounding box). Its rows run on the whole block extracted flat, with the detector and the controller on the kit's transistors, EN high, AUTO low and CLK held: the locked noise row, and the range ratio at 1 kHz and the flatness from 100 Hz to 10 kHz of bench top_zt, which reads both ranges in one run at every corner with both coils. LVS matches 1 658 devices and the ten ports. The core's MIM bank is stacked (cap_mim_m3_2 over cap_mim_m3_1) north of the device row, with TIN on the middle met4 between plates of T1 or T10. The string's arches give the 60 kOhm path ten times the wire squares of the 6 kOhm path (1681.1 against 168.1), and one extraction of the core with wire resistance, run once outside CI, reads a range ratio of 20.044 dB at tt against 20.053 dB with capacitance only (the design notes, section 6.5, give the command). The picture of the whole block, drawn from the GDS by `make picture`, is below. The core lies over a strip that holds the output resistor and the reference, with the channel and the supply rails of the top cell between and under them, and the detector and the controller stand east of them.
 
